@@ -1,0 +1,84 @@
+a1 loop gain, broken at its inverting input gate with the real load
+.include cells.spice
+.include line.spice
+.param vdd=3.3
+.param p_rst=0 p_steer=1 p_samp=1 p_xfer=0 p_az=0 p_slow=0
+.param vrefh=2.3 vrefl=1.0 ramp_drop=1.3
+
+* supplies and references
+vsup vdda 0 {vdd}
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
+vrh refh 0 {vrefh}
+vrl refl 0 {vrefl}
+rrh refh vrefh 1k
+rrl refl vrefl 1k
+
+* phases held at one configuration
+.include phases_dc.spice
+
+* generator with a1's loop opened at its output; a2 holds the ramp near its end
+xcore vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1amp a1out vc vg1 a1n
++ rst rst_b steer steer_b samp_top samp_top_b samp_bot samp_bot_b xfer xfer_b
++ az az_b drive drive_b preset preset_b slow slow_b core
+
+* tian's method: a voltage run and a current run at the same break
+vinject a1out a1amp dc 0 ac 0
+iinject 0 a1amp dc 0 ac 0
+xline ramp far 0 column_line
+
+* dc paths for the operating point only: 1 Gohm against c2 and c1 puts their poles below 20 Hz,
+* far below the crossover
+rdc_ramp ramp vg2 1g
+iend 0 vg2 {ramp_drop*1e-9}
+rdc_vc vc a1n 1g
+rdc_vg1 vg1 a1n 1g
+
+.control
+let worst = 999
+* drive, charge transfer, auto-zero
+foreach config 1 2 3
+  if $config = 1
+    alterparam p_xfer=0
+    alterparam p_samp=1
+    alterparam p_az=0
+  end
+  if $config = 2
+    alterparam p_xfer=1
+    alterparam p_samp=0
+    alterparam p_az=0
+  end
+  if $config = 3
+    alterparam p_xfer=0
+    alterparam p_samp=1
+    alterparam p_az=1
+  end
+  reset
+  alter vinject ac = 1
+  alter iinject ac = 0
+  ac dec 40 1k 2g
+  let tv = -v(a1amp)/v(a1out)
+  set first = $curplot
+  alter vinject ac = 0
+  alter iinject ac = 1
+  ac dec 40 1k 2g
+  let ia = -i(vinject)
+  let ti = (1 - ia)/ia
+  let tv = {$first}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  let loop_deg = loop_deg - 360*floor((loop_deg[0] + 180)/360)
+  meas ac ugf_hz when loop_db=0 cross=last
+  meas ac phase_deg find loop_deg at=ugf_hz
+  let margin = 180 + phase_deg
+  echo "configuration $config"
+  print margin
+  if margin < worst
+    let worst = margin
+  end
+end
+let pm_deg = worst
+print pm_deg
+.endc
+.end

@@ -1,0 +1,125 @@
+a2 loop gain, broken at its inverting input gate with the real load
+.include cells.spice
+.include line.spice
+.param vdd=3.3
+.param p_rst=1 p_steer=0 p_samp=1 p_xfer=0 p_az=0 p_slow=0
+.param vrefh=2.45 vrefl=1.149 ramp_drop=0
+
+* supplies and references
+vsup vdda 0 {vdd}
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
+vrh refh 0 {vrefh}
+vrl refl 0 {vrefl}
+rrh refh vrefh 1k
+rrl refl vrefl 1k
+
+* phases held at one configuration
+.include phases_dc.spice
+
+* generator with a2's loop opened at the gate
+xcore vdda 0 ibias vrefh vrefl ramp vg2 a2g a1out a1out vc vg1 a1n
++ rst rst_b steer steer_b samp_top samp_top_b samp_bot samp_bot_b xfer xfer_b
++ az az_b drive drive_b preset preset_b slow slow_b core
+
+* tian's method: a voltage run and a current run at the same break, exact although the gate
+* carries its own capacitance
+vinject a2g vg2 dc 0 ac 0
+iinject 0 vg2 dc 0 ac 0
+xline ramp far 0 column_line
+
+* dc path across c3 for the integrating configurations only: 1 Gohm puts its pole near 7 Hz
+* with the fast c3, far below the crossover; a tiny current into vg2 sets the output near the ramp's end
+rdc ramp vg2 1g
+iend 0 vg2 {ramp_drop*1e-9}
+
+.control
+let worst = 999
+let names = 0
+* reset, fast ramp start and end, slow ramp start and end, hold with cf on ramp
+foreach config 1 2 3 4 5 6 7
+  if $config = 1
+    alterparam p_rst=1
+    alterparam p_steer=0
+    alterparam p_slow=0
+    alterparam p_xfer=0
+    alterparam p_samp=1
+    alterparam ramp_drop=0
+  end
+  if $config = 2
+    alterparam p_rst=0
+    alterparam p_steer=1
+    alterparam p_slow=0
+    alterparam p_xfer=0
+    alterparam p_samp=1
+    alterparam ramp_drop=0
+  end
+  if $config = 3
+    alterparam p_rst=0
+    alterparam p_steer=1
+    alterparam p_slow=0
+    alterparam p_xfer=0
+    alterparam p_samp=1
+    alterparam ramp_drop=1.3
+  end
+  if $config = 4
+    alterparam p_rst=0
+    alterparam p_steer=1
+    alterparam p_slow=1
+    alterparam p_xfer=0
+    alterparam p_samp=1
+    alterparam ramp_drop=0
+  end
+  if $config = 5
+    alterparam p_rst=0
+    alterparam p_steer=1
+    alterparam p_slow=1
+    alterparam p_xfer=0
+    alterparam p_samp=1
+    alterparam ramp_drop=1.3
+  end
+  if $config = 6
+    alterparam p_rst=0
+    alterparam p_steer=1
+    alterparam p_slow=0
+    alterparam p_xfer=1
+    alterparam p_samp=0
+    alterparam ramp_drop=1.3
+  end
+  if $config = 7
+    alterparam p_rst=1
+    alterparam p_steer=0
+    alterparam p_slow=1
+    alterparam p_xfer=0
+    alterparam p_samp=1
+    alterparam ramp_drop=0
+  end
+  reset
+  alter vinject ac = 1
+  alter iinject ac = 0
+  ac dec 40 1k 2g
+  let tv = -v(vg2)/v(a2g)
+  set first = $curplot
+  alter vinject ac = 0
+  alter iinject ac = 1
+  ac dec 40 1k 2g
+  let ia = -i(vinject)
+  let ti = (1 - ia)/ia
+  let tv = {$first}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  let loop_deg = loop_deg - 360*floor((loop_deg[0] + 180)/360)
+  meas ac ugf_hz when loop_db=0 cross=last
+  meas ac phase_deg find loop_deg at=ugf_hz
+  let margin = 180 + phase_deg
+  echo "configuration $config"
+  print margin
+  if margin < worst
+    let worst = margin
+  end
+end
+let pm_deg = worst
+print pm_deg
+.endc
+.end

@@ -1,0 +1,10 @@
+.include ../circuit/level_shifter.spice
+.include ../circuit/a2.spice
+.include ../circuit/a1.spice
+.include ../circuit/slope_source.spice
+.include ../circuit/bias.spice
+.include ../circuit/switch_pmos.spice
+.include ../circuit/switch_tgate.spice
+.include ../circuit/switch_wide.spice
+.include ../circuit/cap_array.spice
+.include ../circuit/core.spice

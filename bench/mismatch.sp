@@ -1,0 +1,19 @@
+fast range end point with mismatch
+.include cells.spice
+.include ../circuit/orrery_slope.spice
+.include line.spice
+.include stimulus.spice
+.param vdd=3.3 vddd=1.2
+
+vrange range_source 0 0
+vrefh refh 0 2.3
+vrefl refl 0 1.0
+
+.save v(far) v(cnt_en) v(refh) v(refl) i(vmeas)
+.tran 10n 32.5u
+.control
+run
+set filetype=binary
+write mismatch.raw v(far) v(cnt_en) v(refh) v(refl) i(vmeas)
+.endc
+.end

@@ -1,0 +1,44 @@
+ramp noise at the end of a slow ramp, estimated from .noise
+.include cells.spice
+.include line.spice
+.param vdd=3.3
+.param p_rst=0 p_steer=0 p_samp=1 p_xfer=0 p_az=0 p_slow=1
+.param vrefh=2.3 vrefl=1.0
+
+* supplies and references
+vsup vdda 0 {vdd}
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
+vrh refh 0 {vrefh} ac 1
+vrl refl 0 {vrefl}
+rrh refh vrefh 1k
+rrl refl vrefl 1k
+
+* slow ramp configuration with a1 in drive
+.include phases_dc.spice
+xcore vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1out a1out vc vg1 a1n
++ rst rst_b steer steer_b samp_top samp_top_b samp_bot samp_bot_b xfer xfer_b
++ az az_b drive drive_b preset preset_b slow slow_b core
+xline ramp far 0 column_line
+
+* operating point of the integrating configuration: 10 Mohm across c3 and a sink at vg2 that
+* takes the slope current at dc only (its control is filtered at 1e-9 Hz), so the ramp
+* rests mid-swing while the slope current still flows into vg2 in the noise analysis
+rdc ramp vg2 10meg
+rfilter ramp held 1g
+cfilter held 0 1
+gsink vg2 0 value={1m*(1.65 - v(held))}
+
+* vc and vg1 take their dc level from 1 Gohm, as in the a1 loop bench
+rdc_vc vc a1n 1g
+rdc_vg1 vg1 a1n 1g
+
+.control
+op
+print v(ramp) v(vg2) v(vc)
+noise v(far) vrh dec 40 1 1g
+setplot noise1
+set filetype=binary
+write noise.raw frequency onoise_spectrum
+.endc
+.end

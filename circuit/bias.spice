@@ -1,0 +1,32 @@
+.subckt bias ibias a2_ib a1_ib vcmi vcas vdda vssa
+
+* reference diode
+xmref ibias ibias vssa vssa sg13_hv_nmos w=4u l=2u
+* long for mirror accuracy; vgs near 0.9 V at 10 uA
+
+* pmos mirror for the amplifier bias currents
+xmn1 pgate ibias vssa vssa sg13_hv_nmos w=4u l=2u
+xmpd pgate pgate vdda vdda sg13_hv_pmos w=8u l=2u
+xmp_a2 a2_ib pgate vdda vdda sg13_hv_pmos w=8u l=2u
+xmp_a1 a1_ib pgate vdda vdda sg13_hv_pmos w=8u l=2u
+* 10 uA each into the amplifiers' own bias diodes
+
+* slope cascode gate
+xmn_cas vcas ibias vssa vssa sg13_hv_nmos w=4u l=2u
+xrcas vdda srccas vdda rppd w=0.5u l=16.7u
+* same drop as the slope source's degeneration at 11.5 times its current
+xmcas vcas vcas srccas srccas sg13_hv_pmos w=16u l=2.5u
+* vsg exceeds the slope source's by about 0.3 V, which leaves that much across ms
+
+* vcmi replica of the slope source at 184 times its current
+xmn_rep vcmi ibias vssa vssa sg13_hv_nmos w=64u l=2u ng=16
+* 160 uA, so vcmi is near 1.2 kohm and settles cf's return charge within the reset
+xrrep vdda srcrep vdda rppd w=5u l=10.4u
+* 100 kohm over 184 with the same sheet
+xmrep vcmi vcmi srcrep srcrep sg13_hv_pmos w=294u l=1u ng=12
+* the width over length of ms times 184 at a shorter length, to keep vcmi's own capacitance near 1 pF
+
+* wire estimates
+cw_vcmi vcmi vssa 30f
+cw_vcas vcas vssa 10f
+.ends bias

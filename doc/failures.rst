@@ -1,0 +1,34 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. They are in the order in which they were met.
+
+End point 311 mV high without the power-up auto-zero
+----------------------------------------------------
+
+A first loop run with ideal amplifiers settled with every end point at 1.311 V against a VREF_L of 1.000 V (core deck at typical, phases from pulse sources). C1 had never been charged, so the summing node vg1 sat wherever the initial condition of a1n put it, and the loop regulated Cf's charge against that offset. The sequencer asserts the auto-zero together with the preset while RST_N is low and keeps it for the first reset after release. With that the same run settled at 1.0006 V.
+
+Smooth clock moved the end point by up to 11 mV from period to period
+---------------------------------------------------------------------
+
+A tanh-shaped clock without corners was tried to save time points. The end points then alternated between about -7 mV and +11 mV (fast bench at typical, ideal amplifiers). The adc_bridge takes its input at the analog time points only, so each clock edge was seen up to one time step late, and the ramp length changed by up to 10 ns. The bench clock is a pulse source again, whose corners are breakpoints, so every edge is seen at the same instant.
+
+Transient runs too slow for the time budget
+-------------------------------------------
+
+The first top level ran 12 us of the fast bench in 105 s, which put the slow benches near half an hour. About three quarters of the time per iteration went to the 170 transistors of the logic interface: kit buffers on CLK, RST_N and RANGE, a buffer and an inverter for each phase, and three-stage level shifters. The pins now go straight into the adc_bridge, each phase uses two kit inverters, and the level shifter drives its outputs from the latch through one inverter. The same 12 us then took 56 s. XSPICE also forces trtol to 1, which `set xtrtol=7` undoes.
+
+A2's phase margin read up to 28 degrees high
+--------------------------------------------
+
+With voltage injection alone at A2's inverting gate the loop gain came out 8 to 28 degrees too optimistic, because the gate of the wide input pair is not a negligible load against vg2 near the crossover. The loop benches use Tian's method, a voltage run and a current run at the same break, which is exact there.
+
+A1's loop could not be broken at its gate in auto-zero
+------------------------------------------------------
+
+In auto-zero C1 hangs from A1's inverting gate to VCMI, which is also its non-inverting input. A break at the inverting gate leaves that second loop closed, and the phase read there means nothing. A1 is broken at its output pin, which both paths share.
+
+Loop benches ran every configuration as the first one
+-----------------------------------------------------
+
+ngspice's alterparam takes one assignment. Lines that gave several left all but the first parameter unchanged, so two configurations of the A1 loop bench reported the same margin. Each parameter now has its own alterparam line.

@@ -1,0 +1,136 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+from matplotlib.figure import Figure
+
+from .__main__ import periods
+from .errors import MeasureError, PeriodError
+from .figures import endpoint_errors_mv, inl_curve, pick
+from .periods import count_windows
+from .raw import read_raw
+
+SIZE_INCHES = (9, 6)
+DPI = 100
+
+
+def load(args):
+    raw = read_raw(args.rawfile)
+    time = raw.time()
+    windows = count_windows(time, raw.vector(args.cnt_en))
+    if windows.count == 0:
+        raise PeriodError("the run has no complete count window")
+    return raw, time, windows
+
+
+def save(figure, args, title):
+    figure.suptitle(args.title or title)
+    figure.tight_layout()
+    figure.savefig(args.output, dpi=DPI)
+
+
+def fast(args):
+    raw, time, windows = load(args)
+    far, refh, refl = raw.vector(args.far), raw.vector(args.refh), raw.vector(args.refl)
+    if windows.count < 2:
+        raise PeriodError(f"the ramp panel needs two count windows, the run has {windows.count}")
+    errors = endpoint_errors_mv(time, far, refl, windows)
+    figure = Figure(figsize=SIZE_INCHES, dpi=DPI)
+    ramp, endpoint = figure.subplots(2, 1)
+
+    # last two periods
+    period = windows.rise[-1] - windows.rise[-2]
+    shown = (time >= windows.rise[-2] - 0.05 * period) & (time <= windows.rise[-1] + period)
+    microseconds = time[shown] * 1e6
+    ramp.plot(microseconds, refh[shown], color="grey", linestyle="--", linewidth=0.8, label="refh, refl")
+    ramp.plot(microseconds, refl[shown], color="grey", linestyle="--", linewidth=0.8)
+    ramp.plot(microseconds, far[shown], color="tab:blue", label=args.far)
+    for rise, fall in zip(windows.rise[-2:], windows.fall[-2:]):
+        ramp.axvspan(rise * 1e6, fall * 1e6, color="tab:orange", alpha=0.1)
+    ramp.set_xlabel("time (us)")
+    ramp.set_ylabel("far end (V)")
+    ramp.legend(loc="upper right", fontsize="small")
+    ramp.grid(alpha=0.3)
+
+    # end point error of every period
+    number = np.arange(1, windows.count + 1)
+    endpoint.axhspan(-args.limit_mv, args.limit_mv, color="tab:green", alpha=0.15,
+                     label=f"+/-{args.limit_mv:g} mV")
+    for index, step in enumerate(args.steps):
+        if step < windows.count:
+            endpoint.axvline(step + 0.5, color="tab:red", linestyle=":", label="step" if index == 0 else None)
+    endpoint.plot(number, errors, marker="o", markersize=3, linewidth=0.8, color="tab:blue")
+    # power-up errors run to 100 mV and more, so the scale is linear only around the band
+    endpoint.set_yscale("symlog", linthresh=2 * args.limit_mv)
+    endpoint.set_xlim(0.5, windows.count + 0.5)
+    endpoint.set_xlabel("period")
+    endpoint.set_ylabel("end point error (mV)")
+    endpoint.legend(loc="upper right", fontsize="small")
+    endpoint.grid(alpha=0.3)
+
+    save(figure, args, f"fast: {Path(args.rawfile).name}")
+
+
+def inl(args):
+    raw, time, windows = load(args)
+    far = raw.vector(args.far)
+    period = args.period or windows.count
+    rise, fall = pick(windows.rise, [period])[0], pick(windows.fall, [period])[0]
+    code, error, lsb = inl_curve(time, far, rise, fall, args.codes, args.low, args.high)
+    worst = error[np.argmax(np.abs(error))]
+
+    figure = Figure(figsize=SIZE_INCHES, dpi=DPI)
+    axes = figure.subplots()
+    axes.plot(code, error, linewidth=0.8, color="tab:blue")
+    axes.axhline(0, color="grey", linewidth=0.6)
+    axes.set_xlim(0, args.codes)
+    axes.set_xlabel("code")
+    axes.set_ylabel("INL (LSB)")
+    axes.grid(alpha=0.3)
+    axes.text(0.01, 0.97, f"worst {worst:+.3f} LSB, LSB {lsb * 1e6:.1f} uV", transform=axes.transAxes,
+              verticalalignment="top")
+
+    save(figure, args, f"INL of period {period}: {Path(args.rawfile).name}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m measure.plot",
+                                  description="Plots of a ramp generator bench from its raw file.")
+    kinds = top.add_subparsers(dest="kind", required=True, metavar="PLOT")
+
+    def kind(name, help):
+        sub = kinds.add_parser(name, help=help)
+        sub.add_argument("rawfile")
+        sub.add_argument("output", metavar="OUT.png")
+        sub.add_argument("--title")
+        sub.add_argument("--far", default="v(far)")
+        sub.add_argument("--cnt-en", default="v(cnt_en)")
+        return sub
+
+    sub = kind("fast", "far-end ramp of the last two periods and the end point error of every period")
+    sub.add_argument("--refh", default="v(refh)")
+    sub.add_argument("--refl", default="v(refl)")
+    sub.add_argument("--steps", type=periods, default=[15, 23, 31], help="periods after which a step lands")
+    sub.add_argument("--limit-mv", type=float, default=6.0)
+
+    sub = kind("inl", "INL of each code of one period")
+    sub.add_argument("--period", type=int, help="1-based period (default: the last)")
+    sub.add_argument("--codes", type=int, default=1024)
+    sub.add_argument("--low", type=float, default=0.02)
+    sub.add_argument("--high", type=float, default=0.98)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        {"fast": fast, "inl": inl}[args.kind](args)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

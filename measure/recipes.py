@@ -1,0 +1,239 @@
+import math
+import sys
+
+import numpy as np
+
+from .errors import MeasureError, PeriodError
+from .figures import (end_points, endpoint_errors_mv, inl, loop_gain, loop_gain_fit,
+                      mean_current_ma, pick, recovery_periods, start_errors_mv, worst)
+from .noise import ramp_noise, read_spectrum, top_decade_share
+from .periods import count_windows
+from .raw import read_raw
+
+
+class Run:
+    def __init__(self, path, cnt_en, periods, bench):
+        self.raw = read_raw(path)
+        self.time = self.raw.time()
+        self.windows = count_windows(self.time, self.raw.vector(cnt_en))
+        self.windows.check(periods, bench)
+
+    def vector(self, name):
+        return self.raw.vector(name)
+
+
+class Report:
+    def __init__(self):
+        self.figures = []
+        self.problems = []
+
+    def add(self, name, compute, *args):
+        try:
+            value = compute(*args)
+        except MeasureError as error:
+            # printed as nan, which the sign-off reads as no value, so the row fails while the
+            # bench's other figures still stand
+            self.problems.append(f"{name}: {error}")
+            self.figures.append((name, math.nan))
+            return None
+        self.figures.append((name, value))
+        return value
+
+    def add_recovery(self, name, errors, first, last, limit):
+        segment = pick(errors, range(first, last + 1))
+        count = self.add(name, recovery_periods, segment, limit)
+        if count is not None and count > len(segment):
+            self.figures[-1] = (name, math.inf)
+            self.problems.append(f"{name}: periods {first} to {last} never all come within {limit:g} mV")
+
+
+def note(text):
+    print(f"note: {text}", file=sys.stderr)
+
+
+def segments(steps, first, last):
+    """Periods first..last cut after each step, as (first, last) pairs."""
+    bounds = [first - 1] + list(steps) + [last]
+    if any(later <= earlier for earlier, later in zip(bounds, bounds[1:])):
+        raise PeriodError(f"steps {list(steps)} do not cut periods {first}..{last} into segments")
+    return [(start + 1, stop) for start, stop in zip(bounds, bounds[1:])]
+
+
+def tails(parts, length):
+    periods = []
+    for first, last in parts:
+        if last - first + 1 < length:
+            raise PeriodError(f"segment {first}-{last} is shorter than {length} periods")
+        periods += range(last - length + 1, last + 1)
+    return periods
+
+
+def check_layout(windows, slow):
+    """Every slow window must be longer than every fast one."""
+    durations = windows.duration()
+    slow_durations = pick(durations, slow)
+    fast = sorted(set(range(1, windows.count + 1)) - set(slow))
+    if fast and slow_durations.min() <= pick(durations, fast).max():
+        raise PeriodError(
+            f"window lengths do not fit slow periods {slow[0]}..{slow[-1]}: "
+            f"shortest slow {slow_durations.min() * 1e6:.3f} us, "
+            f"longest fast {pick(durations, fast).max() * 1e6:.3f} us"
+        )
+
+
+def add_loop_gains(report, run, points, parts, refh, refl, span_step_mv):
+    spans = np.interp(run.windows.fall, run.time, refh - refl)
+    found = 0
+    for first, last in parts:
+        moved = (spans[first - 1] - spans[first - 2]) * 1e3
+        if abs(moved) < span_step_mv:
+            continue
+        found += 1
+        segment = pick(points, range(first, last + 1))
+        if report.add("loop_gain", loop_gain, segment) is not None:
+            note(f"loop gain after period {first - 1} (span {moved:+.1f} mV), "
+                 f"least squares over three periods {loop_gain_fit(segment):.4f}")
+    if not found:
+        report.problems.append(f"loop_gain: no step moves the span by {span_step_mv:g} mV")
+
+
+def add_inl(report, name, run, vector, period, codes, low, high):
+    rise, fall = run.windows.rise[period - 1], run.windows.fall[period - 1]
+    try:
+        detail = inl(run.time, vector, rise, fall, codes, low, high)
+    except MeasureError as error:
+        report.problems.append(f"{name}: {error}")
+        report.figures.append((name, math.nan))
+        return
+    report.figures.append((name, detail.inl_lsb))
+    note(f"{name} of period {period}: {detail.worst_lsb:+.4f} LSB at code {detail.code}, "
+         f"LSB {detail.lsb_v * 1e6:.2f} uV")
+
+
+def supply_current(run, current, sign):
+    rising = run.windows.rising
+    period = min(run.windows.count, len(rising) - 1)
+    if period < 1:
+        raise PeriodError("no complete period from one rising edge to the next")
+    value = mean_current_ma(run.time, current, rising[period - 1], rising[period], sign)
+    if value <= 0:
+        raise MeasureError(f"mean supply current of period {period} is {value:.4f} mA, check the sign")
+    return value
+
+
+def fast(args):
+    run = Run(args.rawfile, args.cnt_en, args.periods, "fast")
+    far, refh, refl = run.vector(args.far), run.vector(args.refh), run.vector(args.refl)
+    current = run.vector(args.supply)
+    floor = run.vector(args.floor) if args.floor else None
+    count = run.windows.count
+    errors = endpoint_errors_mv(run.time, far, refl, run.windows)
+    parts = segments(args.steps, 1, count)
+
+    report = Report()
+    report.add("endpoint_mv", lambda: worst(pick(errors, tails(parts, 3))))
+    report.add_recovery("powerup_periods", errors, *parts[0], args.limit_mv)
+    for first, last in parts[1:]:
+        report.add_recovery("step_periods", errors, first, last, args.limit_mv)
+    add_loop_gains(report, run, end_points(run.time, far, run.windows), parts[1:], refh, refl,
+                   args.span_step_mv)
+    add_inl(report, "inl_lsb", run, far, count, args.codes, args.low, args.high)
+    if floor is not None:
+        add_inl(report, "inl_floor_lsb", run, floor, count, args.codes, args.low, args.high)
+    report.add("idd_ma", supply_current, run, current, args.sign)
+    report.add("start_mv", lambda: worst(start_errors_mv(run.time, far, refh, run.windows)))
+    return report
+
+
+def slow(args):
+    run = Run(args.rawfile, args.cnt_en, args.periods, "slow")
+    far, refh, refl = run.vector(args.far), run.vector(args.refh), run.vector(args.refl)
+    floor = run.vector(args.floor) if args.floor else None
+    count = run.windows.count
+    slow_periods = list(range(args.fast_periods + 1, count + 1))
+    check_layout(run.windows, slow_periods)
+    steps = [args.fast_periods + step for step in args.steps_slow]
+    parts = segments(steps, args.fast_periods + 1, count)
+
+    report = Report()
+    errors = endpoint_errors_mv(run.time, far, refl, run.windows)
+    report.add("endpoint_mv", lambda: worst(pick(errors, [count - 1, count])))
+    add_loop_gains(report, run, end_points(run.time, far, run.windows), parts[1:], refh, refl,
+                   args.span_step_mv)
+    add_inl(report, "inl_lsb", run, far, count, args.codes, args.low, args.high)
+    if floor is not None:
+        add_inl(report, "inl_floor_lsb", run, floor, count, args.codes, args.low, args.high)
+    starts = start_errors_mv(run.time, far, refh, run.windows)
+    report.add("start_mv", lambda: worst(pick(starts, slow_periods)))
+    return report
+
+
+def slow_powerup(args):
+    run = Run(args.rawfile, args.cnt_en, args.periods, "slow_powerup")
+    errors = endpoint_errors_mv(run.time, run.vector(args.far), run.vector(args.refl), run.windows)
+    report = Report()
+    report.add_recovery("powerup_periods", errors, 1, run.windows.count, args.limit_mv)
+    return report
+
+
+def slow_steps(args):
+    run = Run(args.rawfile, args.cnt_en, args.periods, "slow_steps")
+    errors = endpoint_errors_mv(run.time, run.vector(args.far), run.vector(args.refl), run.windows)
+    count = run.windows.count
+    check_layout(run.windows, list(range(args.fast_periods + 1, count + 1)))
+    steps = [args.fast_periods + step for step in args.steps_slow]
+    parts = segments(steps, args.fast_periods + 1, count)[1:]
+
+    report = Report()
+    for first, last in parts:
+        report.add_recovery("step_periods", errors, first, last, args.limit_mv)
+    report.add("endpoint_mv", lambda: worst(pick(errors, tails(parts, 2))))
+    return report
+
+
+def sequence(args):
+    run = Run(args.rawfile, args.cnt_en, args.periods, "sequence")
+    errors = endpoint_errors_mv(run.time, run.vector(args.far), run.vector(args.refl), run.windows)
+    check_layout(run.windows, args.slow_periods)
+    report = Report()
+    report.add("endpoint_mv", lambda: worst(pick(errors, args.endpoint_periods)))
+    return report
+
+
+def mismatch(args):
+    run = Run(args.rawfile, args.cnt_en, args.periods, "mismatch")
+    errors = endpoint_errors_mv(run.time, run.vector(args.far), run.vector(args.refl), run.windows)
+    report = Report()
+    report.add("endpoint_mv", lambda: worst(pick(errors, args.endpoint_periods)))
+    return report
+
+
+def noise(args):
+    frequency, density = read_spectrum(read_raw(args.rawfile))
+    terms = ramp_noise(frequency, density, args.ramp_seconds, args.c3, args.cf, args.g, args.temp_c)
+    share = top_decade_share(frequency, density, terms.continuous)
+    if share > 0.1:
+        note(f"the last decade of the sweep holds {share:.0%} of the continuous noise, "
+             "so the sweep may stop too early")
+    note("ramp noise is an estimate: .noise at a fixed operating point, plus the sampled kT/C "
+         "terms of the C3 reset and of the Cf sample through the loop, added by hand")
+
+    report = Report()
+    report.figures += [
+        ("ramp_noise_mv", np.sqrt(terms.total) * 1e3),
+        ("noise_continuous_mv", np.sqrt(terms.continuous) * 1e3),
+        ("noise_reset_mv", np.sqrt(terms.reset) * 1e3),
+        ("noise_cf_mv", np.sqrt(terms.cf) * 1e3),
+    ]
+    return report
+
+
+RECIPES = {
+    "fast": fast,
+    "slow": slow,
+    "slow_powerup": slow_powerup,
+    "slow_steps": slow_steps,
+    "sequence": sequence,
+    "mismatch": mismatch,
+    "noise": noise,
+}

@@ -1,0 +1,165 @@
+`timescale 1ns/1ps
+
+module sequencer (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic range_i,
+    output logic rst,
+    output logic steer,
+    output logic samp_top,
+    output logic samp_bot,
+    output logic xfer,
+    output logic az,
+    output logic drive,
+    output logic preset,
+    output logic slow,
+    output logic cnt_en
+);
+
+    localparam logic [9:0] FAST_STEER  = 10'd30;
+    localparam logic [9:0] FAST_PERIOD = 10'd40;
+    localparam logic [9:0] SLOW_STEER  = 10'd720;
+    localparam logic [9:0] SLOW_PERIOD = 10'd800;
+
+    // puts the counter auto-zero in the reset after period 12
+    localparam logic [5:0] AZ_PRESET = 6'd52;
+
+    // The reset is copied through always_comb, which runs once at time zero.
+    // Without it a simulator that starts with rst_n already low sees no edge and leaves every flop unknown.
+    logic arst_n;
+    always_comb arst_n = rst_n;
+
+    // reset release
+    logic [1:0] release_sync;
+    logic       run_n;
+
+    always_ff @(posedge clk or negedge arst_n)
+        if (!arst_n) release_sync <= 2'b00;
+        else         release_sync <= {release_sync[0], 1'b1};
+
+    assign run_n = release_sync[1];
+
+    // range synchroniser
+    logic [1:0] range_sync;
+    logic       range_synced;
+
+    always_ff @(posedge clk or negedge arst_n)
+        if (!arst_n) range_sync <= 2'b00;
+        else         range_sync <= {range_sync[0], range_i};
+
+    assign range_synced = range_sync[1];
+
+    // period state
+    logic       starting;
+    logic [9:0] count;
+    logic       range_now;
+    logic       range_next;
+    logic [5:0] az_count;
+    logic       az_cycle;
+
+    logic [9:0] steer_clock, period_clocks;
+    assign steer_clock   = range_now ? SLOW_STEER  : FAST_STEER;
+    assign period_clocks = range_now ? SLOW_PERIOD : FAST_PERIOD;
+
+    // count and range after the coming rising edge
+    logic [9:0] next_count;
+    logic       next_range;
+
+    always_comb begin
+        if (starting) begin
+            next_range = range_synced;
+            next_count = (range_synced ? SLOW_STEER : FAST_STEER) + 10'd4;
+        end else if (count == period_clocks - 10'd1) begin
+            next_range = range_next;
+            next_count = 10'd0;
+        end else begin
+            next_range = range_now;
+            next_count = count + 10'd1;
+        end
+    end
+
+    logic [9:0] next_steer, next_period, next_window_start;
+    assign next_steer        = next_range ? SLOW_STEER  : FAST_STEER;
+    assign next_period       = next_range ? SLOW_PERIOD : FAST_PERIOD;
+    assign next_window_start = next_range ? 10'd1 : 10'd0;
+
+    // range and auto-zero decision at S + 4
+    logic take_range, az_due;
+    assign take_range = next_count == next_steer + 10'd4;
+    assign az_due     = starting || range_synced != next_range || az_count == 6'd0;
+
+    // Outputs that change on both clock edges are the AND of a rising-edge flop and a falling-edge flop.
+    // The two never switch at the same instant, so the gate cannot glitch.
+    logic rst_pos, rst_neg;
+    logic cnt_en_pos, cnt_en_neg;
+    logic steer_pos, steer_neg;
+    logic samp_top_pos, samp_top_neg;
+    logic xfer_pos, xfer_neg;
+
+    assign rst      = rst_pos & rst_neg;
+    assign cnt_en   = cnt_en_pos & cnt_en_neg;
+    assign steer    = steer_pos & steer_neg;
+    assign samp_top = samp_top_pos & samp_top_neg;
+    assign xfer     = xfer_pos & xfer_neg;
+
+    // rising edge
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            starting     <= 1'b1;
+            count        <= 10'd0;
+            range_now    <= 1'b0;
+            range_next   <= 1'b0;
+            az_count     <= AZ_PRESET;
+            az_cycle     <= 1'b1;
+            slow         <= 1'b0;
+            preset       <= 1'b1;
+            drive        <= 1'b0;
+            rst_pos      <= 1'b1;
+            cnt_en_pos   <= 1'b0;
+            steer_pos    <= 1'b0;
+            samp_top_pos <= 1'b1;
+            xfer_pos     <= 1'b0;
+        end else begin
+            starting  <= 1'b0;
+            count     <= next_count;
+            range_now <= next_range;
+            preset    <= 1'b0;
+
+            if (take_range) begin
+                range_next <= range_synced;
+                slow       <= range_synced;
+                az_cycle   <= az_due;
+                az_count   <= az_count + 6'd1;
+            end
+
+            drive <= !((take_range ? az_due : az_cycle)
+                       && next_count >= next_steer + 10'd4 && next_count <= next_period - 10'd3);
+
+            rst_pos      <= next_count >= next_steer + 10'd3;
+            cnt_en_pos   <= next_count >= next_window_start && next_count <= next_steer;
+            steer_pos    <= next_count >= next_steer && next_count <= next_period - 10'd2;
+            samp_top_pos <= !(next_count == next_steer + 10'd1 || next_count == next_steer + 10'd2);
+            xfer_pos     <= next_count == next_steer + 10'd1 || next_count == next_steer + 10'd2;
+        end
+
+    // falling edge, from the first rising edge after release
+    always_ff @(negedge clk or negedge run_n)
+        if (!run_n) begin
+            az           <= 1'b1;
+            samp_bot     <= 1'b1;
+            rst_neg      <= 1'b1;
+            cnt_en_neg   <= 1'b1;
+            steer_neg    <= 1'b1;
+            samp_top_neg <= 1'b1;
+            xfer_neg     <= 1'b0;
+        end else if (!starting) begin
+            az           <= az_cycle && count >= steer_clock + 10'd4 && count <= period_clocks - 10'd4;
+            samp_bot     <= !(count >= steer_clock && count <= steer_clock + 10'd2);
+            rst_neg      <= count >= steer_clock + 10'd3;
+            cnt_en_neg   <= count != steer_clock;
+            steer_neg    <= count != period_clocks - 10'd2;
+            samp_top_neg <= !(count == steer_clock + 10'd1 || count == steer_clock + 10'd2);
+            xfer_neg     <= count == steer_clock + 10'd1 || count == steer_clock + 10'd2;
+        end
+
+endmodule

@@ -1,0 +1,220 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import synthetic
+from measure import write_raw
+from measure.__main__ import main
+
+ROOT = Path(__file__).resolve().parents[1]
+FAST = dict(window=1.5e-6, length=2e-6)
+SLOW = dict(window=12e-6, length=14e-6)
+
+
+def run(capsys, *argv):
+    code = main([str(item) for item in argv])
+    output = capsys.readouterr()
+    figures = []
+    for line in output.out.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"stray output line {line!r}"
+        figures.append((name, float(value)))
+    return code, figures, output.err
+
+
+def values(figures, name):
+    return [value for key, value in figures if key == name]
+
+
+def save(tmp_path, periods, name="run.raw", drop=()):
+    vectors = synthetic.build(periods)
+    for key in drop:
+        del vectors[key]
+    path = tmp_path / name
+    write_raw(path, vectors)
+    return path
+
+
+def fast_errors():
+    powerup = [140, -40, 12, -7, 3, 2, 1.5, 1, 0.5, 0.8, 1.1, 5.8, 1.0, -2.0, 1.5]
+    first_step = [8, 3, 2, 1, 0.5, 0.5, -4.5, 0.2]
+    second_step = list(2.5 + 150 * 0.3 ** np.arange(8))
+    third_step = list(-1 - 160 * (-0.3) ** np.arange(9))
+    references = [(2.3, 1.0)] * 15 + [(2.45, 1.149)] * 8 + [(2.0, 0.9)] * 8 + [(2.3, 1.0)] * 9
+    return powerup + first_step + second_step + third_step, references
+
+
+def fast_periods(errors, references, lead=50e-9, bow=0.8):
+    periods = [synthetic.period(refh, refl, refl + error / 1e3, lead=lead, **FAST)
+               for error, (refh, refl) in zip(errors, references)]
+    periods[-1]["bow"] = bow
+    return periods
+
+
+def test_fast(tmp_path, capsys):
+    errors, references = fast_errors()
+    path = save(tmp_path, fast_periods(errors, references))
+    code, figures, messages = run(capsys, "fast", path, "--sign", "-1", "--floor", "v(ideal)")
+    assert code == 0, messages
+
+    assert [name for name, _ in figures] == [
+        "endpoint_mv", "powerup_periods", "step_periods", "step_periods", "step_periods",
+        "loop_gain", "loop_gain", "inl_lsb", "inl_floor_lsb", "idd_ma", "start_mv"]
+    assert values(figures, "endpoint_mv") == [4.5]
+    assert values(figures, "powerup_periods") == [5]
+    assert values(figures, "step_periods") == [2, 5, 4]
+    assert values(figures, "loop_gain") == pytest.approx([0.7, 1.3], abs=0.01)
+    assert values(figures, "inl_lsb")[0] == pytest.approx(synthetic.bow_inl(0.8, 1024, 0.02), rel=0.01)
+    assert values(figures, "inl_floor_lsb")[0] < 1e-3
+    assert values(figures, "idd_ma") == [1.35]
+
+    spans = [refh - refl - error / 1e3 for error, (refh, refl) in zip(errors, references)]
+    assert values(figures, "start_mv")[0] == pytest.approx(max(spans) * 50 / 1550 * 1e3, abs=1e-4)
+
+
+def test_fast_worst_is_in_another_segment(tmp_path, capsys):
+    errors, references = fast_errors()
+    errors[21], errors[38] = 0.3, -5.1
+    path = save(tmp_path, fast_periods(errors, references))
+    code, figures, _ = run(capsys, "fast", path, "--sign", "-1")
+    assert values(figures, "endpoint_mv") == [5.1]
+
+
+def test_fast_never_recovers(tmp_path, capsys):
+    errors, references = fast_errors()
+    errors[-1] = 9.0
+    path = save(tmp_path, fast_periods(errors, references))
+    code, figures, messages = run(capsys, "fast", path, "--sign", "-1")
+    assert code == 0
+    assert values(figures, "step_periods")[:2] == [2, 5]
+    assert math.isinf(values(figures, "step_periods")[2])
+    assert "periods 32 to 40 never all come within 6 mV" in messages
+
+
+def test_fast_wrong_sign(tmp_path, capsys):
+    errors, references = fast_errors()
+    path = save(tmp_path, fast_periods(errors, references))
+    code, figures, messages = run(capsys, "fast", path, "--sign", "1")
+    assert code == 0
+    assert all(map(math.isnan, values(figures, "idd_ma")))
+    assert "check the sign" in messages
+
+
+def test_fast_needs_the_supply_vector(tmp_path, capsys):
+    errors, references = fast_errors()
+    path = save(tmp_path, fast_periods(errors, references), drop=["i(vmeas)"])
+    code, figures, messages = run(capsys, "fast", path, "--sign", "-1")
+    assert code == 2 and figures == []
+    assert "i(vmeas)" in messages
+
+
+def test_fast_short_run(tmp_path, capsys):
+    errors, references = fast_errors()
+    path = save(tmp_path, fast_periods(errors[:39], references[:39]))
+    code, figures, messages = run(capsys, "fast", path, "--sign", "-1")
+    assert code == 2 and figures == []
+    assert "expects 40 count windows, the run has 39" in messages
+
+
+def test_fast_rising_ramp(tmp_path, capsys):
+    errors, references = fast_errors()
+    periods = fast_periods(errors, references, bow=0.0)
+    periods[-1].update(refh=0.5, end=1.0)
+    path = save(tmp_path, periods)
+    code, figures, messages = run(capsys, "fast", path, "--sign", "-1")
+    assert code == 0
+    assert all(map(math.isnan, values(figures, "inl_lsb")))
+    assert "falling ramp is expected" in messages
+
+
+def slow_periods():
+    fast = [synthetic.period(2.0, 0.9, 0.901, lead=200e-9, **FAST) for _ in range(10)]
+    before = [synthetic.period(2.0, 0.9, 0.9 + error / 1e3, lead=100e-9, **SLOW) for error in (1.0, 0.5)]
+    after = [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, lead=100e-9, **SLOW)
+             for error in (200.5, 20.5, 2.5, 0.7, -1.3, 0.9)]
+    after[-1]["bow"] = 1.5
+    after[-1]["codes"] = 4096
+    return fast + before + after
+
+
+def test_slow(tmp_path, capsys):
+    periods = slow_periods()
+    path = save(tmp_path, periods)
+    code, figures, messages = run(capsys, "slow", path, "--floor", "v(ideal)")
+    assert code == 0, messages
+
+    assert [name for name, _ in figures] == ["endpoint_mv", "loop_gain", "inl_lsb", "inl_floor_lsb",
+                                             "start_mv"]
+    assert values(figures, "endpoint_mv") == [1.3]
+    assert values(figures, "loop_gain")[0] == pytest.approx(1 - 20.7 / 200.7, abs=1e-4)
+    assert values(figures, "inl_lsb")[0] == pytest.approx(synthetic.bow_inl(1.5, 4096, 0.0), rel=0.01)
+    assert values(figures, "inl_floor_lsb")[0] < 1e-3
+
+    drops = [item["refh"] - item["end"] for item in periods[10:]]
+    assert values(figures, "start_mv")[0] == pytest.approx(max(drops) * 0.1 / 12.1 * 1e3, abs=1e-4)
+
+
+def test_slow_layout_mismatch(tmp_path, capsys):
+    path = save(tmp_path, slow_periods())
+    code, figures, messages = run(capsys, "slow", path, "--fast-periods", "9")
+    assert code == 2 and figures == []
+    assert "window lengths do not fit" in messages
+
+
+@pytest.mark.parametrize("last, expected", [(1.0, 5), (7.0, math.inf)])
+def test_slow_powerup(tmp_path, capsys, last, expected):
+    errors = [150, 30, 8, -6.5, 5, 3, 2, 1, 1, 0.5, 0.5, 0.2, last]
+    path = save(tmp_path, [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **SLOW) for error in errors])
+    code, figures, _ = run(capsys, "slow_powerup", path)
+    assert code == 0
+    assert figures == [("powerup_periods", expected)]
+
+
+def test_slow_steps(tmp_path, capsys):
+    fast = [synthetic.period(2.3, 1.0, 1.001, **FAST) for _ in range(10)]
+    references = [(2.3, 1.0)] + [(2.45, 1.149)] * 3 + [(2.0, 0.9)] * 7
+    errors = [1, 10, 4, 2, 120, 15, 7, 3, 1, -2.5, 1.5]
+    slow = [synthetic.period(refh, refl, refl + error / 1e3, **SLOW)
+            for error, (refh, refl) in zip(errors, references)]
+    path = save(tmp_path, fast + slow)
+    code, figures, messages = run(capsys, "slow_steps", path)
+    assert code == 0, messages
+    assert figures == [("step_periods", 2), ("step_periods", 4), ("endpoint_mv", 4.0)]
+
+
+@pytest.mark.parametrize("slow_error, return_error, expected", [(-3.5, 5.5, 5.5), (-5.5, 3.5, 5.5),
+                                                                (-3.5, 1.0, 3.5)])
+def test_sequence(tmp_path, capsys, slow_error, return_error, expected):
+    first = [40, 10, 3, 2, 1, 1, 1, 1, 1, 1, 1, 30, 1, -2, 1]
+    slow = [slow_error, 2, 1, 0.5]
+    back = [return_error, 1, 1, 1, 1, 1, 1, 1, 1, 1]
+    periods = ([synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **FAST) for error in first]
+               + [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **SLOW) for error in slow]
+               + [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **FAST) for error in back])
+    path = save(tmp_path, periods)
+    code, figures, messages = run(capsys, "sequence", path)
+    assert code == 0, messages
+    assert figures == [("endpoint_mv", expected)]
+
+
+@pytest.mark.parametrize("tail, expected", [([-2.2, 1.0, 2.1], 2.2), ([2.1, 1.0, -2.2], 2.2),
+                                            ([0.5, 3.0, -0.4], 3.0)])
+def test_mismatch(tmp_path, capsys, tail, expected):
+    errors = [60, 20, 5, 1, 1, 1, 1, 1, 1, 1, 1, 20] + tail
+    path = save(tmp_path, [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **FAST) for error in errors])
+    code, figures, _ = run(capsys, "mismatch", path)
+    assert code == 0
+    assert figures == [("endpoint_mv", expected)]
+
+
+def test_module_entry_point(tmp_path):
+    errors = [1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1.5, -2.5, 1]
+    path = save(tmp_path, [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **FAST) for error in errors])
+    result = subprocess.run([sys.executable, "-m", "measure", "mismatch", str(path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "endpoint_mv = 2.5000\n"
