@@ -27,12 +27,12 @@ vinject a1out a1amp dc 0 ac 0
 iinject 0 a1amp dc 0 ac 0
 xline ramp far 0 column_line
 
-* dc paths for the operating point only: 1 Gohm against c2 and c1 puts their poles below 20 Hz,
+* dc paths for the operating point only: 10 Mohm against c2 and c1 puts their poles below 5 kHz,
 * far below the crossover
-rdc_ramp ramp vg2 1g
-iend 0 vg2 {ramp_drop*1e-9}
-rdc_vc vc a1n 1g
-rdc_vg1 vg1 a1n 1g
+rdc_ramp ramp vg2 10meg
+iend 0 vg2 {ramp_drop*1e-7}
+rdc_vc vc a1n 10meg
+rdc_vg1 vg1 a1n 10meg
 
 .control
 let worst = 999
@@ -68,10 +68,10 @@ foreach config 1 2 3
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
-  let loop_deg = loop_deg - 360*floor((loop_deg[0] + 180)/360)
   meas ac ugf_hz when loop_db=0 cross=last
   meas ac phase_deg find loop_deg at=ugf_hz
-  let margin = 180 + phase_deg
+  * phase at the crossover taken between -270 and +90 degrees
+  let margin = 180 + phase_deg - 360*floor((phase_deg + 270)/360)
   echo "configuration $config"
   print margin
   if margin < worst

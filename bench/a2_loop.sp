@@ -28,10 +28,15 @@ vinject a2g vg2 dc 0 ac 0
 iinject 0 vg2 dc 0 ac 0
 xline ramp far 0 column_line
 
-* dc path across c3 for the integrating configurations only: 1 Gohm puts its pole near 7 Hz
-* with the fast c3, far below the crossover; a tiny current into vg2 sets the output near the ramp's end
-rdc ramp vg2 1g
-iend 0 vg2 {ramp_drop*1e-9}
+* dc path across c3 for the integrating configurations only: 10 Mohm puts its pole near 16 kHz
+* with the fast c3, three decades below the crossover, and keeps every time constant short enough
+* for the operating point to settle; a current into vg2 sets the output near the ramp's end
+rdc ramp vg2 10meg
+iend 0 vg2 {ramp_drop*1e-7}
+
+* a1's loop closes only through capacitors, so it gets the same dc paths as in the a1 loop bench
+rdc_vc vc a1n 10meg
+rdc_vg1 vg1 a1n 10meg
 
 .control
 let worst = 999
@@ -109,10 +114,10 @@ foreach config 1 2 3 4 5 6 7
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
-  let loop_deg = loop_deg - 360*floor((loop_deg[0] + 180)/360)
   meas ac ugf_hz when loop_db=0 cross=last
   meas ac phase_deg find loop_deg at=ugf_hz
-  let margin = 180 + phase_deg
+  * phase at the crossover taken between -270 and +90 degrees
+  let margin = 180 + phase_deg - 360*floor((phase_deg + 270)/360)
   echo "configuration $config"
   print margin
   if margin < worst
