@@ -13,7 +13,7 @@ xbias ibias a2_ib a1_ib vcmi vcas vdda vssa bias
 * ramp integrator
 xa2 vrefh a2g ramp a2_ib vdda vssa a2
 xslope vc vcas vg2 ramp steer steer_b vdda slope_source
-xrst vg2 ramp rst_b vdda switch_wide
+xrst vg2 ramp rst rst_b vdda switch_pmos
 xrange_slow vg2 cs slow_b vdda switch_wide
 xrange_fast cs ramp slow_b slow vdda vssa switch_tgate
 

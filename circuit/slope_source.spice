@@ -11,9 +11,10 @@ xmcas d2 vcas d1 d1 sg13_hv_pmos w=8u l=1u
 * wide so that it needs little headroom at vg2 = 2.45 V and vdda = 3.0 V
 
 * steering pair
-xmramp vg2 steer d2 vdda sg13_hv_pmos w=2u l=0.4u
-xmhold ramp steer_b d2 vdda sg13_hv_pmos w=2u l=0.4u
-* minimum length and modest width keep the charge that each edge puts on vg2 small
+xmramp vg2 steer d2 vdda sg13_hv_pmos w=0.6u l=0.4u
+xmhold ramp steer_b d2 vdda sg13_hv_pmos w=0.6u l=0.4u
+* near minimum size: they carry under 1 uA, and the charge each edge leaves on vg2 reaches the
+* fast ramp 24 times more than the slow one
 
 * wire estimates
 cw_d1 d1 vdda 5f

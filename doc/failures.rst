@@ -32,3 +32,13 @@ Loop benches ran every configuration as the first one
 -----------------------------------------------------
 
 ngspice's alterparam takes one assignment. Lines that gave several left all but the first parameter unchanged, so two configurations of the A1 loop bench reported the same margin. Each parameter now has its own alterparam line.
+
+First period after a range change off by 21 mV
+----------------------------------------------
+
+In the sequence bench at typical, the first slow period ended 21 mV high and the first fast period after the return 20 mV low, while every other period was within 1.4 mV. The reset switch across C3 was a 12/0.4 um PMOS, whose channel and overlap charge, about 20 fC, landed on vg2 when it opened. That charge moves the fast ramp 24 times as much as the slow one, so the loop's trim for one range was wrong for the other. The reset switch is now the 2/0.4 um switch with half-size dummies, and the steering pair is 0.6/0.4 um. A short run with one slow period then gave 2.9 mV and -1.6 mV for the two periods after the changes.
+
+Slow-range INL of 2.6 LSB from the held tail of the window
+----------------------------------------------------------
+
+The slow bench at typical gave an INL of 2.58 LSB, growing linearly with the code and returning to zero at the last one. CNT_EN fell half a clock after the steering edge in both ranges, so the last three of 4096 codes saw the held ramp, and the endpoint line through the last code was tilted. The ramp falls only 0.9 mV in that half clock in the slow range, so CNT_EN now falls at the steering edge there and stays half a clock late in the fast range, where the 2 to 98 % window leaves the tail out.

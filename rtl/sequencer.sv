@@ -136,7 +136,10 @@ module sequencer (
                        && next_count >= next_steer + 10'd4 && next_count <= next_period - 10'd3);
 
             rst_pos      <= next_count >= next_steer + 10'd3;
-            cnt_en_pos   <= next_count >= next_window_start && next_count <= next_steer;
+            // The slow window closes at the steering edge itself: half a clock of held ramp inside it
+            // would bend the endpoint fit by more than 2 LSB, while the far end lags by under 0.5 mV.
+            cnt_en_pos   <= next_count >= next_window_start
+                            && (next_range ? next_count < next_steer : next_count <= next_steer);
             steer_pos    <= next_count >= next_steer && next_count <= next_period - 10'd2;
             samp_top_pos <= !(next_count == next_steer + 10'd1 || next_count == next_steer + 10'd2);
             xfer_pos     <= next_count == next_steer + 10'd1 || next_count == next_steer + 10'd2;
