@@ -42,3 +42,13 @@ Slow-range INL of 2.6 LSB from the held tail of the window
 ----------------------------------------------------------
 
 The slow bench at typical gave an INL of 2.58 LSB, growing linearly with the code and returning to zero at the last one. CNT_EN fell half a clock after the steering edge in both ranges, so the last three of 4096 codes saw the held ramp, and the endpoint line through the last code was tilted. The ramp falls only 0.9 mV in that half clock in the slow range, so CNT_EN now falls at the steering edge there and stays half a clock late in the fast range, where the 2 to 98 % window leaves the tail out.
+
+Slow bench at the fast corner voided by the co-simulation
+---------------------------------------------------------
+
+One of 48 runs of the first whole sign-off run, the slow bench at ff_hot, printed "time reversal in Icarus Shim VPI" three times. Its figures were normal (2.28 mV end point, read by hand from its raw file), but an error line voids a run. ngspice had stepped back by about 90 ps after an event that Icarus had already passed, and the shim reports any step back longer than one tick of the Verilog precision, which was 1 ps. The sequencer's precision is now 1 ns, coarser than any such step back, and it has no delay finer than that.
+
+Reset level 4 mV below VREF_H
+-----------------------------
+
+After the reset switch was made smaller, the far end sat 3.6 to 4.5 mV below VREF_H when counting started (start_mv of the fast bench at the three corners), against 0.35 mV before. The slope current is turned back into vg2 1.5 clocks before the reset switch opens and flows through it, so RAMP sits one slope current times the switch's resistance below vg2. This is inside the 6 mV that the project holds it to, and is left as it is for now.

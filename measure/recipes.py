@@ -157,7 +157,8 @@ def slow(args):
 
     report = Report()
     errors = endpoint_errors_mv(run.time, far, refl, run.windows)
-    report.add("endpoint_mv", lambda: worst(pick(errors, [count - 1, count])))
+    # the first slow period follows the range change and its auto-zero, so it counts too
+    report.add("endpoint_mv", lambda: worst(pick(errors, [args.fast_periods + 1, count - 1, count])))
     add_loop_gains(report, run, end_points(run.time, far, run.windows), parts[1:], refh, refl,
                    args.span_step_mv)
     add_inl(report, "inl_lsb", run, far, count, args.codes, args.low, args.high)

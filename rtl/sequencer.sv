@@ -1,4 +1,7 @@
-`timescale 1ns/1ps
+`timescale 1ns/1ns
+// d_cosim's Icarus shim reports an error whenever ngspice steps back by more than one precision
+// tick, and ngspice does step back by up to a fraction of a nanosecond after some events, so the
+// precision is one nanosecond. The logic has no delay finer than that.
 
 module sequencer (
     input  logic clk,

@@ -131,9 +131,9 @@ def test_fast_rising_ramp(tmp_path, capsys):
     assert "falling ramp is expected" in messages
 
 
-def slow_periods():
+def slow_periods(first_slow=1.0):
     fast = [synthetic.period(2.0, 0.9, 0.901, lead=200e-9, **FAST) for _ in range(10)]
-    before = [synthetic.period(2.0, 0.9, 0.9 + error / 1e3, lead=100e-9, **SLOW) for error in (1.0, 0.5)]
+    before = [synthetic.period(2.0, 0.9, 0.9 + error / 1e3, lead=100e-9, **SLOW) for error in (first_slow, 0.5)]
     after = [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, lead=100e-9, **SLOW)
              for error in (200.5, 20.5, 2.5, 0.7, -1.3, 0.9)]
     after[-1]["bow"] = 1.5
@@ -156,6 +156,14 @@ def test_slow(tmp_path, capsys):
 
     drops = [item["refh"] - item["end"] for item in periods[10:]]
     assert values(figures, "start_mv")[0] == pytest.approx(max(drops) * 0.1 / 12.1 * 1e3, abs=1e-4)
+
+
+@pytest.mark.parametrize("first_slow", [-4.2, 4.2])
+def test_slow_counts_the_first_slow_period(tmp_path, capsys, first_slow):
+    path = save(tmp_path, slow_periods(first_slow))
+    code, figures, messages = run(capsys, "slow", path)
+    assert code == 0, messages
+    assert values(figures, "endpoint_mv") == [4.2]
 
 
 def test_slow_layout_mismatch(tmp_path, capsys):

@@ -1,0 +1,97 @@
+# orrery-slope
+
+orrery-slope is the column ramp generator of a 12-bit single-slope readout for a flat-panel X-ray detector, on IHP SG13G2 with sg13_hv devices at 3.0 to 3.6 V and 0 to 70 C. The ramp falls from VREF_H to VREF_L, both taken from dark and bright dummy pixels that drift with dose and temperature. A discrete adaptive loop corrects the slope once per period and holds the ramp's end point within 6 mV of VREF_L without trim, in a slow 12-bit range (40 us period) and a fast 10-bit range (2 us period).
+
+## How it works
+
+A2 with C3 is a Miller integrator whose virtual ground vg2 sits at VREF_H. During the ramp a degenerated PMOS slope source drives a constant current into vg2, so the ramp falls at I/C3. At the steering edge the current is turned into RAMP, where A2 sinks it, and the ramp holds its end voltage. Cf, which sampled VREF_L against VCMI during the ramp, is then switched between the held ramp and vg1, the summing node of A1. A1 with C2 integrates the charge Cf (VREF_L - V_end) onto VC, the gate of the slope source, so a ramp that ended high makes the next one steeper. The per-period loop gain is g = (Cf/C2) K with K = (gm/I)(VREF_H - VREF_L), near 7 here, and C2 is sized for g = 1.0 at typical.
+
+The slope current is the same in both ranges. The ramp lasts 30 clocks with C3 = 1 pF or 720 clocks with C3 = 24 pF, so a range change needs no re-convergence. A1 is auto-zeroed on C1 at power-up, after each range change and in every 64th reset, and drives VC through every other phase, so no switch opens on VC in ordinary periods. VCMI, A1's reference input, is a replica of the slope source at 184 times its current (about 1.2 kOhm), so VC starts near the nominal slope after the preset.
+
+```
+VREFH ─────────────────────────────┐
+                                   (+)
+VDDA ─ slope source ─ steer ─ vg2 ─(-) A2 ─── RAMP ─ column line ─ comparators
+       gate = VC        │          │        │
+                  to RAMP in hold  ├─ C3 ───┤  (2 or 48 units of 0.5 pF)
+                                   └─ RST ──┘
+VREFL ─ Cf ─ (on VREFL during the ramp, on RAMP in hold)
+             └─ VCMI during the ramp, vg1 in hold
+                vg1 ─ C1 ─ (-) A1 ── VC   (C2 from vg1 to VC)
+                       VCMI (+)
+IBIAS ─ bias mirrors ─ A1 and A2 bias, VCMI replica, slope cascode gate
+CLK, RST_N, RANGE ─ sequencer (1.2 V) ─ level shifters (3.3 V) ─ switch phases; CNT_EN out
+```
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| VDDA, VSSA | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDDD, VSSD | supply | 1.08 to 1.32 V | logic supply and ground |
+| IBIAS | input | VDDA | 10 uA pushed into a diode-connected NMOS |
+| VREFH, VREFL | input | VDDA | dark and bright references, 2.0 to 2.45 V and 0.9 to 1.15 V, span 1.0 to 1.45 V |
+| CLK | input | VDDD | 20 MHz clock |
+| RST_N | input | VDDD | asynchronous reset, active low; presets the integrator and auto-zeroes A1 |
+| RANGE | input | VDDD | 1 slow (12 bits), 0 fast (10 bits); taken at the next reset |
+| RAMP | output | VDDA | ramp to the column comparators |
+| CNT_EN | output | VDDD | count window for the column counters |
+
+CNT_EN rises when the reset switch opens in the fast range and one clock later in the slow range. It falls half a clock after the steering edge in the fast range and at the steering edge in the slow range. The end point is the far-end ramp at the falling edge of CNT_EN.
+
+## Results
+
+Every figure below comes from one `signoff run signoff/ramp.toml` of the schematic netlists (transistors, kit passives, estimated wire loads, sequencer in d_cosim), with the bench and corner named in each row. None comes from an extracted layout yet, which the specification requires for the end point and INL rows, so those rows are still open (see signoff/pending).
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| End point error, fast | 6 mV | 1.09 | 0.92 | 1.41 | fast |
+| End point error, slow | 6 mV | 1.89 | 1.58 | SLOW_FF_ENDPOINT | slow |
+| End point error, mismatch (30 samples) | 6 mV | 1.22 (worst) | | | mismatch |
+| Whole generator through both ranges | 6 mV | 2.48 | | | sequence |
+| Recovery after a step, fast | 6 periods | 2 | 3 | 3 | fast |
+| Recovery from power-up, fast | 12 periods | 2 | 3 | 3 | fast |
+| Recovery after a step, slow | 6 periods | 2 | | | slow_steps |
+| Recovery from power-up, slow | 12 periods | 2 | | | slow_powerup |
+| Loop gain g, fast | 0.5 to 1.5 | 0.994 | 0.913 | 1.054 | fast |
+| Loop gain g, slow | 0.5 to 1.5 | 0.995 | 0.917 | SLOW_FF_GAIN | slow |
+| INL, fast, 10 bits, 2 to 98 % | 1.0 LSB | 0.37 | 0.31 | 0.48 | fast |
+| INL, slow, 12 bits | 2.0 LSB (1.0 stretch) | 0.009 | 0.006 | SLOW_FF_INL | slow |
+| Phase margin, A2 | 50 deg | 78.4 | 78.9 | 77.7 | a2_loop |
+| Phase margin, A1 | 55 deg | 71.4 | 71.3 | 72.8 | a1_loop |
+| Supply current at 3.3 V, fast range | 1.8 mA | 1.06 | | | fast |
+| Ramp noise, slow, estimate from .noise (stretch) | 0.15 mV | 0.19 | 0.17 | 0.21 | noise |
+| Ramp below VREF_H when counting starts, fast (project row) | 6 mV | 3.99 | 4.47 | 3.61 | fast |
+| Ramp below VREF_H when counting starts, slow (project row) | 6 mV | 3.69 | 4.28 | SLOW_FF_START | slow |
+
+The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The ramp noise misses its stretch limit; the slope source and its degeneration give most of it. The model rows, the sequencer's bench, reset test and flow, the drawn core and the planted faults are not built yet.
+
+![fast bench at tt](doc/fast_tt.png)
+
+## Commands
+
+The main job builds the sequencer and runs the fast bench at typical, then plots it to doc/fast_tt.png:
+
+    make fast
+
+The tests run the measurement tests and every sign-off configuration whole, then print signoff/pending:
+
+    make test
+
+`.ci/run` installs the Python packages and calls `make test`.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (the sequencer runs inside ngspice through d_cosim), the IHP SG13G2 kit under PDK_ROOT, and Python 3.11 with numpy, scipy, pytest and matplotlib.
+
+## Files
+
+| Folder | Content |
+|---|---|
+| circuit/ | one block a file (a1, a2, slope_source, bias, level_shifter, switch_pmos, switch_tgate, switch_wide, cap_array), then core.spice and orrery_slope.spice |
+| rtl/ | sequencer.sv |
+| bench/ | ngspice decks of the whole generator and the loop and noise benches; bench/blocks has block decks |
+| measure/ | raw-file reader, end points, recovery counts, loop gain, INL, supply current, noise and plots |
+| signoff/ | the sign-off configuration, the locked limits (copies) and the pending list |
+| doc/ | design review, design failures, plots |
+| tests/ | pytest; inputs written here are in tests/cases |
