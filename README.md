@@ -41,12 +41,12 @@ CNT_EN rises when the reset switch opens in the fast range and one clock later i
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ramp.toml` of the schematic netlists (transistors, kit passives, estimated wire loads, sequencer in d_cosim), with the bench and corner named in each row. None comes from an extracted layout yet, which the specification requires for the end point and INL rows, so those rows are still open (see signoff/pending).
+Every figure below comes from one `signoff run signoff/ramp.toml` of the schematic netlists (transistors, kit passives, estimated wire loads, sequencer in d_cosim), with the bench and corner named in each row. The slow bench at ff_hot is the exception: that run was voided by a co-simulation error (doc/failures.rst), and its figures come from `signoff sim signoff/ramp.toml slow --corner ff_hot` after the fix. None comes from an extracted layout yet, which the specification requires for the end point and INL rows, so those rows are still open (see signoff/pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | End point error, fast | 6 mV | 1.09 | 0.92 | 1.41 | fast |
-| End point error, slow | 6 mV | 1.89 | 1.58 | SLOW_FF_ENDPOINT | slow |
+| End point error, slow | 6 mV | 1.89 | 1.58 | 2.29 | slow |
 | End point error, mismatch (30 samples) | 6 mV | 1.22 (worst) | | | mismatch |
 | Whole generator through both ranges | 6 mV | 2.48 | | | sequence |
 | Recovery after a step, fast | 6 periods | 2 | 3 | 3 | fast |
@@ -54,15 +54,15 @@ Every figure below comes from one `signoff run signoff/ramp.toml` of the schemat
 | Recovery after a step, slow | 6 periods | 2 | | | slow_steps |
 | Recovery from power-up, slow | 12 periods | 2 | | | slow_powerup |
 | Loop gain g, fast | 0.5 to 1.5 | 0.994 | 0.913 | 1.054 | fast |
-| Loop gain g, slow | 0.5 to 1.5 | 0.995 | 0.917 | SLOW_FF_GAIN | slow |
+| Loop gain g, slow | 0.5 to 1.5 | 0.995 | 0.917 | 1.054 | slow |
 | INL, fast, 10 bits, 2 to 98 % | 1.0 LSB | 0.37 | 0.31 | 0.48 | fast |
-| INL, slow, 12 bits | 2.0 LSB (1.0 stretch) | 0.009 | 0.006 | SLOW_FF_INL | slow |
+| INL, slow, 12 bits | 2.0 LSB (1.0 stretch) | 0.009 | 0.006 | 0.006 | slow |
 | Phase margin, A2 | 50 deg | 78.4 | 78.9 | 77.7 | a2_loop |
 | Phase margin, A1 | 55 deg | 71.4 | 71.3 | 72.8 | a1_loop |
 | Supply current at 3.3 V, fast range | 1.8 mA | 1.06 | | | fast |
 | Ramp noise, slow, estimate from .noise (stretch) | 0.15 mV | 0.19 | 0.17 | 0.21 | noise |
 | Ramp below VREF_H when counting starts, fast (project row) | 6 mV | 3.99 | 4.47 | 3.61 | fast |
-| Ramp below VREF_H when counting starts, slow (project row) | 6 mV | 3.69 | 4.28 | SLOW_FF_START | slow |
+| Ramp below VREF_H when counting starts, slow (project row) | 6 mV | 3.69 | 4.28 | 3.19 | slow |
 
 The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The ramp noise misses its stretch limit; the slope source and its degeneration give most of it. The model rows, the sequencer's bench, reset test and flow, the drawn core and the planted faults are not built yet.
 
