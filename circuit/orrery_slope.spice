@@ -1,10 +1,9 @@
 .subckt orrery_slope VDDA VSSA VDDD VSSD IBIAS VREFH VREFL CLK RST_N RANGE RAMP CNT_EN
 
 * logic inputs
-* The pins go straight into the bridge. A kit buffer on CLK is evaluated at every clock edge and
-* more than doubled the run time of every bench, while the logic behind it is event-driven anyway.
-* The two thresholds are equal, so the bridge never passes an unknown state.
-* Verilog would take 0 to x and x to 1 as two separate clock edges.
+* the pins go straight into the bridge, because a kit buffer on clk is evaluated at every clock
+* edge and more than doubled the run time of every bench. the two thresholds are equal, so the
+* bridge never passes an unknown state, which verilog would take as two clock edges
 ainputs [CLK RST_N RANGE] [clk_d rst_n_d range_d] logic_in
 .model logic_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=0.1n fall_delay=0.1n
 
