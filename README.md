@@ -2,11 +2,7 @@
 
 orrery-slope is the column ramp generator of a 12-bit single-slope readout for a flat-panel X-ray detector, on IHP SG13G2 with sg13_hv devices at 3.0 to 3.6 V and 0 to 70 C. The ramp falls from VREF_H to VREF_L, both taken from dark and bright dummy pixels that drift with dose and temperature. A discrete adaptive loop corrects the slope once per period and holds the ramp's end point within 6 mV of VREF_L without trim, in a slow 12-bit range (40 us period) and a fast 10-bit range (2 us period).
 
-## How it works
-
-A2 with C3 is a Miller integrator whose virtual ground vg2 sits at VREF_H. During the ramp a degenerated PMOS slope source drives a constant current into vg2, so the ramp falls at I/C3. At the steering edge the current is turned into RAMP, where A2 sinks it, and the ramp holds its end voltage. Cf, which sampled VREF_L against VCMI during the ramp, is then switched between the held ramp and vg1, the summing node of A1. A1 with C2 integrates the charge Cf (VREF_L - V_end) onto VC, the gate of the slope source, so a ramp that ended high makes the next one steeper. The per-period loop gain is g = (Cf/C2) K with K = (gm/I)(VREF_H - VREF_L). K is 6.6 at a 1.3 V span (bench/blocks/slope_source.sp at typical), and C2 is sized for g = 1.0 at typical.
-
-The slope current is the same in both ranges. The ramp lasts 30 clocks with C3 = 1 pF or 720 clocks with C3 = 24 pF, so a range change needs no re-convergence. A1 is auto-zeroed on C1 at power-up, after each range change and in every 64th reset, and drives VC through every other phase, so no switch opens on VC in ordinary periods. VCMI, A1's reference input, is a replica of the slope source at 184 times its current, 1.21 kOhm at 1 MHz (bench/blocks/bias.sp at typical), so VC starts near the nominal slope after the preset.
+## Block diagram
 
 ```
 VREFH ─────────────────────────────┐
@@ -22,22 +18,6 @@ VREFL ─ Cf ─ (on VREFL during the ramp, on RAMP in hold)
 IBIAS ─ bias mirrors ─ A1 and A2 bias, VCMI replica, slope cascode gate
 CLK, RST_N, RANGE ─ sequencer (1.2 V) ─ level shifters (3.3 V) ─ switch phases; CNT_EN out
 ```
-
-## Ports
-
-| Port | Direction | Domain | Description |
-|---|---|---|---|
-| VDDA, VSSA | supply | 3.0 to 3.6 V | analog supply and ground |
-| VDDD, VSSD | supply | 1.08 to 1.32 V | logic supply and ground |
-| IBIAS | input | VDDA | 10 uA pushed into a diode-connected NMOS |
-| VREFH, VREFL | input | VDDA | dark and bright references, 2.0 to 2.45 V and 0.9 to 1.15 V, span 1.0 to 1.45 V |
-| CLK | input | VDDD | 20 MHz clock |
-| RST_N | input | VDDD | asynchronous reset, active low; presets the integrator and auto-zeroes A1 |
-| RANGE | input | VDDD | 1 slow (12 bits), 0 fast (10 bits); taken at the next reset |
-| RAMP | output | VDDA | ramp to the column comparators |
-| CNT_EN | output | VDDD | count window for the column counters |
-
-CNT_EN rises when the reset switch opens in the fast range and one clock later in the slow range. It falls half a clock after the steering edge in the fast range and at the steering edge in the slow range. The end point is the far-end ramp at the falling edge of CNT_EN.
 
 ## Results
 
@@ -67,6 +47,28 @@ Every figure below comes from one `signoff run signoff/ramp.toml` of the schemat
 The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The ramp noise misses its stretch limit; the slope source and its degeneration give most of it. The model rows, the sequencer's bench, reset test and flow, the drawn core and the planted faults are not built yet.
 
 ![fast bench at tt](doc/fast_tt.png)
+
+## How it works
+
+A2 with C3 is a Miller integrator whose virtual ground vg2 sits at VREF_H. During the ramp a degenerated PMOS slope source drives a constant current into vg2, so the ramp falls at I/C3. At the steering edge the current is turned into RAMP, where A2 sinks it, and the ramp holds its end voltage. Cf, which sampled VREF_L against VCMI during the ramp, is then switched between the held ramp and vg1, the summing node of A1. A1 with C2 integrates the charge Cf (VREF_L - V_end) onto VC, the gate of the slope source, so a ramp that ended high makes the next one steeper. The per-period loop gain is g = (Cf/C2) K with K = (gm/I)(VREF_H - VREF_L). K is 6.6 at a 1.3 V span (bench/blocks/slope_source.sp at typical), and C2 is sized for g = 1.0 at typical.
+
+The slope current is the same in both ranges. The ramp lasts 30 clocks with C3 = 1 pF or 720 clocks with C3 = 24 pF, so a range change needs no re-convergence. A1 is auto-zeroed on C1 at power-up, after each range change and in every 64th reset, and drives VC through every other phase, so no switch opens on VC in ordinary periods. VCMI, A1's reference input, is a replica of the slope source at 184 times its current, 1.21 kOhm at 1 MHz (bench/blocks/bias.sp at typical), so VC starts near the nominal slope after the preset.
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| VDDA, VSSA | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDDD, VSSD | supply | 1.08 to 1.32 V | logic supply and ground |
+| IBIAS | input | VDDA | 10 uA pushed into a diode-connected NMOS |
+| VREFH, VREFL | input | VDDA | dark and bright references, 2.0 to 2.45 V and 0.9 to 1.15 V, span 1.0 to 1.45 V |
+| CLK | input | VDDD | 20 MHz clock |
+| RST_N | input | VDDD | asynchronous reset, active low; presets the integrator and auto-zeroes A1 |
+| RANGE | input | VDDD | 1 slow (12 bits), 0 fast (10 bits); taken at the next reset |
+| RAMP | output | VDDA | ramp to the column comparators |
+| CNT_EN | output | VDDD | count window for the column counters |
+
+CNT_EN rises when the reset switch opens in the fast range and one clock later in the slow range. It falls half a clock after the steering edge in the fast range and at the steering edge in the slow range. The end point is the far-end ramp at the falling edge of CNT_EN.
 
 ## Commands
 
