@@ -21,14 +21,14 @@ CLK, RST_N, RANGE ─ sequencer (1.2 V) ─ level shifters (3.3 V) ─ switch ph
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ramp.toml` of the schematic netlists (transistors, kit passives, estimated wire loads, sequencer in d_cosim), with the bench and corner named in each row. The slow bench at ff_hot is the exception: that run was voided by a co-simulation error (doc/failures.rst), and its figures come from `signoff sim signoff/ramp.toml slow --corner ff_hot` after the fix. None comes from an extracted layout yet, which the specification requires for the end point and INL rows, so those rows are still open (see signoff/pending).
+Every figure below comes from one `signoff run signoff/ramp.toml` of the schematic netlists (transistors, kit passives, estimated wire loads, sequencer in d_cosim), made by the CI script on a clean clone, with the bench and corner named in each row. None comes from an extracted layout yet, which the specification requires for the end point and INL rows, so that requirement is still open (see signoff/pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| End point error, fast | 6 mV | 1.09 | 0.92 | 1.41 | fast |
-| End point error, slow | 6 mV | 1.89 | 1.58 | 2.29 | slow |
-| End point error, mismatch (30 samples) | 6 mV | 1.22 (worst) | | | mismatch |
-| Whole generator through both ranges | 6 mV | 2.48 | | | sequence |
+| End point error, fast | 6 mV | 1.26 | 1.05 | 1.58 | fast |
+| End point error, slow | 6 mV | 1.89 | 1.57 | 2.29 | slow |
+| End point error, mismatch (30 samples) | 6 mV | 1.39 (worst) | | | mismatch |
+| Whole generator through both ranges | 6 mV | 2.30 | | | sequence |
 | Recovery after a step, fast | 6 periods | 2 | 3 | 3 | fast |
 | Recovery from power-up, fast | 12 periods | 2 | 3 | 3 | fast |
 | Recovery after a step, slow | 6 periods | 2 | | | slow_steps |
@@ -44,9 +44,11 @@ Every figure below comes from one `signoff run signoff/ramp.toml` of the schemat
 | Ramp below VREF_H when counting starts, fast (project row) | 6 mV | 3.99 | 4.47 | 3.61 | fast |
 | Ramp below VREF_H when counting starts, slow (project row) | 6 mV | 3.69 | 4.28 | 3.19 | slow |
 
-The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The ramp noise misses its stretch limit; the slope source and its degeneration give most of it. The model rows, the sequencer's bench, reset test and flow, the drawn core and the planted faults are not built yet.
+The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The ramp noise misses its stretch limit. Most of it is the continuous term from .noise (0.18 mV at tt), which holds the slope source, the amplifiers and the bias together; the sampled kT/C terms add 0.05 mV. The model rows, the sequencer's bench, reset test and flow, the drawn core and the planted faults are not built yet.
 
 ![fast bench at tt](doc/fast_tt.png)
+
+![slow-range INL at tt](doc/inl_slow_tt.png)
 
 ## How it works
 
