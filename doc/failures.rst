@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. They are in the order in which they were met.
+Each entry gives what failed, its cause and the fix. They are in the order in which they were met. Every run named here simulated the schematic netlists.
 
 End point 311 mV high without the power-up auto-zero
 ----------------------------------------------------
@@ -36,7 +36,7 @@ ngspice's alterparam takes one assignment. Lines that gave several left all but 
 First period after a range change off by 21 mV
 ----------------------------------------------
 
-In the sequence bench at typical, the first slow period ended 21 mV high and the first fast period after the return 20 mV low, while every other period was within 1.4 mV. The reset switch across C3 was a 12/0.4 um PMOS, whose channel and overlap charge, about 20 fC, landed on vg2 when it opened. That charge moves the fast ramp 24 times as much as the slow one, so the loop's trim for one range was wrong for the other. The reset switch is now the 2/0.4 um switch with half-size dummies, and the steering pair is 0.6/0.4 um. A short run with one slow period then gave 2.9 mV and -1.6 mV for the two periods after the changes.
+In the sequence bench at typical, the first slow period ended 21 mV high and the first fast period after the return 20 mV low, while every other period was within 1.4 mV. The reset switch across C3 was a 12/0.4 um PMOS, whose channel and overlap charge, about 20 fC, landed on vg2 when it opened. That charge moves the fast ramp 24 times as much as the slow one, so the loop's trim for one range was wrong for the other. The reset switch is now the 2/0.4 um switch with half-size dummies, and the steering pair is 0.6/0.4 um. A scratch copy of the sequence bench, cut to four fast periods, one slow and two fast at typical and not kept, then gave 2.9 mV and -1.6 mV for the two periods after the changes. The whole sequence bench later gave 2.30 mV at worst (function_tt of the clean-clone CI run).
 
 Slow-range INL of 2.6 LSB from the held tail of the window
 ----------------------------------------------------------
