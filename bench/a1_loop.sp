@@ -1,4 +1,4 @@
-a1 loop gain, broken at its inverting input gate with the real load
+a1 loop gain, broken at its output pin with the real load
 .include cells.spice
 .include line.spice
 .param vdd=3.3

@@ -7,4 +7,5 @@
 .include ../circuit/switch_tgate.spice
 .include ../circuit/switch_wide.spice
 .include ../circuit/cap_array.spice
+.include ../circuit/ramp_core.spice
 .include ../circuit/core.spice

@@ -24,14 +24,17 @@ xline ramp far 0 column_line
 * operating point of the integrating configuration: 10 Mohm across c3 and a sink at vg2 that
 * takes the slope current at dc only (its control is filtered at 1e-9 Hz), so the ramp
 * rests mid-swing while the slope current still flows into vg2 in the noise analysis
-rdc ramp vg2 10meg
-rfilter ramp held 1g
+rdc ramp vg2 10meg noisy=0
+rfilter ramp held 1g noisy=0
 cfilter held 0 1
 gsink vg2 0 value={1m*(1.65 - v(held))}
 
 * vc and vg1 take their dc level from 1 Gohm, as in the a1 loop bench
-rdc_vc vc a1n 1g
-rdc_vg1 vg1 a1n 1g
+rdc_vc vc a1n 1g noisy=0
+rdc_vg1 vg1 a1n 1g noisy=0
+
+* these resistors exist only to give the bench an operating point, and the circuit has no such
+* paths, so they are silent. noisy, the two 1 Gohm paths added 78 uV at typical
 
 .control
 op

@@ -6,12 +6,12 @@ xntail tail ib vssa vssa sg13_hv_nmos w=40u l=2u ng=2 $ 8x, 80 uA tail sets slew
 xnsink out ib vssa vssa sg13_hv_nmos w=120u l=2u ng=4 $ 24x, 240 uA output sink
 
 * input pair
-xin1 d1 inn tail vssa sg13_hv_nmos w=104u l=2u ng=4 $ gm/id near 12, l=2u for first-stage gain
-xin2 o1 inp tail vssa sg13_hv_nmos w=104u l=2u ng=4 $ matched to xin1
+xin1 d1 inn tail vssa sg13_hv_nmos w=156u l=2u ng=6 $ gm/id near 14, l=2u for first-stage gain, wide for 1/f noise in drive
+xin2 o1 inp tail vssa sg13_hv_nmos w=156u l=2u ng=6 $ matched to xin1
 
 * mirror load
-xl1 d1 d1 vdda vdda sg13_hv_pmos w=50u l=1u ng=2 $ same density as xdrv, so no systematic offset
-xl2 o1 d1 vdda vdda sg13_hv_pmos w=50u l=1u ng=2 $ matched to xl1
+xl1 d1 d1 vdda vdda sg13_hv_pmos w=50u l=2u ng=2 $ l=2u for 1/f noise in drive. the 0.6 mV offset this leaves against xdrv is auto-zeroed
+xl2 o1 d1 vdda vdda sg13_hv_pmos w=50u l=2u ng=2 $ matched to xl1
 
 * second stage
 xdrv out o1 vdda vdda sg13_hv_pmos w=300u l=1u ng=8 $ 6x load width, vdsat under 0.2 V so out reaches vdda - 0.2 V

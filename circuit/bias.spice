@@ -1,25 +1,28 @@
 .subckt bias ibias a2_ib a1_ib vcmi vcas vdda vssa
 
 * reference diode
-xmref ibias ibias vssa vssa sg13_hv_nmos w=4u l=2u
-* long for mirror accuracy; vgs near 0.9 V at 10 uA
+xmref ibias ibias vssa vssa sg13_hv_nmos w=10u l=20u
+* large and in strong inversion (vgs near 1.2 V) for low 1/f noise, which xmn_rep carries into vcmi
+* and a1 onto the slope source's gate. every nmos on ibias has l=20u so the mirror ratios hold
 
 * pmos mirror for the amplifier bias currents
-xmn1 pgate ibias vssa vssa sg13_hv_nmos w=4u l=2u
+xmn1 pgate ibias vssa vssa sg13_hv_nmos w=10u l=20u
 xmpd pgate pgate vdda vdda sg13_hv_pmos w=8u l=2u
-xmp_a2 a2_ib pgate vdda vdda sg13_hv_pmos w=8u l=2u
+xmp_a2 a2_ib pgate vdda vdda sg13_hv_pmos w=16u l=2u
+* 20 uA into a2's bias diode, so a2 runs at twice its first current. the drawn core's wiring
+* slowed the ramp's start, which cost up to 1.03 LSB of fast inl at ff_hot at 10 uA
 xmp_a1 a1_ib pgate vdda vdda sg13_hv_pmos w=8u l=2u
-* 10 uA each into the amplifiers' own bias diodes
+* 10 uA into a1's bias diode
 
 * slope cascode gate
-xmn_cas vcas ibias vssa vssa sg13_hv_nmos w=4u l=2u
+xmn_cas vcas ibias vssa vssa sg13_hv_nmos w=10u l=20u
 xrcas vdda srccas vdda rppd w=0.5u l=16.7u
 * same drop as the slope source's degeneration at 11.5 times its current
 xmcas vcas vcas srccas srccas sg13_hv_pmos w=16u l=2.5u
 * vsg exceeds the slope source's by about 0.3 V, which leaves that much across ms
 
 * vcmi replica of the slope source at 184 times its current
-xmn_rep vcmi ibias vssa vssa sg13_hv_nmos w=64u l=2u ng=16
+xmn_rep vcmi ibias vssa vssa sg13_hv_nmos w=160u l=20u ng=16
 * 160 uA, so vcmi is near 1.2 kohm and settles cf's return charge within the reset
 xrrep vdda srcrep vdda rppd w=5u l=10.4u
 * 100 kohm over 184 with the same sheet

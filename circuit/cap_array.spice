@@ -95,11 +95,4 @@ xc1_4 a1n vg1 cap_cmim w=18.2u l=18.2u
 xc1_5 a1n vg1 cap_cmim w=18.2u l=18.2u
 xc1_6 a1n vg1 cap_cmim w=18.2u l=18.2u
 xc1_7 a1n vg1 cap_cmim w=18.2u l=18.2u
-
-* bottom plate to substrate, about 3 fF a unit
-cp_ramp ramp vssa 144f
-cp_cfa cfa vssa 12f
-cp_vc vc vssa 78f
-cp_vg1 vg1 vssa 24f
-
 .ends cap_array

@@ -16,7 +16,4 @@ xmhold ramp steer_b d2 vdda sg13_hv_pmos w=0.6u l=0.4u
 * near minimum size: they carry under 1 uA, and the charge each edge leaves on vg2 reaches the
 * fast ramp 24 times more than the slow one
 
-* wire estimates
-cw_d1 d1 vdda 5f
-cw_d2 d2 vdda 8f
 .ends slope_source

@@ -51,4 +51,24 @@ One of 48 runs of the first whole sign-off run, the slow bench at ff_hot, printe
 Reset level 4 mV below VREF_H
 -----------------------------
 
-After the reset switch was made smaller, the far end sat 3.6 to 4.5 mV below VREF_H when counting started (start_mv of the fast bench at the three corners), against 0.35 mV before. The slope current is turned back into vg2 1.5 clocks before the reset switch opens and flows through it, so RAMP sits one slope current times the switch's resistance below vg2. This is inside the 6 mV that the project holds it to, and is left as it is for now.
+After the reset switch was made smaller, the far end sat 3.6 to 4.5 mV below VREF_H when counting started (start_mv of the fast bench at the three corners, schematic), against 0.35 mV before. The slope current was turned back into vg2 1.5 clocks before the reset switch opened and flowed through it, so RAMP sat one slope current times the switch's resistance below vg2, and C3 kept that drop when the switch opened. The current now returns to vg2 at the same clock edge that opens the reset switch, so no current crosses the switch while it opens. In the slow range CNT_EN now rises half a clock after that edge instead of one clock, because one clock of slow ramp is already 1.8 mV. The fast bench at typical then gave a start_mv of 0.46 mV (schematic, before the core was drawn).
+
+Early end points scattered by 0.8 mV
+------------------------------------
+
+In the fast bench at typical the end points of periods 2 to 12 scattered by 0.8 mV from period to period (1000.54 to 1001.41 mV, schematic), and from the second period after the first reference step they repeated to within 10 uV. No node of the circuit drifts: the same 2.300/1.000 V references at the end of the run settle to one value. The cause is numerical. The adc_bridge sees a clock edge at the first time point after the threshold is crossed, and in the first periods the time steps around each edge differ from period to period, so the sequencer's edges, and CNT_EN's with them, moved by 0.2 ns (CNT_EN's falling edges of that run sit 26.4 or 26.6 ns after a clock edge up to period 14, then always 26.4 ns). In the fast range 0.2 ns on the two steering edges is about 0.2 mV each. Once the run is periodic the steps, and so the edges, repeat. The scatter stays inside every row, so nothing was changed. A clock with a breakpoint on each side of the bridge's threshold would fix the instant of each edge at the cost of more time points.
+
+Ramp noise above the stretch limit
+----------------------------------
+
+The ramp noise estimate read 0.187 mV at typical against 0.15 mV (noise bench, schematic). A third of its variance was the 1/f noise of the bias's 4/2 um reference diode: the VCMI replica copies the reference current, A1 in drive copies VCMI onto VC, and the slope current carries it. The reference diode and every NMOS on its gate are now 10/20 um at the same ratios, and A1's pair and load are larger. The two 1 GOhm paths that give the bench an operating point at vc and vg1 added another 78 uV and stand for nothing in the circuit, so they are silent now. doc/noise.rst lists the contributors and the figures.
+
+Extracted core three times slower than its schematic
+----------------------------------------------------
+
+Magic writes every finger as its own transistor, so the drawn core came out with 370 transistors where the schematic has 52. The fast bench at typical took 1241 s of processor time on Magic's netlist, against 406 s with the fingers merged and 340 s on the schematic (first drawing of the core, each run alone on one core, other work running beside it). layout/merge_fingers.py merges fingers in parallel into one device with their summed width, junction areas and perimeters and ng set to their count, and keeps every capacitor. The merged netlist is the one signed off, through the cell's extracted key.
+
+RAMP coupled into the integrator's summing node
+-----------------------------------------------
+
+The first drawing of the core ran every capacitor bus of a row side by side at a 1.2 um pitch across the whole array, with C3's units interleaved among the loop capacitors. Its extraction held 130 fF from RAMP to vg1, 45 fF from cs (tied to RAMP in the fast range) to vg1 and 87 fF from a1n to vc. Charge coupled onto vg1 during the ramp is integrated onto C2 and moves VC while the ramp runs. The fast bench at typical on that extraction gave an INL of 14.1 LSB, a settled end point 7.3 mV high and 100.8 mV in the period after the counter auto-zero, against 0.39 LSB and 1.3 mV on the schematic. A vssa line now runs between every two buses and trunks, and C3 sits in rows of its own above the loop capacitors with a row of dummies between, so no C3 bus passes a loop unit. RAMP and cs now couple 0.8 fF to vg1 and 0.9 fF to a1n, and the same bench gives 0.74 LSB, a settled end point 1.8 mV high and 3.5 mV after the auto-zero (fast, tt, extracted).

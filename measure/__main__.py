@@ -38,30 +38,32 @@ def parser():
         sub.add_argument("--span-step-mv", type=float, default=100.0,
                          help="span change that makes a step count for loop gain")
 
-    sub = bench("fast", 40, "fast range with reference steps")
-    sub.add_argument("--steps", type=periods, default=[15, 23, 31], help="periods after which a step lands")
+    sub = bench("fast", 30, "fast range with reference steps")
+    sub.add_argument("--steps", type=periods, default=[12, 18, 24], help="periods after which a step lands")
+    sub.add_argument("--settled", type=periods, default=periods("4-6"),
+                     help="periods after the counter auto-zero, judged with the last three of each segment")
     sub.add_argument("--supply", default="i(vmeas)")
     sub.add_argument("--sign", type=int, choices=(1, -1), required=True,
                      help="supply current is SIGN times the supply vector")
     ramp(sub, 1024, 0.02, 0.98)
 
-    sub = bench("slow", 18, "fast periods, then slow ones with a step")
-    sub.add_argument("--fast-periods", type=int, default=10)
-    sub.add_argument("--steps-slow", type=periods, default=[2], help="slow periods after which a step lands")
+    sub = bench("slow", 10, "fast periods, then slow ones with a step")
+    sub.add_argument("--fast-periods", type=int, default=4)
+    sub.add_argument("--steps-slow", type=periods, default=[1], help="slow periods after which a step lands")
     ramp(sub, 4096, 0.0, 1.0)
 
-    bench("slow_powerup", 13, "slow range from power-up")
+    bench("slow_powerup", 12, "slow range from power-up")
 
-    sub = bench("slow_steps", 21, "fast periods, then slow ones with steps")
-    sub.add_argument("--fast-periods", type=int, default=10)
+    sub = bench("slow_steps", 12, "fast periods, then slow ones with steps")
+    sub.add_argument("--fast-periods", type=int, default=4)
     sub.add_argument("--steps-slow", type=periods, default=[1, 4])
 
-    sub = bench("sequence", 29, "fast, slow and fast again")
-    sub.add_argument("--slow-periods", type=periods, default=periods("16-19"))
-    sub.add_argument("--endpoint-periods", type=periods, default=periods("13-15,16-19,20-29"))
+    sub = bench("sequence", 12, "fast, slow and fast again")
+    sub.add_argument("--slow-periods", type=periods, default=periods("7-8"))
+    sub.add_argument("--endpoint-periods", type=periods, default=periods("4-6,7-8,9-12"))
 
-    sub = bench("mismatch", 15, "fast range, one mismatch sample")
-    sub.add_argument("--endpoint-periods", type=periods, default=periods("13-15"))
+    sub = bench("mismatch", 6, "fast range, one mismatch sample")
+    sub.add_argument("--endpoint-periods", type=periods, default=periods("4-6"))
 
     sub = benches.add_parser("noise", help="ramp noise from the noise1 plot of .noise")
     sub.add_argument("rawfile")

@@ -111,7 +111,7 @@ def parser():
     sub = kind("fast", "far-end ramp of the last two periods and the end point error of every period")
     sub.add_argument("--refh", default="v(refh)")
     sub.add_argument("--refl", default="v(refl)")
-    sub.add_argument("--steps", type=periods, default=[15, 23, 31], help="periods after which a step lands")
+    sub.add_argument("--steps", type=periods, default=[12, 18, 24], help="periods after which a step lands")
     sub.add_argument("--limit-mv", type=float, default=6.0)
 
     sub = kind("inl", "INL of each code of one period")

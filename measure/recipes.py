@@ -131,7 +131,8 @@ def fast(args):
     parts = segments(args.steps, 1, count)
 
     report = Report()
-    report.add("endpoint_mv", lambda: worst(pick(errors, tails(parts, 3))))
+    settled = sorted(set(tails(parts, 3)) | set(args.settled))
+    report.add("endpoint_mv", lambda: worst(pick(errors, settled)))
     report.add_recovery("powerup_periods", errors, *parts[0], args.limit_mv)
     for first, last in parts[1:]:
         report.add_recovery("step_periods", errors, first, last, args.limit_mv)

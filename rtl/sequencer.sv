@@ -16,7 +16,16 @@ module sequencer (
     output logic drive,
     output logic preset,
     output logic slow,
-    output logic cnt_en
+    output logic cnt_en,
+    output logic rst_n_out,
+    output logic steer_n,
+    output logic samp_top_n,
+    output logic samp_bot_n,
+    output logic xfer_n,
+    output logic az_n,
+    output logic drive_n,
+    output logic preset_n,
+    output logic slow_n
 );
 
     localparam logic [9:0] FAST_STEER  = 10'd30;
@@ -24,8 +33,8 @@ module sequencer (
     localparam logic [9:0] SLOW_STEER  = 10'd720;
     localparam logic [9:0] SLOW_PERIOD = 10'd800;
 
-    // puts the counter auto-zero in the reset after period 12
-    localparam logic [5:0] AZ_PRESET = 6'd52;
+    // puts the counter auto-zero in the reset after period 3
+    localparam logic [5:0] AZ_PRESET = 6'd61;
 
     // The reset is copied through always_comb, which runs once at time zero.
     // Without it a simulator that starts with rst_n already low sees no edge and leaves every flop unknown.
@@ -81,10 +90,9 @@ module sequencer (
         end
     end
 
-    logic [9:0] next_steer, next_period, next_window_start;
-    assign next_steer        = next_range ? SLOW_STEER  : FAST_STEER;
-    assign next_period       = next_range ? SLOW_PERIOD : FAST_PERIOD;
-    assign next_window_start = next_range ? 10'd1 : 10'd0;
+    logic [9:0] next_steer, next_period;
+    assign next_steer  = next_range ? SLOW_STEER  : FAST_STEER;
+    assign next_period = next_range ? SLOW_PERIOD : FAST_PERIOD;
 
     // range and auto-zero decision at S + 4
     logic take_range, az_due;
@@ -95,15 +103,24 @@ module sequencer (
     // The two never switch at the same instant, so the gate cannot glitch.
     logic rst_pos, rst_neg;
     logic cnt_en_pos, cnt_en_neg;
-    logic steer_pos, steer_neg;
     logic samp_top_pos, samp_top_neg;
     logic xfer_pos, xfer_neg;
 
     assign rst      = rst_pos & rst_neg;
     assign cnt_en   = cnt_en_pos & cnt_en_neg;
-    assign steer    = steer_pos & steer_neg;
     assign samp_top = samp_top_pos & samp_top_neg;
     assign xfer     = xfer_pos & xfer_neg;
+
+    // complements for the level shifters' second inputs
+    assign rst_n_out  = !rst;
+    assign steer_n    = !steer;
+    assign samp_top_n = !samp_top;
+    assign samp_bot_n = !samp_bot;
+    assign xfer_n     = !xfer;
+    assign az_n       = !az;
+    assign drive_n    = !drive;
+    assign preset_n   = !preset;
+    assign slow_n     = !slow;
 
     // rising edge
     always_ff @(posedge clk or negedge run_n)
@@ -119,7 +136,7 @@ module sequencer (
             drive        <= 1'b0;
             rst_pos      <= 1'b1;
             cnt_en_pos   <= 1'b0;
-            steer_pos    <= 1'b0;
+            steer        <= 1'b0;
             samp_top_pos <= 1'b1;
             xfer_pos     <= 1'b0;
         end else begin
@@ -141,9 +158,10 @@ module sequencer (
             rst_pos      <= next_count >= next_steer + 10'd3;
             // The slow window closes at the steering edge itself: half a clock of held ramp inside it
             // would bend the endpoint fit by more than 2 LSB, while the far end lags by under 0.5 mV.
-            cnt_en_pos   <= next_count >= next_window_start
-                            && (next_range ? next_count < next_steer : next_count <= next_steer);
-            steer_pos    <= next_count >= next_steer && next_count <= next_period - 10'd2;
+            cnt_en_pos   <= next_range ? next_count < next_steer : next_count <= next_steer;
+            // The current returns to vg2 at the edge that opens the reset switch. Returned earlier,
+            // it flowed through that switch and left C3 charged by its drop.
+            steer        <= next_count >= next_steer;
             samp_top_pos <= !(next_count == next_steer + 10'd1 || next_count == next_steer + 10'd2);
             xfer_pos     <= next_count == next_steer + 10'd1 || next_count == next_steer + 10'd2;
         end
@@ -155,15 +173,14 @@ module sequencer (
             samp_bot     <= 1'b1;
             rst_neg      <= 1'b1;
             cnt_en_neg   <= 1'b1;
-            steer_neg    <= 1'b1;
             samp_top_neg <= 1'b1;
             xfer_neg     <= 1'b0;
         end else if (!starting) begin
             az           <= az_cycle && count >= steer_clock + 10'd4 && count <= period_clocks - 10'd4;
             samp_bot     <= !(count >= steer_clock && count <= steer_clock + 10'd2);
             rst_neg      <= count >= steer_clock + 10'd3;
-            cnt_en_neg   <= count != steer_clock;
-            steer_neg    <= count != period_clocks - 10'd2;
+            // the slow window opens half a clock after the reset switch, once a2 has taken the ramp
+            cnt_en_neg   <= count != steer_clock && !(range_next && count == period_clocks - 10'd1);
             samp_top_neg <= !(count == steer_clock + 10'd1 || count == steer_clock + 10'd2);
             xfer_neg     <= count == steer_clock + 10'd1 || count == steer_clock + 10'd2;
         end

@@ -40,11 +40,11 @@ def save(tmp_path, periods, name="run.raw", drop=()):
 
 
 def fast_errors():
-    powerup = [140, -40, 12, -7, 3, 2, 1.5, 1, 0.5, 0.8, 1.1, 5.8, 1.0, -2.0, 1.5]
-    first_step = [8, 3, 2, 1, 0.5, 0.5, -4.5, 0.2]
-    second_step = list(2.5 + 150 * 0.3 ** np.arange(8))
-    third_step = list(-1 - 160 * (-0.3) ** np.arange(9))
-    references = [(2.3, 1.0)] * 15 + [(2.45, 1.149)] * 8 + [(2.0, 0.9)] * 8 + [(2.3, 1.0)] * 9
+    powerup = [140, -40, 12, 3, 2, 1.5, 0.8, 5.8, 0.5, 1.1, -2.0, 1.5]
+    first_step = [8, 3, 2, 0.5, -4.8, 0.2]
+    second_step = list(0.5 + 150 * 0.3 ** np.arange(6))
+    third_step = list(-1 - 160 * (-0.3) ** np.arange(6))
+    references = [(2.3, 1.0)] * 12 + [(2.45, 1.149)] * 6 + [(2.0, 0.9)] * 6 + [(2.3, 1.0)] * 6
     return powerup + first_step + second_step + third_step, references
 
 
@@ -64,9 +64,9 @@ def test_fast(tmp_path, capsys):
     assert [name for name, _ in figures] == [
         "endpoint_mv", "powerup_periods", "step_periods", "step_periods", "step_periods",
         "loop_gain", "loop_gain", "inl_lsb", "inl_floor_lsb", "idd_ma", "start_mv"]
-    assert values(figures, "endpoint_mv") == [4.5]
-    assert values(figures, "powerup_periods") == [5]
-    assert values(figures, "step_periods") == [2, 5, 4]
+    assert values(figures, "endpoint_mv") == [4.8]
+    assert values(figures, "powerup_periods") == [4]
+    assert values(figures, "step_periods") == [2, 4, 4]
     assert values(figures, "loop_gain") == pytest.approx([0.7, 1.3], abs=0.01)
     assert values(figures, "inl_lsb")[0] == pytest.approx(synthetic.bow_inl(0.8, 1024, 0.02), rel=0.01)
     assert values(figures, "inl_floor_lsb")[0] < 1e-3
@@ -78,10 +78,19 @@ def test_fast(tmp_path, capsys):
 
 def test_fast_worst_is_in_another_segment(tmp_path, capsys):
     errors, references = fast_errors()
-    errors[21], errors[38] = 0.3, -5.1
+    errors[16], errors[29] = 0.3, -5.1
     path = save(tmp_path, fast_periods(errors, references))
     code, figures, _ = run(capsys, "fast", path, "--sign", "-1")
     assert values(figures, "endpoint_mv") == [5.1]
+
+
+@pytest.mark.parametrize("period, error", [(4, -5.3), (6, 5.3)])
+def test_fast_judges_the_periods_after_the_auto_zero(tmp_path, capsys, period, error):
+    errors, references = fast_errors()
+    errors[period - 1] = error
+    path = save(tmp_path, fast_periods(errors, references))
+    code, figures, _ = run(capsys, "fast", path, "--sign", "-1")
+    assert values(figures, "endpoint_mv") == [5.3]
 
 
 def test_fast_never_recovers(tmp_path, capsys):
@@ -90,9 +99,9 @@ def test_fast_never_recovers(tmp_path, capsys):
     path = save(tmp_path, fast_periods(errors, references))
     code, figures, messages = run(capsys, "fast", path, "--sign", "-1")
     assert code == 0
-    assert values(figures, "step_periods")[:2] == [2, 5]
+    assert values(figures, "step_periods")[:2] == [2, 4]
     assert math.isinf(values(figures, "step_periods")[2])
-    assert "periods 32 to 40 never all come within 6 mV" in messages
+    assert "periods 25 to 30 never all come within 6 mV" in messages
 
 
 def test_fast_wrong_sign(tmp_path, capsys):
@@ -114,10 +123,10 @@ def test_fast_needs_the_supply_vector(tmp_path, capsys):
 
 def test_fast_short_run(tmp_path, capsys):
     errors, references = fast_errors()
-    path = save(tmp_path, fast_periods(errors[:39], references[:39]))
+    path = save(tmp_path, fast_periods(errors[:29], references[:29]))
     code, figures, messages = run(capsys, "fast", path, "--sign", "-1")
     assert code == 2 and figures == []
-    assert "expects 40 count windows, the run has 39" in messages
+    assert "expects 30 count windows, the run has 29" in messages
 
 
 def test_fast_rising_ramp(tmp_path, capsys):
@@ -132,10 +141,10 @@ def test_fast_rising_ramp(tmp_path, capsys):
 
 
 def slow_periods(first_slow=1.0):
-    fast = [synthetic.period(2.0, 0.9, 0.901, lead=200e-9, **FAST) for _ in range(10)]
-    before = [synthetic.period(2.0, 0.9, 0.9 + error / 1e3, lead=100e-9, **SLOW) for error in (first_slow, 0.5)]
+    fast = [synthetic.period(2.0, 0.9, 0.901, lead=200e-9, **FAST) for _ in range(4)]
+    before = [synthetic.period(2.0, 0.9, 0.9 + error / 1e3, lead=100e-9, **SLOW) for error in (first_slow,)]
     after = [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, lead=100e-9, **SLOW)
-             for error in (200.5, 20.5, 2.5, 0.7, -1.3, 0.9)]
+             for error in (200.5, 20.5, 2.5, -1.3, 0.9)]
     after[-1]["bow"] = 1.5
     after[-1]["codes"] = 4096
     return fast + before + after
@@ -154,7 +163,7 @@ def test_slow(tmp_path, capsys):
     assert values(figures, "inl_lsb")[0] == pytest.approx(synthetic.bow_inl(1.5, 4096, 0.0), rel=0.01)
     assert values(figures, "inl_floor_lsb")[0] < 1e-3
 
-    drops = [item["refh"] - item["end"] for item in periods[10:]]
+    drops = [item["refh"] - item["end"] for item in periods[4:]]
     assert values(figures, "start_mv")[0] == pytest.approx(max(drops) * 0.1 / 12.1 * 1e3, abs=1e-4)
 
 
@@ -168,14 +177,14 @@ def test_slow_counts_the_first_slow_period(tmp_path, capsys, first_slow):
 
 def test_slow_layout_mismatch(tmp_path, capsys):
     path = save(tmp_path, slow_periods())
-    code, figures, messages = run(capsys, "slow", path, "--fast-periods", "9")
+    code, figures, messages = run(capsys, "slow", path, "--fast-periods", "5")
     assert code == 2 and figures == []
     assert "window lengths do not fit" in messages
 
 
 @pytest.mark.parametrize("last, expected", [(1.0, 5), (7.0, math.inf)])
 def test_slow_powerup(tmp_path, capsys, last, expected):
-    errors = [150, 30, 8, -6.5, 5, 3, 2, 1, 1, 0.5, 0.5, 0.2, last]
+    errors = [150, 30, 8, -6.5, 5, 3, 2, 1, 1, 0.5, 0.2, last]
     path = save(tmp_path, [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **SLOW) for error in errors])
     code, figures, _ = run(capsys, "slow_powerup", path)
     assert code == 0
@@ -183,23 +192,23 @@ def test_slow_powerup(tmp_path, capsys, last, expected):
 
 
 def test_slow_steps(tmp_path, capsys):
-    fast = [synthetic.period(2.3, 1.0, 1.001, **FAST) for _ in range(10)]
-    references = [(2.3, 1.0)] + [(2.45, 1.149)] * 3 + [(2.0, 0.9)] * 7
-    errors = [1, 10, 4, 2, 120, 15, 7, 3, 1, -2.5, 1.5]
+    fast = [synthetic.period(2.3, 1.0, 1.001, **FAST) for _ in range(4)]
+    references = [(2.3, 1.0)] + [(2.45, 1.149)] * 3 + [(2.0, 0.9)] * 4
+    errors = [1, 10, 4, 2, 120, 15, 3, 1.5]
     slow = [synthetic.period(refh, refl, refl + error / 1e3, **SLOW)
             for error, (refh, refl) in zip(errors, references)]
     path = save(tmp_path, fast + slow)
     code, figures, messages = run(capsys, "slow_steps", path)
     assert code == 0, messages
-    assert figures == [("step_periods", 2), ("step_periods", 4), ("endpoint_mv", 4.0)]
+    assert figures == [("step_periods", 2), ("step_periods", 3), ("endpoint_mv", 4.0)]
 
 
 @pytest.mark.parametrize("slow_error, return_error, expected", [(-3.5, 5.5, 5.5), (-5.5, 3.5, 5.5),
                                                                 (-3.5, 1.0, 3.5)])
 def test_sequence(tmp_path, capsys, slow_error, return_error, expected):
-    first = [40, 10, 3, 2, 1, 1, 1, 1, 1, 1, 1, 30, 1, -2, 1]
-    slow = [slow_error, 2, 1, 0.5]
-    back = [return_error, 1, 1, 1, 1, 1, 1, 1, 1, 1]
+    first = [40, 10, 30, 2, 1, -2]
+    slow = [slow_error, 2]
+    back = [return_error, 1, 1, 1]
     periods = ([synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **FAST) for error in first]
                + [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **SLOW) for error in slow]
                + [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **FAST) for error in back])
@@ -212,7 +221,7 @@ def test_sequence(tmp_path, capsys, slow_error, return_error, expected):
 @pytest.mark.parametrize("tail, expected", [([-2.2, 1.0, 2.1], 2.2), ([2.1, 1.0, -2.2], 2.2),
                                             ([0.5, 3.0, -0.4], 3.0)])
 def test_mismatch(tmp_path, capsys, tail, expected):
-    errors = [60, 20, 5, 1, 1, 1, 1, 1, 1, 1, 1, 20] + tail
+    errors = [60, 20, 30] + tail
     path = save(tmp_path, [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **FAST) for error in errors])
     code, figures, _ = run(capsys, "mismatch", path)
     assert code == 0
@@ -220,7 +229,7 @@ def test_mismatch(tmp_path, capsys, tail, expected):
 
 
 def test_module_entry_point(tmp_path):
-    errors = [1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1.5, -2.5, 1]
+    errors = [1, 1, 1, 1.5, -2.5, 1]
     path = save(tmp_path, [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **FAST) for error in errors])
     result = subprocess.run([sys.executable, "-m", "measure", "mismatch", str(path)],
                             cwd=ROOT, capture_output=True, text=True)

@@ -52,9 +52,9 @@ The simulator's own INL floor, from an ideal current into an ideal capacitor on 
 
 ## How it works
 
-A2 with C3 is a Miller integrator whose virtual ground vg2 sits at VREF_H. During the ramp a degenerated PMOS slope source drives a constant current into vg2, so the ramp falls at I/C3. At the steering edge the current is turned into RAMP, where A2 sinks it, and the ramp holds its end voltage. Cf, which sampled VREF_L against VCMI during the ramp, is then switched between the held ramp and vg1, the summing node of A1. A1 with C2 integrates the charge Cf (VREF_L - V_end) onto VC, the gate of the slope source, so a ramp that ended high makes the next one steeper. The per-period loop gain is g = (Cf/C2) K with K = (gm/I)(VREF_H - VREF_L). K is 6.6 at a 1.3 V span (bench/blocks/slope_source.sp at typical), and C2 is sized for g = 1.0 at typical.
+A2 with C3 is a Miller integrator whose virtual ground vg2 sits at VREF_H. During the ramp a degenerated PMOS slope source drives a constant current into vg2, so the ramp falls at I/C3. At the steering edge the current is turned into RAMP, where A2 sinks it, and the ramp holds its end voltage. It returns to vg2 at the clock edge that opens the reset switch, so no slope current crosses that switch while it opens. Cf, which sampled VREF_L against VCMI during the ramp, is then switched between the held ramp and vg1, the summing node of A1. A1 with C2 integrates the charge Cf (VREF_L - V_end) onto VC, the gate of the slope source, so a ramp that ended high makes the next one steeper. The per-period loop gain is g = (Cf/C2) K with K = (gm/I)(VREF_H - VREF_L). K is 6.6 at a 1.3 V span (bench/blocks/slope_source.sp at typical), and C2 is sized for g = 1.0 at typical.
 
-The slope current is the same in both ranges. The ramp lasts 30 clocks with C3 = 1 pF or 720 clocks with C3 = 24 pF, so a range change needs no re-convergence. A1 is auto-zeroed on C1 at power-up, after each range change and in every 64th reset, and drives VC through every other phase, so no switch opens on VC in ordinary periods. VCMI, A1's reference input, is a replica of the slope source at 184 times its current, 1.21 kOhm at 1 MHz (bench/blocks/bias.sp at typical), so VC starts near the nominal slope after the preset.
+The slope current is the same in both ranges. The ramp lasts 30 clocks with C3 = 1 pF or 720 clocks with C3 = 24 pF, so a range change needs no re-convergence. A1 is auto-zeroed on C1 at power-up, after each range change and in every 64th reset (the first of them after period 3), and drives VC through every other phase, so no switch opens on VC in ordinary periods. VCMI, A1's reference input, is a replica of the slope source at 184 times its current, 1.23 kOhm at 1 MHz (bench/blocks/bias.sp at typical, schematic), so VC starts near the nominal slope after the preset.
 
 ## Ports
 
@@ -70,11 +70,19 @@ The slope current is the same in both ranges. The ramp lasts 30 clocks with C3 =
 | RAMP | output | VDDA | ramp to the column comparators |
 | CNT_EN | output | VDDD | count window for the column counters |
 
-CNT_EN rises when the reset switch opens in the fast range and one clock later in the slow range. It falls half a clock after the steering edge in the fast range and at the steering edge in the slow range. The end point is the far-end ramp at the falling edge of CNT_EN.
+CNT_EN rises when the reset switch opens in the fast range and half a clock later in the slow range. It falls half a clock after the steering edge in the fast range and at the steering edge in the slow range. The end point is the far-end ramp at the falling edge of CNT_EN.
+
+## Drawn core
+
+A2, the slope source, every switch with its dummies and the capacitor arrays are drawn as one cell, ramp_core, by layout/ramp_core.py with the kit's PCells. A1, the bias and the level shifters stay schematic outside it. The capacitor units form two arrays in common centroid inside a ring of dummy units: Cf, C2 and C1 in the lower rows, C3 in the upper rows, with a row of dummies between, so that no RAMP plate or bus lies beside the integrator's summing node. The two fast C3 units sit on a diagonal at the centre of C3's rows with dummy units around them. A2's input pair, mirrors, cascodes and top sources are each split into two halves placed A-B-B-A, the 100 kOhm rppd is one bent body, and every switch sits between its dummies. A vssa line runs between every two nets in the wiring channel and in the capacitor buses. The cell is 532.7 by 371.1 um.
+
+Magic writes each finger as a transistor, which made the extracted core three times slower to simulate than its schematic. The benches simulate Magic's extraction with the fingers of each device merged (layout/merge_fingers.py), which keeps every parasitic capacitance, and signoff compares it with the schematic. signoff/ramp_core.toml holds the drawn core's DRC, LVS and extraction and its own row, core_charge: the charge that one fast period leaves on the summing node with VC held, at most 1 fC.
+
+![drawn core](doc/ramp_core.png)
 
 ## Commands
 
-The main job builds the sequencer and runs the fast bench at typical, then plots it to doc/fast_tt.png:
+The main job builds the sequencer and the drawn core, runs the fast bench at typical on the extracted core, then plots it to doc/fast_tt.png:
 
     make fast
 
@@ -82,20 +90,21 @@ The tests run the measurement tests and every sign-off configuration whole, then
 
     make test
 
-`.ci/run` installs the Python packages and calls `make test`.
+Both install the pinned Python packages of requirements.txt first. `.ci/run` calls `make test` and prints its wall time and the summed processor time of everything it ran. `make layout` draws the core into build/layout, `make extracted` extracts and merges it, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, into doc/crossings.rst.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (the sequencer runs inside ngspice through d_cosim), the IHP SG13G2 kit under PDK_ROOT, and Python 3.11 with numpy, scipy, pytest and matplotlib.
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (the sequencer runs inside ngspice through d_cosim), KLayout's Python module ($PYTHON_EXE), Magic and Netgen (for signoff's extraction and LVS), the IHP SG13G2 kit under PDK_ROOT, and Python 3.11 with numpy, matplotlib and pytest. The specification names scipy as well, but no code here imports it, so it is not installed.
 
 ## Files
 
 | Folder | Content |
 |---|---|
-| circuit/ | one block a file (a1, a2, slope_source, bias, level_shifter, switch_pmos, switch_tgate, switch_wide, cap_array), then core.spice and orrery_slope.spice |
+| circuit/ | one block a file (a1, a2, slope_source, bias, level_shifter, switch_pmos, switch_tgate, switch_wide, cap_array), then ramp_core.spice (the drawn cell), core.spice and orrery_slope.spice |
 | rtl/ | sequencer.sv |
-| bench/ | ngspice decks of the whole generator and the loop and noise benches; bench/blocks has block decks |
+| layout/ | the drawing script of ramp_core and the finger merge of its extraction |
+| bench/ | ngspice decks of the whole generator, the loop, noise and core_charge benches, and the crossing configuration; bench/blocks has block decks |
 | measure/ | raw-file reader, end points, recovery counts, loop gain, INL, supply current, noise and plots |
-| signoff/ | the sign-off configuration, the locked limits (copies) and the pending list |
-| doc/ | design review, design failures, plots |
-| tests/ | pytest; inputs written here are in tests/cases |
+| signoff/ | the sign-off configurations, the locked limits (copies) and the pending list |
+| doc/ | design review, design failures, noise, crossings, run time, plots |
+| tests/ | pytest; inputs written here are in tests/cases, planted faults in tests/faults |
