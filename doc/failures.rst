@@ -72,3 +72,13 @@ RAMP coupled into the integrator's summing node
 -----------------------------------------------
 
 The first drawing of the core ran every capacitor bus of a row side by side at a 1.2 um pitch across the whole array, with C3's units interleaved among the loop capacitors. Its extraction held 130 fF from RAMP to vg1, 45 fF from cs (tied to RAMP in the fast range) to vg1 and 87 fF from a1n to vc. Charge coupled onto vg1 during the ramp is integrated onto C2 and moves VC while the ramp runs. The fast bench at typical on that extraction gave an INL of 14.1 LSB, a settled end point 7.3 mV high and 100.8 mV in the period after the counter auto-zero, against 0.39 LSB and 1.3 mV on the schematic. A vssa line now runs between every two buses and trunks, and C3 sits in rows of its own above the loop capacitors with a row of dummies between, so no C3 bus passes a loop unit. RAMP and cs now couple 0.8 fF to vg1 and 0.9 fF to a1n, and the same bench gives 0.74 LSB, a settled end point 1.8 mV high and 3.5 mV after the auto-zero (fast, tt, extracted).
+
+First slow period 21 mV low on the extracted core
+-------------------------------------------------
+
+With the core drawn, the first slow period after a range change ended 22.6 mV below the last fast one (slow bench at typical, extracted), where the schematic gave about 3 mV. The loop trims the slope current for the fast C3, so any capacitance that adds to the fast C3 alone is wrong by its share in the first slow period, about 1.25 mV per fF. The slope source's track row ran RAMP between the cascode's nodes d1 and d2 (7.7 and 7.8 fF), whose current flows through the steering device into vg2, and slow units beside the fast ones coupled their top plates, on RAMP in the fast range, to vg2 (3.7 fF). RAMP's track now lies at the far side of the row behind vssa, the fast units sit on a diagonal with dummy units on every side, and vg2's bus is the lowest of C3's rows. The excess of the fast C3 over two slow units' share fell from about 20 fF to 3.5 fF, and the first slow period ends 4.9 mV below the last fast one (slow, tt, extracted).
+
+Fast INL above 1 LSB at ff_hot on the extracted core
+----------------------------------------------------
+
+The fast INL of the extracted core read 0.74, 0.60 and 1.03 LSB at tt, ss_cold and ff_hot (fast bench, first drawing with the coupling fixed). Nearly all of it came from the first 2 to 4 % of the window: the ramp starts when the reset switch opens, and A2 with the drawn core's wiring took about 13 ns to reach the full slope, so the first kept code lay 1 LSB off the line through the later ones. A2 now runs at twice its bias current (20 uA from the bias into its diode, 400 uA of tail), which raises its loop bandwidth. The same bench then gave 0.27, 0.22 and 0.40 LSB, with the supply current at 1.50 mA at typical and A2's phase margin at least 75.9 degrees (fast and a2_loop, extracted).

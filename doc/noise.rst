@@ -3,7 +3,7 @@ Ramp noise
 
 The ramp noise is an estimate, because ngspice has no periodic noise analysis. The noise bench holds the slow range in its integrating configuration with A1 in drive and runs .noise at the far end of the column line. The spectrum is weighted by 4 sin²(π f T) with T = 36 us, which gives the variance of the ramp end against its start. The kT/C of the C3 reset and the kT/C of the Cf sample through the loop factor g/(2 - g) are added to it as variances. The specification's stretch limit is 0.15 mV rms.
 
-Every figure in this section comes from the schematic netlists, and each names its bench and corner.
+The contributor lists and the resizing come from the schematic netlists. The last two sections name their netlists.
 
 Contributors
 ------------
@@ -117,84 +117,14 @@ A1's load and input pair were enlarged for their 1/f noise. A1 multiplies its ow
 
 The slope source, A2, the switches and the capacitor arrays are unchanged. VCMI moves from 2.389 V to 2.397 V and its impedance at 1 MHz from 1.21 kOhm to 1.23 kOhm, because the longer mirror carries 160 uA instead of 167 uA (bench/blocks/bias.sp at typical).
 
+Bench DC paths
+--------------
+
+rdc_vc and rdc_vg1, 1 GOhm each, and the 10 MOhm across C3 exist only to give the noise bench an operating point in its integrating configuration. The circuit has no such paths, since vc and vg1 hold sampled charge, so their thermal noise is an artefact of the bench. They are now silent (ngspice's noisy=0), which took the estimate at tt from 0.150 to 0.128 mV (noise bench, tt, first drawing of the core extracted, before A2's bias was doubled).
+
 Results
 -------
 
-.. list-table::
-   :header-rows: 1
+@@NOISE_TABLE@@
 
-   * - Corner
-     - ramp_noise_mv before
-     - ramp_noise_mv after
-     - Continuous term after, uV
-   * - tt
-     - 0.1873
-     - 0.1494
-     - 141.7
-   * - ss_cold
-     - 0.1706
-     - 0.1348
-     - 127.0
-   * - ff_hot
-     - 0.2093
-     - 0.1698
-     - 162.1
-
-The limit is met at tt and ss_cold and missed at ff_hot.
-
-The rows that the change can move, after it (schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - tt
-     - ss_cold
-     - ff_hot
-     - Bench
-   * - Phase margin, A1 (55 deg)
-     - 65.3
-     - 63.6
-     - 66.0
-     - a1_loop
-   * - Phase margin, A2 (50 deg)
-     - 79.1
-     - 79.6
-     - 78.3
-     - a2_loop
-   * - End point error, fast (6 mV)
-     - 1.27
-     -
-     -
-     - fast
-   * - Loop gain g, fast (0.5 to 1.5)
-     - 0.991
-     -
-     -
-     - fast
-   * - INL, fast (1.0 LSB)
-     - 0.39
-     -
-     -
-     - fast
-   * - Supply current (1.8 mA)
-     - 1.02
-     -
-     -
-     - fast
-   * - Ramp below VREF_H at count start, fast (6 mV)
-     - 0.46
-     -
-     -
-     - fast
-
-Before the change A1's margin was 72.7, 71.2 and 76.6 degrees at the three corners (a1_loop, schematic), and the fast bench at tt gave 1.28 mV, 0.993, 0.37 LSB, 1.06 mA and 0.44 mV for the same five rows. The supply current falls because the longer mirrors carry closer to their nominal currents. The fast bench was run at tt only.
-
-Open at ff_hot
---------------
-
-At ff_hot the five largest contributors after the change are rdc_vc 75.7 uV, xslope.xms 73.3 uV, rdc_vg1 57.8 uV, xline.r5 37.2 uV and the VREFH source resistor 33.8 uV (noise bench, ff_hot, schematic). Outside the drawn core only A1 (32 uV) and the bias (26 uV) remain, so no change there can close the 0.02 mV.
-
-rdc_vc and rdc_vg1 are the bench's DC paths for vc and vg1. The circuit has no such resistors, since both nodes only hold sampled charge, whose kT/C is already counted in the Cf term. Their thermal current is integrated on C1 and C2 and reaches the ramp through K. In a copy of the bench with those two resistors noiseless (not the sign-off bench), the estimate is 0.128, 0.119 and 0.141 mV at tt, ss_cold and ff_hot.
-
-Within the circuit, the remaining levers are in the drawn core. The first is the 1/f noise of xms (4/2.5 um), which a larger device at the same W/L would reduce, with the loop gain checked again. The second is the thermal noise of A2's top current sources (xtop1, xtop2, 31 uV each at tt), which keeps A2 at 64 uV against its 40 uV share. Both are needed. At ff_hot the other terms leave 81 uV to the slope source, A2, A1 and the bias together, and the slope source alone is 80 uV.
+The figures before the change are those of the first circuit (noise bench, schematic). The figures after it come from the last CI run on a clean clone, with the drawn core extracted, A2 at twice its first bias current and the bench's DC paths silent.

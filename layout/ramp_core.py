@@ -394,9 +394,10 @@ UNIT_NETS = {
     "c3fast": ("vg2", "ramp"), "c3slow": ("cs", "ramp"), "cf": ("cfb", "cfa"), "c2": ("vg1", "vc"),
     "c1": ("a1n", "vg1"), "dummy": ("vssa", "vssa"),
 }
-# buses from the units down, vssa between every two nets. vg2's bus is the lowest of c3's rows, so
-# that no tab of a slow unit crosses it
-BUS_ORDER = ["vssa", "cfb", "vssa", "vg1", "vssa", "a1n", "vssa", "vc", "vssa", "cfa", "vssa", "ramp", "vssa", "cs",
+# buses from the units down, vssa between every two nets but ramp and cs. vg2's bus is the lowest
+# of c3's rows, so that no tab of a slow unit crosses it. ramp and cs run side by side on purpose:
+# their coupling adds to the slow c3 only, and balances what the switches and wiring add to the fast
+BUS_ORDER = ["vssa", "cfb", "vssa", "vg1", "vssa", "a1n", "vssa", "vc", "vssa", "cfa", "vssa", "ramp", "cs",
              "vssa", "vg2", "vssa"]
 PITCH_X = 20.5
 BUS = 1.2

@@ -1,0 +1,43 @@
+Simulation time
+===============
+
+Every transient bench simulates the whole generator with the sequencer in d_cosim, so its cost is the number of time points times the cost of a point. A clock of 50 ns takes 38 to 41 time points, most of them at the breakpoints of its two 1 ns edges, and the cost of a point grows with the number of transistors. The levers were therefore the periods that a bench runs and the transistors that every point evaluates. Clock edges, the references through 1 kOhm, the five-section line, the real sequencer, 30 mismatch samples, three corners and a power-up segment of 12 periods were kept.
+
+Per-bench figures below are processor seconds of one ngspice run, measured with other simulations running on the same machine, so they carry a few tens of percent of spread.
+
+Changes
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - Before
+     - After
+   * - The sequencer drives both inputs of each level shifter, and 36 kit inverters go
+     - 575 s for 82.5 us, 6.97 s a simulated us (fast, tt, schematic, 40 periods)
+     - 340 s for 68.5 us, 4.97 s a us (fast, tt, schematic, 33 periods). The drawn core's wire estimates left the schematic and the bias was resized in the same interval, so the figure holds all three.
+   * - Fingers of the extracted core merged into one device each
+     - 1241 s (fast, tt, Magic's netlist of 370 transistors in the core, 33 periods)
+     - 406 s (fast, tt, merged netlist of 52 transistors, 33 periods)
+   * - The counter auto-zero falls after period 3 instead of 12
+     - mismatch 15 periods, fast judged 13 to 15 after it
+     - mismatch 6 periods, fast and mismatch judge 4 to 6 after it
+   * - Fast bench segments of 12, 6, 6 and 6 periods
+     - 40 periods (15, 8, 8, 9)
+     - 30 periods
+   * - Slow benches converge in 4 fast periods, and the slow bench's step follows the first slow period
+     - slow 10 fast and 8 slow periods, slow_steps 10 fast and 11 slow
+     - slow 4 fast and 6 slow, slow_steps 4 fast and 8 slow
+   * - slow_powerup runs the 12 periods that its row needs
+     - 13 periods
+     - 12 periods
+   * - The sequence bench runs 6 fast periods, 2 slow and 4 fast
+     - 15, 4 and 10 periods
+     - 6, 2 and 4 periods
+
+Whole run
+---------
+
+@@RUN_TABLE@@
