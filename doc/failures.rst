@@ -76,9 +76,14 @@ The first drawing of the core ran every capacitor bus of a row side by side at a
 First slow period 21 mV low on the extracted core
 -------------------------------------------------
 
-With the core drawn, the first slow period after a range change ended 22.6 mV below the last fast one (slow bench at typical, extracted), where the schematic gave about 3 mV. The loop trims the slope current for the fast C3, so any capacitance that adds to the fast C3 alone is wrong by its share in the first slow period, about 1.25 mV per fF. The slope source's track row ran RAMP between the cascode's nodes d1 and d2 (7.7 and 7.8 fF), whose current flows through the steering device into vg2, and slow units beside the fast ones coupled their top plates, on RAMP in the fast range, to vg2 (3.7 fF). RAMP's track now lies at the far side of the row behind vssa, the fast units sit on a diagonal with dummy units on every side, and vg2's bus is the lowest of C3's rows. The excess of the fast C3 over two slow units' share fell from about 20 fF to 3.5 fF, and the first slow period ends 4.9 mV below the last fast one (slow, tt, extracted).
+With the core drawn, the first slow period after a range change ended 22.6 mV below the last fast one (slow bench at typical, extracted), where the schematic gave about 3 mV. The loop trims the slope current for the fast C3, so any capacitance that adds to the fast C3 alone is wrong by its share in the first slow period, about 1.25 mV per fF. The slope source's track row ran RAMP between the cascode's nodes d1 and d2 (7.7 and 7.8 fF), whose current flows through the steering device into vg2, and slow units beside the fast ones coupled their top plates, on RAMP in the fast range, to vg2 (3.7 fF). RAMP's track now lies at the far side of the row behind vssa, the fast units sit on a diagonal with dummy units on every side, and vg2's bus is the lowest of C3's rows. The excess of the fast C3 over two slow units' share fell from about 20 fF to 3.5 fF, and the first slow period ended 4.9 mV below the last fast one (slow, tt, extracted). The sequence bench still gave 8.75 mV in the first fast period after the return (sequence, tt, extracted), because the switches themselves add a little to the fast C3 as well, and the auto-zero of each range change adds about 1 mV. RAMP's and cs's buses in C3's rows now run side by side without a shield, which gives every slow unit 2.3 fF more, so the slow C3 carries its share. The same bench then gave 0.46 mV in the first slow period and 3.12 mV in the first fast period after the return.
 
 Fast INL above 1 LSB at ff_hot on the extracted core
 ----------------------------------------------------
 
 The fast INL of the extracted core read 0.74, 0.60 and 1.03 LSB at tt, ss_cold and ff_hot (fast bench, first drawing with the coupling fixed). Nearly all of it came from the first 2 to 4 % of the window: the ramp starts when the reset switch opens, and A2 with the drawn core's wiring took about 13 ns to reach the full slope, so the first kept code lay 1 LSB off the line through the later ones. A2 now runs at twice its bias current (20 uA from the bias into its diode, 400 uA of tail), which raises its loop bandwidth. The same bench then gave 0.27, 0.22 and 0.40 LSB, with the supply current at 1.50 mA at typical and A2's phase margin at least 75.9 degrees (fast and a2_loop, extracted).
+
+A1's phase margin below 55 degrees on the extracted core
+--------------------------------------------------------
+
+A1 drives VC through the drive switch, and the drawn core puts about 450 fF of wiring and bottom plates on VC and 390 fF on vg1, against about 100 fF and 45 fF of estimates in the schematic. The drive configuration's margin fell to 53.3, 54.2 and 51.2 degrees at tt, ss_cold and ff_hot (a1_loop, extracted), below the specification's 55 degrees. A1's Miller capacitor is now 3 pF instead of 2 pF, which gave 69.4, 69.1 and 68.7 degrees (a1_loop, extracted).

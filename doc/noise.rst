@@ -125,6 +125,22 @@ rdc_vc and rdc_vg1, 1 GOhm each, and the 10 MOhm across C3 exist only to give th
 Results
 -------
 
-@@NOISE_TABLE@@
+.. list-table::
+   :header-rows: 1
 
-The figures before the change are those of the first circuit (noise bench, schematic). The figures after it come from the last CI run on a clean clone, with the drawn core extracted, A2 at twice its first bias current and the bench's DC paths silent.
+   * - Corner
+     - ramp_noise_mv, first circuit
+     - ramp_noise_mv now
+   * - tt
+     - 0.1873
+     - 0.1307
+   * - ss_cold
+     - 0.1706
+     - 0.1218
+   * - ff_hot
+     - 0.2093
+     - 0.1434
+
+The limit of 0.15 mV is met at the three corners.
+
+The first circuit's figures come from the noise bench on its schematic. The present ones come from the CI run on a clean clone that the README's results name, with the drawn core extracted, A2 at twice its first bias current, A1's 3 pF Miller capacitor and the bench's DC paths silent.

@@ -40,4 +40,42 @@ Changes
 Whole run
 ---------
 
-@@RUN_TABLE@@
+The CI run on a clean clone that the README's results name took 2157 s of wall time on 8 cores, and bash's times gave 145.5 minutes of user and 1.7 minutes of system time for it and everything it ran. For the first 7 minutes another fast bench ran beside it. The runs of ramp.toml took, each on one core and eight at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds in all
+     - Longest run, s
+   * - fast
+     - 3
+     - 1266
+     - 441
+   * - mismatch
+     - 30
+     - 2608
+     - 110
+   * - slow
+     - 3
+     - 2500
+     - 884
+   * - slow_powerup
+     - 1
+     - 1268
+     - 1268
+   * - slow_steps
+     - 1
+     - 891
+     - 891
+   * - sequence
+     - 1
+     - 310
+     - 310
+   * - a1_loop, a2_loop, noise
+     - 9
+     - 77
+     - 17
+
+signoff runs the benches in the order of the specification's rows, so slow_powerup, the longest single run, starts only after the 30 mismatch samples have been handed out, 13 minutes into the run, and ends the run. The drawn core's configuration (DRC, LVS, extraction, core_charge at three corners and its fault) took under 2 minutes after it.

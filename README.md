@@ -21,30 +21,33 @@ CLK, RST_N, RANGE ─ sequencer (1.2 V) ─ level shifters (3.3 V) ─ switch ph
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ramp.toml` of the schematic netlists (transistors, kit passives, estimated wire loads, sequencer in d_cosim), made by the CI script on a clean clone, with the bench and corner named in each row. None comes from an extracted layout yet, which the specification requires for the end point and INL rows, so that requirement is still open (see signoff/pending).
+Every figure below comes from one `.ci/run` on a clean clone of the code as committed here, which ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_core.toml` (SIGNOFF OPEN and SIGNOFF PASS). The core (A2, slope source, switches, capacitors) is simulated from its extracted layout, A1, the bias and the level shifters from their schematics with estimated wire loads, and the sequencer in d_cosim. signoff's values.csv marks these runs "schematic" because some cells have no layout, and its notes list A1, the bias, the level shifters and the kit's buffers as the cells simulated from SPICE. The rows of the real-number model and of the sequencer's bench and flow are not built yet (see signoff/pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| End point error, fast | 6 mV | 1.26 | 1.05 | 1.58 | fast |
-| End point error, slow | 6 mV | 1.89 | 1.57 | 2.29 | slow |
-| End point error, mismatch (30 samples) | 6 mV | 1.39 (worst) | | | mismatch |
-| Whole generator through both ranges | 6 mV | 2.30 | | | sequence |
+| End point error, fast | 6 mV | 1.17 | 0.93 | 1.65 | fast |
+| End point error, slow | 6 mV | 0.62 | 0.61 | 0.76 | slow |
+| End point error, mismatch (30 samples, worst) | 6 mV | 1.27 | | | mismatch |
+| Whole generator through both ranges | 6 mV | 3.12 | | | sequence |
 | Recovery after a step, fast | 6 periods | 2 | 3 | 3 | fast |
-| Recovery from power-up, fast | 12 periods | 2 | 3 | 3 | fast |
+| Recovery from power-up, fast | 12 periods | 2 | 3 | 2 | fast |
 | Recovery after a step, slow | 6 periods | 2 | | | slow_steps |
 | Recovery from power-up, slow | 12 periods | 2 | | | slow_powerup |
-| Loop gain g, fast | 0.5 to 1.5 | 0.994 | 0.913 | 1.054 | fast |
-| Loop gain g, slow | 0.5 to 1.5 | 0.995 | 0.917 | 1.054 | slow |
-| INL, fast, 10 bits, 2 to 98 % | 1.0 LSB | 0.37 | 0.31 | 0.48 | fast |
-| INL, slow, 12 bits | 2.0 LSB (1.0 stretch) | 0.009 | 0.006 | 0.006 | slow |
-| Phase margin, A2 | 50 deg | 78.4 | 78.9 | 77.7 | a2_loop |
-| Phase margin, A1 | 55 deg | 71.4 | 71.3 | 72.8 | a1_loop |
-| Supply current at 3.3 V, fast range | 1.8 mA | 1.06 | | | fast |
-| Ramp noise, slow, estimate from .noise (stretch) | 0.15 mV | 0.19 | 0.17 | 0.21 | noise |
-| Ramp below VREF_H when counting starts, fast (project row) | 6 mV | 3.99 | 4.47 | 3.61 | fast |
-| Ramp below VREF_H when counting starts, slow (project row) | 6 mV | 3.69 | 4.28 | 3.19 | slow |
+| Loop gain g, fast | 0.5 to 1.5 | 0.988 | 0.913 | 1.043 | fast |
+| Loop gain g, slow | 0.5 to 1.5 | 0.991 | 0.917 | 1.044 | slow |
+| INL, fast, 10 bits, 2 to 98 % | 1.0 LSB | 0.26 | 0.21 | 0.39 | fast |
+| INL, slow, 12 bits | 2.0 LSB (1.0 stretch) | 0.74 | 0.62 | 0.87 | slow |
+| Phase margin, A2 | 50 deg | 77.1 | 78.3 | 75.4 | a2_loop |
+| Phase margin, A1 | 55 deg | 69.4 | 69.1 | 68.7 | a1_loop |
+| Supply current at 3.3 V, fast range | 1.8 mA | 1.50 | | | fast |
+| Ramp noise, slow, estimate from .noise (stretch) | 0.15 mV | 0.131 | 0.122 | 0.143 | noise |
+| Ramp below VREF_H when counting starts, fast (project row) | 6 mV | 0.27 | 0.30 | 0.24 | fast |
+| Ramp below VREF_H when counting starts, slow (project row) | 6 mV | 0.83 | 0.90 | 0.79 | slow |
+| Charge left on the summing node a period, VC held (project row, drawn core alone) | 1 fC | -0.01 | 0.11 | -0.12 | core_charge |
 
-The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The ramp noise misses its stretch limit. Most of it is the continuous term from .noise (0.18 mV at tt), which holds the slope source, the amplifiers and the bias together; the sampled kT/C terms add 0.05 mV. The model rows, the sequencer's bench, reset test and flow, the drawn core and the planted faults are not built yet.
+The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is a bow of 0.6 to 0.9 LSB, where the schematic gave 0.01 LSB, and the periods right after a range change end up to 3.1 mV off (sequence), both from parasitic coupling that remains in the drawn core (doc/failures.rst). The ramp noise includes the continuous term from .noise at 0.12 mV and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst). That run took 2157 s of wall time on 8 cores and 147 minutes of summed processor time.
+
+Both planted faults are caught: A1's Miller capacitor wired past its nulling resistor fails pm_a1, and a phase line drawn in place of the shield beside Cf's summing plate fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges, and every limited figure passed (doc/crossings.rst).
 
 ![fast bench at tt](doc/fast_tt.png)
 
@@ -74,7 +77,7 @@ CNT_EN rises when the reset switch opens in the fast range and half a clock late
 
 ## Drawn core
 
-A2, the slope source, every switch with its dummies and the capacitor arrays are drawn as one cell, ramp_core, by layout/ramp_core.py with the kit's PCells. A1, the bias and the level shifters stay schematic outside it. The capacitor units form two arrays in common centroid inside a ring of dummy units: Cf, C2 and C1 in the lower rows, C3 in the upper rows, with a row of dummies between, so that no RAMP plate or bus lies beside the integrator's summing node. The two fast C3 units sit on a diagonal at the centre of C3's rows with dummy units around them. A2's input pair, mirrors, cascodes and top sources are each split into two halves placed A-B-B-A, the 100 kOhm rppd is one bent body, and every switch sits between its dummies. A vssa line runs between every two nets in the wiring channel and in the capacitor buses. The cell is 532.7 by 371.1 um.
+A2, the slope source, every switch with its dummies and the capacitor arrays are drawn as one cell, ramp_core, by layout/ramp_core.py with the kit's PCells. A1, the bias and the level shifters stay schematic outside it. The capacitor units form two arrays in common centroid inside a ring of dummy units: Cf, C2 and C1 in the lower rows, C3 in the upper rows, with a row of dummies between, so that no RAMP plate or bus lies beside the integrator's summing node. The two fast C3 units sit on a diagonal at the centre of C3's rows with dummy units around them. A2's input pair, mirrors, cascodes and top sources are each split into two halves placed A-B-B-A, the 100 kOhm rppd is one bent body, and every switch sits between its dummies. A vssa line runs between every two nets in the wiring channel and in the capacitor buses, except RAMP and cs in C3's rows, whose coupling gives the slow C3 its share of what the switches and wiring add to the fast one. The cell is 532.7 by 363.9 um.
 
 Magic writes each finger as a transistor, which made the extracted core three times slower to simulate than its schematic. The benches simulate Magic's extraction with the fingers of each device merged (layout/merge_fingers.py), which keeps every parasitic capacitance, and signoff compares it with the schematic. signoff/ramp_core.toml holds the drawn core's DRC, LVS and extraction and its own row, core_charge: the charge that one fast period leaves on the summing node with VC held, at most 1 fC.
 
