@@ -40,7 +40,7 @@ Changes
 Whole run
 ---------
 
-The CI run on a clean clone that the README's results name took 2157 s of wall time on 8 cores, and bash's times gave 145.5 minutes of user and 1.7 minutes of system time for it and everything it ran. For the first 7 minutes another fast bench ran beside it. The runs of ramp.toml took, each on one core and eight at a time:
+The last CI run on a clean clone took 2036 s of wall time on 8 cores, with nothing else running, and bash's times gave 142.2 minutes of user and 1.7 minutes of system time for it and everything it ran. That is within the 35 minutes and 150 summed minutes budgeted for this stage. The runs of ramp.toml took, each on one core and eight at a time:
 
 .. list-table::
    :header-rows: 1
@@ -51,31 +51,31 @@ The CI run on a clean clone that the README's results name took 2157 s of wall t
      - Longest run, s
    * - fast
      - 3
-     - 1266
-     - 441
+     - 1342
+     - 464
    * - mismatch
      - 30
-     - 2608
-     - 110
+     - 2399
+     - 109
    * - slow
      - 3
-     - 2500
-     - 884
+     - 2394
+     - 842
    * - slow_powerup
      - 1
-     - 1268
-     - 1268
+     - 1168
+     - 1168
    * - slow_steps
      - 1
-     - 891
-     - 891
+     - 800
+     - 800
    * - sequence
      - 1
-     - 310
-     - 310
+     - 291
+     - 291
    * - a1_loop, a2_loop, noise
      - 9
-     - 77
-     - 17
+     - 58
+     - 12
 
-signoff runs the benches in the order of the specification's rows, so slow_powerup, the longest single run, starts only after the 30 mismatch samples have been handed out, 13 minutes into the run, and ends the run. The drawn core's configuration (DRC, LVS, extraction, core_charge at three corners and its fault) took under 2 minutes after it.
+signoff runs the benches in the order of the specification's rows, so slow_powerup, the longest single run, starts only after the 30 mismatch samples have been handed out, 13 minutes into the run, and ends the run. The drawn core's configuration (DRC, LVS, extraction, core_charge at three corners and its fault) took under 2 minutes after it. An earlier clean-clone run of the same circuit, with one more fast bench running beside it for 7 minutes, took 2157 s and 147 summed minutes.
