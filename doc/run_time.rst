@@ -40,7 +40,7 @@ Changes
 Whole run
 ---------
 
-The last CI run on a clean clone took 2036 s of wall time on 8 cores, with nothing else running, and bash's times gave 142.2 minutes of user and 1.7 minutes of system time for it and everything it ran. That is within the 35 minutes and 150 summed minutes budgeted for this stage, but a second run of the same code, also alone on the machine, took 2201 s and 157.1 plus 1.8 minutes, with every bench 3 to 30 % slower (mismatch 2737 s, slow 2557 s, slow_powerup 1299 s, sequence 409 s) and the same figures. The budget is therefore met by too little to hold from run to run, and stays open. The runs of ramp.toml took, each on one core and eight at a time:
+The last CI run on a clean clone took 2036 s of wall time on 8 cores, with nothing else running, and bash's times gave 142.2 minutes of user and 1.7 minutes of system time for it and everything it ran. That is within the 35 minutes and 150 summed minutes budgeted for this stage, but a second run of the same code, also alone on the machine, took 2201 s and 157.1 plus 1.8 minutes, with every bench 3 to 30 % slower (mismatch 2737 s, slow 2557 s, slow_powerup 1299 s, sequence 409 s) and the same figures. A third run, on the commit that recorded these figures, took 1868 s and 139.1 plus 1.6 minutes. The budget is therefore met by too little to hold from run to run, and stays open. The runs of ramp.toml took, each on one core and eight at a time:
 
 .. list-table::
    :header-rows: 1

@@ -45,7 +45,7 @@ Every figure below comes from one `.ci/run` on a clean clone of the code as comm
 | Ramp below VREF_H when counting starts, slow (project row) | 6 mV | 0.83 | 0.90 | 0.79 | slow |
 | Charge left on the summing node a period, VC held (project row, drawn core alone) | 1 fC | -0.01 | 0.11 | -0.12 | core_charge |
 
-The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is a bow of 0.6 to 0.9 LSB, where the schematic gave 0.01 LSB, and the periods right after a range change end up to 3.1 mV off (sequence), both from parasitic coupling that remains in the drawn core (doc/failures.rst). The ramp noise includes the continuous term from .noise at 0.12 mV and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst). Two such runs of the same code, each with nothing else running, took 2036 s and 2201 s of wall time on 8 cores and 144 and 159 minutes of summed processor time, as `.ci/run` prints them, and gave the same figures. The second misses the budget of 35 minutes and 150 summed minutes (doc/run_time.rst, signoff/pending).
+The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is a bow of 0.6 to 0.9 LSB, where the schematic gave 0.01 LSB, and the periods right after a range change end up to 3.1 mV off (sequence), both from parasitic coupling that remains in the drawn core (doc/failures.rst). The ramp noise includes the continuous term from .noise at 0.12 mV and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst). Three such runs of the same circuit, each with nothing else running, took 2036 s, 2201 s and 1868 s of wall time on 8 cores and 144, 159 and 141 minutes of summed processor time, as `.ci/run` prints them, and gave the same figures. The second misses the budget of 35 minutes and 150 summed minutes (doc/run_time.rst, signoff/pending).
 
 Both planted faults are caught: A1's Miller capacitor wired past its nulling resistor fails pm_a1, and a phase line drawn in place of the shield beside Cf's summing plate fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges, and every limited figure passed (doc/crossings.rst).
 
