@@ -16,7 +16,7 @@ cfloor floor 0 {floor_cap}
 bfloor floor 0 i = v(cnt_en) > {vddd/2} ? 0.87u : 1m*(v(floor) - 2.3)
 
 .save v(far) v(cnt_en) v(refh) v(refl) i(vmeas) v(floor)
-.tran 10n 250.5u
+.tran 10n 210.5u
 .control
 run
 set filetype=binary

@@ -36,6 +36,18 @@ Changes
    * - The sequence bench runs 6 fast periods, 2 slow and 4 fast
      - 15, 4 and 10 periods
      - 6, 2 and 4 periods
+   * - The counter auto-zero falls after period 2, and mismatch judges periods 3 to 5 of 5
+     - 6 periods a sample, about 85 s each (tt)
+     - 5 periods a sample
+   * - The slow bench runs 5 slow periods, its loop gain taken from the 4 after its step
+     - 4 fast and 6 slow periods, 842 s (tt, loaded machine)
+     - 4 fast and 5 slow periods, 0.645 mV, g 0.9907 and 0.743 LSB at tt against 0.62 mV, 0.991 and 0.74 LSB
+   * - The merged extraction leaves out the 70 dummy MIM units whose plates share one net
+     - 54.8 s for 10 us of the fast bench at tt (rusage, 8658 time points)
+     - 53.2 s for the same run, 3 %
+   * - The drawn core's configuration runs beside the generator's instead of after it
+     - under 2 minutes after the generator's last run
+     - on cores that slow_powerup leaves idle
 
 Whole run
 ---------

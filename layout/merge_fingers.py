@@ -1,8 +1,9 @@
 """Merges parallel fingers of Magic's extraction into multi-finger devices.
 
 Magic writes every finger as its own transistor, which made the extracted core three times slower
-to simulate. Widths, junction areas and perimeters are summed and ng counts the fingers; capacitors,
-resistors and parasitic capacitances pass through unchanged.
+to simulate. Widths, junction areas and perimeters are summed and ng counts the fingers. Dummy MIM
+units with both plates on one net hold no charge and are left out, because each costs the simulator
+a node. Other capacitors, resistors and parasitic capacitances pass through unchanged.
 """
 
 import re
@@ -38,6 +39,8 @@ def merge(text):
     kept = []
     for line in lines:
         words = line.split()
+        if len(words) >= 4 and words[0].upper().startswith("X") and words[3] == "cap_cmim" and words[1] == words[2]:
+            continue
         if len(words) < 6 or not words[0].upper().startswith("X") or words[5] not in MOS_MODELS:
             kept.append(line)
             continue

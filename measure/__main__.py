@@ -40,14 +40,14 @@ def parser():
 
     sub = bench("fast", 30, "fast range with reference steps")
     sub.add_argument("--steps", type=periods, default=[12, 18, 24], help="periods after which a step lands")
-    sub.add_argument("--settled", type=periods, default=periods("4-6"),
+    sub.add_argument("--settled", type=periods, default=periods("3-5"),
                      help="periods after the counter auto-zero, judged with the last three of each segment")
     sub.add_argument("--supply", default="i(vmeas)")
     sub.add_argument("--sign", type=int, choices=(1, -1), required=True,
                      help="supply current is SIGN times the supply vector")
     ramp(sub, 1024, 0.02, 0.98)
 
-    sub = bench("slow", 10, "fast periods, then slow ones with a step")
+    sub = bench("slow", 9, "fast periods, then slow ones with a step")
     sub.add_argument("--fast-periods", type=int, default=4)
     sub.add_argument("--steps-slow", type=periods, default=[1], help="slow periods after which a step lands")
     ramp(sub, 4096, 0.0, 1.0)
@@ -60,10 +60,10 @@ def parser():
 
     sub = bench("sequence", 12, "fast, slow and fast again")
     sub.add_argument("--slow-periods", type=periods, default=periods("7-8"))
-    sub.add_argument("--endpoint-periods", type=periods, default=periods("4-6,7-8,9-12"))
+    sub.add_argument("--endpoint-periods", type=periods, default=periods("3-6,7-8,9-12"))
 
-    sub = bench("mismatch", 6, "fast range, one mismatch sample")
-    sub.add_argument("--endpoint-periods", type=periods, default=periods("4-6"))
+    sub = bench("mismatch", 5, "fast range, one mismatch sample")
+    sub.add_argument("--endpoint-periods", type=periods, default=periods("3-5"))
 
     sub = benches.add_parser("noise", help="ramp noise from the noise1 plot of .noise")
     sub.add_argument("rawfile")

@@ -59,8 +59,8 @@ def recovery_periods(errors_mv, limit_mv=6.0):
 
 def _deviations(points, minimum_v):
     points = np.asarray(points, dtype=float)
-    if points.size < 5:
-        raise PeriodError(f"loop gain needs 5 periods after the step, the segment has {points.size}")
+    if points.size < 4:
+        raise PeriodError(f"loop gain needs 4 periods after the step, the segment has {points.size}")
     deviations = points - points[-2:].mean()
     if abs(deviations[0]) < minimum_v:
         raise MeasureError(

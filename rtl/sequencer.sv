@@ -33,8 +33,8 @@ module sequencer (
     localparam logic [9:0] SLOW_STEER  = 10'd720;
     localparam logic [9:0] SLOW_PERIOD = 10'd800;
 
-    // puts the counter auto-zero in the reset after period 3
-    localparam logic [5:0] AZ_PRESET = 6'd61;
+    // puts the counter auto-zero in the reset after period 2
+    localparam logic [5:0] AZ_PRESET = 6'd62;
 
     // The reset is copied through always_comb, which runs once at time zero.
     // Without it a simulator that starts with rst_n already low sees no edge and leaves every flop unknown.

@@ -86,9 +86,9 @@ def test_loop_gain_refuses_a_small_step():
         loop_gain_fit(decay(0.7, -0.019))
 
 
-def test_loop_gain_needs_five_periods():
-    with pytest.raises(PeriodError, match="5 periods"):
-        loop_gain(decay(0.7, 0.15, count=4))
+def test_loop_gain_needs_four_periods():
+    with pytest.raises(PeriodError, match="4 periods"):
+        loop_gain(decay(0.7, 0.15, count=3))
 
 
 def straight_ramp(top=2.3, bottom=1.0, bow=0.0, codes=1024, window=1.5e-6, points=30001):

@@ -44,3 +44,9 @@ def test_other_lengths_and_elements_pass_through():
 def test_garbled_size_fails():
     with pytest.raises(ValueError, match="cannot read the size"):
         merge(CASE.replace("w=2u l=1u", "w=2x l=1u"))
+
+
+def test_shorted_dummy_capacitors_are_left_out():
+    text, _, _ = merge(CASE)
+    assert "X5" not in text
+    assert "X4 d s cap_cmim" in text

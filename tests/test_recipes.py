@@ -40,7 +40,7 @@ def save(tmp_path, periods, name="run.raw", drop=()):
 
 
 def fast_errors():
-    powerup = [140, -40, 12, 3, 2, 1.5, 0.8, 5.8, 0.5, 1.1, -2.0, 1.5]
+    powerup = [140, 40, 3, 2, 1.5, 1.2, 0.8, 5.8, 0.5, 1.1, -2.0, 1.5]
     first_step = [8, 3, 2, 0.5, -4.8, 0.2]
     second_step = list(0.5 + 150 * 0.3 ** np.arange(6))
     third_step = list(-1 - 160 * (-0.3) ** np.arange(6))
@@ -65,7 +65,7 @@ def test_fast(tmp_path, capsys):
         "endpoint_mv", "powerup_periods", "step_periods", "step_periods", "step_periods",
         "loop_gain", "loop_gain", "inl_lsb", "inl_floor_lsb", "idd_ma", "start_mv"]
     assert values(figures, "endpoint_mv") == [4.8]
-    assert values(figures, "powerup_periods") == [4]
+    assert values(figures, "powerup_periods") == [3]
     assert values(figures, "step_periods") == [2, 4, 4]
     assert values(figures, "loop_gain") == pytest.approx([0.7, 1.3], abs=0.01)
     assert values(figures, "inl_lsb")[0] == pytest.approx(synthetic.bow_inl(0.8, 1024, 0.02), rel=0.01)
@@ -84,7 +84,7 @@ def test_fast_worst_is_in_another_segment(tmp_path, capsys):
     assert values(figures, "endpoint_mv") == [5.1]
 
 
-@pytest.mark.parametrize("period, error", [(4, -5.3), (6, 5.3)])
+@pytest.mark.parametrize("period, error", [(3, -5.3), (5, 5.3)])
 def test_fast_judges_the_periods_after_the_auto_zero(tmp_path, capsys, period, error):
     errors, references = fast_errors()
     errors[period - 1] = error
@@ -144,7 +144,7 @@ def slow_periods(first_slow=1.0):
     fast = [synthetic.period(2.0, 0.9, 0.901, lead=200e-9, **FAST) for _ in range(4)]
     before = [synthetic.period(2.0, 0.9, 0.9 + error / 1e3, lead=100e-9, **SLOW) for error in (first_slow,)]
     after = [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, lead=100e-9, **SLOW)
-             for error in (200.5, 20.5, 2.5, -1.3, 0.9)]
+             for error in (200.5, 20.5, -1.3, 0.9)]
     after[-1]["bow"] = 1.5
     after[-1]["codes"] = 4096
     return fast + before + after
@@ -159,7 +159,7 @@ def test_slow(tmp_path, capsys):
     assert [name for name, _ in figures] == ["endpoint_mv", "loop_gain", "inl_lsb", "inl_floor_lsb",
                                              "start_mv"]
     assert values(figures, "endpoint_mv") == [1.3]
-    assert values(figures, "loop_gain")[0] == pytest.approx(1 - 20.7 / 200.7, abs=1e-4)
+    assert values(figures, "loop_gain")[0] == pytest.approx(1 - (20.5 + 0.2) / (200.5 + 0.2), abs=1e-4)
     assert values(figures, "inl_lsb")[0] == pytest.approx(synthetic.bow_inl(1.5, 4096, 0.0), rel=0.01)
     assert values(figures, "inl_floor_lsb")[0] < 1e-3
 
@@ -206,7 +206,7 @@ def test_slow_steps(tmp_path, capsys):
 @pytest.mark.parametrize("slow_error, return_error, expected", [(-3.5, 5.5, 5.5), (-5.5, 3.5, 5.5),
                                                                 (-3.5, 1.0, 3.5)])
 def test_sequence(tmp_path, capsys, slow_error, return_error, expected):
-    first = [40, 10, 30, 2, 1, -2]
+    first = [40, 30, 2, 1.5, 1, -2]
     slow = [slow_error, 2]
     back = [return_error, 1, 1, 1]
     periods = ([synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **FAST) for error in first]
@@ -221,7 +221,7 @@ def test_sequence(tmp_path, capsys, slow_error, return_error, expected):
 @pytest.mark.parametrize("tail, expected", [([-2.2, 1.0, 2.1], 2.2), ([2.1, 1.0, -2.2], 2.2),
                                             ([0.5, 3.0, -0.4], 3.0)])
 def test_mismatch(tmp_path, capsys, tail, expected):
-    errors = [60, 20, 30] + tail
+    errors = [60, 30] + tail
     path = save(tmp_path, [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **FAST) for error in errors])
     code, figures, _ = run(capsys, "mismatch", path)
     assert code == 0
@@ -229,7 +229,7 @@ def test_mismatch(tmp_path, capsys, tail, expected):
 
 
 def test_module_entry_point(tmp_path):
-    errors = [1, 1, 1, 1.5, -2.5, 1]
+    errors = [1, 1, 1.5, -2.5, 1]
     path = save(tmp_path, [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **FAST) for error in errors])
     result = subprocess.run([sys.executable, "-m", "measure", "mismatch", str(path)],
                             cwd=ROOT, capture_output=True, text=True)
