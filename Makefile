@@ -39,12 +39,26 @@ fast: rtl python extracted
 	signoff sim signoff/ramp.toml fast --corner tt
 	$(PYTHON) -m measure.plot fast $(FAST_RUN)/fast.raw doc/fast_tt.png --title "fast bench, tt, extracted core"
 
-# measurement tests, then every sign-off configuration whole
+# measurement tests, then every sign-off configuration whole. the generator's configuration runs
+# in front, and the others beside it on the cores that its long slow runs leave idle; their
+# reports follow once all have ended
+OTHER_CONFIGS := $(filter-out signoff/ramp.toml,$(CONFIGS))
+
 test: rtl python extracted
 	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@mkdir -p build/logs && rm -f build/logs/*.status
+	@for config in $(OTHER_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; \
+	signoff run signoff/ramp.toml; status=$$?; wait; \
+	for config in $(OTHER_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 # block benches at the crossings of the specification's ranges, outside CI
 CROSSING_JOBS ?= 2
@@ -60,7 +74,27 @@ build/crossings/%.log:
 	signoff sim bench/crossings.toml $(*D) --corner $(*F) --schematic --out build/crossings/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
 	mv $@.part $@
 
+# stock OpenROAD flow of the sequencer, its slack and its netlist in the sequencer's bench
+flow:
+	flow/run.sh build/flow
+
+# datasheet tables and plots from the runs that make test left; simulates nothing
+RUNS ?= build/signoff
+PLOT := $(PYTHON) -m measure.plot
+
+datasheet: python
+	$(PYTHON) doc/datasheet_tables.py $(RUNS)/ramp $(RUNS)/ramp_core
+	$(PLOT) fast $(RUNS)/ramp/spec/fast/tt/fast.raw doc/fast_tt.png --title "fast bench, tt, extracted core"
+	$(PLOT) inl $(RUNS)/ramp/spec/fast/tt/fast.raw doc/inl_fast_tt.png --codes 1024 --low 0.02 --high 0.98 \
+		--title "fast-range INL: fast bench, tt, extracted core"
+	$(PLOT) inl $(RUNS)/ramp/spec/slow/tt/slow.raw doc/inl_slow_tt.png --codes 4096 --low 0 --high 1 \
+		--title "slow-range INL: slow bench, tt, extracted core"
+	$(PLOT) endpoints $(RUNS)/ramp/spec/slow_powerup/tt/slow_powerup.raw doc/powerup_slow_tt.png \
+		--title "slow range from power-up: slow_powerup bench, tt, extracted core"
+	$(PLOT) drift $(RUNS)/ramp/spec/model/tt/drift/endpoints.txt doc/drift_tt.png \
+		--title "reference drift: model bench, tt, model"
+
 clean:
 	rm -rf build
 
-.PHONY: all rtl python layout extracted fast test crossings clean
+.PHONY: all rtl python layout extracted fast test crossings flow datasheet clean

@@ -53,23 +53,78 @@ def fast(args):
     ramp.legend(loc="upper right", fontsize="small")
     ramp.grid(alpha=0.3)
 
-    # end point error of every period
-    number = np.arange(1, windows.count + 1)
-    endpoint.axhspan(-args.limit_mv, args.limit_mv, color="tab:green", alpha=0.15,
-                     label=f"+/-{args.limit_mv:g} mV")
-    for index, step in enumerate(args.steps):
-        if step < windows.count:
-            endpoint.axvline(step + 0.5, color="tab:red", linestyle=":", label="step" if index == 0 else None)
-    endpoint.plot(number, errors, marker="o", markersize=3, linewidth=0.8, color="tab:blue")
-    # power-up errors run to 100 mV and more, so the scale is linear only around the band
-    endpoint.set_yscale("symlog", linthresh=2 * args.limit_mv)
-    endpoint.set_xlim(0.5, windows.count + 0.5)
-    endpoint.set_xlabel("period")
-    endpoint.set_ylabel("end point error (mV)")
-    endpoint.legend(loc="upper right", fontsize="small")
-    endpoint.grid(alpha=0.3)
-
+    endpoint_panel(endpoint, errors, args.steps, args.limit_mv)
     save(figure, args, f"fast: {Path(args.rawfile).name}")
+
+
+def endpoint_panel(axes, errors, steps, limit_mv):
+    number = np.arange(1, len(errors) + 1)
+    axes.axhspan(-limit_mv, limit_mv, color="tab:green", alpha=0.15, label=f"+/-{limit_mv:g} mV")
+    for index, step in enumerate(steps):
+        if step < len(errors):
+            axes.axvline(step + 0.5, color="tab:red", linestyle=":", label="step" if index == 0 else None)
+    axes.plot(number, errors, marker="o", markersize=3, linewidth=0.8, color="tab:blue")
+    # power-up errors run to 100 mV and more, so the scale is linear only around the band
+    axes.set_yscale("symlog", linthresh=2 * limit_mv)
+    axes.set_xlim(0.5, len(errors) + 0.5)
+    axes.set_xlabel("period")
+    axes.set_ylabel("end point error (mV)")
+    axes.legend(loc="upper right", fontsize="small")
+    axes.grid(alpha=0.3)
+
+
+def endpoints(args):
+    raw, time, windows = load(args)
+    errors = endpoint_errors_mv(time, raw.vector(args.far), raw.vector(args.refl), windows)
+    figure = Figure(figsize=SIZE_INCHES, dpi=DPI)
+    endpoint_panel(figure.subplots(), errors, args.steps, args.limit_mv)
+    save(figure, args, f"end points: {Path(args.rawfile).name}")
+
+
+def read_model_points(path):
+    """End point lines of a model run: period, time, range, vref_h, vref_l, end point, start level."""
+    try:
+        points = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if points.shape[1] != 7 or points.shape[0] == 0:
+        raise MeasureError(f"{path}: expected lines of 7 numbers, found {points.shape[0]} lines "
+                           f"of {points.shape[1]}")
+    if not np.all(np.isfinite(points)):
+        raise MeasureError(f"{path}: holds values that are not numbers")
+    return points
+
+
+def drift(args):
+    points = read_model_points(args.endpoints)
+    if len(points) <= args.skip:
+        raise PeriodError(f"{args.endpoints}: {len(points)} periods, none after the first {args.skip}")
+    points = points[args.skip:]
+    frame = np.arange(1, len(points) + 1)
+    errors = (points[:, 5] - points[:, 4]) * 1e3
+
+    figure = Figure(figsize=SIZE_INCHES, dpi=DPI)
+    axes = figure.subplots()
+    axes.axhspan(-args.limit_mv, args.limit_mv, color="tab:green", alpha=0.15, label=f"+/-{args.limit_mv:g} mV")
+    axes.plot(frame, errors, linewidth=0.8, color="tab:blue", label="end point error")
+    reach = max(1.5 * args.limit_mv, 1.1 * np.max(np.abs(errors)))
+    axes.set_ylim(-reach, reach)
+    axes.set_xlim(0, len(points) + 1)
+    axes.set_xlabel("frame")
+    axes.set_ylabel("end point error (mV)")
+    axes.grid(alpha=0.3)
+
+    references = axes.twinx()
+    references.plot(frame, points[:, 3], color="grey", linestyle="--", linewidth=0.8, label="vref_h")
+    references.plot(frame, points[:, 4], color="grey", linestyle=":", linewidth=0.8, label="vref_l")
+    references.set_ylabel("references (V)")
+    lines = axes.get_legend_handles_labels()
+    more = references.get_legend_handles_labels()
+    axes.legend(lines[0] + more[0], lines[1] + more[1], loc="upper right", fontsize="small")
+    axes.text(0.01, 0.97, f"worst {errors[np.argmax(np.abs(errors))]:+.2f} mV over {len(points)} frames",
+              transform=axes.transAxes, verticalalignment="top")
+
+    save(figure, args, f"drift: {args.endpoints}")
 
 
 def inl(args):
@@ -114,18 +169,31 @@ def parser():
     sub.add_argument("--steps", type=periods, default=[12, 18, 24], help="periods after which a step lands")
     sub.add_argument("--limit-mv", type=float, default=6.0)
 
+    sub = kind("endpoints", "end point error of every period")
+    sub.add_argument("--refl", default="v(refl)")
+    sub.add_argument("--steps", type=periods, default=[], help="periods after which a step lands")
+    sub.add_argument("--limit-mv", type=float, default=6.0)
+
     sub = kind("inl", "INL of each code of one period")
     sub.add_argument("--period", type=int, help="1-based period (default: the last)")
     sub.add_argument("--codes", type=int, default=1024)
     sub.add_argument("--low", type=float, default=0.02)
     sub.add_argument("--high", type=float, default=0.98)
+
+    # the model writes text, not a raw file
+    sub = kinds.add_parser("drift", help="model end point error and references over the drift frames")
+    sub.add_argument("endpoints", metavar="ENDPOINTS.txt")
+    sub.add_argument("output", metavar="OUT.png")
+    sub.add_argument("--title")
+    sub.add_argument("--skip", type=int, default=8, help="convergence periods before the first frame")
+    sub.add_argument("--limit-mv", type=float, default=6.0)
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        {"fast": fast, "inl": inl}[args.kind](args)
+        {"fast": fast, "endpoints": endpoints, "inl": inl, "drift": drift}[args.kind](args)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -1,0 +1,293 @@
+orrery-slope ramp generator
+===========================
+
+orrery-slope is the column ramp generator of a 12-bit single-slope readout for a flat-panel X-ray detector. It is built on IHP SG13G2 from sg13_hv devices and runs from a 3.0 to 3.6 V analog supply over 0 to 70 C. The ramp falls from VREF_H to VREF_L, two references taken from dark and bright dummy pixels that drift with dose and temperature. A discrete loop corrects the slope once per period, so the end point of the ramp stays within 6 mV of VREF_L with no trim while the references drift. Two ranges are provided, a slow 12-bit range with a 40 us period and a fast 10-bit range with a 2 us period.
+
+Block diagram
+-------------
+
+::
+
+    VREFH ─────────────────────────────┐
+                                       (+)
+    VDDA ─ slope source ─ steer ─ vg2 ─(-) A2 ─── RAMP ─ column line ─ comparators
+           gate = VC        │          │        │
+                      to RAMP in hold  ├─ C3 ───┤  (2 or 48 units of 0.5 pF)
+                                       └─ RST ──┘
+    VREFL ─ Cf ─ (on VREFL during the ramp, on RAMP in hold)
+                 └─ VCMI during the ramp, vg1 in hold
+                    vg1 ─ C1 ─ (-) A1 ── VC   (C2 from vg1 to VC)
+                           VCMI (+)
+    IBIAS ─ bias mirrors ─ A1 and A2 bias, VCMI replica, slope cascode gate
+    CLK, RST_N, RANGE ─ sequencer (1.2 V) ─ level shifters (3.3 V) ─ switch phases; CNT_EN out
+
+A2 and C3 form a Miller integrator whose inverting input vg2 is held at VREF_H. While the ramp runs, a degenerated and cascoded PMOS slope source drives its current into vg2, and RAMP falls at that current over C3. At the steering edge the current is turned into RAMP, where A2 sinks it, and RAMP holds its end voltage. Cf has sampled VREF_L against VCMI during the ramp. In the hold phase it is switched between the held ramp and vg1, the summing node of A1, so A1 and C2 integrate the charge Cf (VREF_L - V_end) onto VC, the gate of the slope source. A ramp that ended high makes the next one steeper. The error therefore falls by the factor 1 - g in every period, where the loop gain is g = (Cf/C2) K and K = (gm/I)(VREF_H - VREF_L). C2 is sized for g = 1 at typical with a span of 1.3 V.
+
+The slope current is the same in both ranges. The fast ramp lasts 30 clocks on two C3 units and the slow ramp 720 clocks on 48, so a range change needs no new convergence. A1 is auto-zeroed on C1 at power-up, after each range change and in every 64th reset, and drives VC through every other phase, so no switch opens on VC in ordinary periods. VCMI, A1's reference input, is the gate of a replica of the slope source, so VC starts near the nominal slope after the preset.
+
+A2, the slope source, the switches and the capacitor arrays are drawn as one cell, ramp_core. A1, the bias mirrors and the level shifters are schematic blocks outside it, and the sequencer is synthesised logic on the 1.2 V supply.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 14 60
+
+   * - Port
+     - Direction
+     - Domain
+     - Description
+   * - VDDA, VSSA
+     - supply
+     - analog
+     - Analog supply and ground
+   * - VDDD, VSSD
+     - supply
+     - logic
+     - Logic supply and ground of the sequencer
+   * - IBIAS
+     - input
+     - VDDA
+     - Bias current pushed into a diode-connected NMOS
+   * - VREFH
+     - input
+     - VDDA
+     - Dark reference, the start of the ramp
+   * - VREFL
+     - input
+     - VDDA
+     - Bright reference, the end of the ramp
+   * - CLK
+     - input
+     - VDDD
+     - Clock of the sequencer
+   * - RST_N
+     - input
+     - VDDD
+     - Asynchronous reset, active low. Presets the integrator and auto-zeroes A1.
+   * - RANGE
+     - input
+     - VDDD
+     - 1 selects the slow range, 0 the fast range. Taken at the next reset.
+   * - RAMP
+     - output
+     - VDDA
+     - Ramp to the column comparators
+   * - CNT_EN
+     - output
+     - VDDD
+     - Count window of the column counters
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDA
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - IBIAS
+     -
+     - 10
+     -
+     - uA
+   * - VREFH
+     - 2.0
+     - 2.3
+     - 2.45
+     - V
+   * - VREFL
+     - 0.9
+     - 1.0
+     - 1.15
+     - V
+   * - Span, VREFH - VREFL
+     - 1.0
+     - 1.3
+     - 1.45
+     - V
+   * - CLK frequency
+     -
+     - 20
+     -
+     - MHz
+
+Every characteristic below was simulated with the references fed through 1 kOhm, CLK, RST_N and RANGE through 50 Ohm with 1 ns edges, RAMP driving a column line of five sections of 100 Ohm and 2 pF, and 50 fF on CNT_EN. The ramp is measured at the far end of that line. A larger load on RAMP or a stiffer or softer reference source was not simulated. The supplies rise in 1 us and RST_N rises 1 us later in every bench.
+
+Timing
+------
+
+One clock is 50 ns. Clock edges are counted within a period. Edge n is the rising edge at which the sequencer's counter reaches n, and n.5 is the falling edge half a clock later. A period starts at edge 0, when the reset switch across C3 opens. The fast period has 40 clocks and the slow period 800.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Event
+     - Fast
+     - Slow
+   * - Reset switch opens, slope current into vg2, ramp starts
+     - 0
+     - 0
+   * - CNT_EN rises
+     - 0
+     - 0.5
+   * - Steering edge, slope current into RAMP, ramp held
+     - 30
+     - 720
+   * - CNT_EN falls
+     - 30.5
+     - 720
+   * - Cf's switch to VCMI opens
+     - 30.5
+     - 720.5
+   * - Cf leaves VREFL
+     - 31
+     - 721
+   * - Cf on the held ramp and vg1 (charge transfer)
+     - 31.5 to 33
+     - 721.5 to 723
+   * - RANGE sampled for the next period
+     - 32
+     - 722
+   * - Reset switch closes, Cf returns to VREFL and VCMI
+     - 33.5
+     - 723.5
+   * - C3 switched to the next period's range
+     - 34
+     - 724
+   * - Auto-zero periods only: A1 leaves VC
+     - 34
+     - 724
+   * - Auto-zero periods only: A1 auto-zeroed on C1
+     - 34.5 to 37.5
+     - 724.5 to 797.5
+   * - Auto-zero periods only: A1 drives VC again
+     - 38
+     - 798
+   * - Next period starts
+     - 40
+     - 800
+
+The end point is the far-end ramp at the falling edge of CNT_EN. In the fast range CNT_EN falls half a clock after the steering edge, so that the column line has settled on the held ramp. In the slow range it rises half a clock after the reset switch opens, to keep A2's start lag out of the codes, and falls at the steering edge itself, because half a clock of held ramp inside the window would bend the endpoint fit. CNT_EN follows its clock edge by the delay of the sequencer and the kit's output buffers.
+
+RANGE passes through a two-flop synchroniser and may change at any time. It is sampled at edge 32 (fast) or 722 (slow) of every period, and the value taken there applies from the next period on. The period in which it is sampled runs to its end in the old range, and its reset auto-zeroes A1. A change that arrives after that edge waits one more period.
+
+RST_N clears the sequencer asynchronously. While it is low the reset switch is closed, C2 is shorted so that VC sits at VCMI (the preset), A1 is auto-zeroed, C3 is the fast array and CNT_EN is low. Its release is synchronised. Counted from the first rising clock edge after RST_N rises:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Event
+     - Fast
+     - Slow
+   * - RANGE sampled for the first period
+     - 1
+     - 1
+   * - Preset ends, C3 switched to the range
+     - 3
+     - 3
+   * - Auto-zero ends
+     - 6.5
+     - 76.5
+   * - A1 drives VC
+     - 7
+     - 77
+   * - Period 1 starts, reset switch opens
+     - 9
+     - 79
+   * - CNT_EN rises for the first time
+     - 9
+     - 79.5
+
+A1 stays in auto-zero from the assertion of RST_N through the first reset after its release. The counter's own auto-zero falls in the reset after period 2 and then in every 64th reset (after periods 66, 130 and so on). Both tables were read from the sequencer's RTL and checked against an Icarus run of it with a 50 ns clock, for either range and for RANGE changed just before and just after its sampling edge.
+
+Electrical characteristics
+--------------------------
+
+The tables below are generated by ``make datasheet`` from the signoff build folders of one CI run, and the source of each generated file names those folders in its first line. Each row is a row of the sign-off configuration. A row marked as a project row is one that the design adds beyond the specification, and a stretch row gates nothing.
+
+The Simulated column says what each figure comes from. A transistor figure comes from a testbench of the whole generator, in which ramp_core is simulated from its extracted layout with the fingers of each device merged and every parasitic capacitance kept, A1, the bias and the level shifters from their schematics with estimated wire loads, and the sequencer as RTL through d_cosim. signoff's own netlist column (values.csv) reads schematic for those runs because some of their cells have no layout. The drawn core's own row, core_charge, simulates ramp_core alone from its extraction. A model figure comes from the real-number model, with parameters from block runs at the same corner. The ramp noise is an estimate from .noise with the sampled kT/C terms added, because ngspice has no periodic noise analysis.
+
+.. include:: characteristics.rst
+
+Typical curves
+--------------
+
+Each plot names its bench, corner and netlist in its title and is remade by ``make datasheet`` from the same CI run as the table.
+
+.. figure:: fast_tt.png
+   :width: 90%
+
+   Fast range from power-up through three reference steps at typical, the last two ramps above and the end point error of every period below (fast bench, tt, extracted core). The steps go from 2.300/1.000 V to 2.450/1.149 V after period 12, to 2.000/0.900 V after period 18 and back to 2.300/1.000 V after period 24.
+
+.. figure:: powerup_slow_tt.png
+   :width: 90%
+
+   End point error of every period in the slow range from power-up at 2.300/1.000 V (slow_powerup bench, tt, extracted core).
+
+.. figure:: inl_fast_tt.png
+   :width: 90%
+
+   INL of the last fast ramp at 10 bits, endpoint fit over 2 to 98 % of the window (fast bench, tt, extracted core).
+
+.. figure:: inl_slow_tt.png
+   :width: 90%
+
+   INL of the last slow ramp at 12 bits, endpoint fit over the whole window (slow bench, tt, extracted core). The bow comes from parasitic coupling that remains in the drawn core, as the design failures note explains (Design failures, RAMP coupled into the integrator's summing node).
+
+.. figure:: drift_tt.png
+   :width: 90%
+
+   End point error of the real-number model over 1000 slow frames while the references drift by 150 mV, first in common mode and then in span, with the references on the right axis (model bench, tt, model).
+
+Model parameters
+----------------
+
+The real-number model runs with the sequencer's RTL in Icarus and is described, with the block runs that give it its parameters, in the Real-number model note. The model bench makes those block runs at each corner through the same netlists as the transistor benches, so C3, Cf and C2 come from the extracted core. The table lists what they gave.
+
+The loop gain is given in two ways. The tangent at the converged point of each span, (Cf/C2) gm t_ramp / C3, comes from the slope of the current table there. The benches measure g from a step that moves the span by 200 mV instead. Because gm falls with the slope current, such a step measures the secant between the two spans, which lies between their tangents (Real-number model, Loop gain). The last two rows give that secant as the model bench measures it, and these are the figures to compare with the loop gain rows of the electrical characteristics.
+
+.. include:: model_parameters.rst
+
+Drawn core
+----------
+
+ramp_core is drawn by a klayout.db script with the kit's PCells. The capacitor units form two common-centroid arrays inside a ring of dummy units, Cf, C2 and C1 in the lower rows and C3 in the upper rows with a row of dummies between. A2's input pair, mirrors, cascodes and current sources are each split into two halves placed A-B-B-A, and every switch sits between its dummies. A vssa line runs between every two nets in the wiring channel and the capacitor buses, except RAMP and cs in C3's rows, whose coupling balances the slow C3 against the fast one. The cell is 532.7 by 363.9 um.
+
+.. figure:: ramp_core.png
+   :width: 90%
+
+   The drawn core, ramp_core.
+
+Open items and limitations
+--------------------------
+
+signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. A row that the table shows as not measured stands there with the part that is missing.
+
+The CI run time is not a row of the generator but a budget of the project. It is 35 minutes of wall time on 8 cores and 150 minutes of summed processor time for a run of the drawn core. Of three clean-clone CI runs of the same circuit, one missed it, so the budget stays open (Simulation time, Whole run).
+
+The slow-range INL is a bow from parasitic coupling that remains in the drawn core, and the schematic shows almost none of it. The same coupling makes the first periods after a range change end further from VREF_L than settled periods (Design failures, First slow period 21 mV low on the extracted core). The function_tt row judges those periods in the sequence bench.
+
+Some cases were worked by hand when the plan was reviewed, and never simulated. With VREFH and VREFL swapped, A1 clips near VDDA, and the loop needs about 13 periods to recover once they return. A clock stopped or RST_N asserted in the middle of a ramp recovers in about 5 periods or from the preset. No row covers these cases.

@@ -1,0 +1,20 @@
+current_design sequencer
+
+# The flops on the falling edge are timed by this clock as half-cycle paths and need no exception.
+set clk_period 50.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.5 [get_clocks clk]
+set_clock_transition 1.0 [get_clocks clk]
+
+# rst_n and range_i are asynchronous and synchronised inside, so these delays only bound
+# the checks at the first synchroniser stages
+set_input_delay [expr 0.2 * $clk_period] -clock clk [get_ports {rst_n range_i}]
+set_input_transition 1.0 [get_ports {rst_n range_i}]
+
+# outputs go to the level shifters and the column counters
+set_output_delay [expr 0.2 * $clk_period] -clock clk [all_outputs]
+set_load 0.02 [all_outputs]
+
+# derate at both corners
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
