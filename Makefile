@@ -39,23 +39,27 @@ fast: rtl python extracted
 	signoff sim signoff/ramp.toml fast --corner tt
 	$(PYTHON) -m measure.plot fast $(FAST_RUN)/fast.raw doc/fast_tt.png --title "fast bench, tt, extracted core"
 
-# measurement tests, then every sign-off configuration whole. the generator's configuration runs
-# in front, and the others beside it on the cores that its long slow runs leave idle; their
-# reports follow once all have ended
+# every sign-off configuration whole, and the measurement tests. The generator's configuration
+# starts first. The tests and the other configurations wait until its slow_powerup run has started,
+# because from then on that one run is the last to end and leaves the other cores idle. Their
+# reports follow once all have ended.
 OTHER_CONFIGS := $(filter-out signoff/ramp.toml,$(CONFIGS))
 
 test: rtl python extracted
-	$(PYTHON) -m pytest -q tests
-	@mkdir -p build/logs && rm -f build/logs/*.status
-	@for config in $(OTHER_CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
-	done; \
-	signoff run signoff/ramp.toml; status=$$?; wait; \
-	for config in $(OTHER_CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    cat build/logs/$$name.log; \
-	    [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	@mkdir -p build/logs && rm -f build/logs/*.status && rm -rf build/signoff/ramp/spec/slow_powerup
+	@signoff run signoff/ramp.toml & generator=$$!; \
+	( sleep 10; \
+	  while kill -0 $$generator 2>/dev/null && [ ! -d build/signoff/ramp/spec/slow_powerup ]; do sleep 5; done; \
+	  ($(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1; echo $$? > build/logs/pytest.status) & \
+	  for config in $(OTHER_CONFIGS); do \
+	      name=$$(basename $$config .toml); \
+	      (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	  done; \
+	  wait ) & others=$$!; \
+	wait $$generator; status=$$?; wait $$others; \
+	for name in pytest $(notdir $(OTHER_CONFIGS:.toml=)); do \
+	    echo "== $$name"; cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "$$name failed"; status=1; }; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

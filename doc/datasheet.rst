@@ -260,7 +260,7 @@ Each plot names its bench, corner and netlist in its title and is remade by ``ma
 .. figure:: drift_tt.png
    :width: 90%
 
-   End point error of the real-number model over 1000 slow frames while the references drift by 150 mV, first in common mode and then in span, with the references on the right axis (model bench, tt, model).
+   End point error of the real-number model over 1000 frames of the fast range while the references drift by 150 mV, first in common mode and then in span, with the references on the right axis (model bench, tt, model).
 
 Model parameters
 ----------------
@@ -290,4 +290,4 @@ The CI run time is not a row of the generator but a budget of the project. It is
 
 The slow-range INL is a bow from parasitic coupling that remains in the drawn core, and the schematic shows almost none of it. The same coupling makes the first periods after a range change end further from VREF_L than settled periods (Design failures, First slow period 21 mV low on the extracted core). The function_tt row judges those periods in the sequence bench.
 
-Some cases were worked by hand when the plan was reviewed, and never simulated. With VREFH and VREFL swapped, A1 clips near VDDA, and the loop needs about 13 periods to recover once they return. A clock stopped or RST_N asserted in the middle of a ramp recovers in about 5 periods or from the preset. No row covers these cases.
+Two cases rest on estimates from the design review and were not simulated in transistors. With VREFH and VREFL swapped, A1 clips near VDDA, and the loop needs about 13 periods to recover once they return. A clock stopped in the middle of a ramp recovers in about 5 periods. No row covers either case. RST_N asserted in the middle of a ramp is covered by the sequencer's testbench, which runs the model.

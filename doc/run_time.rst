@@ -3,6 +3,8 @@ Simulation time
 
 Every transient bench simulates the whole generator with the sequencer in d_cosim, so its cost is the number of time points times the cost of a point. A clock of 50 ns takes 38 to 41 time points, most of them at the breakpoints of its two 1 ns edges, and the cost of a point grows with the number of transistors. The levers were therefore the periods that a bench runs and the transistors that every point evaluates. Clock edges, the references through 1 kOhm, the five-section line, the real sequencer, 30 mismatch samples, three corners and a power-up segment of 12 periods were kept.
 
+ngspice's rusage on 10 us of the fast bench at tt (extracted core, 8658 time points, 3.0 iterations each) gave 54.8 s of analysis, of which 42.9 s loading the matrix, that is evaluating the devices, 5.7 s factoring and 1.6 s solving it. Replacing the 156 MIM subcircuits of the core by plain capacitors saved 2.4 s, so the 153 MOS devices, each a PSP model compiled through OSDI, set the cost of a point, and the 72 of them in the nine level shifters are nearly half of it. In the slow range a quiet clock takes 26 points, 13 after each edge, because ngspice restarts its step at a tenth of the interval after every breakpoint of the clock source and then at most doubles it. A larger maximum step changed nothing there.
+
 Per-bench figures below are processor seconds of one ngspice run, measured with other simulations running on the same machine, so they carry a few tens of percent of spread.
 
 Changes

@@ -178,8 +178,10 @@ def model_figures(folder, params):
     fall = time[np.flatnonzero(np.diff(enable) < 0)[-1] + 1]
     figures.append(("inl_lsb", inl(time, level, rise, fall, 4096).inl_lsb))
 
-    # 1000 slow frames while the references drift by 150 mV, common mode and span
-    schedule = Schedule(1, 2.3, 1.05)
+    # 1000 frames while the references drift by 150 mV, common mode and span. The fast range
+    # runs them, because the loop corrects once a period in either range and a slow frame costs
+    # the sequencer 20 times the clock edges
+    schedule = Schedule(0, 2.3, 1.05)
     schedule.run(8)
     for vrefh, vrefl in ((2.15, 0.9), (2.3, 1.05), (2.45, 1.05), (2.3, 1.05)):
         schedule.drift(250, vrefh, vrefl)

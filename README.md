@@ -83,6 +83,14 @@ Magic writes each finger as a transistor, which made the extracted core three ti
 
 ![drawn core](doc/ramp_core.png)
 
+## Model and sequencer
+
+model/ramp_model.sv is a real-number SystemVerilog model of the generator that runs the real sequencer in Icarus. Its slope current table, capacitors, A2 offset and switch steps come from block runs that the model and agreement benches make at each corner through the same netlists as the transistor benches (doc/model.rst). The model carries the slow range's recovery at every corner, its INL over all 4096 codes and 1000 frames of reference drift, and the agreement bench compares it with the transistors over the 8 periods after a step that moves the span by 200 mV.
+
+The sequencer has a self-checking testbench around the model (bench/sequencer_tb.sv) and a reset test that asserts RST_N in every state it can reach (bench/sequencer_reset.sv), both run by bench/logic.sh. flow/run.sh takes it through the kit's stock OpenROAD flow with slow and fast Liberty and a 5 % derate, reads the router's violations and each corner's slack, and runs the same testbench on the routed netlist. `make flow` runs it into build/flow.
+
+doc/datasheet.rst is the reference manual for integrating the IP.
+
 ## Commands
 
 The main job builds the sequencer and the drawn core, runs the fast bench at typical on the extracted core, then plots it to doc/fast_tt.png:
@@ -97,7 +105,7 @@ Both install the pinned Python packages of requirements.txt first. `.ci/run` cal
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (the sequencer runs inside ngspice through d_cosim), KLayout's Python module ($PYTHON_EXE), Magic and Netgen (for signoff's extraction and LVS), the IHP SG13G2 kit under PDK_ROOT, and Python 3.11 with numpy, matplotlib and pytest. The specification names scipy as well, but no code here imports it, so it is not installed.
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog 13 (the sequencer runs inside ngspice through d_cosim, and the model and logic benches run in it), KLayout's Python module ($PYTHON_EXE), Magic and Netgen (for signoff's extraction and LVS), OpenROAD, Yosys and the OpenROAD flow scripts under FLOW_HOME (the sequencer's flow), the IHP SG13G2 kit under PDK_ROOT, and Python 3.11 with numpy, matplotlib and pytest. The specification names scipy as well, but no code here imports it, so it is not installed.
 
 ## Files
 
@@ -105,9 +113,11 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 |---|---|
 | circuit/ | one block a file (a1, a2, slope_source, bias, level_shifter, switch_pmos, switch_tgate, switch_wide, cap_array), then ramp_core.spice (the drawn cell), core.spice and orrery_slope.spice |
 | rtl/ | sequencer.sv |
+| model/ | the real-number model, its block runs (model/blocks) and the command behind the model and agreement benches |
+| flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
 | layout/ | the drawing script of ramp_core and the finger merge of its extraction |
-| bench/ | ngspice decks of the whole generator, the loop, noise and core_charge benches, and the crossing configuration; bench/blocks has block decks |
+| bench/ | ngspice decks of the whole generator, the loop, noise, core_charge and agreement benches, the crossing configuration, and the SystemVerilog benches of the model and the sequencer; bench/blocks has block decks |
 | measure/ | raw-file reader, end points, recovery counts, loop gain, INL, supply current, noise and plots |
 | signoff/ | the sign-off configurations, the locked limits (copies) and the pending list |
-| doc/ | design review, design failures, noise, crossings, run time, plots |
+| doc/ | datasheet and its generated tables, model, design review, design failures, noise, crossings, run time, plots |
 | tests/ | pytest; inputs written here are in tests/cases, planted faults in tests/faults |
