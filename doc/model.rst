@@ -55,4 +55,4 @@ The tangent loop gain at the converged point, (Cf/C2) gm t_ramp / C3 with gm = d
 Agreement
 ---------
 
-The agreement bench runs the whole generator in transistors (bench/agreement.sp, fast range, extracted core) and the model from the same corner's block runs through a step from 2.300/1.000 V to 2.000/0.900 V, which moves the span by 200 mV, and compares the end points of the 8 periods after the step. At tt the model's end points lie 1.0 to 2.0 mV below the transistors'. Most of it is the settled offset (1.5 mV before the step), which comes from charge that the model's block runs do not see, such as the auto-zero kick of about 1 mV that the transistor benches show after each counter auto-zero.
+The agreement bench runs the whole generator in transistors (bench/agreement.sp, fast range, extracted core) and the model from the same corner's block runs through a step from 2.300/1.000 V to 2.000/0.900 V, which moves the span by 200 mV, and compares the end points of the 8 periods after the step. In the last clean-clone CI run the model's end points lay 1.0 to 2.0 mV below the transistors' (agreement bench, tt, extracted core), and the loop gain over the step read 0.986 for the model and 0.989 for the transistors. Most of it is the settled offset (1.5 mV before the step), which comes from charge that the model's block runs do not see, such as the auto-zero kick of about 1 mV that the transistor benches show after each counter auto-zero.

@@ -54,7 +54,10 @@ Changes
 Whole run
 ---------
 
-The last CI run on a clean clone took 2036 s of wall time on 8 cores, with nothing else running, and bash's times gave 142.2 minutes of user and 1.7 minutes of system time for it and everything it ran. That is within the 35 minutes and 150 summed minutes budgeted for this stage, but a second run of the same code, also alone on the machine, took 2201 s and 157.1 plus 1.8 minutes, with every bench 3 to 30 % slower (mismatch 2737 s, slow 2557 s, slow_powerup 1299 s, sequence 409 s) and the same figures. A third run, on the commit that recorded these figures, took 1868 s and 139.1 plus 1.6 minutes. The budget is therefore met by too little to hold from run to run, and stays open. The runs of ramp.toml took, each on one core and eight at a time:
+Drawn core, before the model
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Three clean-clone CI runs of the drawn core, before the model and the sequencer's flow were added, each alone on the machine, took 2036 s, 2201 s and 1868 s of wall time on 8 cores and 144, 159 and 141 summed minutes from bash's times, with the same figures. The budget for that stage, 35 minutes and 150 summed minutes, was therefore met in two runs and missed in one. The runs of ramp.toml in the first of them took, each on one core and eight at a time:
 
 .. list-table::
    :header-rows: 1
@@ -92,4 +95,134 @@ The last CI run on a clean clone took 2036 s of wall time on 8 cores, with nothi
      - 58
      - 12
 
-signoff runs the benches in the order of the specification's rows, so slow_powerup, the longest single run, starts only after the 30 mismatch samples have been handed out, 13 minutes into the run, and ends the run. The drawn core's configuration (DRC, LVS, extraction, core_charge at three corners and its fault) took under 2 minutes after it. An earlier clean-clone run of the same circuit, with one more fast bench running beside it for 7 minutes, took 2157 s and 147 summed minutes.
+With the model and the flow
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first clean-clone run with the model, the agreement bench, the sequencer's benches and flow and the two new faults took 2750 s of wall time and 181.3 summed minutes (178.2 user, 3.1 system), SIGNOFF PASS for both configurations. Its runs, as the time from each run folder's creation to its last file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds in all
+     - Longest run, s
+     - Started, s into the run
+   * - mismatch
+     - 30
+     - 2718
+     - 135
+     - 0
+   * - slow
+     - 3
+     - 2526
+     - 902
+     - 0
+   * - slow_powerup
+     - 1
+     - 1696
+     - 1696
+     - 810
+   * - fast
+     - 3
+     - 1416
+     - 506
+     - 0
+   * - slow_steps
+     - 1
+     - 1240
+     - 1240
+     - 797
+   * - sequence
+     - 1
+     - 488
+     - 488
+     - 898
+   * - model
+     - 3
+     - 402
+     - 135
+     - 814
+   * - sequencer_flow
+     - 1
+     - 321
+     - 321
+     - 949
+   * - agreement
+     - 1
+     - 258
+     - 258
+     - 903
+   * - a1_loop, a2_loop, noise, sequencer_tb, sequencer_reset
+     - 11
+     - 163
+     - 29
+     - 825
+
+The three faults of ramp.toml took 200 s after the last run, and the drawn core's configuration, which ran beside the generator's from the start, 3 minutes. slow_powerup, which signoff starts only after the fast, slow and mismatch runs because it follows the specification's rows, was alone on the machine for its last 8 minutes and set the wall time. Its 241240 time points took 7.0 ms each, against 4.3 ms in the runs before the model, and slow_steps and sequence were slower by the same factor with the same number of points. The machine itself had slowed: the same 30 us of slow_powerup (old netlist, 15364 points) took 79.5 s of analysis at one time of the day and 93.4 s two hours later, both with the machine nearly idle.
+
+For the second run the model's 1000 drift frames moved to the fast range, which cut the model bench to 52 s a corner and the faults to 76 s, and the tests and the drawn core's configuration wait until slow_powerup has started, so that they use the cores it leaves idle instead of slowing the first runs. slow_powerup then started at 726 s and took 1251 s. That run, on the commit before this record, took 2068 s of wall time and 152.9 summed minutes (150.6 user, 2.3 system), again SIGNOFF PASS for both configurations with the same figures, except the model's drift, which is now a fast-range figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds in all
+     - Longest run, s
+     - Started, s into the run
+   * - mismatch
+     - 30
+     - 2451
+     - 98
+     - 0
+   * - slow
+     - 3
+     - 2280
+     - 832
+     - 0
+   * - fast
+     - 3
+     - 1340
+     - 467
+     - 0
+   * - slow_powerup
+     - 1
+     - 1251
+     - 1251
+     - 726
+   * - slow_steps
+     - 1
+     - 974
+     - 974
+     - 722
+   * - sequence
+     - 1
+     - 339
+     - 339
+     - 798
+   * - sequencer_flow
+     - 1
+     - 259
+     - 259
+     - 804
+   * - agreement
+     - 1
+     - 197
+     - 197
+     - 801
+   * - model
+     - 3
+     - 135
+     - 52
+     - 732
+   * - a1_loop, a2_loop, noise, sequencer_tb, sequencer_reset
+     - 11
+     - 151
+     - 31
+     - 764
+
+Budget
+^^^^^^
+
+The budget with the model and the flow is 35 minutes of wall time on 8 cores and 200 summed minutes, so that a 2-core machine finishes inside CI's 120 minutes. The last run meets both, with 2068 s and 152.9 minutes. Without the model, agreement and sequencer benches, the flow and their two faults, which took about 15 minutes by their run folders' times and the flow's own measure of its processor time, the run sums to about 138 minutes, inside the 150 of the drawn core's stage. The margin on the wall time is small: slow_powerup sets it, and the run before, with the same benches but for the drift frames, took 2750 s on a slower machine. What remains to cut is the cost of a time point, nearly half of which the 72 transistors of the level shifters set, and the order of the runs, which follows the specification's rows.
