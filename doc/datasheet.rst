@@ -286,7 +286,7 @@ Open items and limitations
 
 signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. A row that the table shows as not measured stands there with the part that is missing.
 
-The CI run time is not a row of the generator but a budget of the project, 35 minutes of wall time on 8 cores and 200 minutes of summed processor time. The last clean-clone run met it with little margin on the wall time, and the run before it missed it on a slower machine (Simulation time, Budget).
+The CI run time is not a row of the generator but a budget of the project, 35 minutes of wall time on 8 cores and 200 minutes of summed processor time. The last two clean-clone runs met it, and an earlier one of nearly the same code missed the wall time on a slower machine (Simulation time, Budget).
 
 The slow-range INL is a bow from parasitic coupling that remains in the drawn core, and the schematic shows almost none of it. The same coupling makes the first periods after a range change end further from VREF_L than settled periods (Design failures, First slow period 21 mV low on the extracted core). The function_tt row judges those periods in the sequence bench.
 

@@ -222,7 +222,9 @@ For the second run the model's 1000 drift frames moved to the fast range, which 
      - 31
      - 764
 
+The commit that recorded these figures, which changed only documents, ran again on a clean clone in 1971 s of wall time and 135.3 summed minutes (133.2 user, 2.1 system), with the same figures. slow_powerup started at 541 s and took 1340 s, and the three faults 78 s after it.
+
 Budget
 ^^^^^^
 
-The budget with the model and the flow is 35 minutes of wall time on 8 cores and 200 summed minutes, so that a 2-core machine finishes inside CI's 120 minutes. The last run meets both, with 2068 s and 152.9 minutes. Without the model, agreement and sequencer benches, the flow and their two faults, which took about 15 minutes by their run folders' times and the flow's own measure of its processor time, the run sums to about 138 minutes, inside the 150 of the drawn core's stage. The margin on the wall time is small: slow_powerup sets it, and the run before, with the same benches but for the drift frames, took 2750 s on a slower machine. What remains to cut is the cost of a time point, nearly half of which the 72 transistors of the level shifters set, and the order of the runs, which follows the specification's rows.
+The budget with the model and the flow is 35 minutes of wall time on 8 cores and 200 summed minutes, so that a 2-core machine finishes inside CI's 120 minutes. The last two runs meet both, with 2068 s and 152.9 minutes and with 1971 s and 135.3 minutes. Without the model, agreement and sequencer benches, the flow and their two faults, which took about 15 minutes by their run folders' times and the flow's own measure of its processor time, the run sums to about 138 minutes, inside the 150 of the drawn core's stage. The margin on the wall time is small: slow_powerup sets it, and an earlier run, with the same benches but for the drift frames, took 2750 s on a slower machine. What remains to cut is the cost of a time point, nearly half of which the 72 transistors of the level shifters set, and the order of the runs, which follows the specification's rows.
