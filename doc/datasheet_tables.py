@@ -9,12 +9,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.characterise import CLOCK  # noqa: E402
+from model.characterise import (FAST_STEER, SLOW_STEER, CharacterisationError,  # noqa: E402
+                                read_parameters)
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
@@ -26,9 +25,6 @@ COMMANDS = {
     "sequencer_reset": "sequencer RTL, Icarus",
     "sequencer_flow": "routed sequencer, OpenROAD and Icarus",
 }
-
-PARAMETERS = ["c3_fast", "c3_slow", "cf", "c2", "ramp_to_summing", "a2_offset", "vc_preset",
-              "vc_switch_step", "vc_az_step"]
 
 # name, label, scale
 SHOWN = [
@@ -128,35 +124,6 @@ def read_values(folder):
     return values
 
 
-def read_parameters(path):
-    lines = path.read_text().splitlines()
-    heading = next((index for index, line in enumerate(lines) if line.startswith("slope_table")), None)
-    if heading is None:
-        raise TableError(f"{path}: no slope_table line")
-    parameters = {}
-    try:
-        for line in lines[:heading]:
-            name, value = line.split()
-            parameters[name] = float(value)
-        keyword, levels, points = lines[heading].split()
-        levels, points = int(levels), int(points)
-        table = np.array([[float(word) for word in line.split()] for line in lines[heading + 1:]])
-    except ValueError as error:
-        raise TableError(f"{path}: {error}") from None
-    if list(parameters) != PARAMETERS:
-        raise TableError(f"{path}: parameters are {', '.join(parameters)}, expected {', '.join(PARAMETERS)}")
-    if table.shape != (levels * points, 3):
-        raise TableError(f"{path}: expected slope_table with {levels} x {points} lines of vref_h, vc, current")
-    if not np.all(np.isfinite(table)) or not all(math.isfinite(value) for value in parameters.values()):
-        raise TableError(f"{path}: holds values that are not numbers")
-
-    table = table.reshape(levels, points, 3)
-    vc = table[0, :, 1]
-    if np.any(table[:, :, 1] != vc) or np.any(np.diff(vc) <= 0):
-        raise TableError(f"{path}: the vc points differ between levels or do not rise")
-    return parameters, table[:, 0, 0], vc, table[:, :, 2]
-
-
 def printed_gains(path):
     """Loop gains that the model bench measured from its 200 mV steps, as printed in its log."""
     if not path.exists():
@@ -168,34 +135,6 @@ def printed_gains(path):
         except ValueError:
             raise TableError(f"{path}: {name} = {value} is not a number") from None
     return gains
-
-
-def steering_clocks():
-    text = (ROOT / "rtl" / "sequencer.sv").read_text()
-    clocks = {}
-    for name in ("FAST_STEER", "SLOW_STEER"):
-        found = re.search(rf"localparam\s+logic\s*\[\d+:0\]\s*{name}\s*=\s*\d+'d(\d+);", text)
-        if not found:
-            raise TableError(f"rtl/sequencer.sv has no {name}")
-        clocks[name] = int(found.group(1))
-    return clocks["FAST_STEER"], clocks["SLOW_STEER"]
-
-
-def operating_point(parameters, levels, vc, current, span, vrefh, c3, clocks):
-    """VC, slope current and tangent loop gain where the ramp over clocks spans span."""
-    row = np.flatnonzero(np.isclose(levels, vrefh, atol=1e-3))
-    if row.size != 1:
-        raise TableError(f"the slope table has no level at vref_h = {vrefh} V")
-    current = current[row[0]]
-    ramp_seconds = clocks * CLOCK
-    wanted = span * c3 / ramp_seconds
-    if not current.min() <= wanted <= current.max():
-        raise TableError(f"a slope current of {wanted * 1e6:.3f} uA lies outside the table")
-    order = np.argsort(current)
-    point = float(np.interp(wanted, current[order], vc[order]))
-    gm = -float(np.interp(point, vc, np.gradient(current, vc)))
-    gain = parameters["cf"] / parameters["c2"] * gm * ramp_seconds / c3
-    return point, wanted, gain
 
 
 def shown(value, unit=""):
@@ -304,12 +243,15 @@ def characteristics(configurations, values, corners):
     return out
 
 
-def model_parameters(folder, corners, fast_clocks, slow_clocks):
+def model_parameters(folder, corners):
     found, gains, missing = {}, {}, []
     for corner in corners:
         run = folder / "spec" / "model" / corner
         if (run / "params.txt").exists():
-            found[corner] = read_parameters(run / "params.txt")
+            try:
+                found[corner] = read_parameters(run / "params.txt", corner)
+            except CharacterisationError as error:
+                raise TableError(str(error)) from None
         else:
             missing.append(f"{corner} (params.txt)")
         gains[corner] = printed_gains(run / "command.log")
@@ -318,12 +260,15 @@ def model_parameters(folder, corners, fast_clocks, slow_clocks):
 
     lines = []
     for name, label, scale in SHOWN:
-        lines.append([label] + [shown(found[corner][0][name] * scale) if corner in found else "no run"
+        lines.append([label] + [shown(found[corner].scalars()[name] * scale) if corner in found else "no run"
                                 for corner in corners])
     for span, vrefh in SPANS:
-        points = {corner: (operating_point(*found[corner], span, vrefh, found[corner][0]["c3_fast"], fast_clocks),
-                           operating_point(*found[corner], span, vrefh, found[corner][0]["c3_slow"], slow_clocks))
-                  for corner in found}
+        try:
+            points = {corner: (parameters.operating_point(span, vrefh, FAST_STEER, parameters.capacitors.c3_fast),
+                               parameters.operating_point(span, vrefh, SLOW_STEER, parameters.capacitors.c3_slow))
+                      for corner, parameters in found.items()}
+        except CharacterisationError as error:
+            raise TableError(str(error)) from None
         heading = f"span {span:.2f} V, VREF_H {vrefh:.2f} V"
         for label, pick in ((f"VC, {heading} (V)", lambda fast, slow: fast[0]),
                             (f"Slope current, {heading} (uA)", lambda fast, slow: fast[1] * 1e6),
@@ -359,7 +304,7 @@ def main(argv=None):
         if len(modelled) != 1:
             raise TableError("exactly one build folder must hold the model bench")
         table = characteristics(configurations, values, corners)
-        parameters, missing = model_parameters(modelled[0], corners, *steering_clocks())
+        parameters, missing = model_parameters(modelled[0], corners)
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

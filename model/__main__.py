@@ -17,11 +17,12 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.errors import MeasureError
 from measure.figures import end_points, inl, loop_gain, recovery_periods
 from measure.periods import count_windows
 from measure.raw import read_raw
 
-from .characterise import CLOCK, CharacterisationError, characterise
+from .characterise import CharacterisationError, characterise, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "bench" / "model_runs.sv", ROOT / "model" / "ramp_model.sv", ROOT / "rtl" / "sequencer.sv"]
@@ -202,10 +203,7 @@ def agreement(folder, params, header, netlist):
     for key, value in {"HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "ROOT": ROOT, "TOP": top}.items():
         deck = deck.replace(f"@{key}@", str(Path(value).resolve()))
     (folder / "agreement.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "agreement.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "agreement.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "rror" in done.stdout.replace("Errors", "") or not (folder / "agreement.raw").exists():
-        raise ModelError(f"the transistor run failed, see {folder / 'agreement.log'}")
+    run_ngspice(folder / "agreement.sp")
     raw = read_raw(folder / "agreement.raw")
     time = raw.time()
     windows = count_windows(time, raw.vector("v(cnt_en)"))
@@ -251,7 +249,7 @@ def main(argv=None):
             figures = model_figures(folder, folder / "params.txt")
         else:
             figures = agreement(folder, folder / "params.txt", header, netlist)
-    except (ModelError, CharacterisationError, OSError, ValueError) as error:
+    except (ModelError, CharacterisationError, MeasureError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     for name, value in figures:

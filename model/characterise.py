@@ -16,8 +16,13 @@ UNIT_SIZE = "18.2u"
 CLOCK = 50e-9
 FAST_STEER = 30
 FAST_PERIOD = 40
+SLOW_STEER = 720
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+SCALARS = ["c3_fast", "c3_slow", "cf", "c2", "ramp_to_summing", "a2_offset", "vc_preset",
+           "vc_switch_step", "vc_az_step"]
 
 
 class CharacterisationError(Exception):
@@ -52,30 +57,75 @@ class Parameters:
         row = np.argmin(np.abs(self.slope_vrefh - vrefh))
         return np.interp(vc, self.slope_vc, self.slope_current[row])
 
-    def loop_gain(self, span, vrefh=2.3, steer_clocks=FAST_STEER, c3=None):
-        """g = (Cf/C2) gm t_ramp / C3 at the vc whose ramp spans span, tangent to I(vc)."""
+    def operating_point(self, span, vrefh=2.3, steer_clocks=FAST_STEER, c3=None):
+        """VC and slope current where the ramp spans span, and the tangent loop gain there,
+        g = (Cf/C2) gm t_ramp / C3 with gm = -dI/dVC. vref_h must be a level of the table."""
         c3 = c3 or self.capacitors.c3_fast
         ramp_seconds = steer_clocks * CLOCK
-        row = np.argmin(np.abs(self.slope_vrefh - vrefh))
-        current = self.slope_current[row]
+        row = np.flatnonzero(np.isclose(self.slope_vrefh, vrefh, atol=1e-3))
+        if row.size != 1:
+            raise CharacterisationError(f"the slope table has no level at vref_h = {vrefh} V")
+        current = self.slope_current[row[0]]
+        wanted = span * c3 / ramp_seconds
+        if not current.min() <= wanted <= current.max():
+            raise CharacterisationError(f"a slope current of {wanted * 1e6:.3f} uA lies outside the table")
         order = np.argsort(current)
-        vc = np.interp(span * c3 / ramp_seconds, current[order], self.slope_vc[order])
-        gm = -np.interp(vc, self.slope_vc, np.gradient(current, self.slope_vc))
-        return self.capacitors.cf / self.capacitors.c2 * gm * ramp_seconds / c3
+        vc = float(np.interp(wanted, current[order], self.slope_vc[order]))
+        gm = -float(np.interp(vc, self.slope_vc, np.gradient(current, self.slope_vc)))
+        return vc, wanted, self.capacitors.cf / self.capacitors.c2 * gm * ramp_seconds / c3
+
+    def loop_gain(self, span, vrefh=2.3, steer_clocks=FAST_STEER, c3=None):
+        return self.operating_point(span, vrefh, steer_clocks, c3)[2]
+
+    def scalars(self):
+        caps = self.capacitors
+        return {"c3_fast": caps.c3_fast, "c3_slow": caps.c3_slow, "cf": caps.cf, "c2": caps.c2,
+                "ramp_to_summing": caps.ramp_to_summing, "a2_offset": self.a2_offset,
+                "vc_preset": self.vc_preset, "vc_switch_step": self.vc_switch_step,
+                "vc_az_step": self.vc_az_step}
 
     def write(self, path):
-        caps = self.capacitors
-        lines = [
-            f"c3_fast {caps.c3_fast:.6e}", f"c3_slow {caps.c3_slow:.6e}", f"cf {caps.cf:.6e}",
-            f"c2 {caps.c2:.6e}", f"ramp_to_summing {caps.ramp_to_summing:.6e}",
-            f"a2_offset {self.a2_offset:.6e}", f"vc_preset {self.vc_preset:.6e}",
-            f"vc_switch_step {self.vc_switch_step:.6e}", f"vc_az_step {self.vc_az_step:.6e}",
-            f"slope_table {len(self.slope_vrefh)} {len(self.slope_vc)}",
-        ]
+        """The parameter file that model/ramp_model.sv reads: the scalars in this order, then the table."""
+        lines = [f"{name} {number:.6e}" for name, number in self.scalars().items()]
+        lines.append(f"slope_table {len(self.slope_vrefh)} {len(self.slope_vc)}")
         for row, vrefh in enumerate(self.slope_vrefh):
             lines += [f"{vrefh:.4f} {vc:.6f} {current:.6e}"
                       for vc, current in zip(self.slope_vc, self.slope_current[row])]
         Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path, corner="", vdd=0.0):
+    """Parameters from a file that Parameters.write wrote."""
+    lines = Path(path).read_text().splitlines()
+    heading = next((index for index, line in enumerate(lines) if line.startswith("slope_table")), None)
+    if heading is None:
+        raise CharacterisationError(f"{path}: no slope_table line")
+    scalars = {}
+    try:
+        for line in lines[:heading]:
+            name, number = line.split()
+            scalars[name] = float(number)
+        _, levels, points = lines[heading].split()
+        levels, points = int(levels), int(points)
+        table = np.array([[float(word) for word in line.split()] for line in lines[heading + 1:]])
+    except ValueError as error:
+        raise CharacterisationError(f"{path}: {error}") from None
+    if list(scalars) != SCALARS:
+        raise CharacterisationError(f"{path}: parameters are {', '.join(scalars)}, expected {', '.join(SCALARS)}")
+    if table.shape != (levels * points, 3):
+        raise CharacterisationError(f"{path}: expected slope_table with {levels} x {points} lines of vref_h, vc, current")
+    if not np.all(np.isfinite(table)) or not all(np.isfinite(number) for number in scalars.values()):
+        raise CharacterisationError(f"{path}: holds values that are not numbers")
+    table = table.reshape(levels, points, 3)
+    slope_vc = table[0, :, 1]
+    if np.any(table[:, :, 1] != slope_vc) or np.any(np.diff(slope_vc) <= 0):
+        raise CharacterisationError(f"{path}: the vc points differ between levels or do not rise")
+    caps = Capacitors(0.0, scalars["c3_fast"], scalars["c3_slow"], scalars["cf"], scalars["c2"],
+                      scalars["ramp_to_summing"])
+    return Parameters(corner=corner, vdd=vdd, capacitors=caps, a2_offset=scalars["a2_offset"],
+                      vc_preset=scalars["vc_preset"], vc_switch_step=scalars["vc_switch_step"],
+                      vc_az_step=scalars["vc_az_step"], slope_vc=slope_vc, slope_vrefh=table[:, 0, 0],
+                      slope_current=table[:, :, 2])
 
 
 def value(text):
@@ -155,11 +205,17 @@ def run_deck(name, folder, substitutions):
         raise CharacterisationError(f"{name}.sp: placeholders left unfilled: {', '.join(sorted(set(left)))}")
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    return run_ngspice(deck)
+
+
+def run_ngspice(deck):
+    """Runs ngspice on a deck in its own folder and returns the log, kept beside the deck."""
+    deck = Path(deck)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
+    deck.with_suffix(".log").write_text(log)
     if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", log):
-        raise CharacterisationError(f"ngspice failed on {deck}, see {name}.log")
+        raise CharacterisationError(f"ngspice failed on {deck}, see {deck.with_suffix('.log').name}")
     return log
 
 

@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import synthetic
@@ -52,4 +53,61 @@ def test_missing_vector_writes_nothing(raw_file, tmp_path):
     result = plot("fast", raw_file, output, "--refl", "v(absent)")
     assert result.returncode == 2
     assert "no vector 'v(absent)'" in result.stderr
+    assert not output.exists()
+
+
+@pytest.fixture
+def model_points(tmp_path):
+    # 8 periods of convergence, then references falling by 150 mV over 20 frames
+    period = np.arange(2, 30)
+    vrefh = np.concatenate((np.full(8, 2.3), np.linspace(2.3, 2.15, 20)))
+    vrefl = vrefh - 1.25
+    end = vrefl + np.concatenate(([0.1, 0.01], np.full(26, 0.0004)))
+    lines = [f"{number} {number * 40000.0:.3f} 1 {high:.6f} {low:.6f} {stop:.9f} {high - 0.0005:.9f}"
+             for number, high, low, stop in zip(period, vrefh, vrefl, end)]
+    path = tmp_path / "endpoints.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_endpoints(tmp_path):
+    errors = [120, 9, 2, 1, 1, 1, 1, 1, 1, 1, 1, 1]
+    raw = tmp_path / "slow_powerup.raw"
+    write_raw(raw, synthetic.build([synthetic.period(2.3, 1.0, 1.0 + error / 1e3) for error in errors]))
+    output = tmp_path / "powerup.png"
+    result = plot("endpoints", raw, output, "--title", "slow_powerup, synthetic")
+    assert result.returncode == 0, result.stderr
+    check_png(output)
+
+
+def test_drift(model_points, tmp_path):
+    output = tmp_path / "drift.png"
+    result = plot("drift", model_points, output, "--title", "drift, synthetic")
+    assert result.returncode == 0, result.stderr
+    check_png(output)
+
+
+def test_drift_refuses_a_garbled_file(model_points, tmp_path):
+    lines = model_points.read_text().splitlines()
+    lines[5] = " ".join(lines[5].split()[:6])
+    model_points.write_text("\n".join(lines) + "\n")
+    output = tmp_path / "drift.png"
+    result = plot("drift", model_points, output)
+    assert result.returncode == 2
+    assert str(model_points) in result.stderr
+    assert not output.exists()
+
+
+def test_drift_needs_frames_after_convergence(model_points, tmp_path):
+    output = tmp_path / "drift.png"
+    result = plot("drift", model_points, output, "--skip", 28)
+    assert result.returncode == 2
+    assert "none after the first 28" in result.stderr
+    assert not output.exists()
+
+
+def test_drift_of_a_missing_file_fails(tmp_path):
+    output = tmp_path / "drift.png"
+    result = plot("drift", tmp_path / "absent.txt", output)
+    assert result.returncode == 2
     assert not output.exists()
