@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. They are in the order in which they were met. Every run named here simulated the schematic netlists.
+Each entry gives what failed, its cause and the fix. They are in the order in which they were met. A run named here simulated the schematic netlists unless it says extracted core or model.
 
 End point 311 mV high without the power-up auto-zero
 ----------------------------------------------------
@@ -87,3 +87,13 @@ A1's phase margin below 55 degrees on the extracted core
 --------------------------------------------------------
 
 A1 drives VC through the drive switch, and the drawn core puts about 450 fF of wiring and bottom plates on VC and 390 fF on vg1, against about 100 fF and 45 fF of estimates in the schematic. The drive configuration's margin fell to 53.3, 54.2 and 51.2 degrees at tt, ss_cold and ff_hot (a1_loop, extracted), below the specification's 55 degrees. A1's Miller capacitor is now 3 pF instead of 2 pF, which gave 69.4, 69.1 and 68.7 degrees (a1_loop, extracted).
+
+Loop gain of the model 2 % above the fast bench's
+-------------------------------------------------
+
+K times Cf/C2 from the slope source at its converged point gave g = 1.014, while the fast bench measured 0.988 and 0.989 after its two steps that move the span by 200 mV (model block runs and fast bench, tt, extracted core). A model built on that tangent would have differed from the transistors by about 5 mV in the second period after such a step, 2.6 % of 200 mV by estimate, against the agreement row's 3 mV. The slope source's gm falls with its current, from 0.87 uA at a span of 1.3 V to 0.74 uA at 1.1 V, where the tangent g is 0.957, and a step between the two spans measures the secant over the step. The model takes the slope current as a table against VC instead of a gain, and gives 0.986 over the same steps (model bench, tt, model).
+
+CI wall time over its budget with the model and the flow
+--------------------------------------------------------
+
+The first clean-clone CI run with the model, the agreement and sequencer benches and the flow took 2750 s against 35 minutes. slow_powerup, the longest run, starts only after the fast, slow and mismatch runs, and took 1696 s at 7.0 ms a time point against 4.3 ms in earlier runs. Its faults ran 200 s after it, most of that the model bench with 1000 slow-range drift frames at three corners. The drift frames moved to the fast range (model bench from 135 s to 52 s a corner), and the tests and the drawn core's configuration now wait until slow_powerup has started. Three runs of the resulting code took 2068 s, 1971 s and 2514 s, the last while the machine ran slower, so the budget is not met reliably and stays in signoff/pending (Simulation time, Budget).
