@@ -226,9 +226,11 @@ The commit that recorded these figures, which changed only documents, ran again 
 
 A third run, of the commit that added that figure (documents only again), took 2514 s and 176.1 summed minutes (173.1 user, 3.0 system), with the same figures. The machine ran slower during it: mismatch took 2687 s in all against 1953 s, and slow_powerup started at 768 s and took 1654 s.
 
+A fourth run, after the model's parameter reader and ngspice runner were merged (c793637, no change to any circuit, bench or row), took 2119 s and 149.9 summed minutes (147.7 user, 2.2 system), with the same figures.
+
 Budget
 ^^^^^^
 
-The budget with the model and the flow is 35 minutes of wall time on 8 cores and 200 summed minutes, so that a 2-core machine finishes inside CI's 120 minutes. The summed time holds in every run (152.9, 135.3 and 176.1 minutes for the final code). The wall time holds in two runs of the final code (2068 s and 1971 s) and is missed in the third (2514 s), so it is not met reliably and stands in signoff/pending with its best figure. Without the model, agreement and sequencer benches, the flow and their two faults, about 15 minutes by their run folders' times and the flow's own measure of its processor time, the runs sum to about 120 to 161 minutes against the 150 of the drawn core's stage. slow_powerup sets the wall time: it starts only after the fast, slow and mismatch runs, because signoff orders the runs by the specification's rows, and it runs alone for its last minutes, so the machine's speed at the time decides the figure.
+The budget with the model and the flow is 35 minutes of wall time on 8 cores and 200 summed minutes, so that a 2-core machine finishes inside CI's 120 minutes. The summed time holds in every run (152.9, 135.3, 176.1 and 149.9 minutes for the final code). The wall time holds in two runs of the final code (2068 s and 1971 s) and is missed in the other two (2514 s and 2119 s), so it is not met reliably and stands in signoff/pending with its best figure. Without the model, agreement and sequencer benches, the flow and their two faults, about 15 minutes by their run folders' times and the flow's own measure of its processor time, the runs sum to about 120 to 161 minutes against the 150 of the drawn core's stage. slow_powerup sets the wall time: it starts only after the fast, slow and mismatch runs, because signoff orders the runs by the specification's rows, and it runs alone for its last minutes, so the machine's speed at the time decides the figure.
 
 Three attempts are recorded: the cuts of periods, auto-zero preset, the kit inverters in front of the level shifters and finger merging in the table of changes (first stage), the auto-zero after period 2 with mismatch and the slow bench one period shorter and the dummy MIM units left out (second), and the drift frames in the fast range with the tests and the drawn core's configuration moved onto the cores that slow_powerup leaves idle (third, 2750 s to 1971 to 2514 s depending on the machine). What remains is the cost of a time point, nearly half of which the 72 transistors of the level shifters set, and the order of the runs.

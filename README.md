@@ -60,7 +60,7 @@ The loop gain is the worse of the two steps that move the span by 200 mV, and th
 
 The four planted faults are caught: A1's Miller capacitor wired past its nulling resistor fails pm_a1, the bias's cascode-gate diode drawn ten times too wide takes the model's loop gain to 0.20 and 0.35 and fails model_recovery_slow, a samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench, and a phase line drawn in place of the shield beside Cf's summing plate fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges, and every limited figure passed (doc/crossings.rst).
 
-The run took 1971 s of wall time on 8 cores and 135.3 minutes of summed processor time, as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. Two more runs of the same code but for documents took 2068 s and 152.9 minutes, and 2514 s and 176.1 minutes while the machine ran slower. The summed time holds in all three, and the wall time in two, so the wall-time budget stands in signoff/pending (doc/run_time.rst).
+The run took 1971 s of wall time on 8 cores and 135.3 minutes of summed processor time, as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. Three more runs of the same circuits and benches took 2068 s and 152.9 minutes, 2514 s and 176.1 minutes while the machine ran slower, and 2119 s and 149.9 minutes. The summed time holds in all four, and the wall time in two, so the wall-time budget stands in signoff/pending (doc/run_time.rst).
 
 ![fast bench at tt](doc/fast_tt.png)
 
