@@ -1,7 +1,6 @@
 fast range through a step that moves the span by 200 mV, for the model's agreement
 .include @HEADER@
 .include @NETLIST@
-.include @STDCELLS@
 .include @ROOT@/circuit/core.spice
 .include @TOP@
 .include @ROOT@/bench/line.spice

@@ -1,4 +1,5 @@
 .include ../circuit/level_shifter.spice
+.include ../circuit/level_shifter_latch.spice
 .include ../circuit/a2.spice
 .include ../circuit/a1.spice
 .include ../circuit/slope_source.spice

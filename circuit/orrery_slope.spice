@@ -12,29 +12,30 @@ asequencer [clk_d rst_n_d range_d] [rst_d steer_d samp_top_d samp_bot_d xfer_d a
 + rst_n_out_d steer_n_d samp_top_n_d samp_bot_n_d xfer_n_d az_n_d drive_n_d preset_n_d slow_n_d] sequencer_model
 .model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=0.1n
 
-* the bridge stands for the sequencer's output gates. each phase and its complement go straight
-* to a level shifter, because kit inverters for the complements added 36 transistors that every
-* time point evaluates
+* the bridge stands for the sequencer's output gates, and drives CNT_EN itself. each phase and
+* its complement go straight to a level shifter, because kit inverters for the complements added
+* 36 transistors that every time point evaluates
 aoutputs [rst_d steer_d samp_top_d samp_bot_d xfer_d az_d drive_d preset_d slow_d cnt_en_d
 + rst_n_out_d steer_n_d samp_top_n_d samp_bot_n_d xfer_n_d az_n_d drive_n_d preset_n_d slow_n_d]
-+ [rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l cnt_en_a
++ [rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l CNT_EN
 + rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=0.5n t_fall=0.5n
 
 * phase drivers
-xrst_shift rst_l rst_lb rst rst_b VDDA VSSA level_shifter
+* a latch's falling output leads its rising one, and the buffered level shifter's outputs come in
+* the opposite order. with the latch, the steering pair's charge moved the first slow period by
+* 4 mV, because it reaches the fast ramp 24 times more than the slow one, and the transfer
+* switches' charge moved every end point by 1.2 mV at ss, 3.0 V and 70 C. steer and xfer keep the
+* buffered level shifter, and the other phases use the latch alone
+xrst_shift rst_l rst_lb rst rst_b VDDA VSSA level_shifter_latch
 xsteer_shift steer_l steer_lb steer steer_b VDDA VSSA level_shifter
-xsamp_top_shift samp_top_l samp_top_lb samp_top samp_top_b VDDA VSSA level_shifter
-xsamp_bot_shift samp_bot_l samp_bot_lb samp_bot samp_bot_b VDDA VSSA level_shifter
+xsamp_top_shift samp_top_l samp_top_lb samp_top samp_top_b VDDA VSSA level_shifter_latch
+xsamp_bot_shift samp_bot_l samp_bot_lb samp_bot samp_bot_b VDDA VSSA level_shifter_latch
 xxfer_shift xfer_l xfer_lb xfer xfer_b VDDA VSSA level_shifter
-xaz_shift az_l az_lb az az_b VDDA VSSA level_shifter
-xdrive_shift drive_l drive_lb drive drive_b VDDA VSSA level_shifter
-xpreset_shift preset_l preset_lb preset preset_b VDDA VSSA level_shifter
-xslow_shift slow_l slow_lb slow slow_b VDDA VSSA level_shifter
-
-* count window
-xcnt_en_buf cnt_en_l cnt_en_a VDDD VSSD sg13g2_buf_1
-xcnt_en_out CNT_EN cnt_en_l VDDD VSSD sg13g2_buf_2
+xaz_shift az_l az_lb az az_b VDDA VSSA level_shifter_latch
+xdrive_shift drive_l drive_lb drive drive_b VDDA VSSA level_shifter_latch
+xpreset_shift preset_l preset_lb preset preset_b VDDA VSSA level_shifter_latch
+xslow_shift slow_l slow_lb slow slow_b VDDA VSSA level_shifter_latch
 
 * analog core
 xcore VDDA VSSA IBIAS VREFH VREFL RAMP vg2 vg2 a1out a1out vc vg1 a1n

@@ -57,6 +57,18 @@ BLOCKS = [
         ("idle_in_high_na", "Idle in high, nA"),
         ("idle_in_low_na", "Idle in low, nA"),
     ]),
+    ("Latch level shifter", "level_shifter", ("crossings",), [
+        ("latch_rise_delay_ns", "Delay out rise, ns"),
+        ("latch_fall_delay_ns", "Delay out fall, ns"),
+        ("latch_rise_delay_b_ns", "Delay outb rise, ns"),
+        ("latch_fall_delay_b_ns", "Delay outb fall, ns"),
+        ("latch_rise_edge_ns", "Edge rise, ns"),
+        ("latch_fall_edge_ns", "Edge fall, ns"),
+        ("latch_out_high", "High, V"),
+        ("latch_out_low", "Low, V"),
+        ("latch_idle_in_high_na", "Idle in high, nA"),
+        ("latch_idle_in_low_na", "Idle in low, nA"),
+    ]),
 ]
 
 # figures printed in another unit than the table's
@@ -91,11 +103,10 @@ def pvt(corner):
 
 
 def runs(own, chain):
+    """Each bench and corner once; the two level shifters share one deck."""
     groups = corner_groups(own, chain)
-    for block, bench, wanted, figures in BLOCKS:
-        for group in wanted:
-            for corner in groups[group]:
-                yield bench, corner["name"]
+    return list(dict.fromkeys((bench, corner["name"]) for _, bench, wanted, _ in BLOCKS
+                              for group in wanted for corner in groups[group]))
 
 
 def rows_by_figure(chain):
@@ -129,6 +140,14 @@ class Run:
         if summary:
             for name, value in re.findall(r"(\w+)=([^,\s]+)", summary.group(1)):
                 self.figures[name] = value
+            # signoff shortens a long summary, and the run's own log holds the rest
+            if re.search(r" and \d+ more$", summary.group(1)):
+                deck_log = folder / bench / corner / "spec" / bench / corner / "run.log"
+                if not deck_log.exists():
+                    self.fault = f"the summary is shortened and {deck_log} is missing"
+                    return
+                for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", deck_log.read_text(errors="replace"), re.M):
+                    self.figures.setdefault(name, value)
         if not summary or not self.figures:
             last = text.strip().splitlines()[-3:] if text.strip() else ["empty log"]
             self.fault = (summary.group(1) if summary else " ".join(last))[:300]
@@ -248,8 +267,9 @@ def write(folder, target):
         "converge within those 7 periods. The slope source runs with vg2 at VREF_H and the bias's own cascode gate, "
         "at the current that fills the corner's fast C3 (two kit units) over the 1.5 us ramp at the corner's span, "
         "and K is (gm/I) times the span there. The VCMI impedance limit of 3 kOhm is the design's, from the design "
-        "review. The level shifter's rows ask for outputs within 10 % of the rails at the lowest VDDA "
-        "(above 2.7 V and below 0.3 V).",
+        "review. One deck drives both level shifters, the buffered one of steer and xfer and the latch of "
+        "the other phases, each into 100 fF, and their rows ask for outputs within 10 % of the rails at "
+        "the lowest VDDA (above 2.7 V and below 0.3 V).",
         "",
         "Crossings",
         "---------",

@@ -25,7 +25,7 @@ A2 and C3 form a Miller integrator whose inverting input vg2 is held at VREF_H. 
 
 The slope current is the same in both ranges. The fast ramp lasts 30 clocks on two C3 units and the slow ramp 720 clocks on 48, so a range change needs no new convergence. A1 is auto-zeroed on C1 at power-up, after each range change and in every 64th reset, and drives VC through every other phase, so no switch opens on VC in ordinary periods. VCMI, A1's reference input, is the gate of a replica of the slope source, so VC starts near the nominal slope after the preset.
 
-A2, the slope source, the switches and the capacitor arrays are drawn as one cell, ramp_core. A1, the bias mirrors and the level shifters are schematic blocks outside it, and the sequencer is synthesised logic on the 1.2 V supply.
+A2, the slope source, the switches and the capacitor arrays are drawn as one cell, ramp_core. A1, the bias mirrors and the level shifters are schematic blocks outside it, and the sequencer is synthesised logic on the 1.2 V supply. Seven of the nine level shifters drive their phase lines straight from a cross-coupled latch. Those of the steering and transfer phases add output inverters, whose outputs turn each switch off before its dummies turn on, because the charge of those switches reaches the end point.
 
 Ports
 -----

@@ -97,3 +97,13 @@ CI wall time over its budget with the model and the flow
 --------------------------------------------------------
 
 The first clean-clone CI run with the model, the agreement and sequencer benches and the flow took 2750 s against 35 minutes. slow_powerup, the longest run, starts only after the fast, slow and mismatch runs, and took 1696 s at 7.0 ms a time point against 4.3 ms in earlier runs. Its faults ran 200 s after it, most of that the model bench with 1000 slow-range drift frames at three corners. The drift frames moved to the fast range (model bench from 135 s to 52 s a corner), and the tests and the drawn core's configuration now wait until slow_powerup has started. Four runs of the resulting code took 2068 s, 1971 s, 2514 s and 2119 s, so the budget is not met reliably and stays in signoff/pending (Simulation time, Budget).
+
+End points off by up to 4 mV with latch level shifters
+------------------------------------------------------
+
+To lower the cost of a time point, the level shifters lost their output inverters, so that the latch nodes drive the phase lines with four transistors instead of eight, and CNT_EN lost its two kit buffers. A latch's falling output leads its rising one by 1 to 3 ns, the opposite order to the buffered level shifter's, so a switch's dummies turn on before the switch turns off. The first slow period of the slow bench went from 0.39 to -4.02 mV (slow, tt, extracted core). The steering pair's charge at the end of the ramp reaches the fast ramp 24 times more than the slow one, and the loop, which converged in the fast range, carries the difference into the first slow period. With only steer on the buffered level shifter that period read 0.55 mV, and with only rst on it -4.34 mV (slow, tt). The crossing run at ss, 3.0 V and 70 C then showed every settled fast end point 1.2 mV above the buffered design's, and of the phases tried one at a time on the buffered level shifter only xfer brought it back (crossing_fast, ss_3v0_70c, schematic). steer and xfer keep the buffered level shifter, and the other seven phases use the latch. The fast bench then read 0.51 mV and the slow bench 1.17 mV at tt (both extracted), against 1.72 and 0.65 mV before.
+
+Crossing record older than the counter auto-zero
+------------------------------------------------
+
+The crossing record was made before the counter auto-zero moved to period 2, and the fast bench's judged periods moved with it to 3 to 5. crossing_fast took that default, so a rerun judged period 3, which at ss, 3.0 V and 70 C is still converging (4.06 mV with the unchanged circuit, against 0.55 mV recorded). The crossing bench now names its settled periods, 5 to 7, the last three before its step, as the record describes, and the crossing runs were made again with the present circuit.

@@ -26,7 +26,6 @@ from .characterise import CharacterisationError, characterise, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "bench" / "model_runs.sv", ROOT / "model" / "ramp_model.sv", ROOT / "rtl" / "sequencer.sv"]
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 RELEASE_NS = 2000.0
 STEER = {0: 30, 1: 720}
@@ -200,7 +199,7 @@ def agreement(folder, params, header, netlist):
                    .replace('"$ROOT/build/sequencer.vvp"', '"./sequencer.vvp"'))
     shutil.copy(ROOT / "build" / "sequencer.vvp", folder / "sequencer.vvp")
     deck = (ROOT / "bench" / "agreement.sp").read_text()
-    for key, value in {"HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "ROOT": ROOT, "TOP": top}.items():
+    for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "TOP": top}.items():
         deck = deck.replace(f"@{key}@", str(Path(value).resolve()))
     (folder / "agreement.sp").write_text(deck)
     run_ngspice(folder / "agreement.sp")

@@ -57,7 +57,8 @@ def test_characteristics(build, tmp_path):
     assert table["``supply_current``"][3:6] == ["1.501", "", ""]
     assert table["``model_recovery_slow``"][3:4] + table["``model_recovery_slow``"][8:9] == ["2", "model"]
     assert table["``ramp_noise`` (stretch)"][3] == "not measured"
-    assert "ramp_core from its extraction and a1, bias and level_shifter from their schematics" in text
+    assert ("ramp_core from its extraction and a1, bias, level_shifter and level_shifter_latch from their schematics"
+            in text)
 
 
 def test_model_parameters(build, tmp_path):

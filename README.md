@@ -124,7 +124,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 | Folder | Content |
 |---|---|
-| circuit/ | one block a file (a1, a2, slope_source, bias, level_shifter, switch_pmos, switch_tgate, switch_wide, cap_array), then ramp_core.spice (the drawn cell), core.spice and orrery_slope.spice |
+| circuit/ | one block a file (a1, a2, slope_source, bias, level_shifter, level_shifter_latch, switch_pmos, switch_tgate, switch_wide, cap_array), then ramp_core.spice (the drawn cell), core.spice and orrery_slope.spice |
 | rtl/ | sequencer.sv |
 | model/ | the real-number model, its block runs (model/blocks) and the command behind the model and agreement benches |
 | flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
