@@ -96,7 +96,7 @@ K times Cf/C2 from the slope source at its converged point gave g = 1.014, while
 CI wall time over its budget with the model and the flow
 --------------------------------------------------------
 
-The first clean-clone CI run with the model, the agreement and sequencer benches and the flow took 2750 s against 35 minutes. slow_powerup, the longest run, starts only after the fast, slow and mismatch runs, and took 1696 s at 7.0 ms a time point against 4.3 ms in earlier runs. Its faults ran 200 s after it, most of that the model bench with 1000 slow-range drift frames at three corners. The drift frames moved to the fast range (model bench from 135 s to 52 s a corner), and the tests and the drawn core's configuration now wait until slow_powerup has started. Four runs of the resulting code took 2068 s, 1971 s, 2514 s and 2119 s, so the budget is not met reliably and stays in signoff/pending (Simulation time, Budget).
+The first clean-clone CI run with the model, the agreement and sequencer benches and the flow took 2750 s against 35 minutes. slow_powerup, the longest run, starts only after the fast, slow and mismatch runs, and took 1696 s at 7.0 ms a time point against 4.3 ms in earlier runs. Its faults ran 200 s after it, most of that the model bench with 1000 slow-range drift frames at three corners. The drift frames moved to the fast range (model bench from 135 s to 52 s a corner), and the tests and the drawn core's configuration now wait until slow_powerup has started. Four runs of the resulting code took 2068 s, 1971 s, 2514 s and 2119 s, so the budget was not met reliably. Seven of the nine level shifters were then reduced to their latch and the CNT_EN buffers removed, which cut the cost of a time point by 28 %, and the next run took 1244 s (Simulation time, With latch level shifters).
 
 End points off by up to 4 mV with latch level shifters
 ------------------------------------------------------

@@ -50,9 +50,9 @@ The model bench and the agreement bench make their own block runs at the corner 
 Loop gain
 ---------
 
-The tangent loop gain at the converged point, (Cf/C2) gm t_ramp / C3 with gm = dI/dVC, is 1.014 at tt for a span of 1.3 V. The fast bench measures 0.988 and 0.989 after its two steps that move the span by 200 mV. The difference comes from the slope source: gm falls with the slope current, by 5.6 % from 0.87 uA (span 1.3 V) to 0.74 uA (span 1.1 V), so the tangent g is 0.957 at a span of 1.1 V, and a step between the two spans measures the secant over the step. The model, which takes I(VC) as a table, gives 0.986 for the same steps (model bench, tt, extracted core).
+The tangent loop gain at the converged point, (Cf/C2) gm t_ramp / C3 with gm = dI/dVC, is 1.014 at tt for a span of 1.3 V. The fast bench measures 0.989 after each of its two steps that move the span by 200 mV. The difference comes from the slope source: gm falls with the slope current, by 5.6 % from 0.87 uA (span 1.3 V) to 0.74 uA (span 1.1 V), so the tangent g is 0.957 at a span of 1.1 V, and a step between the two spans measures the secant over the step. The model, which takes I(VC) as a table, gives 0.986 for the same steps (model bench, tt, extracted core).
 
 Agreement
 ---------
 
-The agreement bench runs the whole generator in transistors (bench/agreement.sp, fast range, extracted core) and the model from the same corner's block runs through a step from 2.300/1.000 V to 2.000/0.900 V, which moves the span by 200 mV, and compares the end points of the 8 periods after the step. In the last clean-clone CI run the model's end points lay 1.0 to 2.0 mV below the transistors' (agreement bench, tt, extracted core), and the loop gain over the step read 0.986 for the model and 0.989 for the transistors. Most of it is the settled offset (1.5 mV before the step), which comes from charge that the model's block runs do not see, such as the auto-zero kick of about 1 mV that the transistor benches show after each counter auto-zero.
+The agreement bench runs the whole generator in transistors (bench/agreement.sp, fast range, extracted core) and the model from the same corner's block runs through a step from 2.300/1.000 V to 2.000/0.900 V, which moves the span by 200 mV, and compares the end points of the 8 periods after the step. In the last clean-clone CI run the model's end points lay 0.5 to 1.6 mV below the transistors' (agreement bench, tt, extracted core), and the loop gain over the step read 0.986 for the model and 0.989 for the transistors. Most of it is the settled offset (0.3 to 1.0 mV before the step), which comes from charge that the model's block runs do not see and from the transistors' scatter from period to period.

@@ -231,9 +231,71 @@ A third run, of the commit that added that figure (documents only again), took 2
 
 A fourth run, after the model's parameter reader and ngspice runner were merged (c793637, no change to any circuit, bench or row), took 2119 s and 149.9 summed minutes (147.7 user, 2.2 system), with the same figures.
 
+With latch level shifters
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With seven of the nine level shifters reduced to their latch and the CNT_EN buffers gone (117 MOS devices a time point instead of 153), the clean-clone run took 1244 s of wall time and 97.9 summed minutes (96.1 user, 1.8 system), SIGNOFF PASS for both configurations. slow_powerup started at 404 s instead of 649 s to 810 s and took 767 s, and the three faults 60 s after it. The runs of ramp.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds in all
+     - Longest run, s
+     - Started, s into the run
+   * - mismatch
+     - 30
+     - 1360
+     - 58
+     - 0
+   * - slow
+     - 3
+     - 1355
+     - 464
+     - 0
+   * - slow_powerup
+     - 1
+     - 767
+     - 767
+     - 404
+   * - fast
+     - 3
+     - 679
+     - 229
+     - 0
+   * - slow_steps
+     - 1
+     - 564
+     - 564
+     - 394
+   * - sequencer_flow
+     - 1
+     - 238
+     - 238
+     - 478
+   * - sequence
+     - 1
+     - 235
+     - 235
+     - 473
+   * - model
+     - 3
+     - 170
+     - 62
+     - 405
+   * - agreement
+     - 1
+     - 147
+     - 147
+     - 475
+   * - a1_loop, a2_loop, noise, sequencer_tb, sequencer_reset
+     - 11
+     - 144
+     - 26
+     - 439
+
 Budget
 ^^^^^^
 
-The budget with the model and the flow is 35 minutes of wall time on 8 cores and 200 summed minutes, so that a 2-core machine finishes inside CI's 120 minutes. The summed time holds in every run (152.9, 135.3, 176.1 and 149.9 minutes for the final code). The wall time holds in two runs of the final code (2068 s and 1971 s) and is missed in the other two (2514 s and 2119 s), so it is not met reliably and stands in signoff/pending with its best figure. Without the model, agreement and sequencer benches, the flow and their two faults, about 15 minutes by their run folders' times and the flow's own measure of its processor time, the runs sum to about 120 to 161 minutes against the 150 of the drawn core's stage. slow_powerup sets the wall time: it starts only after the fast, slow and mismatch runs, because signoff orders the runs by the specification's rows, and it runs alone for its last minutes, so the machine's speed at the time decides the figure.
-
-Three attempts are recorded: the cuts of periods, auto-zero preset, the kit inverters in front of the level shifters and finger merging in the table of changes (first stage), the auto-zero after period 2 with mismatch and the slow bench one period shorter and the dummy MIM units left out (second), and the drift frames in the fast range with the tests and the drawn core's configuration moved onto the cores that slow_powerup leaves idle (third, 2750 s to 1971 to 2514 s depending on the machine). What remains is the cost of a time point, nearly half of which the 72 transistors of the level shifters set, and the order of the runs.
+The budget with the model and the flow is 35 minutes of wall time on 8 cores and 200 summed minutes, so that a 2-core machine finishes inside CI's 120 minutes. The run with latch level shifters met both, with 856 s and 102 minutes to spare. On a 2-core machine its 97.9 summed minutes come to about 49 minutes of wall time. Before that change four runs of the same code took 2068 s, 1971 s, 2514 s and 2119 s, so the wall time was met in two of them. The three attempts recorded for it (periods, the auto-zero preset, the kit inverters in front of the level shifters and finger merging; the auto-zero after period 2, shorter mismatch and slow benches and the dummy MIM units left out; the drift frames in the fast range and the tests and the drawn core's configuration on the cores that slow_powerup leaves idle) brought the wall time to between 1971 s and 2514 s depending on the machine's speed, which varied by a third during a day. The fourth, the latch level shifters, lowered the cost of a time point by 28 %, and with it the start of slow_powerup as well as its length.

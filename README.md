@@ -21,28 +21,28 @@ CLK, RST_N, RANGE ─ sequencer (1.2 V) ─ level shifters (3.3 V) ─ switch ph
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of the code as committed here, which ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_core.toml`, both SIGNOFF PASS. The transistor benches simulate the core (A2, slope source, switches, capacitors) from its extracted layout, A1, the bias and the level shifters from their schematics with estimated wire loads, and the sequencer in d_cosim. signoff's values.csv marks these runs "schematic" because some cells have no layout, and its notes list A1, the bias, the level shifters and the kit's buffers as the cells simulated from SPICE. The model rows come from the real-number model, with its parameters from block runs at the same corner through the same netlists. doc/datasheet.rst gives every figure with its bench.
+Every figure below comes from one `.ci/run` on a clean clone of the code as committed here, which ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_core.toml`, both SIGNOFF PASS. The transistor benches simulate the core (A2, slope source, switches, capacitors) from its extracted layout, A1, the bias and the level shifters from their schematics with estimated wire loads, and the sequencer in d_cosim. signoff's values.csv marks these runs "schematic" because some cells have no layout, and its notes list A1, the bias and the two level shifters as the cells simulated from SPICE. The model rows come from the real-number model, with its parameters from block runs at the same corner through the same netlists. doc/datasheet.rst gives every figure with its bench.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| End point error, fast | 6 mV | 1.72 | 1.91 | 1.85 | fast |
-| End point error, slow | 6 mV | 0.65 | 0.56 | 0.76 | slow |
-| End point error, mismatch (30 samples, worst) | 6 mV | 1.87 | | | mismatch |
-| Whole generator through both ranges | 6 mV | 3.12 | | | sequence |
+| End point error, fast | 6 mV | 0.51 | 0.54 | 0.76 | fast |
+| End point error, slow | 6 mV | 1.17 | 0.97 | 1.88 | slow |
+| End point error, mismatch (30 samples, worst) | 6 mV | 0.55 | | | mismatch |
+| Whole generator through both ranges | 6 mV | 2.18 | | | sequence |
 | Recovery after a step, fast | 6 periods | 2 | 3 | 3 | fast |
 | Recovery from power-up, fast | 12 periods | 2 | 3 | 2 | fast |
 | Recovery after a step, slow, transistors | 6 periods | 2 | | | slow_steps |
 | Recovery from power-up, slow, transistors | 12 periods | 2 | | | slow_powerup |
 | Recovery after a step, slow, model | 6 periods | 2 | 3 | 3 | model |
 | Recovery from power-up, slow, model | 12 periods | 2 | 3 | 2 | model |
-| Loop gain g, fast | 0.5 to 1.5 | 0.988 | 0.913 | 1.043 | fast |
-| Loop gain g, slow | 0.5 to 1.5 | 0.991 | 0.919 | 1.045 | slow |
-| INL, fast, 10 bits, 2 to 98 % | 1.0 LSB | 0.26 | 0.21 | 0.39 | fast |
-| INL, slow, 12 bits | 2.0 LSB (1.0 stretch) | 0.74 | 0.62 | 0.87 | slow |
+| Loop gain g, fast | 0.5 to 1.5 | 0.989 | 0.913 | 1.043 | fast |
+| Loop gain g, slow | 0.5 to 1.5 | 0.991 | 0.919 | 1.046 | slow |
+| INL, fast, 10 bits, 2 to 98 % | 1.0 LSB | 0.24 | 0.19 | 0.35 | fast |
+| INL, slow, 12 bits | 2.0 LSB (1.0 stretch) | 0.75 | 0.62 | 0.87 | slow |
 | Phase margin, A2 | 50 deg | 77.1 | 78.3 | 75.4 | a2_loop |
 | Phase margin, A1 | 55 deg | 69.4 | 69.1 | 68.7 | a1_loop |
 | Supply current at 3.3 V, fast range | 1.8 mA | 1.50 | | | fast |
-| Model against transistors, 8 periods after a 200 mV span step | 3 mV | 2.04 | | | agreement |
+| Model against transistors, 8 periods after a 200 mV span step | 3 mV | 1.63 | | | agreement |
 | Sequencer testbench failures | 0 | 0 | | | sequencer_tb |
 | Unknown sequencer outputs after reset | 0 | 0 | | | sequencer_reset |
 | Routing violations of the sequencer | 0 | 0 | | | sequencer_flow |
@@ -52,15 +52,15 @@ Every figure below comes from one `.ci/run` on a clean clone of the code as comm
 | INL, slow, all 4096 codes, model (project row) | 2 LSB | 0.26 | 0.22 | 0.31 | model |
 | End point over 1000 frames of 150 mV reference drift, model (project row) | 6 mV | 1.36 | 1.28 | 1.34 | model |
 | Ramp below VREF_H when counting starts, fast (project row) | 6 mV | 0.27 | 0.30 | 0.24 | fast |
-| Ramp below VREF_H when counting starts, slow (project row) | 6 mV | 0.83 | 0.90 | 0.79 | slow |
+| Ramp below VREF_H when counting starts, slow (project row) | 6 mV | 0.82 | 0.89 | 0.79 | slow |
 | Sequencer testbench on the routed netlist (project row) | 0 | 0 | | | sequencer_flow |
 | Charge left on the summing node a period, VC held (project row, drawn core alone) | 1 fC | -0.01 | 0.11 | -0.12 | core_charge |
 
-The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point includes the period after the counter auto-zero, whose kick of about 1 mV sets it. The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is a bow of 0.6 to 0.9 LSB, where the schematic gave 0.01 LSB, and the periods right after a range change end up to 3.1 mV off (sequence), both from parasitic coupling that remains in the drawn core (doc/failures.rst). The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
+The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point comes from the periods right after the counter auto-zero, which scatter by up to 0.8 mV from period to period before later periods repeat. The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is a bow of 0.6 to 0.9 LSB, where the schematic gave 0.01 LSB, and the periods right after a range change end up to 2.2 mV off (sequence), both from parasitic coupling that remains in the drawn core (doc/failures.rst). The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
 
 The four planted faults are caught: A1's Miller capacitor wired past its nulling resistor fails pm_a1, the bias's cascode-gate diode drawn ten times too wide takes the model's loop gain to 0.20 and 0.35 and fails model_recovery_slow, a samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench, and a phase line drawn in place of the shield beside Cf's summing plate fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges, and every limited figure passed (doc/crossings.rst).
 
-The run took 1971 s of wall time on 8 cores and 135.3 minutes of summed processor time, as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. Three more runs of the same circuits and benches took 2068 s and 152.9 minutes, 2514 s and 176.1 minutes while the machine ran slower, and 2119 s and 149.9 minutes. The summed time holds in all four, and the wall time in two, so the wall-time budget stands in signoff/pending (doc/run_time.rst).
+The run took 1244 s of wall time on 8 cores and 97.9 minutes of summed processor time, as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. slow_powerup, the longest run, starts after the fast, slow and mismatch runs and sets the wall time (doc/run_time.rst).
 
 ![fast bench at tt](doc/fast_tt.png)
 
