@@ -284,7 +284,7 @@ ramp_core is drawn by a klayout.db script with the kit's PCells. The capacitor u
 Open items and limitations
 --------------------------
 
-signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. After the last run it holds no row. Every row of the specification and of the project is built and met, and the CI run took 1244 s of wall time on 8 cores and 97.9 summed minutes, against 35 minutes and 200.
+signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. After the last run it holds no row. Every row of the specification and of the project is built and met, and the CI runs took 1244 s and 1461 s of wall time on 8 cores and 97.9 and 104.9 summed minutes, against 35 minutes and 200.
 
 The slow-range INL is a bow from parasitic coupling that remains in the drawn core, and the schematic shows almost none of it. The same coupling makes the first periods after a range change end further from VREF_L than settled periods (Design failures, First slow period 21 mV low on the extracted core). The function_tt row judges those periods in the sequence bench.
 

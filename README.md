@@ -60,7 +60,7 @@ The loop gain is the worse of the two steps that move the span by 200 mV, and th
 
 The four planted faults are caught: A1's Miller capacitor wired past its nulling resistor fails pm_a1, the bias's cascode-gate diode drawn ten times too wide takes the model's loop gain to 0.20 and 0.35 and fails model_recovery_slow, a samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench, and a phase line drawn in place of the shield beside Cf's summing plate fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges, and every limited figure passed (doc/crossings.rst).
 
-The run took 1244 s of wall time on 8 cores and 97.9 minutes of summed processor time, as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. slow_powerup, the longest run, starts after the fast, slow and mismatch runs and sets the wall time (doc/run_time.rst).
+The run took 1244 s of wall time on 8 cores and 97.9 minutes of summed processor time, as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. The commit that recorded these figures ran again in 1461 s and 104.9 minutes, with the same values.csv. slow_powerup, the longest run, starts after the fast, slow and mismatch runs and sets the wall time (doc/run_time.rst).
 
 ![fast bench at tt](doc/fast_tt.png)
 
