@@ -22,11 +22,9 @@ aoutputs [rst_d steer_d samp_top_d samp_bot_d xfer_d az_d drive_d preset_d slow_
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=0.5n t_fall=0.5n
 
 * phase drivers
-* a latch's falling output leads its rising one, and the buffered level shifter's outputs come in
-* the opposite order. with the latch, the steering pair's charge moved the first slow period by
-* 4 mV, because it reaches the fast ramp 24 times more than the slow one, and the transfer
-* switches' charge moved every end point by 1.2 mV at ss, 3.0 V and 70 C. steer and xfer keep the
-* buffered level shifter, and the other phases use the latch alone
+* a latch's falling output leads its rising one, so a switch's dummies turn on before it turns off.
+* steer and xfer keep the buffered level shifter, because with the latch their charge moved the first
+* slow period by 4 mV and every end point by 1.2 mV (ss, 3.0 V, 70 C)
 xrst_shift rst_l rst_lb rst rst_b VDDA VSSA level_shifter_latch
 xsteer_shift steer_l steer_lb steer steer_b VDDA VSSA level_shifter
 xsamp_top_shift samp_top_l samp_top_lb samp_top samp_top_b VDDA VSSA level_shifter_latch

@@ -106,4 +106,4 @@ To lower the cost of a time point, the level shifters lost their output inverter
 Crossing record older than the counter auto-zero
 ------------------------------------------------
 
-The crossing record was made before the counter auto-zero moved to period 2, and the fast bench's judged periods moved with it to 3 to 5. crossing_fast took that default, so a rerun judged period 3, which at ss, 3.0 V and 70 C is still converging (4.06 mV with the unchanged circuit, against 0.55 mV recorded). The crossing bench now names its settled periods, 5 to 7, the last three before its step, as the record describes, and the crossing runs were made again with the present circuit.
+The crossing record was made before the counter auto-zero moved to period 2, and the fast bench's judged periods moved with it to 3 to 5. crossing_fast took that default, so a rerun judged period 3, which at ss, 3.0 V and 70 C is still converging (4.06 mV with the unchanged circuit, crossing_fast, ss_3v0_70c, schematic, against 0.55 mV recorded). The crossing bench now names its settled periods, 5 to 7, the last three before its step, as the record describes, and the crossing runs were made again with the present circuit.

@@ -51,7 +51,7 @@ Changes
      - under 2 minutes after the generator's last run
      - on cores that slow_powerup leaves idle
    * - Seven of the nine level shifters drive their phase lines from the latch alone, with four transistors instead of eight, and the sequencer's bridge drives CNT_EN without two kit buffers, so a time point evaluates 117 MOS devices instead of 153. steer and xfer keep the buffered level shifter (Design failures, End points off by up to 4 mV with latch level shifters)
-     - 72.2 s of analysis for the first 30 us of slow_powerup at tt (15850 time points), with the changed deck running beside it
+     - 72.2 s of analysis for the first 30 us of slow_powerup at tt, extracted core (15850 time points), with the changed deck running beside it
      - 51.7 s for the same 30 us (15800 time points), 28 % less
 
 Whole run
