@@ -2,7 +2,9 @@ fast range through a step that moves the span by 200 mV, for the model's agreeme
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuit/core.spice
-.include @TOP@
+.include @ROOT@/circuit/phase_shifters.spice
+.include @SEQUENCER@
+.include @ROOT@/circuit/orrery_slope.spice
 .include @ROOT@/bench/line.spice
 .include @ROOT@/bench/stimulus.spice
 .param first=2.425u period=2u reset=1.7u

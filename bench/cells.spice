@@ -10,3 +10,5 @@
 .include ../circuit/cap_array.spice
 .include ../circuit/ramp_core.spice
 .include ../circuit/core.spice
+.include ../circuit/phase_shifters.spice
+.include ../circuit/sequencer_cosim.spice

@@ -194,12 +194,12 @@ def model_figures(folder, params):
 def agreement(folder, params, header, netlist):
     """End points of transistors and model over the 8 periods after a step of 2.300/1.000 V to 2.000/0.900 V."""
     folder = Path(folder)
-    top = folder / "orrery_slope.spice"
-    top.write_text((ROOT / "circuit" / "orrery_slope.spice").read_text()
-                   .replace('"$ROOT/build/sequencer.vvp"', '"./sequencer.vvp"'))
+    sequencer = folder / "sequencer_cosim.spice"
+    sequencer.write_text((ROOT / "circuit" / "sequencer_cosim.spice").read_text()
+                         .replace('"$ROOT/build/sequencer.vvp"', '"./sequencer.vvp"'))
     shutil.copy(ROOT / "build" / "sequencer.vvp", folder / "sequencer.vvp")
     deck = (ROOT / "bench" / "agreement.sp").read_text()
-    for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "TOP": top}.items():
+    for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "SEQUENCER": sequencer}.items():
         deck = deck.replace(f"@{key}@", str(Path(value).resolve()))
     (folder / "agreement.sp").write_text(deck)
     run_ngspice(folder / "agreement.sp")

@@ -1,0 +1,20 @@
+.subckt phase_shifters rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l
++ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb
++ rst rst_b steer steer_b samp_top samp_top_b samp_bot samp_bot_b xfer xfer_b
++ az az_b drive drive_b preset preset_b slow slow_b vdda vssa
+
+* each phase and its complement from the sequencer go straight to a level shifter, because kit
+* inverters for the complements added 36 transistors that every time point evaluates.
+* a latch's falling output leads its rising one, so a switch's dummies turn on before it turns off.
+* steer and xfer keep the buffered level shifter, because with the latch their charge moved the first
+* slow period by 4 mV and every end point by 1.2 mV (ss, 3.0 V, 70 C)
+xrst_shift rst_l rst_lb rst rst_b vdda vssa level_shifter_latch
+xsteer_shift steer_l steer_lb steer steer_b vdda vssa level_shifter
+xsamp_top_shift samp_top_l samp_top_lb samp_top samp_top_b vdda vssa level_shifter_latch
+xsamp_bot_shift samp_bot_l samp_bot_lb samp_bot samp_bot_b vdda vssa level_shifter_latch
+xxfer_shift xfer_l xfer_lb xfer xfer_b vdda vssa level_shifter
+xaz_shift az_l az_lb az az_b vdda vssa level_shifter_latch
+xdrive_shift drive_l drive_lb drive drive_b vdda vssa level_shifter_latch
+xpreset_shift preset_l preset_lb preset preset_b vdda vssa level_shifter_latch
+xslow_shift slow_l slow_lb slow slow_b vdda vssa level_shifter_latch
+.ends phase_shifters
