@@ -1,5 +1,6 @@
 .include ../circuit/level_shifter.spice
 .include ../circuit/level_shifter_latch.spice
+.include ../circuit/level_shifter_ordered.spice
 .include ../circuit/a2.spice
 .include ../circuit/a1.spice
 .include ../circuit/slope_source.spice
@@ -11,4 +12,5 @@
 .include ../circuit/ramp_core.spice
 .include ../circuit/core.spice
 .include ../circuit/phase_shifters.spice
+.include ../circuit/phase_timing.spice
 .include ../circuit/sequencer_cosim.spice

@@ -9,7 +9,7 @@ xpd bp bp vdda vdda sg13_hv_pmos w=22u l=1u $ 1/22 of a top source
 xpleg cn bp vdda vdda sg13_hv_pmos w=22u l=1u $ 20 uA into the nmos cascode bias
 
 * pmos cascode gate
-xpx cpx cp vdda vdda sg13_hv_pmos w=8u l=2u $ triode, drops about 0.25 V so the top sources stay 0.08 V over vdsat
+xpx cpx cp vdda vdda sg13_hv_pmos w=8u l=1.4u $ triode, drops about 0.18 V, so the top sources and the cascodes each keep 70 mV over vdsat at a 2.45 V output, 3.0 V, 70 C
 xpy cp cp cpx vdda sg13_hv_pmos w=50u l=1u $ 1/12 of a pmos cascode, same density
 
 * nmos cascode gate

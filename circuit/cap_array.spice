@@ -85,6 +85,8 @@ xc2_22 vg1 vc cap_cmim w=18.2u l=18.2u
 xc2_23 vg1 vc cap_cmim w=18.2u l=18.2u
 xc2_24 vg1 vc cap_cmim w=18.2u l=18.2u
 xc2_25 vg1 vc cap_cmim w=18.2u l=18.2u
+xc2_26 vg1 vc cap_cmim w=18.2u l=18.2u
+xc2_27 vg1 vc cap_cmim w=18.2u l=18.2u
 
 * c1, offset storage in series with a1's inverting input
 xc1_0 a1n vg1 cap_cmim w=18.2u l=18.2u

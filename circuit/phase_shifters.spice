@@ -5,16 +5,35 @@
 
 * each phase and its complement from the sequencer go straight to a level shifter, because kit
 * inverters for the complements added 36 transistors that every time point evaluates.
-* a latch's falling output leads its rising one, so a switch's dummies turn on before it turns off.
-* steer and xfer keep the buffered level shifter, because with the latch their charge moved the first
-* slow period by 4 mV and every end point by 1.2 mV (ss, 3.0 V, 70 C)
-xrst_shift rst_l rst_lb rst rst_b vdda vssa level_shifter_latch
+* the phases of switches with dummies use the ordered shifter, whose dummy line follows the main line.
+* steer and xfer keep the buffered shifter, whose rising output leads, and the tgates the latch
+xrst_shift rst_l rst_lb rst rst_b vdda vssa level_shifter_ordered
 xsteer_shift steer_l steer_lb steer steer_b vdda vssa level_shifter
 xsamp_top_shift samp_top_l samp_top_lb samp_top samp_top_b vdda vssa level_shifter_latch
-xsamp_bot_shift samp_bot_l samp_bot_lb samp_bot samp_bot_b vdda vssa level_shifter_latch
+xsamp_bot_shift samp_bot_l samp_bot_lb samp_bot samp_bot_b vdda vssa level_shifter_ordered
 xxfer_shift xfer_l xfer_lb xfer xfer_b vdda vssa level_shifter
-xaz_shift az_l az_lb az az_b vdda vssa level_shifter_latch
-xdrive_shift drive_l drive_lb drive drive_b vdda vssa level_shifter_latch
-xpreset_shift preset_l preset_lb preset preset_b vdda vssa level_shifter_latch
+xaz_shift az_l az_lb az az_b vdda vssa level_shifter_ordered
+xdrive_shift drive_l drive_lb drive drive_b vdda vssa level_shifter_ordered
+xpreset_shift preset_l preset_lb preset preset_b vdda vssa level_shifter_ordered
 xslow_shift slow_l slow_lb slow slow_b vdda vssa level_shifter_latch
+
+* wire estimate to the core's edge, plain c
+cw_rst rst vssa 20f
+cw_rst_b rst_b vssa 20f
+cw_steer steer vssa 20f
+cw_steer_b steer_b vssa 20f
+cw_samp_top samp_top vssa 20f
+cw_samp_top_b samp_top_b vssa 20f
+cw_samp_bot samp_bot vssa 20f
+cw_samp_bot_b samp_bot_b vssa 20f
+cw_xfer xfer vssa 20f
+cw_xfer_b xfer_b vssa 20f
+cw_az az vssa 20f
+cw_az_b az_b vssa 20f
+cw_drive drive vssa 20f
+cw_drive_b drive_b vssa 20f
+cw_preset preset vssa 20f
+cw_preset_b preset_b vssa 20f
+cw_slow slow vssa 20f
+cw_slow_b slow_b vssa 20f
 .ends phase_shifters

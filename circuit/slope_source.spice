@@ -3,17 +3,18 @@
 * degenerated source
 xrdeg vdda src vdda rppd w=0.5u l=192u
 * 100 kohm sets gm/i near 5 per volt, so K is near 7 at 1.3 V span; rppd for its low temperature coefficient
-xms d1 vc src src sg13_hv_pmos w=4u l=2.5u
-* long and in moderate inversion for 0.87 uA at vsg near 0.85 V; bulk on its own source so it matches the replica
+xms d1 vc src src sg13_hv_pmos w=6u l=2.5u
+* long and in moderate inversion for 0.87 uA at vsg near 0.85 V; bulk on its own source so it matches the replica.
+* wide enough that its vdsat leaves the cascode 60 mV of margin with vg2 at 2.45 V, 3.0 V, 70 C
 
 * cascode
-xmcas d2 vcas d1 d1 sg13_hv_pmos w=8u l=1u
-* wide so that it needs little headroom at vg2 = 2.45 V and vdda = 3.0 V
+xmcas d2 vcas d1 d1 sg13_hv_pmos w=40u l=1u ng=8
+* deep in weak inversion, so its vdsat is near its floor of about 0.12 V at 70 C
 
 * steering pair
-xmramp vg2 steer d2 vdda sg13_hv_pmos w=0.6u l=0.4u
-xmhold ramp steer_b d2 vdda sg13_hv_pmos w=0.6u l=0.4u
-* near minimum size: they carry under 1 uA, and the charge each edge leaves on vg2 reaches the
-* fast ramp 24 times more than the slow one
+xmramp vg2 steer d2 vdda sg13_hv_pmos w=0.8u l=0.4u
+xmhold ramp steer_b d2 vdda sg13_hv_pmos w=0.8u l=0.4u
+* small: they carry under 1 uA, and the charge each edge leaves on vg2 reaches the fast ramp 24 times
+* more than the slow one. 0.8 um drops 10 mV, which the stack's headroom needs
 
 .ends slope_source

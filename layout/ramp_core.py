@@ -16,7 +16,7 @@ SIZES = {
     "a2.nleg": (5, 2, 5),
     "a2.pd": (22, 1, 11),
     "a2.pleg": (22, 1, 11),
-    "a2.px": (8, 2, 8),
+    "a2.px": (8, 1.4, 8),
     "a2.py": (50, 1, 10),
     "a2.ny": (8.6, 2, 8.6),
     "a2.nx": (1.3, 2, 1.3),
@@ -25,9 +25,9 @@ SIZES = {
     "a2.cp": (600, 1, 10),
     "a2.cn": (120, 2, 10),
     "a2.bot": (120, 2, 10),
-    "slope.ms": (4, 2.5, 4),
-    "slope.mcas": (8, 1, 8),
-    "slope.steer": (0.6, 0.4, 0.6),
+    "slope.ms": (6, 2.5, 6),
+    "slope.mcas": (40, 1, 5),
+    "slope.steer": (0.8, 0.4, 0.8),
     "switch.main": (2, 0.4, 2),
     "switch.dummy": (1, 0.4, 1),
     "switch.wide": (12, 0.4, 6),
@@ -378,7 +378,7 @@ def spread(counts):
 
 def cap_plan():
     plan = {}
-    loop = ["cf"] * 2 + spread({"c2": 13, "c1": 4}) + ["dummy"]
+    loop = ["cf"] * 2 + spread({"c2": 14, "c1": 4})
     for (first, second), unit in zip(symmetric_pairs(CAP_COLUMNS, LOOP_ROWS), loop):
         plan[first] = plan[second] = unit
     fixed = {FAST_PAIR: "c3fast", **{pair: "dummy" for pair in GUARD_PAIRS}}

@@ -168,7 +168,7 @@ def capacitors(netlist_text, unit):
         return total
 
     counted = {frozenset(("vg2", "ramp")): 2, frozenset(("cs", "ramp")): 46,
-               frozenset(("cfa", "cfb")): 4, frozenset(("vg1", "vc")): 26}
+               frozenset(("cfa", "cfb")): 4, frozenset(("vg1", "vc")): 28}
     for key, count in counted.items():
         if units.get(key) != count:
             raise CharacterisationError(f"expected {count} MIM units between {' and '.join(sorted(key))}, "
