@@ -115,7 +115,7 @@ A1's load and input pair were enlarged for their 1/f noise. A1 multiplies its ow
      - 104/2 um, 4 fingers
      - 156/2 um, 6 fingers
 
-The slope source, A2, the switches and the capacitor arrays are unchanged. VCMI moves from 2.389 V to 2.397 V and its impedance at 1 MHz from 1.21 kOhm to 1.23 kOhm, because the longer mirror carries 160 uA instead of 167 uA (bench/blocks/bias.sp at typical).
+The slope source, A2, the switches and the capacitor arrays are unchanged. VCMI moves from 2.389 V to 2.397 V and its impedance at 1 MHz from 1.21 kOhm to 1.23 kOhm, because the longer mirror carries 160 uA instead of 167 uA (bias bench of bench/crossings.toml, tt, schematic).
 
 Bench DC paths
 --------------
