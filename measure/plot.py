@@ -1,6 +1,5 @@
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 from matplotlib.figure import Figure
@@ -10,6 +9,7 @@ from .errors import MeasureError, PeriodError
 from .figures import endpoint_errors_mv, inl_curve, pick
 from .periods import count_windows
 from .raw import read_raw
+from .runs import netlist_of, run_of
 
 SIZE_INCHES = (9, 6)
 DPI = 100
@@ -24,13 +24,23 @@ def load(args):
     return raw, time, windows
 
 
-def save(figure, args, title):
-    figure.suptitle(args.title or title)
+def title(args, what):
+    """The given title, or what is plotted with the bench, corner and netlist of the run that holds the input."""
+    if args.title:
+        return args.title
+    bench, corner, folder = run_of(args.endpoints if args.kind == "drift" else args.rawfile)
+    netlist = "model" if args.kind == "drift" else netlist_of(folder)
+    return f"{what}: {bench} bench, {corner}, {netlist}"
+
+
+def save(figure, args, heading):
+    figure.suptitle(heading)
     figure.tight_layout()
     figure.savefig(args.output, dpi=DPI)
 
 
 def fast(args):
+    heading = title(args, "ramp and end points")
     raw, time, windows = load(args)
     far, refh, refl = raw.vector(args.far), raw.vector(args.refh), raw.vector(args.refl)
     if windows.count < 2:
@@ -54,7 +64,7 @@ def fast(args):
     ramp.grid(alpha=0.3)
 
     endpoint_panel(endpoint, errors, args.steps, args.limit_mv)
-    save(figure, args, f"fast: {Path(args.rawfile).name}")
+    save(figure, args, heading)
 
 
 def endpoint_panel(axes, errors, steps, limit_mv):
@@ -74,11 +84,12 @@ def endpoint_panel(axes, errors, steps, limit_mv):
 
 
 def endpoints(args):
+    heading = title(args, "end points")
     raw, time, windows = load(args)
     errors = endpoint_errors_mv(time, raw.vector(args.far), raw.vector(args.refl), windows)
     figure = Figure(figsize=SIZE_INCHES, dpi=DPI)
     endpoint_panel(figure.subplots(), errors, args.steps, args.limit_mv)
-    save(figure, args, f"end points: {Path(args.rawfile).name}")
+    save(figure, args, heading)
 
 
 def read_model_points(path):
@@ -96,6 +107,7 @@ def read_model_points(path):
 
 
 def drift(args):
+    heading = title(args, "reference drift")
     points = read_model_points(args.endpoints)
     if len(points) <= args.skip:
         raise PeriodError(f"{args.endpoints}: {len(points)} periods, none after the first {args.skip}")
@@ -124,13 +136,16 @@ def drift(args):
     axes.text(0.01, 0.97, f"worst {errors[np.argmax(np.abs(errors))]:+.2f} mV over {len(points)} frames",
               transform=axes.transAxes, verticalalignment="top")
 
-    save(figure, args, f"drift: {args.endpoints}")
+    save(figure, args, heading)
 
 
 def inl(args):
     raw, time, windows = load(args)
     far = raw.vector(args.far)
     period = args.period or windows.count
+    bits = args.codes.bit_length() - 1
+    resolution = f"{bits}-bit INL" if args.codes == 1 << bits else f"INL at {args.codes} codes"
+    heading = title(args, f"{resolution} of period {period}")
     rise, fall = pick(windows.rise, [period])[0], pick(windows.fall, [period])[0]
     code, error, lsb = inl_curve(time, far, rise, fall, args.codes, args.low, args.high)
     worst = error[np.argmax(np.abs(error))]
@@ -146,7 +161,7 @@ def inl(args):
     axes.text(0.01, 0.97, f"worst {worst:+.3f} LSB, LSB {lsb * 1e6:.1f} uV", transform=axes.transAxes,
               verticalalignment="top")
 
-    save(figure, args, f"INL of period {period}: {Path(args.rawfile).name}")
+    save(figure, args, heading)
 
 
 def parser():
@@ -158,7 +173,7 @@ def parser():
         sub = kinds.add_parser(name, help=help)
         sub.add_argument("rawfile")
         sub.add_argument("output", metavar="OUT.png")
-        sub.add_argument("--title")
+        sub.add_argument("--title", help="default: what is plotted, and the bench, corner and netlist of its run")
         sub.add_argument("--far", default="v(far)")
         sub.add_argument("--cnt-en", default="v(cnt_en)")
         return sub
@@ -184,7 +199,7 @@ def parser():
     sub = kinds.add_parser("drift", help="model end point error and references over the drift frames")
     sub.add_argument("endpoints", metavar="ENDPOINTS.txt")
     sub.add_argument("output", metavar="OUT.png")
-    sub.add_argument("--title")
+    sub.add_argument("--title", help="default: what is plotted, and the bench, corner and netlist of its run")
     sub.add_argument("--skip", type=int, default=8, help="convergence periods before the first frame")
     sub.add_argument("--limit-mv", type=float, default=6.0)
     return top
