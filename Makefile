@@ -82,21 +82,18 @@ build/crossings/%.log:
 flow:
 	flow/run.sh build/flow
 
-# datasheet tables and plots from the runs that make test left; simulates nothing
+# datasheet tables, README's results table and plots from the runs that make test left; simulates
+# nothing, and stops unless both runs signed off
 RUNS ?= build/signoff
 PLOT := $(PYTHON) -m measure.plot
 
 datasheet: python
 	$(PYTHON) doc/datasheet_tables.py $(RUNS)/ramp $(RUNS)/ramp_core
-	$(PLOT) fast $(RUNS)/ramp/spec/fast/tt/fast.raw doc/fast_tt.png --title "fast bench, tt, extracted core"
-	$(PLOT) inl $(RUNS)/ramp/spec/fast/tt/fast.raw doc/inl_fast_tt.png --codes 1024 --low 0.02 --high 0.98 \
-		--title "fast-range INL: fast bench, tt, extracted core"
-	$(PLOT) inl $(RUNS)/ramp/spec/slow/tt/slow.raw doc/inl_slow_tt.png --codes 4096 --low 0 --high 1 \
-		--title "slow-range INL: slow bench, tt, extracted core"
-	$(PLOT) endpoints $(RUNS)/ramp/spec/slow_powerup/tt/slow_powerup.raw doc/powerup_slow_tt.png \
-		--title "slow range from power-up: slow_powerup bench, tt, extracted core"
-	$(PLOT) drift $(RUNS)/ramp/spec/model/tt/drift/endpoints.txt doc/drift_tt.png \
-		--title "reference drift: model bench, tt, model"
+	$(PLOT) fast $(RUNS)/ramp/spec/fast/tt/fast.raw doc/fast_tt.png
+	$(PLOT) inl $(RUNS)/ramp/spec/fast/tt/fast.raw doc/inl_fast_tt.png --codes 1024 --low 0.02 --high 0.98
+	$(PLOT) inl $(RUNS)/ramp/spec/slow/tt/slow.raw doc/inl_slow_tt.png --codes 4096 --low 0 --high 1
+	$(PLOT) endpoints $(RUNS)/ramp/spec/slow_powerup/tt/slow_powerup.raw doc/powerup_slow_tt.png
+	$(PLOT) drift $(RUNS)/ramp/spec/model/tt/drift/endpoints.txt doc/drift_tt.png
 
 clean:
 	rm -rf build

@@ -1,10 +1,13 @@
-"""Writes the datasheet's electrical characteristics and model parameters from a signoff build folder."""
+"""Writes the datasheet's electrical characteristics and model parameters, and README's results table,
+from the signoff build folders of a run that signed off."""
 
 import argparse
 import csv
+import hashlib
+import json
 import math
 import re
-import shlex
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -12,15 +15,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.runs import RunError, cells_of, netlist_of  # noqa: E402
 from model.characterise import (FAST_STEER, SLOW_STEER, CharacterisationError,  # noqa: E402
                                 read_parameters)
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
+VERDICTS = ["PASS", "OPEN", "PARTIAL", "FAIL", "ERROR"]
 
-# what each command bench simulates, where a deck bench is a transistor run
+# what each command bench simulates; a deck bench simulates transistors
 COMMANDS = {
     "model": "model",
-    "agreement": "model against transistors{extracted}",
+    "agreement": "model against transistors, {netlist}",
     "sequencer_tb": "sequencer RTL and model, Icarus",
     "sequencer_reset": "sequencer RTL, Icarus",
     "sequencer_flow": "routed sequencer, OpenROAD and Icarus",
@@ -42,29 +47,41 @@ SHOWN = [
 # span and the VREF_H at which it is taken
 SPANS = [(1.1, 2.0), (1.3, 2.3), (1.45, 2.45)]
 
+README_BEGIN = "<!-- results table: written by make datasheet from the run that it names -->"
+README_END = "<!-- end of the results table -->"
+STRETCH_NOTE = re.compile(r"stretch row (\w+), ([^:]+): (.*)", re.S)
+
 
 class TableError(Exception):
     pass
 
 
+class NotSignedOff(Exception):
+    pass
+
+
+def git(folder, *words):
+    done = subprocess.run(["git", "-C", str(folder), *words], capture_output=True)
+    if done.returncode != 0:
+        raise TableError(f"git {' '.join(words)} in {folder}: {done.stderr.decode(errors='replace').strip()}")
+    return done.stdout
+
+
 class Configuration:
-    def __init__(self, name):
-        path = ROOT / "signoff" / f"{name}.toml"
+    def __init__(self, name, clone):
+        path = clone / "signoff" / f"{name}.toml"
         if not path.exists():
-            raise TableError(f"no configuration {path.relative_to(ROOT)} for the build folder {name}")
+            raise TableError(f"no configuration signoff/{name}.toml in {clone} for the build folder {name}")
         self.name = name
         self.files = []
         include = f"signoff/{name}.toml"
         while include:
-            with open(ROOT / include, "rb") as handle:
+            with open(clone / include, "rb") as handle:
                 content = tomllib.load(handle)
             self.files.append((include, content))
             include = content.get("include")
         own = self.files[0][1]
         self.benches = {bench["name"]: bench for bench in own.get("bench", [])}
-        cells = [cell["name"] for cell in own.get("cell", [])]
-        self.drawn = [cell["name"] for cell in own.get("cell", []) if "extracted" in cell or "layout" in cell]
-        self.schematic = [name for name in cells if name not in self.drawn]
         self.corner_settings = [corner for _, content in self.files for corner in content.get("corner", [])]
         self.corners = [corner["name"] for corner in self.corner_settings]
 
@@ -75,33 +92,171 @@ class Configuration:
             for row in content.get("spec", []):
                 yield row, path.endswith(".limits.toml")
 
+
+class Run:
+    """One configuration's build folder, the report that signoff left in it and the clone that made it."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder).resolve()
+        if not self.folder.is_dir():
+            raise TableError(f"{folder}: no such build folder")
+        self.clone = Path(git(self.folder, "rev-parse", "--show-toplevel").decode().strip())
+        self.path = self.folder.relative_to(self.clone).as_posix()
+        self.name = self.folder.name
+        self.configuration = Configuration(self.name, self.clone)
+        self.report = read_report(self.folder / "report.json", self.name)
+
+    @property
+    def verdict(self):
+        return f"SIGNOFF {self.report['verdict']}"
+
+    def statuses(self):
+        """Each row of the configuration with the status that signoff gave it, and the binding rows not met."""
+        spec = self.report["checks"].get("spec", {})
+        items = {item.get("name"): item for item in spec.get("items", [])}
+        notes = {}
+        for note in spec.get("notes", []):
+            match = STRETCH_NOTE.fullmatch(note)
+            if match:
+                notes[match[1]] = (match[2], match[3])
+        lines, unmet = [], []
+        for row, _ in self.configuration.rows():
+            name = row["name"]
+            if row.get("stretch"):
+                status, text = notes.get(name, ("not in report.json", ""))
+                lines.append(f"  stretch  {name}, {status}: {text}")
+                continue
+            item = items.get(name)
+            if item is None:
+                status, text = "not measured", "the row has no item in report.json"
+            elif "pending" in item:
+                status, text = "open", f"{item.get('text', '')} [open: {item['pending']}]"
+            else:
+                status, text = item.get("status", "no status"), item.get("text", "")
+            if status != "pass":
+                unmet.append(f"{name} ({status})")
+            lines.append(f"  {status:<8} {name}: {text}")
+        return lines, unmet
+
+    def run_folders(self, bench):
+        return sorted(path for path in (self.folder / "spec" / bench).glob("*") if path.is_dir())
+
+    def netlist(self, bench):
+        """What the bench's runs simulated, from the cells.spice of each."""
+        folders = self.run_folders(bench)
+        if not folders:
+            raise TableError(f"{self.path}/spec/{bench}: no run folder")
+        try:
+            return "; ".join(dict.fromkeys(netlist_of(folder) for folder in folders))
+        except RunError as error:
+            raise TableError(str(error)) from None
+
+    def cells(self):
+        """Sentence on the cells that the run's transistor benches simulated, from their cells.spice."""
+        found = {}
+        for name, bench in self.configuration.benches.items():
+            if "deck" not in bench:
+                continue
+            for folder in self.run_folders(name):
+                try:
+                    for cell, extracted in cells_of(folder / "cells.spice").items():
+                        found[cell] = found.get(cell, False) or extracted
+                except RunError as error:
+                    raise TableError(str(error)) from None
+        if not found:
+            return ""
+        drawn = [cell for cell, extracted in found.items() if extracted]
+        plain = [cell for cell, extracted in found.items() if not extracted]
+        parts = []
+        if drawn:
+            parts.append(f"{words(drawn)} from {'its' if len(drawn) == 1 else 'their'} extraction")
+        if plain:
+            parts.append(f"{words(plain)} from {'its schematic' if len(plain) == 1 else 'their schematics'}")
+        return f"The transistor benches of {self.name}.toml simulate {' and '.join(parts)}."
+
     def simulated(self, bench_name):
-        bench = self.benches.get(bench_name)
+        bench = self.configuration.benches.get(bench_name)
         if bench is None:
             return "no bench"
-        extracted = f", {words(self.drawn)} extracted" if self.drawn else ", schematic"
         if "deck" in bench:
-            return f"transistors{extracted}"
+            return f"transistors, {self.netlist(bench_name)}"
         if bench_name not in COMMANDS:
             raise TableError(f"{self.name}.toml: the datasheet does not know what bench {bench_name} simulates")
-        return COMMANDS[bench_name].format(extracted=extracted)
-
-    def netlists(self):
-        parts = []
-        if self.drawn:
-            parts.append(f"{words(self.drawn)} from {'its' if len(self.drawn) == 1 else 'their'} extraction")
-        if self.schematic:
-            parts.append(f"{words(self.schematic)} from "
-                         f"{'its schematic' if len(self.schematic) == 1 else 'their schematics'}")
-        return " and ".join(parts)
+        text = COMMANDS[bench_name]
+        return text.format(netlist=self.netlist(bench_name)) if "{netlist}" in text else text
 
 
 def words(names):
     return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
-def read_values(folder):
-    path = folder / "spec" / "values.csv"
+def read_report(path, name):
+    if not path.exists():
+        raise TableError(f"{path}: missing, so the run's verdict is unknown")
+    try:
+        report = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
+        raise TableError(f"{path}: holds no checks")
+    if report.get("verdict") not in VERDICTS:
+        raise TableError(f"{path}: verdict {report.get('verdict')!r} is none of {', '.join(VERDICTS)}")
+    if report.get("name") != name:
+        raise TableError(f"{path}: the report is of {report.get('name')!r}, the build folder of {name!r}")
+    for key, kind in (("not_run", list), ("inputs", dict)):
+        if not isinstance(report.get(key), kind):
+            raise TableError(f"{path}: {key} is missing or not a {kind.__name__}")
+    for name, check in report["checks"].items():
+        items = check.get("items") if isinstance(check, dict) else None
+        if not isinstance(items, list) or not isinstance(check.get("notes", []), list) or \
+                not all(isinstance(item, dict) and isinstance(item.get("name"), str) for item in items):
+            raise TableError(f"{path}: the check {name} is not a status with a list of named items")
+    return report
+
+
+def verdicts(runs):
+    """Prints each run's verdict and rows, and raises NotSignedOff unless every run signed off."""
+    refused = []
+    for run in runs:
+        report = run.report
+        print(f"{run.path}: {run.verdict} (signoff {report.get('version', 'of unknown version')})")
+        checks = ", ".join(f"{name} {check.get('status')}" for name, check in report["checks"].items())
+        print(f"  checks: {checks}")
+        if report["not_run"]:
+            print(f"  not run: {', '.join(report['not_run'])}")
+        lines, unmet = run.statuses()
+        print("\n".join(lines))
+        if report["verdict"] != "PASS" or report["not_run"] or unmet:
+            refused.append(f"{run.path} is {run.verdict}" + (f", rows not met: {', '.join(unmet)}" if unmet else ""))
+    if refused:
+        raise NotSignedOff("; ".join(refused))
+
+
+def commit_of(runs):
+    """The commit of the clone that ran, once the run's tracked inputs and configurations are shown to equal it."""
+    clones = {run.clone for run in runs}
+    if len(clones) != 1:
+        raise TableError(f"the build folders lie in {len(clones)} clones: {', '.join(map(str, sorted(clones)))}")
+    clone = clones.pop()
+    commit = git(clone, "rev-parse", "HEAD").decode().strip()
+    tracked = set(git(clone, "ls-tree", "-r", "--name-only", "-z", commit).decode().split("\0"))
+    files = {path: digest for run in runs for path, digest in run.report["inputs"].items()}
+    files.update({path: None for run in runs for path, _ in run.configuration.files})
+    changed = []
+    for path, digest in sorted(files.items()):
+        if path not in tracked:
+            continue
+        blob = git(clone, "show", f"{commit}:{path}")
+        now = digest if digest is not None else hashlib.sha256((clone / path).read_bytes()).hexdigest()
+        if hashlib.sha256(blob).hexdigest() != now:
+            changed.append(path)
+    if changed:
+        raise TableError(f"the run's files differ from commit {commit[:12]} of {clone}: {', '.join(changed[:5])}")
+    return commit
+
+
+def read_values(run):
+    path = run.folder / "spec" / "values.csv"
     if not path.exists():
         raise TableError(f"{path}: missing")
     with open(path, newline="") as handle:
@@ -173,18 +328,17 @@ def corner_table(configuration):
     return list_table(["Corner", "MOS", "VDDA (V)", "Temperature (C)", "Passives", "Parameters"], lines)
 
 
-def characteristics(configurations, values, corners):
+def row_lines(runs, values, corners):
+    """Each row of each configuration: name, notes, about, limit, unit, corner cells, other places, bench,
+    what was simulated and signoff's netlist word."""
     lines = []
-    for configuration in configurations:
-        measured = values[configuration.name]
+    for run in runs:
+        configuration = run.configuration
+        measured = values[run.name]
         known = set()
         for row, locked in configuration.rows():
             known.add(row["name"])
             notes = ([] if locked else ["project row"]) + (["stretch"] if row.get("stretch") else [])
-            about = row.get("about", "")
-            label = f"``{row['name']}``" + (f" ({', '.join(notes)})" if notes else "")
-            if about:
-                label += f"\n\n       {about[0].upper()}{about[1:]}"
 
             by_corner, other, netlists = {}, [], []
             for where, value, unit, netlist in measured.get(row["name"], []):
@@ -224,22 +378,50 @@ def characteristics(configurations, values, corners):
                 extra.append("not measured")
 
             bench = row["figure"].split(".")[0]
-            lines.append([label, limit_text(row), unit] + cells +
-                         ["; ".join(extra), f"``{bench}``", configuration.simulated(bench), ", ".join(netlists)])
+            lines.append({"name": row["name"], "notes": notes, "about": row.get("about", ""),
+                          "limit": limit_text(row), "unit": unit, "cells": cells, "other": "; ".join(extra),
+                          "bench": bench, "simulated": run.simulated(bench), "netlists": ", ".join(netlists)})
 
         unknown = sorted(set(measured) - known)
         if unknown:
             raise TableError(f"{configuration.name}: values.csv holds rows that the configuration lacks: "
                              f"{', '.join(unknown)}")
+    return lines
 
-    out = corner_table(configurations[0])
+
+def capitalised(text):
+    return text[:1].upper() + text[1:]
+
+
+def characteristics(runs, lines, corners):
+    table = []
+    for line in lines:
+        label = f"``{line['name']}``" + (f" ({', '.join(line['notes'])})" if line["notes"] else "")
+        if line["about"]:
+            label += f"\n\n       {capitalised(line['about'])}"
+        table.append([label, line["limit"], line["unit"]] + line["cells"] +
+                     [line["other"], f"``{line['bench']}``", line["simulated"], line["netlists"]])
+
+    out = corner_table(runs[0].configuration)
     out.append("A corner's cell lists every value that the bench printed there, in the order printed, "
                "for example one for each reference step. A row that names fewer corners is blank at the others.")
     out.append("")
     out += list_table(["Row", "Limit", "Unit"] + corners + ["Mismatch or one run", "Bench", "Simulated", "values.csv"],
-                     lines, [28, 9, 6] + [8] * len(corners) + [12, 9, 12, 8])
-    out.append(" ".join(f"The transistor benches of {configuration.name}.toml simulate {configuration.netlists()}."
-                        for configuration in configurations))
+                      table, [28, 9, 6] + [8] * len(corners) + [12, 9, 12, 8])
+    return out
+
+
+def readme_table(lines, corners):
+    def cell(text):
+        return text.replace("|", "\\|")
+
+    out = ["| Row | Limit | " + " | ".join(corners) + " | Mismatch or one run | Bench | Netlist |",
+           "|---" * (len(corners) + 5) + "|"]
+    for line in lines:
+        label = capitalised(line["about"] or line["name"]) + "".join(f" ({note})" for note in line["notes"])
+        limit = f"{line['limit']} {line['unit']}".strip()
+        out.append("| " + " | ".join(cell(text) for text in [label, limit] + line["cells"] +
+                                     [line["other"], line["bench"], line["simulated"]]) + " |")
     return out
 
 
@@ -283,9 +465,13 @@ def model_parameters(folder, corners):
     return list_table(["Parameter"] + corners, lines, [40] + [12] * len(corners)), missing
 
 
-def shown_path(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+def with_readme_table(text, table):
+    if text.count(README_BEGIN) != 1 or text.count(README_END) != 1 or \
+            text.index(README_BEGIN) > text.index(README_END):
+        raise TableError(f"README must hold the lines {README_BEGIN} and {README_END} once each, in that order")
+    head, rest = text.split(README_BEGIN)
+    _, tail = rest.split(README_END)
+    return head + "\n".join([README_BEGIN] + table + [README_END]) + tail
 
 
 def main(argv=None):
@@ -293,33 +479,52 @@ def main(argv=None):
     parser.add_argument("folders", nargs="+", metavar="FOLDER",
                         help="signoff build folder of each configuration, named as it (build/signoff/ramp)")
     parser.add_argument("--output", default=str(ROOT / "doc"), help="folder of the two .rst files")
+    parser.add_argument("--readme", default=str(ROOT / "README.md"), help="README whose results table is rewritten")
     args = parser.parse_args(argv)
 
     try:
-        folders = [Path(folder) for folder in args.folders]
-        configurations = [Configuration(folder.resolve().name) for folder in folders]
-        values = {configuration.name: read_values(folder) for configuration, folder in zip(configurations, folders)}
-        corners = configurations[0].corners
-        modelled = [folder for configuration, folder in zip(configurations, folders) if "model" in configuration.benches]
-        if len(modelled) != 1:
-            raise TableError("exactly one build folder must hold the model bench")
-        table = characteristics(configurations, values, corners)
-        parameters, missing = model_parameters(modelled[0], corners)
+        runs = [Run(folder) for folder in args.folders]
+        verdicts(runs)
+        commit = commit_of(runs)
+        values = {run.name: read_values(run) for run in runs}
+        corners = runs[0].configuration.corners
+        modelled = [run for run in runs if "model" in run.configuration.benches]
+        if len(modelled) > 1:
+            raise TableError("only one build folder may hold the model bench")
+        lines = row_lines(runs, values, corners)
+        cells = " ".join(filter(None, (run.cells() for run in runs)))
+        parameters, missing = model_parameters(modelled[0].folder, corners) if modelled else (None, [])
+        readme = Path(args.readme)
+        readme_text = readme.read_text()
+        with_readme_table(readme_text, [])
+    except NotSignedOff as error:
+        print(f"error: not signed off, so no table was written: {error}", file=sys.stderr)
+        return 1
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    command = " ".join(["python3", "doc/datasheet_tables.py"] + [shlex.quote(shown_path(folder)) for folder in folders])
-    runs = ", ".join(shown_path(folder) for folder in folders)
+    paths = " and ".join(run.path for run in runs)
+    verdict = {1: "", 2: "both "}.get(len(runs), "each ") + runs[0].verdict
+    source = f"{paths} at commit {commit}, {verdict}"
+    sentence = (f"The figures come from {paths} at commit {commit[:12]}, {verdict} "
+                f"(signoff {runs[0].report.get('version', 'of unknown version')}).")
+
     output = Path(args.output)
     (output / "characteristics.rst").write_text(
-        "\n".join([f".. generated by ``{command}`` from the runs in {runs}", ""] + table).rstrip() + "\n")
-    (output / "model_parameters.rst").write_text(
-        "\n".join([f".. generated by ``{command}`` from the model runs in {shown_path(modelled[0])}", ""]
-                  + parameters).rstrip() + "\n")
+        "\n".join([f".. generated by make datasheet (doc/datasheet_tables.py) from {source}", "", sentence, ""]
+                  + characteristics(runs, lines, corners) + [cells]).rstrip() + "\n")
+    readme.write_text(with_readme_table(readme_text, ["", sentence, ""] + readme_table(lines, corners) + [""]))
+    if parameters is not None:
+        heading = (f".. generated by make datasheet (doc/datasheet_tables.py) from the model runs in "
+                   f"{modelled[0].path} at commit {commit}, {modelled[0].verdict}")
+        (output / "model_parameters.rst").write_text("\n".join([heading, ""] + parameters).rstrip() + "\n")
+    else:
+        print("note: no build folder holds the model bench, so model_parameters.rst was not written")
+    print(f"wrote {output / 'characteristics.rst'} and the results table of {readme} from {source}")
 
     if missing:
-        print(f"error: the model runs in {modelled[0]} lack {', '.join(missing)}; "
+        print(f"error: the model runs in {modelled[0].path} lack {', '.join(missing)}; "
               "their cells read 'no run'", file=sys.stderr)
         return 1
     return 0

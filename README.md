@@ -23,6 +23,8 @@ CLK, RST_N, RANGE ─ sequencer (1.2 V) ─ level shifters (3.3 V) ─ switch ph
 
 Every figure below comes from one `.ci/run` on a clean clone of the code as committed here, which ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_core.toml`, both SIGNOFF PASS. The transistor benches simulate the core (A2, slope source, switches, capacitors) from its extracted layout, A1, the bias and the level shifters from their schematics with estimated wire loads, and the sequencer in d_cosim. signoff's values.csv marks these runs "schematic" because some cells have no layout, and its notes list A1, the bias and the two level shifters as the cells simulated from SPICE. The model rows come from the real-number model, with its parameters from block runs at the same corner through the same netlists. doc/datasheet.rst gives every figure with its bench.
 
+<!-- results table: written by make datasheet from the run that it names -->
+
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | End point error, fast | 6 mV | 0.51 | 0.54 | 0.76 | fast |
@@ -55,6 +57,8 @@ Every figure below comes from one `.ci/run` on a clean clone of the code as comm
 | Ramp below VREF_H when counting starts, slow (project row) | 6 mV | 0.82 | 0.89 | 0.79 | slow |
 | Sequencer testbench on the routed netlist (project row) | 0 | 0 | | | sequencer_flow |
 | Charge left on the summing node a period, VC held (project row, drawn core alone) | 1 fC | -0.01 | 0.11 | -0.12 | core_charge |
+
+<!-- end of the results table -->
 
 The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point comes from the periods right after the counter auto-zero, which scatter by up to 0.8 mV from period to period before later periods repeat (fast, tt, extracted core). The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is a bow of 0.6 to 0.9 LSB, where the schematic gave 0.01 LSB, and the periods right after a range change end up to 2.2 mV off (sequence, tt, extracted core), both from parasitic coupling that remains in the drawn core (doc/failures.rst). The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
 
