@@ -224,6 +224,11 @@ def verdicts(runs):
         print(f"  checks: {checks}")
         if report["not_run"]:
             print(f"  not run: {', '.join(report['not_run'])}")
+        for name, check in report["checks"].items():
+            for item in check["items"] if name != "spec" else []:
+                if item.get("status") != "pass":
+                    reason = f" [open: {item['pending']}]" if "pending" in item else ""
+                    print(f"  {name}: {item.get('status')} {item['name']}: {item.get('text', '')}{reason}")
         lines, unmet = run.statuses()
         print("\n".join(lines))
         if report["verdict"] != "PASS" or report["not_run"] or unmet:

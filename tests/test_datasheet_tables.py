@@ -254,6 +254,18 @@ def opened(content):
                                           pending="the third attempt is under way")
 
 
+def fault_open(content):
+    content["verdict"] = "OPEN"
+    content["checks"]["faults"] = {"status": "open", "seconds": 9.0, "figures": {}, "notes": [], "items": [
+        {"name": "cascode_gate_width", "status": "fail", "text": "caught by nothing", "pending": "rebuilt later"}]}
+
+
+def fault_missed(content):
+    content["verdict"] = "FAIL"
+    content["checks"]["faults"] = {"status": "fail", "seconds": 9.0, "figures": {}, "notes": [], "items": [
+        {"name": "cascode_gate_width", "status": "fail", "text": "caught by nothing"}]}
+
+
 def partial(content):
     content["verdict"] = "PARTIAL"
     content["not_run"] = ["lock", "faults"]
@@ -272,6 +284,8 @@ def unmeasured(content):
 @pytest.mark.parametrize("change, verdict, row", [
     (failed, "SIGNOFF FAIL", "endpoint_fast (fail)"),
     (opened, "SIGNOFF OPEN", "endpoint_fast (open)"),
+    (fault_open, "SIGNOFF OPEN", None),
+    (fault_missed, "SIGNOFF FAIL", None),
     (partial, "SIGNOFF PARTIAL", None),
     (dropped, "SIGNOFF PASS", "endpoint_slow (not measured)"),
     (unmeasured, "SIGNOFF FAIL", "endpoint_slow (error)"),
@@ -293,6 +307,14 @@ def test_open_row_prints_its_reason(build, output):
     assert result.returncode == 1
     assert "  open     endpoint_fast: 6.2 mV (at most 6) at ff_hot [open: the third attempt is under way]" \
         in result.stdout
+
+
+def test_other_checks_print_what_they_missed(build, output):
+    edit_report(build, fault_open)
+    result = generate(output, build)
+    assert result.returncode == 1
+    assert "  checks: lock pass, spec pass, faults open" in result.stdout
+    assert "  faults: fail cascode_gate_width: caught by nothing [open: rebuilt later]" in result.stdout
 
 
 def test_partial_run_names_what_was_left_out(build, output):
