@@ -23,6 +23,8 @@ CLK, RST_N, RANGE ─ sequencer (1.2 V) ─ level shifters (3.3 V) ─ switch ph
 
 Every figure below comes from one `.ci/run` on a clean clone of the code as committed here, which ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_core.toml`, both SIGNOFF PASS. The transistor benches simulate the core (A2, slope source, switches, capacitors) from its extracted layout, A1, the bias and the level shifters from their schematics with estimated wire loads, and the sequencer in d_cosim. signoff's values.csv marks these runs "schematic" because some cells have no layout, and its notes list A1, the bias and the two level shifters as the cells simulated from SPICE. The model rows come from the real-number model, with its parameters from block runs at the same corner through the same netlists. doc/datasheet.rst gives every figure with its bench.
 
+<!-- results table: written by make datasheet from the run that it names -->
+
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | End point error, fast | 6 mV | 0.51 | 0.54 | 0.76 | fast |
@@ -56,6 +58,8 @@ Every figure below comes from one `.ci/run` on a clean clone of the code as comm
 | Sequencer testbench on the routed netlist (project row) | 0 | 0 | | | sequencer_flow |
 | Charge left on the summing node a period, VC held (project row, drawn core alone) | 1 fC | -0.01 | 0.11 | -0.12 | core_charge |
 
+<!-- end of the results table -->
+
 The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point comes from the periods right after the counter auto-zero, which scatter by up to 0.8 mV from period to period before later periods repeat (fast, tt, extracted core). The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is a bow of 0.6 to 0.9 LSB, where the schematic gave 0.01 LSB, and the periods right after a range change end up to 2.2 mV off (sequence, tt, extracted core), both from parasitic coupling that remains in the drawn core (doc/failures.rst). The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
 
 The four planted faults are caught: A1's Miller capacitor wired past its nulling resistor fails pm_a1, the bias's cascode-gate diode drawn ten times too wide takes the model's loop gain to 0.20 and 0.35 and fails model_recovery_slow, a samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench, and a phase line drawn in place of the shield beside Cf's summing plate fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges, and every limited figure passed (doc/crossings.rst).
@@ -68,9 +72,9 @@ The run took 1244 s of wall time on 8 cores and 97.9 minutes of summed processor
 
 ## How it works
 
-A2 with C3 is a Miller integrator whose virtual ground vg2 sits at VREF_H. During the ramp a degenerated PMOS slope source drives a constant current into vg2, so the ramp falls at I/C3. At the steering edge the current is turned into RAMP, where A2 sinks it, and the ramp holds its end voltage. It returns to vg2 at the clock edge that opens the reset switch, so no slope current crosses that switch while it opens. Cf, which sampled VREF_L against VCMI during the ramp, is then switched between the held ramp and vg1, the summing node of A1. A1 with C2 integrates the charge Cf (VREF_L - V_end) onto VC, the gate of the slope source, so a ramp that ended high makes the next one steeper. The per-period loop gain is g = (Cf/C2) K with K = (gm/I)(VREF_H - VREF_L). K is 6.6 at a 1.3 V span (bench/blocks/slope_source.sp at typical), and C2 is sized for g = 1.0 at typical.
+A2 with C3 is a Miller integrator whose virtual ground vg2 sits at VREF_H. During the ramp a degenerated PMOS slope source drives a constant current into vg2, so the ramp falls at I/C3. At the steering edge the current is turned into RAMP, where A2 sinks it, and the ramp holds its end voltage. It returns to vg2 at the clock edge that opens the reset switch, so no slope current crosses that switch while it opens. Cf, which sampled VREF_L against VCMI during the ramp, is then switched between the held ramp and vg1, the summing node of A1. A1 with C2 integrates the charge Cf (VREF_L - V_end) onto VC, the gate of the slope source, so a ramp that ended high makes the next one steeper. The per-period loop gain is g = (Cf/C2) K with K = (gm/I)(VREF_H - VREF_L). K is 6.6 at a 1.3 V span (slope_source bench of bench/crossings.toml, tt, schematic), and C2 is sized for g = 1.0 at typical.
 
-The slope current is the same in both ranges. The ramp lasts 30 clocks with C3 = 1 pF or 720 clocks with C3 = 24 pF, so a range change needs no re-convergence. A1 is auto-zeroed on C1 at power-up, after each range change and in every 64th reset (the first of them after period 2), and drives VC through every other phase, so no switch opens on VC in ordinary periods. VCMI, A1's reference input, is a replica of the slope source at 184 times its current, 1.23 kOhm at 1 MHz (bench/blocks/bias.sp at typical, schematic), so VC starts near the nominal slope after the preset.
+The slope current is the same in both ranges. The ramp lasts 30 clocks with C3 = 1 pF or 720 clocks with C3 = 24 pF, so a range change needs no re-convergence. A1 is auto-zeroed on C1 at power-up, after each range change and in every 64th reset (the first of them after period 2), and drives VC through every other phase, so no switch opens on VC in ordinary periods. VCMI, A1's reference input, is a replica of the slope source at 184 times its current, 1.23 kOhm at 1 MHz (bias bench of bench/crossings.toml, tt, schematic), so VC starts near the nominal slope after the preset.
 
 ## Ports
 
@@ -129,7 +133,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 | model/ | the real-number model, its block runs (model/blocks) and the command behind the model and agreement benches |
 | flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
 | layout/ | the drawing script of ramp_core and the finger merge of its extraction |
-| bench/ | ngspice decks of the whole generator, the loop, noise, core_charge and agreement benches, the crossing configuration, and the SystemVerilog benches of the model and the sequencer; bench/blocks has block decks |
+| bench/ | ngspice decks of the whole generator, the loop, noise, core_charge and agreement benches, the crossing configuration, and the SystemVerilog benches of the model and the sequencer; bench/blocks has the block decks, which bench/crossings.toml runs one bench and corner at a time |
 | measure/ | raw-file reader, end points, recovery counts, loop gain, INL, supply current, noise and plots |
 | signoff/ | the sign-off configurations, the locked limits (copies) and the pending list |
 | doc/ | datasheet and its generated tables, model, design review, design failures, noise, crossings, run time, plots |
