@@ -37,7 +37,7 @@ build/extracted/ramp_core_merged.spice: build/layout/ramp_core.gds layout/merge_
 # main job: the fast bench at typical, with its plot
 fast: rtl python extracted
 	signoff sim signoff/ramp.toml fast --corner tt
-	$(PYTHON) -m measure.plot fast $(FAST_RUN)/fast.raw doc/fast_tt.png --title "fast bench, tt, extracted core"
+	$(PYTHON) -m measure.plot fast $(FAST_RUN)/fast.raw doc/fast_tt.png
 
 # every sign-off configuration whole, and the measurement tests. The generator's configuration
 # starts first. The tests and the other configurations wait until its slow_powerup run has started,

@@ -45,13 +45,14 @@ BLOCKS = [
         ("vcas_v", "Cascode gate, V"),
         ("vcmi_ohm", "VCMI at 1 MHz, Ohm"),
     ]),
-    ("Level shifter", "level_shifter", ("crossings",), [
+    ("Buffered level shifter", "level_shifter", ("crossings",), [
         ("rise_delay_ns", "Delay out rise, ns"),
         ("fall_delay_ns", "Delay out fall, ns"),
         ("rise_delay_b_ns", "Delay outb rise, ns"),
         ("fall_delay_b_ns", "Delay outb fall, ns"),
         ("rise_edge_ns", "Edge rise, ns"),
         ("fall_edge_ns", "Edge fall, ns"),
+        ("order_ns", "Dummies after main, ns"),
         ("out_high", "High, V"),
         ("out_low", "Low, V"),
         ("idle_in_high_na", "Idle in high, nA"),
@@ -60,14 +61,23 @@ BLOCKS = [
     ("Latch level shifter", "level_shifter", ("crossings",), [
         ("latch_rise_delay_ns", "Delay out rise, ns"),
         ("latch_fall_delay_ns", "Delay out fall, ns"),
-        ("latch_rise_delay_b_ns", "Delay outb rise, ns"),
-        ("latch_fall_delay_b_ns", "Delay outb fall, ns"),
         ("latch_rise_edge_ns", "Edge rise, ns"),
         ("latch_fall_edge_ns", "Edge fall, ns"),
         ("latch_out_high", "High, V"),
         ("latch_out_low", "Low, V"),
         ("latch_idle_in_high_na", "Idle in high, nA"),
         ("latch_idle_in_low_na", "Idle in low, nA"),
+    ]),
+    ("Ordered level shifter", "level_shifter", ("crossings",), [
+        ("ordered_rise_delay_ns", "Delay out rise, ns"),
+        ("ordered_fall_delay_ns", "Delay out fall, ns"),
+        ("ordered_rise_delay_b_ns", "Delay outb rise, ns"),
+        ("ordered_fall_delay_b_ns", "Delay outb fall, ns"),
+        ("ordered_order_ns", "Dummies after main, ns"),
+        ("ordered_out_high", "High, V"),
+        ("ordered_out_low", "Low, V"),
+        ("ordered_idle_in_high_na", "Idle in high, nA"),
+        ("ordered_idle_in_low_na", "Idle in low, nA"),
     ]),
 ]
 
@@ -103,7 +113,7 @@ def pvt(corner):
 
 
 def runs(own, chain):
-    """Each bench and corner once; the two level shifters share one deck."""
+    """Each bench and corner once; the three level shifters share one deck."""
     groups = corner_groups(own, chain)
     return list(dict.fromkeys((bench, corner["name"]) for _, bench, wanted, _ in BLOCKS
                               for group in wanted for corner in groups[group]))
@@ -267,9 +277,11 @@ def write(folder, target):
         "converge within those 7 periods. The slope source runs with vg2 at VREF_H and the bias's own cascode gate, "
         "at the current that fills the corner's fast C3 (two kit units) over the 1.5 us ramp at the corner's span, "
         "and K is (gm/I) times the span there. The VCMI impedance limit of 3 kOhm is the design's, from the design "
-        "review. One deck drives both level shifters, the buffered one of steer and xfer and the latch of "
-        "the other phases, each into 100 fF, and their rows ask for outputs within 10 % of the rails at "
-        "the lowest VDDA (above 2.7 V and below 0.3 V).",
+        "review. One deck drives the three level shifters (the buffered one of steer and xfer, the ordered one "
+        "of the switches with dummies, and the latch of samp_top and slow), each into the switches of its "
+        "heaviest phase and 20 fF of wire, with each complement late and early by the sequencer's worst "
+        "skew. Their rows ask for outputs within 10 % of the rails at the lowest VDDA (above 2.7 V and below "
+        "0.3 V), and for the dummy line of a switch with dummies to pass 1.9 V after its main line.",
         "",
         "Crossings",
         "---------",

@@ -288,4 +288,4 @@ signoff/pending is the list of what is not met or not built yet, and CI prints i
 
 The slow-range INL is a bow from parasitic coupling that remains in the drawn core, and the schematic shows almost none of it. The same coupling makes the first periods after a range change end further from VREF_L than settled periods (Design failures, First slow period 21 mV low on the extracted core). The function_tt row judges those periods in the sequence bench.
 
-Two cases rest on estimates from the design review and were not simulated in transistors. With VREFH and VREFL swapped, A1 clips near VDDA, and the loop needs about 13 periods to recover once they return. A clock stopped in the middle of a ramp recovers in about 5 periods. No row covers either case. RST_N asserted in the middle of a ramp is covered by the sequencer's testbench, which runs the model.
+Two cases are not characterised. With VREFH and VREFL swapped, A1 is driven toward VDDA and VC winds up, so the loop needs several periods once the references return. A clock stopped in the middle of a ramp leaves the ramp running until the clock returns. No bench of the project runs either case, and no row covers them. RST_N asserted in the middle of a ramp is covered by the sequencer's testbench, which runs the model.

@@ -107,3 +107,18 @@ Crossing record older than the counter auto-zero
 ------------------------------------------------
 
 The crossing record was made before the counter auto-zero moved to period 2, and the fast bench's judged periods moved with it to 3 to 5. crossing_fast took that default, so a rerun judged period 3, which at ss, 3.0 V and 70 C is still converging (4.06 mV with the unchanged circuit, crossing_fast, ss_3v0_70c, schematic, against 0.55 mV recorded). The crossing bench now names its settled periods, 5 to 7, the last three before its step, as the record describes, and the crossing runs were made again with the present circuit.
+
+Dummies turned on before their switch turned off
+------------------------------------------------
+
+The latch level shifters of rst, samp_bot, az, drive and preset pull their falling output low through the input device and raise the rising one only after the falling one has turned its load on, so at every switch-off the dummy line fell 1.1 to 1.6 ns before the main device's gate rose (design review of the first release, H1). The dummies then took their charge from the source while the switch still conducted, and the main device's channel charge was left on the held node. Driven through the IP's own level shifters, the drawn core left 1.15, 0.85 and 1.47 fC a period on vg1 at tt, ss_cold and ff_hot, while the charge bench, whose phases were ideal simultaneous edges, read -0.01 to 0.12 fC. Those five phases now use the ordered level shifter, a latch whose dummy line is its main line inverted, so the dummy line can fall only after the main line has passed the inverter's threshold near 2.2 V. The dummy line passes 1.9 V 0.76 to 1.04 ns after the main line with either sign of the sequencer's skew (level_shifter bench of the configuration, tt, ss_cold and ff_hot, schematic), and the charge bench, now driven at 1.2 V through the level shifters, reads -0.03 fC at tt (core_charge, tt, extracted core).
+
+Slope cascode in triode at the top of the ramp
+----------------------------------------------
+
+With VREF_H at 2.45 V and VDDA at 3.0 V, 0.55 V is left for A2's output source and cascode and for the slope source's degeneration, Ms, cascode and steering device. At 70 C the first release left A2's output cascode 4.1 mV (ss) and 13.8 mV (ff) over vdsat and the slope cascode at -18.5 mV (ss, in triode) and 10.9 mV (ff), while A2's top source and Ms each had more than 110 mV (headroom bench at ss and ff, 3.0 V, 70 C, schematic of the first release). A2's cascode gate now sits 0.1 V higher, because its triode device is 8/1.4 um instead of 8/2 um. The slope cascode is 40/1 um instead of 8/1 um, which takes its vdsat to its weak-inversion floor of about 0.12 V, Ms is 6/2.5 um instead of 4/2.5 um, and the bias's cascode-gate diode is 46/2.5 um instead of 16/2.5 um, so that the cascode gate rises by about 0.17 V. Each of the four devices now keeps 66.7 mV or more at ss and 68.9 mV or more at ff (headroom, ss and ff at 3.0 V and 70 C, schematic). The wider Ms raised gm/I at the slope current by 8.7 %, so C2 grew from 26 to 28 units, in the pair of places that was the loop array's dummy, and g stays near 1.0 at typical (0.998 and 0.999, fast bench, tt, extracted core).
+
+Latch-up spacing of the wide slope cascode
+------------------------------------------
+
+The first drawing of the 40/1 um slope cascode used four fingers of 10 um, whose far end lay 23 um from the row's n-well tap, and the kit's deck reported LU.a (at most 20 um from P+ active in n-well to an n-well tie) in signoff's DRC of ramp_core. The cascode is now eight fingers of 5 um.
