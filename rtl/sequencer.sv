@@ -99,90 +99,128 @@ module sequencer (
     assign take_range = next_count == next_steer + 10'd4;
     assign az_due     = starting || range_synced != next_range || az_count == 6'd0;
 
-    // Outputs that change on both clock edges are the AND of a rising-edge flop and a falling-edge flop.
-    // The two never switch at the same instant, so the gate cannot glitch.
-    logic rst_pos, rst_neg;
+    // Outputs that change on both clock edges are the AND of a rising-edge flop and a falling-edge
+    // flop, and their complements the OR of the same flops' complements. The two flops never switch
+    // at the same instant, so the gates cannot glitch.
+    logic rst_pos, rst_neg, rst_pos_n, rst_neg_n;
+    logic samp_top_pos, samp_top_neg, samp_top_pos_n, samp_top_neg_n;
+    logic xfer_pos, xfer_neg, xfer_pos_n, xfer_neg_n;
     logic cnt_en_pos, cnt_en_neg;
-    logic samp_top_pos, samp_top_neg;
-    logic xfer_pos, xfer_neg;
 
-    assign rst      = rst_pos & rst_neg;
-    assign cnt_en   = cnt_en_pos & cnt_en_neg;
-    assign samp_top = samp_top_pos & samp_top_neg;
-    assign xfer     = xfer_pos & xfer_neg;
+    assign rst        = rst_pos & rst_neg;
+    assign rst_n_out  = rst_pos_n | rst_neg_n;
+    assign samp_top   = samp_top_pos & samp_top_neg;
+    assign samp_top_n = samp_top_pos_n | samp_top_neg_n;
+    assign xfer       = xfer_pos & xfer_neg;
+    assign xfer_n     = xfer_pos_n | xfer_neg_n;
+    assign cnt_en     = cnt_en_pos & cnt_en_neg;
 
-    // complements for the level shifters' second inputs
-    assign rst_n_out  = !rst;
-    assign steer_n    = !steer;
-    assign samp_top_n = !samp_top;
-    assign samp_bot_n = !samp_bot;
-    assign xfer_n     = !xfer;
-    assign az_n       = !az;
-    assign drive_n    = !drive;
-    assign preset_n   = !preset;
-    assign slow_n     = !slow;
+    // next state of the rising-edge phases
+    logic slow_d, drive_d, rst_pos_d, cnt_en_pos_d, steer_d, samp_top_pos_d, xfer_pos_d;
 
-    // rising edge
+    always_comb begin
+        slow_d         = take_range ? range_synced : range_next;
+        drive_d        = !((take_range ? az_due : az_cycle)
+                           && next_count >= next_steer + 10'd4 && next_count <= next_period - 10'd3);
+        rst_pos_d      = next_count >= next_steer + 10'd3;
+        // The slow window closes at the steering edge itself: half a clock of held ramp inside it
+        // would bend the endpoint fit by more than 2 LSB, while the far end lags by under 0.5 mV.
+        cnt_en_pos_d   = next_range ? next_count < next_steer : next_count <= next_steer;
+        // The current returns to vg2 at the edge that opens the reset switch. Returned earlier,
+        // it flowed through that switch and left C3 charged by its drop.
+        steer_d        = next_count >= next_steer;
+        samp_top_pos_d = !(next_count == next_steer + 10'd1 || next_count == next_steer + 10'd2);
+        xfer_pos_d     = next_count == next_steer + 10'd1 || next_count == next_steer + 10'd2;
+    end
+
+    // next state of the falling-edge phases, held until the first rising edge after release
+    logic az_d, samp_bot_d, rst_neg_d, cnt_en_neg_d, samp_top_neg_d, xfer_neg_d;
+
+    always_comb begin
+        az_d           = az_cycle && count >= steer_clock + 10'd4 && count <= period_clocks - 10'd4;
+        samp_bot_d     = !(count >= steer_clock && count <= steer_clock + 10'd2);
+        rst_neg_d      = count >= steer_clock + 10'd3;
+        // the slow window opens half a clock after the reset switch, once a2 has taken the ramp
+        cnt_en_neg_d   = count != steer_clock && !(range_next && count == period_clocks - 10'd1);
+        samp_top_neg_d = !(count == steer_clock + 10'd1 || count == steer_clock + 10'd2);
+        xfer_neg_d     = count == steer_clock + 10'd1 || count == steer_clock + 10'd2;
+
+        // While starting, the flops take again the reset values that they still hold. Their own
+        // outputs would do as well, but no output line should also feed logic.
+        if (starting) {az_d, samp_bot_d, rst_neg_d, cnt_en_neg_d, samp_top_neg_d, xfer_neg_d} = 6'b111110;
+    end
+
+    // period state, rising edge
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
-            starting     <= 1'b1;
-            count        <= 10'd0;
-            range_now    <= 1'b0;
-            range_next   <= 1'b0;
-            az_count     <= AZ_PRESET;
-            az_cycle     <= 1'b1;
-            slow         <= 1'b0;
-            preset       <= 1'b1;
-            drive        <= 1'b0;
-            rst_pos      <= 1'b1;
-            cnt_en_pos   <= 1'b0;
-            steer        <= 1'b0;
-            samp_top_pos <= 1'b1;
-            xfer_pos     <= 1'b0;
+            starting   <= 1'b1;
+            count      <= 10'd0;
+            range_now  <= 1'b0;
+            range_next <= 1'b0;
+            az_count   <= AZ_PRESET;
+            az_cycle   <= 1'b1;
+            cnt_en_pos <= 1'b0;
         end else begin
-            starting  <= 1'b0;
-            count     <= next_count;
-            range_now <= next_range;
-            preset    <= 1'b0;
+            starting   <= 1'b0;
+            count      <= next_count;
+            range_now  <= next_range;
+            cnt_en_pos <= cnt_en_pos_d;
 
             if (take_range) begin
                 range_next <= range_synced;
-                slow       <= range_synced;
                 az_cycle   <= az_due;
                 az_count   <= az_count + 6'd1;
             end
-
-            drive <= !((take_range ? az_due : az_cycle)
-                       && next_count >= next_steer + 10'd4 && next_count <= next_period - 10'd3);
-
-            rst_pos      <= next_count >= next_steer + 10'd3;
-            // The slow window closes at the steering edge itself: half a clock of held ramp inside it
-            // would bend the endpoint fit by more than 2 LSB, while the far end lags by under 0.5 mV.
-            cnt_en_pos   <= next_range ? next_count < next_steer : next_count <= next_steer;
-            // The current returns to vg2 at the edge that opens the reset switch. Returned earlier,
-            // it flowed through that switch and left C3 charged by its drop.
-            steer        <= next_count >= next_steer;
-            samp_top_pos <= !(next_count == next_steer + 10'd1 || next_count == next_steer + 10'd2);
-            xfer_pos     <= next_count == next_steer + 10'd1 || next_count == next_steer + 10'd2;
         end
 
-    // falling edge, from the first rising edge after release
     always_ff @(negedge clk or negedge run_n)
-        if (!run_n) begin
-            az           <= 1'b1;
-            samp_bot     <= 1'b1;
-            rst_neg      <= 1'b1;
-            cnt_en_neg   <= 1'b1;
-            samp_top_neg <= 1'b1;
-            xfer_neg     <= 1'b0;
-        end else if (!starting) begin
-            az           <= az_cycle && count >= steer_clock + 10'd4 && count <= period_clocks - 10'd4;
-            samp_bot     <= !(count >= steer_clock && count <= steer_clock + 10'd2);
-            rst_neg      <= count >= steer_clock + 10'd3;
-            // the slow window opens half a clock after the reset switch, once a2 has taken the ramp
-            cnt_en_neg   <= count != steer_clock && !(range_next && count == period_clocks - 10'd1);
-            samp_top_neg <= !(count == steer_clock + 10'd1 || count == steer_clock + 10'd2);
-            xfer_neg     <= count == steer_clock + 10'd1 || count == steer_clock + 10'd2;
-        end
+        if (!run_n) cnt_en_neg <= 1'b1;
+        else        cnt_en_neg <= cnt_en_neg_d;
+
+    // phase lines, each with its complement from the same flop
+    logic clk_n;
+    assign clk_n = !clk;
+
+    phase_flop #(0) slow_flop         (clk, run_n, slow_d, slow, slow_n);
+    phase_flop #(1) preset_flop       (clk, run_n, 1'b0, preset, preset_n);
+    phase_flop #(0) drive_flop        (clk, run_n, drive_d, drive, drive_n);
+    phase_flop #(0) steer_flop        (clk, run_n, steer_d, steer, steer_n);
+    phase_flop #(1) rst_pos_flop      (clk, run_n, rst_pos_d, rst_pos, rst_pos_n);
+    phase_flop #(1) samp_top_pos_flop (clk, run_n, samp_top_pos_d, samp_top_pos, samp_top_pos_n);
+    phase_flop #(0) xfer_pos_flop     (clk, run_n, xfer_pos_d, xfer_pos, xfer_pos_n);
+
+    phase_flop #(1) az_flop           (clk_n, run_n, az_d, az, az_n);
+    phase_flop #(1) samp_bot_flop     (clk_n, run_n, samp_bot_d, samp_bot, samp_bot_n);
+    phase_flop #(1) rst_neg_flop      (clk_n, run_n, rst_neg_d, rst_neg, rst_neg_n);
+    phase_flop #(1) samp_top_neg_flop (clk_n, run_n, samp_top_neg_d, samp_top_neg, samp_top_neg_n);
+    phase_flop #(0) xfer_neg_flop     (clk_n, run_n, xfer_neg_d, xfer_neg, xfer_neg_n);
+
+endmodule
+
+// Q and Q_N of one of the kit's flops drive a phase line and its complement, so both switch on the
+// same clock edge with no further gate. The cell is instantiated for synthesis, which would otherwise
+// map onto the kit's flop without Q_N and make the complement with an inverter. That flop has a
+// reset and no set, so a line that resets high is stored inverted.
+module phase_flop #(parameter bit RESET_VALUE = 1'b0) (
+    input  logic clock,
+    input  logic reset_n,
+    input  logic d,
+    output logic line,
+    output logic line_n
+);
+
+`ifdef SYNTHESIS
+    if (RESET_VALUE) begin : inverted
+        sg13g2_dfrbp_1 flop (.CLK(clock), .RESET_B(reset_n), .D(!d), .Q(line_n), .Q_N(line));
+    end else begin : direct
+        sg13g2_dfrbp_1 flop (.CLK(clock), .RESET_B(reset_n), .D(d), .Q(line), .Q_N(line_n));
+    end
+`else
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) line <= RESET_VALUE;
+        else          line <= d;
+
+    assign line_n = !line;
+`endif
 
 endmodule
