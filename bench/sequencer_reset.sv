@@ -98,7 +98,7 @@ module sequencer_reset;
 
     // Each run releases RST_N 7 ns after a rising edge and asserts it again a number of half clocks
     // later, plus an offset. The range can be changed once in the run. An assertion on a clock edge
-    // itself races the flops in simulation, so it is left out of the count of states reached.
+    // itself races the flops in simulation, so it is left out of the counts of where assertions landed.
     task automatic run(input bit start_range, input int half_clocks, input real offset,
                        input int change_clock, input bit change_to);
         real assert_at, change_at;
@@ -165,7 +165,7 @@ module sequencer_reset;
              half_clocks < 2 * (FAST_FIRST + 66 * FAST_PERIOD + 4); half_clocks++)
             run(0, half_clocks, offset_of(half_clocks), -1, 0);
 
-        // every state reached
+        // RST_N fell at each count of each range at both clock levels, and in each named event
         for (int count = 0; count < SLOW_PERIOD; count++)
             for (int level = 0; level < 2; level++) begin
                 if (count < FAST_PERIOD && !hit_fast[count][level])

@@ -40,7 +40,9 @@ module sequencer_tb;
 
     ramp_model dut (.clk, .rst_n, .range_i, .vrefh, .vrefl, .ramp, .cnt_en);
 
-    always #(HALF) clk = !clk;
+    // the clock holds its level while clock_stopped is set
+    bit clock_stopped = 0;
+    always #(HALF) if (!clock_stopped) clk = !clk;
 
     wire [PHASES-1:0] phase = {dut.phases.cnt_en, dut.phases.slow, dut.phases.preset, dut.phases.drive,
                                dut.phases.az, dut.phases.xfer, dut.phases.samp_bot, dut.phases.samp_top,
@@ -127,9 +129,12 @@ module sequencer_tb;
     int az_by_count = 0;
     int az_seen = 0;
 
+    realtime asserted_at = -1.0e9;
+
     always @(negedge rst_n) begin
         running = 0;
         release_edges = 0;
+        asserted_at = $realtime;
     end
 
     // range_i passes a two-flop synchroniser, so the decision at S + 4 takes the value of edge S + 2
@@ -229,6 +234,19 @@ module sequencer_tb;
         if (!running) reported = '0;
     end
 
+    // each line's last change, so that a phase and its complement must switch at one instant
+    realtime phase_changed_at [PHASES-1];
+    realtime complement_changed_at [PHASES-1];
+
+    for (genvar index = 0; index < PHASES - 1; index++) begin : lines
+        initial begin
+            phase_changed_at[index] = 0.0;
+            complement_changed_at[index] = 0.0;
+        end
+        always @(phase[index]) phase_changed_at[index] = $realtime;
+        always @(complement[index]) complement_changed_at[index] = $realtime;
+    end
+
     // edges, each taken once the outputs have settled
     logic [PHASES-1:0] settled = RESET_STATE;
     realtime rise_at [PHASES];
@@ -244,13 +262,15 @@ module sequencer_tb;
             fall_at[index] = -1.0e9;
         end
 
+    // The gap holds in reset as well, except at the instant at which RST_N falls, where xfer and
+    // drive open as the switches of the reset state close (datasheet, Timing).
     task automatic apart(input int first, input int second, input realtime now);
         if (phase[first] === 1'b1 && phase[second] === 1'b1)
             fail($sformatf("%s and %s are on together", name_of(first), name_of(second)));
-        else if (rst_n && rise_at[first] == now && now - fall_at[second] < HALF - TOLERANCE)
+        else if (now != asserted_at && rise_at[first] == now && now - fall_at[second] < HALF - TOLERANCE)
             fail($sformatf("%s closed %0.1f ns after %s opened, less than half a clock",
                            name_of(first), now - fall_at[second], name_of(second)));
-        else if (rst_n && rise_at[second] == now && now - fall_at[first] < HALF - TOLERANCE)
+        else if (now != asserted_at && rise_at[second] == now && now - fall_at[first] < HALF - TOLERANCE)
             fail($sformatf("%s closed %0.1f ns after %s opened, less than half a clock",
                            name_of(second), now - fall_at[first], name_of(first)));
     endtask
@@ -266,6 +286,9 @@ module sequencer_tb;
         for (int index = 0; index < PHASES - 1; index++)
             if (complement[index] !== !phase[index])
                 fail($sformatf("the complement of %s is wrong", name_of(index)));
+            else if (phase_changed_at[index] != complement_changed_at[index])
+                fail($sformatf("the complement of %s switched %0.1f ns after it", name_of(index),
+                               complement_changed_at[index] - phase_changed_at[index]));
         if (cnt_en !== phase[CNT_EN])
             fail("the CNT_EN pin differs from the sequencer's cnt_en");
 
@@ -433,6 +456,26 @@ module sequencer_tb;
         #(4);
         rst_n = 1;
         wait_periods(3);
+
+        // RST_N asserted and released while the clock is stopped in a ramp, low and then high
+        for (int level = 0; level < 2; level++) begin
+            #(pick(2, 27) * CLOCK + 12.0);
+            if (clk !== level) @(clk);
+            #(5);
+            clock_stopped = 1;
+            #(300);
+            rst_n = 0;
+            #(1);
+            if (phase !== RESET_STATE || complement !== ~RESET_STATE[PHASES-2:0])
+                fail("outputs did not go to their reset state at once when RST_N fell with the clock stopped");
+            #(400);
+            rst_n = 1;
+            #(500);
+            if (phase !== RESET_STATE || complement !== ~RESET_STATE[PHASES-2:0])
+                fail("outputs left their reset state after RST_N rose with the clock stopped");
+            clock_stopped = 0;
+            wait_periods(3);
+        end
 
         // what the sequence must have reached
         if (periods_fast < 140 || periods_slow < 70)
