@@ -26,3 +26,10 @@ export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
 # fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# output pins in pairs on one edge
+export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pins.tcl
+
+# The flops drive the output pins themselves: a port buffer's rise and fall delays differ by more
+# than those of a flop's Q and Q_N, and would add to the skew between a phase and its complement.
+export DONT_BUFFER_PORTS = 1

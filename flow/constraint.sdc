@@ -13,7 +13,14 @@ set_input_transition 1.0 [get_ports {rst_n range_i}]
 
 # outputs go to the level shifters and the column counters
 set_output_delay [expr 0.2 * $clk_period] -clock clk [all_outputs]
-set_load 0.02 [all_outputs]
+
+# Each phase line carries about 30 fF of wire to the macro's edge and one level shifter input:
+# a 4/0.45 um hv NMOS of about 10 fF in the buffered shifters of steer and xfer, a 12/0.45 um one
+# of about 30 fF in the latch shifters of the others.
+set_load 0.04 [get_ports {steer steer_n xfer xfer_n}]
+set_load 0.06 [get_ports {rst rst_n_out samp_top samp_top_n samp_bot samp_bot_n az az_n drive drive_n}]
+set_load 0.06 [get_ports {preset preset_n slow slow_n}]
+set_load 0.05 [get_ports cnt_en]
 
 # derate at both corners
 set_timing_derate -early 0.95
