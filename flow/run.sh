@@ -15,6 +15,7 @@ platform=$FLOW_HOME/platforms/ihp-sg13g2
 
 # stock flow
 rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
+rm -f "$work"/sta_*.log "$work/phase_timing.spice"
 make -C "$FLOW_HOME" --no-print-directory \
     DESIGN_CONFIG="$root/flow/config.mk" PROJECT_ROOT="$root" \
     WORK_HOME="$work" NUM_CORES="$cores" finish > "$work/flow.log" 2>&1 || {
@@ -55,6 +56,8 @@ report_checks -path_delay min -format full_clock_expanded -digits 3
 puts "corner_setup [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "corner_hold [sta::format_time [sta::worst_slack_cmd min] 4]"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+set liberty_file $liberty
+source $root/flow/phase_timing.tcl
 EOF
     openroad -exit -no_init -threads 1 "$work/sta_$corner.tcl" > "$work/sta_$corner.log" 2>&1 || {
         tail -n 20 "$work/sta_$corner.log" >&2
@@ -76,6 +79,12 @@ worst() {
 setup=$(worst corner_setup)
 hold=$(worst corner_hold)
 
+# skew between each phase and its complement and the output slew, against the committed record
+python3 "$root/flow/phase_timing.py" write "$work/phase_timing.spice" "$work/sta_slow.log" "$work/sta_fast.log"
+stale=$(python3 "$root/flow/phase_timing.py" compare "$root/circuit/phase_timing.spice" "$work/phase_timing.spice" \
+    | sed -n 's/^phase_timing_stale_ns = //p')
+[[ $stale =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "no comparison with circuit/phase_timing.spice" >&2; exit 1; }
+
 # the self-checking bench on the routed netlist
 netlist_failures=$(SIGNOFF_DIR="$work/netlist_bench" "$root/bench/logic.sh" tb "$results/6_final.v" | sed -n 's/^failures = //p')
 [[ $netlist_failures =~ ^[0-9]+$ ]] || { echo "no failure count from the netlist bench" >&2; exit 1; }
@@ -84,3 +93,4 @@ echo "route_violations = $route_violations"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "netlist_failures = $netlist_failures"
+echo "phase_timing_stale_ns = $stale"
