@@ -193,7 +193,11 @@ The end point is the far-end ramp at the falling edge of CNT_EN. In the fast ran
 
 RANGE passes through a two-flop synchroniser and may change at any time. It is sampled at edge 32 (fast) or 722 (slow) of every period, and the value taken there applies from the next period on. The period in which it is sampled runs to its end in the old range, and its reset auto-zeroes A1. A change that arrives after that edge waits one more period.
 
-RST_N clears the sequencer asynchronously. While it is low the reset switch is closed, C2 is shorted so that VC sits at VCMI (the preset), A1 is auto-zeroed, C3 is the fast array and CNT_EN is low. Its release is synchronised. Counted from the first rising clock edge after RST_N rises:
+RST_N clears the sequencer asynchronously, whether the clock runs or not. Every output takes its reset state at the instant RST_N falls: the reset switch is closed, C2 is shorted so that VC sits at VCMI (the preset), A1 is auto-zeroed, Cf is on VREFL and VCMI, C3 is the fast array and CNT_EN is low. That instant is the one exception to the half clock that separates a switch opening from a switch that must not overlap it closing. If RST_N falls during the charge transfer, xfer opens as samp_top, samp_bot, rst, az and preset close, and whenever A1 drives VC, drive opens as az and preset close.
+
+The order cannot matter there. Take RST_N falling 10 ns after edge 32 of a fast period. For the skew of the level shifters, Cf can connect the held ramp to VREFL and vg1 to VCMI, and A1's output can reach vg1 through drive and the preset. Every capacitor that this can charge then has both plates driven: C3 and C2 are shorted, Cf sits between VREFL and VCMI, and C1 between VCMI and A1's input in unity gain. The preset lasts at least two clocks after RST_N rises and the auto-zero five, so no charge from the overlap reaches period 1. The sequencer does not delay the closing switches by half a clock instead, because outputs that change while RST_N is held low would be undefined at power-up until the clock had run.
+
+The release passes two flops, so a pulse shorter than a clock resets the sequencer as a long one does, and the start below follows it. RST_N must stay low for at least 4 ns, the shortest pulse that the testbench applies. If the clock stops, every output holds its level. RST_N asserted while the clock is stopped still gives the reset state at once, and after RST_N rises that state holds until the clock runs again. Counted from the first rising clock edge after RST_N rises:
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +226,8 @@ RST_N clears the sequencer asynchronously. While it is low the reset switch is c
      - 79.5
 
 A1 stays in auto-zero from the assertion of RST_N through the first reset after its release. The counter's own auto-zero falls in the reset after period 2 and then in every 64th reset (after periods 66, 130 and so on). Both tables were read from the sequencer's RTL and checked against an Icarus run of it with a 50 ns clock, for either range and for RANGE changed just before and just after its sampling edge.
+
+Each of the nine phases leaves the sequencer on two lines, the phase and its complement, for the two inputs of its level shifter. Both lines come from Q and Q_N of one flop, or, for rst, samp_top and xfer, which change on both clock edges, from the AND of two flops and the OR of their complements, so the two lines switch on the same clock edge. The flops and gates drive the pins with no buffer. The routed sequencer's static timing at the slow and fast Liberty, with its extracted parasitics and a 5 % derate, gives the skew of each complement against its phase and the slowest output edge, and ``make flow`` writes them into circuit/phase_timing.spice for the sequencer's bridges in the testbenches. The row sequencer_phase_timing fails when that record differs from the routed sequencer by more than 0.02 ns.
 
 Electrical characteristics
 --------------------------
