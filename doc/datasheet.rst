@@ -25,7 +25,7 @@ A2 and C3 form a Miller integrator whose inverting input vg2 is held at VREF_H. 
 
 The slope current is the same in both ranges. The fast ramp lasts 30 clocks on two C3 units and the slow ramp 720 clocks on 48, so a range change needs no new convergence. A1 is auto-zeroed on C1 at power-up, after each range change and in every 64th reset, and drives VC through every other phase, so no switch opens on VC in ordinary periods. VCMI, A1's reference input, is the gate of a replica of the slope source, so VC starts near the nominal slope after the preset.
 
-A2, the slope source, the switches and the capacitor arrays are drawn as one cell, ramp_core. A1, the bias mirrors and the level shifters are schematic blocks outside it, and the sequencer is synthesised logic on the 1.2 V supply. Seven of the nine level shifters drive their phase lines straight from a cross-coupled latch. Those of the steering and transfer phases add output inverters, whose outputs turn each switch off before its dummies turn on, because the charge of those switches reaches the end point.
+A2, the slope source, the switches and the capacitor arrays are drawn as one cell, ramp_core. A1, the bias mirrors and the level shifters are schematic blocks outside it, and the sequencer is synthesised logic on the 1.2 V supply. Each level shifter takes a phase and its complement from the sequencer and drives two lines at VDDA. The phases of the switches with dummies (rst, samp_bot, az, drive and preset) use the ordered level shifter, a cross-coupled latch whose main line drives the switch and whose dummy line is that line inverted, so the dummies turn on only after the switch has turned off. The steering and transfer phases use the buffered level shifter, whose output inverters give the same order, and samp_top and slow, which drive transmission gates and the range switch, use the latch alone.
 
 Ports
 -----
@@ -195,7 +195,7 @@ RANGE passes through a two-flop synchroniser and may change at any time. It is s
 
 RST_N clears the sequencer asynchronously, whether the clock runs or not. Every output takes its reset state at the instant RST_N falls: the reset switch is closed, C2 is shorted so that VC sits at VCMI (the preset), A1 is auto-zeroed, Cf is on VREFL and VCMI, C3 is the fast array and CNT_EN is low. That instant is the one exception to the half clock that separates a switch opening from a switch that must not overlap it closing. If RST_N falls during the charge transfer, xfer opens as samp_top, samp_bot, rst, az and preset close, and whenever A1 drives VC, drive opens as az and preset close.
 
-The order cannot matter there. Take RST_N falling 10 ns after edge 32 of a fast period. For the skew of the level shifters, Cf can connect the held ramp to VREFL and vg1 to VCMI, and A1's output can reach vg1 through drive and the preset. Every capacitor that this can charge then has both plates driven: C3 and C2 are shorted, Cf sits between VREFL and VCMI, and C1 between VCMI and A1's input in unity gain. The preset lasts at least two clocks after RST_N rises and the auto-zero five, so no charge from the overlap reaches period 1. The sequencer does not delay the closing switches by half a clock instead, because outputs that change while RST_N is held low would be undefined at power-up until the clock had run.
+The order cannot matter there. Take RST_N falling 10 ns after edge 32 of a fast period. For the skew of the level shifters, Cf can connect the held ramp to VREFL and vg1 to VCMI, and A1's output can reach vg1 through drive and the preset. Every capacitor that this can charge then has both plates driven: C3 and C2 are shorted, Cf sits between VREFL and VCMI, and C1 between VCMI and A1's input in unity gain. The preset lasts at least two clocks after RST_N rises and the auto-zero five, so no charge from the overlap reaches period 1. The sequencer does not delay the closing switches by a clock edge instead, because they would then wait for the clock, and RST_N asserted with the clock stopped would give neither the preset nor the auto-zero.
 
 The release passes two flops, so a pulse shorter than a clock resets the sequencer as a long one does, and the start below follows it. RST_N must stay low for at least 4 ns, the shortest pulse that the testbench applies. If the clock stops, every output holds its level. RST_N asserted while the clock is stopped still gives the reset state at once, and after RST_N rises that state holds until the clock runs again. Counted from the first rising clock edge after RST_N rises:
 

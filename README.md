@@ -21,7 +21,7 @@ CLK, RST_N, RANGE ─ sequencer (1.2 V) ─ level shifters (3.3 V) ─ switch ph
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of the code as committed here, which ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_core.toml`, both SIGNOFF PASS. The transistor benches simulate the core (A2, slope source, switches, capacitors) from its extracted layout, A1, the bias and the level shifters from their schematics with estimated wire loads, and the sequencer in d_cosim. signoff's values.csv marks these runs "schematic" because some cells have no layout, and its notes list A1, the bias and the two level shifters as the cells simulated from SPICE. The model rows come from the real-number model, with its parameters from block runs at the same corner through the same netlists. doc/datasheet.rst gives every figure with its bench.
+Every figure below comes from one `.ci/run` on a clean clone of the code as committed here, which ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_core.toml`, both SIGNOFF PASS. The transistor benches simulate the core (A2, slope source, switches, capacitors) from its extracted layout, A1, the bias and the level shifters from their schematics with estimated wire loads, and the sequencer in d_cosim with the skew and slew of its routed outputs. signoff's values.csv marks these runs "schematic" because some cells have no layout, and its notes list A1, the bias and the three level shifters as the cells simulated from SPICE. The model rows come from the real-number model, with its parameters from block runs at the same corner through the same netlists. doc/datasheet.rst gives every figure with its bench.
 
 <!-- results table: written by make datasheet from the run that it names -->
 
@@ -104,7 +104,7 @@ Magic writes each finger as a transistor, which made the extracted core three ti
 
 model/ramp_model.sv is a real-number SystemVerilog model of the generator that runs the real sequencer in Icarus. Its slope current table, capacitors, A2 offset and switch steps come from block runs that the model and agreement benches make at each corner through the same netlists as the transistor benches (doc/model.rst). The model carries the slow range's recovery at every corner, its INL over all 4096 codes and 1000 frames of reference drift, and the agreement bench compares it with the transistors over the 8 periods after a step that moves the span by 200 mV.
 
-The sequencer has a self-checking testbench around the model (bench/sequencer_tb.sv) and a reset test that asserts RST_N in every state it can reach (bench/sequencer_reset.sv), both run by bench/logic.sh. flow/run.sh takes it through the kit's stock OpenROAD flow with slow and fast Liberty and a 5 % derate, reads the router's violations and each corner's slack, and runs the same testbench on the routed netlist. `make flow` runs it into build/flow.
+The sequencer has a self-checking testbench around the model (bench/sequencer_tb.sv) and a reset test that asserts RST_N at each count of each range at both clock levels, in the release, at the start of period 1, in a range change and in a counted auto-zero, and checks that no output is unknown (bench/sequencer_reset.sv), both run by bench/logic.sh. flow/run.sh takes it through the kit's stock OpenROAD flow with slow and fast Liberty and a 5 % derate, reads the router's violations and each corner's slack, and runs the same testbench on the routed netlist. `make flow` runs it into build/flow.
 
 doc/datasheet.rst is the reference manual for integrating the IP.
 
@@ -128,7 +128,7 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 | Folder | Content |
 |---|---|
-| circuit/ | one block a file (a1, a2, slope_source, bias, level_shifter, level_shifter_latch, switch_pmos, switch_tgate, switch_wide, cap_array), then ramp_core.spice (the drawn cell), core.spice and orrery_slope.spice |
+| circuit/ | one block a file (a1, a2, slope_source, bias, level_shifter, level_shifter_latch, level_shifter_ordered, switch_pmos, switch_tgate, switch_wide, cap_array), then ramp_core.spice (the drawn cell), core.spice, phase_shifters.spice (the row of level shifters), sequencer_cosim.spice (the sequencer in d_cosim with its output skew and slew from phase_timing.spice, which `make flow` writes) and orrery_slope.spice |
 | rtl/ | sequencer.sv |
 | model/ | the real-number model, its block runs (model/blocks) and the command behind the model and agreement benches |
 | flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
