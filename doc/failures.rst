@@ -111,7 +111,7 @@ The crossing record was made before the counter auto-zero moved to period 2, and
 Dummies turned on before their switch turned off
 ------------------------------------------------
 
-The latch level shifters of rst, samp_bot, az, drive and preset pull their falling output low through the input device and raise the rising one only after the falling one has turned its load on, so at every switch-off the dummy line fell 1.1 to 1.6 ns before the main device's gate rose (design review of the first release, H1). The dummies then took their charge from the source while the switch still conducted, and the main device's channel charge was left on the held node. Driven through the IP's own level shifters, the drawn core left 1.15, 0.85 and 1.47 fC a period on vg1 at tt, ss_cold and ff_hot, while the charge bench, whose phases were ideal simultaneous edges, read -0.01 to 0.12 fC. Those five phases now use the ordered level shifter, a latch whose dummy line is its main line inverted, so the dummy line can fall only after the main line has passed the inverter's threshold near 2.2 V. The dummy line passes 1.9 V 0.76 to 1.04 ns after the main line with either sign of the sequencer's skew (level_shifter bench of the configuration, tt, ss_cold and ff_hot, schematic), and the charge bench, now driven at 1.2 V through the level shifters, reads -0.03 fC at tt (core_charge, tt, extracted core).
+The latch level shifters of rst, samp_bot, az, drive and preset pull their falling output low through the input device and raise the rising one only after the falling one has turned its load on, so at every switch-off the dummy line fell 1.1 to 1.6 ns before the main device's gate rose (design review of the first release, H1). The dummies then took their charge from the source while the switch still conducted, and the main device's channel charge was left on the held node. Driven through the IP's own level shifters, the drawn core left 1.15, 0.85 and 1.47 fC a period on vg1 at tt, ss_cold and ff_hot, while the charge bench, whose phases were ideal simultaneous edges, read -0.01 to 0.12 fC. Those five phases now use the ordered level shifter, a latch whose dummy line is its main line inverted, so the dummy line can fall only after the main line has passed the inverter's threshold near 2.2 V. The dummy line passes 1.9 V 0.76 to 1.04 ns after the main line with either sign of the sequencer's skew (level_shifter bench of the configuration, tt, ss_cold and ff_hot, schematic), and the charge bench, now driven at 1.2 V through the level shifters, reads -0.02, 0.07 and -0.17 fC (core_charge, tt, ss_cold and ff_hot, extracted core). With the dummies in their designed order, the settled fast end point moved from 0.24 to 0.85 mV and the period after the counter auto-zero from -0.04 to 1.87 mV (fast, tt, extracted core), inside the end point budget's 1.5 mV for the auto-zero switches' charge.
 
 Slope cascode in triode at the top of the ramp
 ----------------------------------------------

@@ -53,6 +53,9 @@ Changes
    * - Seven of the nine level shifters drive their phase lines from the latch alone, with four transistors instead of eight, and the sequencer's bridge drives CNT_EN without two kit buffers, so a time point evaluates 117 MOS devices instead of 153. steer and xfer keep the buffered level shifter (Design failures, End points off by up to 4 mV with latch level shifters)
      - 72.2 s of analysis for the first 30 us of slow_powerup at tt, extracted core (15850 time points), with the changed deck running beside it
      - 51.7 s for the same 30 us (15800 time points), 28 % less
+   * - The five phases of the switches with dummies use the ordered level shifter, six transistors instead of the latch's four, so a time point evaluates 127 MOS devices instead of 117 (ngspice's device count of the fast bench). The bridges now carry the routed sequencer's skew between each phase and its complement and its 0.97 ns output slew instead of simultaneous 0.5 ns edges, and each phase line has 20 fF of wire
+     - 46.1 s of analysis for the first 12.5 us of the fast bench at tt, extracted core, with 9294 accepted time points and 30839 iterations, the first release's deck running beside the changed one
+     - 57.7 s for the same 12.5 us, with 9851 accepted time points and 33295 iterations, 25 % more. The time points grew by 6 % with the skewed and slower edges, and the device evaluation of an iteration by 17 %
 
 Whole run
 ---------
