@@ -5,13 +5,15 @@ is its extraction. The capacitors are read from the same netlist.
 """
 
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-BLOCKS = Path(__file__).resolve().parent / "blocks"
+ROOT = Path(__file__).resolve().parents[1]
+BLOCKS = ROOT / "model" / "blocks"
 UNIT_SIZE = "18.2u"
 CLOCK = 50e-9
 FAST_STEER = 30
@@ -20,9 +22,19 @@ SLOW_STEER = 720
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
+# the switch-charge run is timed as the transistor benches: the reset switch opens for period k at
+# FIRST + (k - 1) * 2 us
+FIRST = 2.425e-6
+FAST_SECONDS = FAST_PERIOD * CLOCK
+VC_CLOCK = 20
+LAG_FREQUENCY = 2e6
+LEVEL_RESISTOR = 10e6
+DROPS = np.linspace(0.0, 1.5, 151)
 
-SCALARS = ["c3_fast", "c3_slow", "cf", "c2", "ramp_to_summing", "a2_offset", "vc_preset",
-           "vc_switch_step", "vc_az_step"]
+SCALARS = ["c3_fast", "c3_slow", "cf", "c2", "c1", "summing_parasitic", "ramp_vg1", "ramp_a1n",
+           "cs_vg1", "cs_a1n", "a2_offset", "lag_fast", "lag_slow", "vc_preset", "vc_switch_step",
+           "vc_az_step"]
+TABLES = ["slope_current", "a2_input"]
 
 
 class CharacterisationError(Exception):
@@ -36,7 +48,36 @@ class Capacitors:
     c3_slow: float
     cf: float
     c2: float
-    ramp_to_summing: float
+    c1: float
+    ramp_vg1: float
+    ramp_a1n: float
+    cs_vg1: float
+    cs_a1n: float
+
+
+@dataclass
+class Table:
+    """y over an even grid of x at each of a few evenly spaced levels."""
+
+    levels: np.ndarray
+    x: np.ndarray
+    y: np.ndarray = field(repr=False)
+
+    def check(self, name):
+        if self.y.shape != (len(self.levels), len(self.x)) or len(self.x) < 2:
+            raise CharacterisationError(f"table {name} is not {len(self.levels)} x {len(self.x)}")
+        for axis, values in (("x", self.x), ("levels", self.levels)):
+            steps = np.diff(values)
+            if np.any(steps <= 0) or (steps.size and np.ptp(steps) > 1e-6 * np.abs(values).max()):
+                raise CharacterisationError(f"table {name}: its {axis} do not rise in even steps")
+        if not np.all(np.isfinite(self.y)):
+            raise CharacterisationError(f"table {name} holds values that are not numbers")
+
+    def row(self, level):
+        index = np.flatnonzero(np.isclose(self.levels, level, atol=1e-3))
+        if index.size != 1:
+            raise CharacterisationError(f"no level at {level}")
+        return self.y[index[0]]
 
 
 @dataclass
@@ -44,88 +85,115 @@ class Parameters:
     corner: str
     vdd: float
     capacitors: Capacitors
+    summing_parasitic: float
     a2_offset: float
+    lag_fast: float
+    lag_slow: float
     vc_preset: float
     vc_switch_step: float
     vc_az_step: float
-    slope_vc: np.ndarray = field(repr=False)
-    slope_vrefh: np.ndarray = field(repr=False)
-    slope_current: np.ndarray = field(repr=False)
+    slope: Table
+    a2_input: Table
 
-    def current(self, vc, vrefh=2.3):
-        """Slope current at vc, interpolated in vc at the nearest tabulated vref_h."""
-        row = np.argmin(np.abs(self.slope_vrefh - vrefh))
-        return np.interp(vc, self.slope_vc, self.slope_current[row])
+    def coupling(self, slow):
+        """VC's move per volt that the ramp falls. A1 holds a1n, so charge q on vg1 reaches VC as
+        q/C2 and charge on a1n as q (C1 + C2 + Cp)/(C1 C2). In the fast range cs is the ramp too."""
+        caps = self.capacitors
+        onto_vg1 = caps.ramp_vg1 + (0 if slow else caps.cs_vg1)
+        onto_a1n = caps.ramp_a1n + (0 if slow else caps.cs_a1n)
+        return onto_vg1 / caps.c2 + onto_a1n * (caps.c1 + caps.c2 + self.summing_parasitic) / (caps.c1 * caps.c2)
 
     def operating_point(self, span, vrefh=2.3, steer_clocks=FAST_STEER, c3=None):
-        """VC and slope current where the ramp spans span, and the tangent loop gain there,
-        g = (Cf/C2) gm t_ramp / C3 with gm = -dI/dVC. vref_h must be a level of the table."""
-        c3 = c3 or self.capacitors.c3_fast
-        ramp_seconds = steer_clocks * CLOCK
-        row = np.flatnonzero(np.isclose(self.slope_vrefh, vrefh, atol=1e-3))
-        if row.size != 1:
-            raise CharacterisationError(f"the slope table has no level at vref_h = {vrefh} V")
-        current = self.slope_current[row[0]]
-        wanted = span * c3 / ramp_seconds
-        if not current.min() <= wanted <= current.max():
-            raise CharacterisationError(f"a slope current of {wanted * 1e6:.3f} uA lies outside the table")
-        order = np.argsort(current)
-        vc = float(np.interp(wanted, current[order], self.slope_vc[order]))
-        gm = -float(np.interp(vc, self.slope_vc, np.gradient(current, self.slope_vc)))
-        return vc, wanted, self.capacitors.cf / self.capacitors.c2 * gm * ramp_seconds / c3
+        """VC and slope current where the ramp spans span, and the tangent loop gain there."""
+        return operating_point(self.slope, self.capacitors, span, vrefh, steer_clocks, c3)
 
     def loop_gain(self, span, vrefh=2.3, steer_clocks=FAST_STEER, c3=None):
         return self.operating_point(span, vrefh, steer_clocks, c3)[2]
 
     def scalars(self):
         caps = self.capacitors
-        return {"c3_fast": caps.c3_fast, "c3_slow": caps.c3_slow, "cf": caps.cf, "c2": caps.c2,
-                "ramp_to_summing": caps.ramp_to_summing, "a2_offset": self.a2_offset,
+        return {"c3_fast": caps.c3_fast, "c3_slow": caps.c3_slow, "cf": caps.cf, "c2": caps.c2, "c1": caps.c1,
+                "summing_parasitic": self.summing_parasitic, "ramp_vg1": caps.ramp_vg1,
+                "ramp_a1n": caps.ramp_a1n, "cs_vg1": caps.cs_vg1, "cs_a1n": caps.cs_a1n,
+                "a2_offset": self.a2_offset, "lag_fast": self.lag_fast, "lag_slow": self.lag_slow,
                 "vc_preset": self.vc_preset, "vc_switch_step": self.vc_switch_step,
                 "vc_az_step": self.vc_az_step}
 
-    def write(self, path):
-        """The parameter file that model/ramp_model.sv reads: the scalars in this order, then the table."""
-        lines = [f"{name} {number:.6e}" for name, number in self.scalars().items()]
-        lines.append(f"slope_table {len(self.slope_vrefh)} {len(self.slope_vc)}")
-        for row, vrefh in enumerate(self.slope_vrefh):
-            lines += [f"{vrefh:.4f} {vc:.6f} {current:.6e}"
-                      for vc, current in zip(self.slope_vc, self.slope_current[row])]
+    def tables(self):
+        return {"slope_current": self.slope, "a2_input": self.a2_input}
+
+    def write(self, path, comment=None):
+        """The parameter file that model/ramp_model.sv reads: the scalars, then each table as its
+        size and one line a point (level, x, y)."""
+        lines = [f"# {comment}"] if comment else []
+        lines += [f"{name} {number:.9e}" for name, number in self.scalars().items()]
+        for name, table in self.tables().items():
+            lines.append(f"table {name} {len(table.levels)} {len(table.x)}")
+            for level, row in zip(table.levels, table.y):
+                lines += [f"{level:.4f} {x:.6f} {y:.9e}" for x, y in zip(table.x, row)]
         Path(path).write_text("\n".join(lines) + "\n")
+
+
+def operating_point(slope, caps, span, vrefh=2.3, steer_clocks=FAST_STEER, c3=None):
+    """VC and slope current where the ramp spans span, and the tangent loop gain there,
+    g = (Cf/C2) gm t_ramp / C3 with gm = -dI/dVC. vref_h must be a level of the slope table."""
+    c3 = c3 or caps.c3_fast
+    ramp_seconds = steer_clocks * CLOCK
+    try:
+        current = slope.row(vrefh)
+    except CharacterisationError:
+        raise CharacterisationError(f"the slope table has no level at vref_h = {vrefh} V") from None
+    wanted = span * c3 / ramp_seconds
+    if not current.min() <= wanted <= current.max():
+        raise CharacterisationError(f"a slope current of {wanted * 1e6:.3f} uA lies outside the table")
+    order = np.argsort(current)
+    vc = float(np.interp(wanted, current[order], slope.x[order]))
+    gm = -float(np.interp(vc, slope.x, np.gradient(current, slope.x)))
+    return vc, wanted, caps.cf / caps.c2 * gm * ramp_seconds / c3
 
 
 def read_parameters(path, corner="", vdd=0.0):
     """Parameters from a file that Parameters.write wrote."""
-    lines = Path(path).read_text().splitlines()
-    heading = next((index for index, line in enumerate(lines) if line.startswith("slope_table")), None)
-    if heading is None:
-        raise CharacterisationError(f"{path}: no slope_table line")
-    scalars = {}
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    scalars, tables = {}, {}
+    index = 0
     try:
-        for line in lines[:heading]:
-            name, number = line.split()
-            scalars[name] = float(number)
-        _, levels, points = lines[heading].split()
-        levels, points = int(levels), int(points)
-        table = np.array([[float(word) for word in line.split()] for line in lines[heading + 1:]])
+        while index < len(lines):
+            words = lines[index].split()
+            if words[0] == "table":
+                _, name, levels, points = words
+                levels, points = int(levels), int(points)
+                rows = [row.split() for row in lines[index + 1:index + 1 + levels * points]]
+                if len(rows) != levels * points or any(len(row) != 3 for row in rows):
+                    raise CharacterisationError(f"{path}: table {name} should have {levels} x {points} "
+                                                "lines of level, x and y")
+                table = np.array([[float(word) for word in row] for row in rows])
+                table = table.reshape(levels, points, 3)
+                if np.any(table[:, :, 1] != table[0, :, 1]) or np.any(table[:, :, 0] != table[:, :1, 0]):
+                    raise CharacterisationError(f"{path}: table {name} changes its x between levels")
+                tables[name] = Table(table[:, 0, 0], table[0, :, 1], table[:, :, 2])
+                tables[name].check(name)
+                index += 1 + levels * points
+            else:
+                name, number = words
+                if name in scalars:
+                    raise CharacterisationError(f"{path}: {name} is given twice")
+                scalars[name] = float(number)
+                index += 1
     except ValueError as error:
-        raise CharacterisationError(f"{path}: {error}") from None
+        raise CharacterisationError(f"{path}: line {lines[index]!r}: {error}") from None
     if list(scalars) != SCALARS:
         raise CharacterisationError(f"{path}: parameters are {', '.join(scalars)}, expected {', '.join(SCALARS)}")
-    if table.shape != (levels * points, 3):
-        raise CharacterisationError(f"{path}: expected slope_table with {levels} x {points} lines of vref_h, vc, current")
-    if not np.all(np.isfinite(table)) or not all(np.isfinite(number) for number in scalars.values()):
+    if list(tables) != TABLES:
+        raise CharacterisationError(f"{path}: tables are {', '.join(tables)}, expected {', '.join(TABLES)}")
+    if not all(np.isfinite(number) for number in scalars.values()):
         raise CharacterisationError(f"{path}: holds values that are not numbers")
-    table = table.reshape(levels, points, 3)
-    slope_vc = table[0, :, 1]
-    if np.any(table[:, :, 1] != slope_vc) or np.any(np.diff(slope_vc) <= 0):
-        raise CharacterisationError(f"{path}: the vc points differ between levels or do not rise")
-    caps = Capacitors(0.0, scalars["c3_fast"], scalars["c3_slow"], scalars["cf"], scalars["c2"],
-                      scalars["ramp_to_summing"])
-    return Parameters(corner=corner, vdd=vdd, capacitors=caps, a2_offset=scalars["a2_offset"],
+    caps = Capacitors(0.0, *(scalars[name] for name in ("c3_fast", "c3_slow", "cf", "c2", "c1", "ramp_vg1",
+                                                        "ramp_a1n", "cs_vg1", "cs_a1n")))
+    return Parameters(corner=corner, vdd=vdd, capacitors=caps, summing_parasitic=scalars["summing_parasitic"],
+                      a2_offset=scalars["a2_offset"], lag_fast=scalars["lag_fast"], lag_slow=scalars["lag_slow"],
                       vc_preset=scalars["vc_preset"], vc_switch_step=scalars["vc_switch_step"],
-                      vc_az_step=scalars["vc_az_step"], slope_vc=slope_vc, slope_vrefh=table[:, 0, 0],
-                      slope_current=table[:, :, 2])
+                      vc_az_step=scalars["vc_az_step"], slope=tables["slope_current"], a2_input=tables["a2_input"])
 
 
 def value(text):
@@ -136,7 +204,8 @@ def value(text):
 
 
 def capacitors(netlist_text, unit):
-    """C3, Cf, C2 and the ramp's coupling into the summing side, from the drawn core's netlist.
+    """C3, Cf, C2, C1 and the couplings of the ramp and of cs onto the summing side, from the drawn
+    core's netlist.
 
     MIM units count at the corner's unit value, and every parasitic capacitance between the same
     nets adds. a2g is vg2 and a1out is vc one level up. The slow units hang from cs, which the
@@ -167,8 +236,8 @@ def capacitors(netlist_text, unit):
                 total += units.get(key, 0) * unit + parasitic.get(key, 0.0)
         return total
 
-    counted = {frozenset(("vg2", "ramp")): 2, frozenset(("cs", "ramp")): 46,
-               frozenset(("cfa", "cfb")): 4, frozenset(("vg1", "vc")): 26}
+    counted = {frozenset(("vg2", "ramp")): 2, frozenset(("cs", "ramp")): 46, frozenset(("cfa", "cfb")): 4,
+               frozenset(("vg1", "vc")): 26, frozenset(("vg1", "a1n")): 8}
     for key, count in counted.items():
         if units.get(key) != count:
             raise CharacterisationError(f"expected {count} MIM units between {' and '.join(sorted(key))}, "
@@ -179,7 +248,11 @@ def capacitors(netlist_text, unit):
         c3_slow=between("vg2", "ramp", ("cs", "vg2")),
         cf=between("cfa", "cfb"),
         c2=between("vg1", "vc"),
-        ramp_to_summing=between("ramp", "vg1") + between("ramp", "a1n"),
+        c1=between("vg1", "a1n"),
+        ramp_vg1=between("ramp", "vg1"),
+        ramp_a1n=between("ramp", "a1n"),
+        cs_vg1=between("cs", "vg1"),
+        cs_a1n=between("cs", "a1n"),
     )
 
 
@@ -196,27 +269,58 @@ def _subcircuit(text, name):
     raise CharacterisationError(f"the netlist has no subcircuit {name}")
 
 
-def run_deck(name, folder, substitutions):
-    """Writes a block deck into folder with its placeholders filled, runs ngspice, returns the log."""
-    text = (BLOCKS / f"{name}.sp").read_text()
+def sequencer_copy(folder):
+    """The sequencer's co-simulation subcircuit in folder, with the compiled sequencer beside it.
+
+    ngspice lowers the case of d_cosim's path, so the copy names the compiled file by a relative
+    path and the decks run in folder."""
+    compiled = ROOT / "build" / "sequencer.vvp"
+    if not compiled.exists():
+        raise CharacterisationError("build/sequencer.vvp is missing; make rtl builds it")
+    text = (ROOT / "circuit" / "sequencer_cosim.spice").read_text()
+    if '"$ROOT/build/sequencer.vvp"' not in text:
+        raise CharacterisationError("circuit/sequencer_cosim.spice no longer names $ROOT/build/sequencer.vvp")
+    shutil.copy(compiled, Path(folder) / "sequencer.vvp")
+    copy = Path(folder) / "sequencer_cosim.spice"
+    copy.write_text(text.replace('"$ROOT/build/sequencer.vvp"', '"./sequencer.vvp"'))
+    return copy
+
+
+def fill(text, substitutions, name):
     for key, replacement in substitutions.items():
         text = text.replace(f"@{key}@", str(replacement))
     if left := re.findall(r"@[A-Z_]+@", text):
-        raise CharacterisationError(f"{name}.sp: placeholders left unfilled: {', '.join(sorted(set(left)))}")
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(text)
+        raise CharacterisationError(f"{name}: placeholders left unfilled: {', '.join(sorted(set(left)))}")
+    return text
+
+
+def run_deck(name, folder, substitutions, run_name=None):
+    """Writes a block deck into folder, as run_name if given, with its placeholders filled, runs
+    ngspice and returns the log."""
+    deck = Path(folder) / f"{run_name or name}.sp"
+    deck.write_text(fill((BLOCKS / f"{name}.sp").read_text(), substitutions, f"{name}.sp"))
     return run_ngspice(deck)
+
+
+def start_ngspice(deck):
+    deck = Path(deck)
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+
+
+def finish_ngspice(deck, process):
+    """Waits for a run that start_ngspice began and returns its log, kept beside the deck."""
+    deck = Path(deck)
+    log, _ = process.communicate()
+    deck.with_suffix(".log").write_text(log)
+    if process.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", log):
+        raise CharacterisationError(f"ngspice failed on {deck}, see {deck.with_suffix('.log').name}")
+    return log
 
 
 def run_ngspice(deck):
     """Runs ngspice on a deck in its own folder and returns the log, kept beside the deck."""
-    deck = Path(deck)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    deck.with_suffix(".log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", log):
-        raise CharacterisationError(f"ngspice failed on {deck}, see {deck.with_suffix('.log').name}")
-    return log
+    return finish_ngspice(deck, start_ngspice(deck))
 
 
 def printed(log, name, deck):
@@ -226,85 +330,139 @@ def printed(log, name, deck):
     return float(found[-1])
 
 
-def phase_sources(periods, az_period, start, vdd):
-    """PWL sources of the hold and reset phases for periods fast periods, as the sequencer times them.
+def slope_table(folder, common, vdd):
+    """Slope current into vg2 against VC at each vg2 level, and VCMI."""
+    # a1's whole output range, so that a loop far from its design point stays inside the table
+    low, high = 0.8, round(vdd - 0.3, 3)
+    log = run_deck("slope_current", folder, common | {"VC_LOW": low, "VC_HIGH": high})
+    vcmi = printed(log, "v(vcmi)", "slope_current")
+    data = np.loadtxt(Path(folder) / "slope_current.txt", ndmin=2)
+    if data.shape[1] < 4:
+        raise CharacterisationError("slope_current.txt has too few columns")
+    vc, current, vg2 = data[:, 0], data[:, 1], data[:, 3]
+    levels = np.unique(np.round(vg2, 4))
+    rows = [current[np.isclose(vg2, level)] for level in levels]
+    if len(levels) != 4 or len({len(row) for row in rows}) != 1:
+        raise CharacterisationError(f"slope current table is not 4 vg2 levels of equal length: {levels}")
+    table = Table(levels, vc[np.isclose(vg2, levels[0])], np.array(rows))
+    if not np.all(np.diff(table.y, axis=1) <= 1e-12):
+        raise CharacterisationError("slope current does not fall monotonically as vc rises")
+    table.check("slope_current")
+    return table, vcmi
 
-    The first half microsecond is the power-up state (preset and auto-zero on). Period k starts at
-    start + k * 2 us with the reset switch opening; az_period (counted from 0) auto-zeroes.
-    """
-    clock = CLOCK
-    edges = {name: [] for name in ("samp_top", "samp_bot", "xfer", "az", "drive", "preset")}
-    levels = {"samp_top": 1, "samp_bot": 1, "xfer": 0, "az": 1, "drive": 0, "preset": 1}
-    edges["preset"].append((0.3e-6, 0))
-    edges["az"].append((0.45e-6, 0))
-    edges["drive"].append((0.5e-6, 1))
-    for period in range(periods):
-        begin = start + period * FAST_PERIOD * clock
-        steer = begin + FAST_STEER * clock
-        edges["samp_bot"] += [(steer + 0.5 * clock, 0), (steer + 3.5 * clock, 1)]
-        edges["samp_top"] += [(steer + 1.0 * clock, 0), (steer + 3.5 * clock, 1)]
-        edges["xfer"] += [(steer + 1.5 * clock, 1), (steer + 3.0 * clock, 0)]
-        if period == az_period:
-            edges["drive"] += [(steer + 4.0 * clock, 0), (begin + (FAST_PERIOD - 2) * clock, 1)]
-            edges["az"] += [(steer + 4.5 * clock, 1), (begin + (FAST_PERIOD - 3.5) * clock, 0)]
-    lines = []
-    for name, changes in edges.items():
-        for suffix, invert in (("", False), ("_b", True)):
-            level = levels[name] ^ invert
-            points = [f"0 {vdd * level:g}"]
-            for time, new in changes:
-                new ^= invert
-                points += [f"{time * 1e9:.3f}n {vdd * level:g}", f"{time * 1e9 + 1:.3f}n {vdd * new:g}"]
-                level = new
-            lines.append(f"v{name}{suffix} {name}{suffix} 0 pwl({' '.join(points)})")
-    return "\n".join(lines)
+
+def input_table(path, drops=DROPS):
+    """A2's input against the ramp, vg2 - vref_h over vref_h - ramp, from the rows of a dc sweep."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 6:
+        raise CharacterisationError(f"{Path(path).name} has too few columns")
+    vg2, ramp, vrefh = data[:, 1], data[:, 3], data[:, 5]
+    levels = np.unique(np.round(vrefh, 4))
+    rows = []
+    for level in levels:
+        inside = np.isclose(vrefh, level)
+        drop = level - ramp[inside]
+        order = np.argsort(drop)
+        if drop[order[-1]] < drops[-1] or drop[order[0]] > drops[0] + 0.01:
+            raise CharacterisationError(f"{Path(path).name}: at vref_h = {level} V the ramp spans only "
+                                        f"{drop.min():.3f} to {drop.max():.3f} V below it")
+        rows.append(np.interp(drops, drop[order], vg2[inside][order] - level))
+    table = Table(levels, np.asarray(drops, dtype=float), np.array(rows))
+    table.check("a2_input")
+    return table
+
+
+def integrator_lag(real, imaginary, c3, frequency=LAG_FREQUENCY, resistor=LEVEL_RESISTOR):
+    """Time by which the ramp lags the charge that the slope current puts on C3, from the ramp's
+    response to a current into vg2. An ideal inverting integrator leads the current by 90 degrees,
+    the resistor across C3 adds 1/(w R C3) to that, and a lag tau takes atan(w tau) from it. A
+    negative tau is a lead, the drop across the switch in series with the slow C3."""
+    omega = 2 * np.pi * frequency
+    lag = np.pi / 2 + 1 / (omega * resistor * c3) - np.angle(complex(real, imaginary))
+    if not -np.pi / 4 < lag < np.pi / 4:
+        raise CharacterisationError(f"the ramp integrator's phase lag at {frequency:g} Hz is "
+                                    f"{np.degrees(lag):.2f} degrees, outside -45 to 45")
+    return float(np.tan(lag) / omega)
+
+
+def phase_measures():
+    """Measures of the switch-charge run: VC at clock 20 of fast periods 1 to 4."""
+    names = [f"vc_{period}" for period in range(1, 5)]
+    lines = [f"meas tran {name} find v(vc) at={(FIRST + index * FAST_SECONDS + VC_CLOCK * CLOCK) * 1e9:.1f}n"
+             for index, name in enumerate(names)]
+    stop = FIRST + 3 * FAST_SECONDS + (VC_CLOCK + 2) * CLOCK
+    return "\n".join(lines + [f"print {name}" for name in names]), names, stop
+
+
+def switch_steps(level):
+    """VC's step in an ordinary reset and the further step of an auto-zero, from VC in periods 1 to 4.
+
+    The counter auto-zero falls in the reset after period 2, so the step from period 3 to 4 is an
+    ordinary one and the step from 2 to 3 holds the auto-zero as well."""
+    switch_step = level["vc_4"] - level["vc_3"]
+    return switch_step, level["vc_3"] - level["vc_2"] - switch_step
+
+
+def header_of_run(deck, header):
+    """Writes the lines of a deck that signoff ran up to its netlist's include, which load the
+    corner's models and set its temperature and parameters, as a header for block decks."""
+    lines = Path(deck).read_text().splitlines()
+    end = next((index for index, line in enumerate(lines) if line.split()[:2] == [".include", "cells.spice"]), None)
+    if end is None or not any(line.startswith(".lib") for line in lines[:end]):
+        raise CharacterisationError(f"{deck} loads no models ahead of .include cells.spice")
+    Path(header).write_text("\n".join(lines[:end]) + "\n")
+    return Path(header)
+
+
+def loop_values(folder, header, netlist, vdd, span, vrefh):
+    """C3 and Cf of the slow range and its tangent loop gain at span, from the netlist and the
+    unit capacitor and slope current runs."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    common = {"HEADER": Path(header).resolve(), "NETLIST": Path(netlist).resolve(), "ROOT": ROOT}
+    log = run_deck("unit_capacitor", folder, common)
+    caps = capacitors(Path(netlist).read_text(), printed(log, "unit_farads", "unit_capacitor"))
+    slope, _ = slope_table(folder, common, vdd)
+    gain = operating_point(slope, caps, span, vrefh, SLOW_STEER, caps.c3_slow)[2]
+    return {"c3": caps.c3_slow, "cf": caps.cf, "g": gain}
 
 
 def characterise(folder, header, netlist, vdd, corner="tt"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    common = {"HEADER": Path(header).resolve(), "NETLIST": Path(netlist).resolve(),
-              "CORE": BLOCKS.parents[1] / "circuit" / "core.spice"}
+    common = {"HEADER": Path(header).resolve(), "NETLIST": Path(netlist).resolve(), "ROOT": ROOT}
 
     log = run_deck("unit_capacitor", folder, common)
     caps = capacitors(Path(netlist).read_text(), printed(log, "unit_farads", "unit_capacitor"))
 
-    # a1's whole output range, so that a loop far from its design point stays inside the table
-    low, high = 0.8, round(vdd - 0.3, 3)
-    log = run_deck("slope_current", folder, common | {"VC_LOW": low, "VC_HIGH": high})
-    vcmi = printed(log, "v(vcmi)", "slope_current")
-    table = np.loadtxt(folder / "slope_current.txt", ndmin=2)
-    if table.shape[1] < 4:
-        raise CharacterisationError("slope_current.txt has too few columns")
-    vc, current, vrefh = table[:, 0], table[:, 1], table[:, 3]
-    levels = np.unique(np.round(vrefh, 4))
-    rows = [current[np.isclose(vrefh, level)] for level in levels]
-    if len(levels) != 4 or len({len(row) for row in rows}) != 1:
-        raise CharacterisationError(f"slope current table is not 4 vref_h levels of equal length: {levels}")
-    slope_vc = vc[np.isclose(vrefh, levels[0])]
-    slope_current = np.array(rows)
-    if not np.all(np.diff(slope_current, axis=1) <= 1e-12):
-        raise CharacterisationError("slope current does not fall monotonically as vc rises")
+    slope, vcmi = slope_table(folder, common, vdd)
+    ramp_vc = float(np.interp(1.3 * caps.c3_fast / (FAST_STEER * CLOCK), slope.row(2.3)[::-1], slope.x[::-1]))
+    at_ramp = common | {"VC": f"{ramp_vc:.5f}"}
 
-    ramp_vc = float(np.interp(1.3 * caps.c3_fast / (FAST_STEER * CLOCK),
-                              slope_current[2][::-1], slope_vc[::-1]))
-    log = run_deck("a2_offset", folder, common | {"VC": f"{ramp_vc:.5f}"})
+    log = run_deck("a2_offset", folder, at_ramp)
     a2_offset = printed(log, "a2_offset", "a2_offset")
 
-    start = 1e-6
-    periods = 4
-    sample = [start + period * FAST_PERIOD * CLOCK + 20 * CLOCK for period in range(periods)]
-    measures = "\n".join(f"meas tran vc_{index} find v(vc) at={time * 1e9:.1f}n" for index, time in enumerate(sample))
-    measures += "\n" + "\n".join(f"print vc_{index}" for index in range(periods))
-    log = run_deck("switch_charge", folder, common | {
-        "PHASES": phase_sources(periods, 2, start, vdd),
-        "STOP": f"{(sample[-1] + 100e-9) * 1e9:.0f}n",
-        "MEASURES": measures,
-    })
-    levels_vc = [printed(log, f"vc_{index}", "switch_charge") for index in range(periods)]
-    switch_step = levels_vc[2] - levels_vc[1]
-    az_step = levels_vc[3] - levels_vc[2] - switch_step
+    lags = {}
+    for name, slow in (("fast", False), ("slow", True)):
+        run_name = f"a2_input_{name}"
+        log = run_deck("a2_input", folder, at_ramp | {"NAME": run_name, "SLOW": vdd * slow,
+                                                      "SLOW_B": vdd * (not slow), "FREQUENCY": LAG_FREQUENCY},
+                       run_name)
+        lags[name] = integrator_lag(printed(log, "ramp_real", run_name), printed(log, "ramp_imag", run_name),
+                                    caps.c3_slow if slow else caps.c3_fast)
+    a2_input = input_table(folder / "a2_input_slow.txt")
 
-    return Parameters(corner=corner, vdd=vdd, capacitors=caps, a2_offset=a2_offset, vc_preset=vcmi,
-                      vc_switch_step=switch_step, vc_az_step=az_step, slope_vc=slope_vc,
-                      slope_vrefh=levels, slope_current=slope_current)
+    log = run_deck("summing_node", folder, at_ramp | {"VCMI": f"{vcmi:.5f}"})
+    summing_parasitic = printed(log, "summing_farads", "summing_node") - caps.c1 - caps.c2
+
+    measures, names, stop = phase_measures()
+    log = run_deck("switch_charge", folder, common | {"SEQUENCER": sequencer_copy(folder), "MEASURES": measures,
+                                                      "STOP": f"{stop * 1e9:.0f}n"})
+    level = {name: printed(log, name, "switch_charge") for name in names}
+    switch_step, az_step = switch_steps(level)
+
+    # the preset and the first auto-zero leave VC where the first period finds it
+    return Parameters(corner=corner, vdd=vdd, capacitors=caps, summing_parasitic=summing_parasitic,
+                      a2_offset=a2_offset, lag_fast=lags["fast"], lag_slow=lags["slow"],
+                      vc_preset=level["vc_1"] - az_step, vc_switch_step=switch_step, vc_az_step=az_step,
+                      slope=slope, a2_input=a2_input)

@@ -15,6 +15,7 @@ module ramp_model (
     localparam real HALF_CLOCK = 25e-9;
     localparam int  MAX_POINTS = 2048;
     localparam int  MAX_LEVELS = 8;
+    localparam int  SCALARS = 16;
 
     logic rst, steer, samp_top, samp_bot, xfer, az, drive, preset, slow;
     logic rst_n_out, steer_n, samp_top_n, samp_bot_n, xfer_n, az_n, drive_n, preset_n, slow_n;
@@ -26,79 +27,154 @@ module ramp_model (
     );
 
     // parameters from the block runs at the corner
-    real c3_fast, c3_slow, cf, c2, ramp_to_summing;
-    real a2_offset, vc_preset, vc_switch_step, vc_az_step;
-    int  levels, points;
-    real table_vrefh [MAX_LEVELS];
-    real table_vc [MAX_POINTS];
-    real table_current [MAX_LEVELS][MAX_POINTS];
+    real c3_fast, c3_slow, cf, c2, c1, summing_parasitic;
+    real ramp_vg1, ramp_a1n, cs_vg1, cs_a1n;
+    real a2_offset, lag_fast, lag_slow;
+    real vc_preset, vc_switch_step, vc_az_step;
+
+    // slope current over vc at each vg2 level, and a2's input (vg2 - vref_h) over the ramp's drop
+    // below vref_h at each vref_h level; both on even grids
+    int  slope_levels, slope_points, input_levels, input_points;
+    real slope_vg2 [MAX_LEVELS];
+    real slope_vc [MAX_POINTS];
+    real slope_table [MAX_LEVELS][MAX_POINTS];
+    real input_vrefh [MAX_LEVELS];
+    real input_drop [MAX_POINTS];
+    real input_table [MAX_LEVELS][MAX_POINTS];
 
     task automatic load_parameters(input string path);
-        int file, found;
-        string name;
-        real number;
+        int file, found, scalars, tables, levels, points;
+        string name, kind, rest;
+        real number, level, x, y;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "ramp_model: cannot open %s", path);
-        repeat (9) begin
-            found = $fscanf(file, "%s %f\n", name, number);
-            if (found != 2) $fatal(1, "ramp_model: %s is garbled", path);
-            if (name == "c3_fast") c3_fast = number;
-            else if (name == "c3_slow") c3_slow = number;
-            else if (name == "cf") cf = number;
-            else if (name == "c2") c2 = number;
-            else if (name == "ramp_to_summing") ramp_to_summing = number;
-            else if (name == "a2_offset") a2_offset = number;
-            else if (name == "vc_preset") vc_preset = number;
-            else if (name == "vc_switch_step") vc_switch_step = number;
-            else if (name == "vc_az_step") vc_az_step = number;
-            else $fatal(1, "ramp_model: unknown parameter %s", name);
-        end
-        found = $fscanf(file, "slope_table %d %d\n", levels, points);
-        if (found != 2 || levels > MAX_LEVELS || points > MAX_POINTS || points < 2)
-            $fatal(1, "ramp_model: %s has no usable slope table", path);
-        for (int level = 0; level < levels; level++)
-            for (int point = 0; point < points; point++) begin
-                real level_vrefh, point_vc, point_current;
-                found = $fscanf(file, "%f %f %f\n", level_vrefh, point_vc, point_current);
-                if (found != 3) $fatal(1, "ramp_model: slope table of %s ends early", path);
-                table_current[level][point] = point_current;
-                table_vrefh[level] = level_vrefh;
-                table_vc[point] = point_vc;
+        scalars = 0;
+        tables = 0;
+        forever begin
+            found = $fscanf(file, "%s", name);
+            if (found != 1) break;
+            if (name.substr(0, 0) == "#") begin
+                found = $fgets(rest, file);
+            end else if (name == "table") begin
+                found = $fscanf(file, "%s %d %d", kind, levels, points);
+                if (found != 3 || levels < 1 || levels > MAX_LEVELS || points < 2 || points > MAX_POINTS)
+                    $fatal(1, "ramp_model: %s has an unusable table %s", path, kind);
+                if (kind == "slope_current") {slope_levels, slope_points} = {levels, points};
+                else if (kind == "a2_input") {input_levels, input_points} = {levels, points};
+                else $fatal(1, "ramp_model: unknown table %s in %s", kind, path);
+                for (int row = 0; row < levels; row++)
+                    for (int point = 0; point < points; point++) begin
+                        found = $fscanf(file, "%f %f %f", level, x, y);
+                        if (found != 3) $fatal(1, "ramp_model: table %s of %s ends early", kind, path);
+                        if (kind == "slope_current") begin
+                            slope_vg2[row] = level;
+                            slope_vc[point] = x;
+                            slope_table[row][point] = y;
+                        end else begin
+                            input_vrefh[row] = level;
+                            input_drop[point] = x;
+                            input_table[row][point] = y;
+                        end
+                    end
+                tables++;
+            end else begin
+                found = $fscanf(file, "%f", number);
+                if (found != 1) $fatal(1, "ramp_model: %s in %s has no value", name, path);
+                if (name == "c3_fast") c3_fast = number;
+                else if (name == "c3_slow") c3_slow = number;
+                else if (name == "cf") cf = number;
+                else if (name == "c2") c2 = number;
+                else if (name == "c1") c1 = number;
+                else if (name == "summing_parasitic") summing_parasitic = number;
+                else if (name == "ramp_vg1") ramp_vg1 = number;
+                else if (name == "ramp_a1n") ramp_a1n = number;
+                else if (name == "cs_vg1") cs_vg1 = number;
+                else if (name == "cs_a1n") cs_a1n = number;
+                else if (name == "a2_offset") a2_offset = number;
+                else if (name == "lag_fast") lag_fast = number;
+                else if (name == "lag_slow") lag_slow = number;
+                else if (name == "vc_preset") vc_preset = number;
+                else if (name == "vc_switch_step") vc_switch_step = number;
+                else if (name == "vc_az_step") vc_az_step = number;
+                else $fatal(1, "ramp_model: unknown parameter %s in %s", name, path);
+                scalars++;
             end
+        end
         $fclose(file);
+        if (scalars != SCALARS || tables != 2)
+            $fatal(1, "ramp_model: %s holds %0d parameters and %0d tables, not %0d and 2", path, scalars, tables, SCALARS);
     endtask
 
-    // nearest tabulated vref_h, chosen as each ramp starts
-    int level;
-    function automatic int nearest_level(input real at_vrefh);
-        int found = 0;
-        for (int other = 1; other < levels; other++)
-            if ($abs(table_vrefh[other] - at_vrefh) < $abs(table_vrefh[found] - at_vrefh)) found = other;
-        return found;
+    // where x lies on an even grid, clamped to its ends, as index + share
+    function automatic real position(input real x, input real first, input real next, input int count);
+        real at;
+        if (count < 2) return 0.0;
+        at = (x - first) / (next - first);
+        if (at < 0.0) at = 0.0;
+        if (at > count - 1) at = count - 1;
+        return at;
     endfunction
 
-    // slope current at gate voltage vc; the table's vc steps are even
-    real share;
-    int  point;
-    // a1's output saturates at the table's ends
-    function real slope_current(input real vc);
-        if (vc < table_vc[0]) vc = table_vc[0];
-        if (vc > table_vc[points - 1]) vc = table_vc[points - 1];
-        point = $rtoi((vc - table_vc[0]) / (table_vc[1] - table_vc[0]));
-        if (point > points - 2) point = points - 2;
-        share = (vc - table_vc[point]) / (table_vc[point + 1] - table_vc[point]);
-        slope_current = table_current[level][point] + share * (table_current[level][point + 1] - table_current[level][point]);
+    function automatic int below(input real at, input int count);
+        int index;
+        index = $rtoi(at);
+        if (index > count - 2) index = count - 2;
+        if (index < 0) index = 0;
+        return index;
+    endfunction
+
+    // slope current at vg2 and vc, linear in each; a1's output saturates at the table's ends
+    function automatic real slope_current(input real at_vg2, input real at_vc);
+        real across, along, low, high;
+        int level, point;
+        across = position(at_vg2, slope_vg2[0], slope_vg2[1], slope_levels);
+        along = position(at_vc, slope_vc[0], slope_vc[1], slope_points);
+        point = below(along, slope_points);
+        along = along - point;
+        if (slope_levels < 2) return slope_table[0][point] + along * (slope_table[0][point + 1] - slope_table[0][point]);
+        level = below(across, slope_levels);
+        across = across - level;
+        low = slope_table[level][point] + along * (slope_table[level][point + 1] - slope_table[level][point]);
+        high = slope_table[level + 1][point] + along * (slope_table[level + 1][point + 1] - slope_table[level + 1][point]);
+        return low + across * (high - low);
+    endfunction
+
+    // a2's input, vg2 - vref_h, with the ramp at drop below vref_h
+    function automatic real a2_input(input real at_vrefh, input real drop);
+        real across, along, low, high;
+        int level, point;
+        across = position(at_vrefh, input_vrefh[0], input_vrefh[1], input_levels);
+        along = position(drop, input_drop[0], input_drop[1], input_points);
+        point = below(along, input_points);
+        along = along - point;
+        if (input_levels < 2) return input_table[0][point] + along * (input_table[0][point + 1] - input_table[0][point]);
+        level = below(across, input_levels);
+        across = across - level;
+        low = input_table[level][point] + along * (input_table[level][point + 1] - input_table[level][point]);
+        high = input_table[level + 1][point] + along * (input_table[level + 1][point + 1] - input_table[level + 1][point]);
+        return low + across * (high - low);
+    endfunction
+
+    // VC's move per volt that the ramp falls. A1 holds a1n, so charge q on vg1 reaches VC as q/C2
+    // and charge on a1n as q (C1 + C2 + Cp)/(C1 C2). In the fast range cs is the ramp as well.
+    function automatic real coupling(input logic slow_range);
+        real onto_vg1, onto_a1n;
+        onto_vg1 = ramp_vg1 + (slow_range ? 0.0 : cs_vg1);
+        onto_a1n = ramp_a1n + (slow_range ? 0.0 : cs_a1n);
+        return onto_vg1 / c2 + onto_a1n * (c1 + c2 + summing_parasitic) / (c1 * c2);
     endfunction
 
     // loop state
     real vc;              // a1's output on the slope source's gate
     real ramp_top;        // where the ramp starts, vref_h plus a2's offset
-    real held;            // ramp at the steering edge
+    real charge;          // slope current's charge into c3 since the reset opened
+    real delivered;       // that charge as a2 has taken it up
+    real vg2;             // a2's inverting input
     real sampled_vrefl;   // what cf holds when it leaves vref_l
     real slope;           // ramp slope in the half clock just past, V/s
     real endpoint;        // far end at the falling edge of cnt_en
     real start_level;     // far end at the rising edge of cnt_en
-    int  period;          // periods since reset, counted at the steering edge
+    int  period;          // ramps since reset, counted at their steering edge
     event ended;          // fires with each end point
 
     initial begin
@@ -116,29 +192,44 @@ module ramp_model (
     logic was_rst, was_steer, was_samp_top, was_xfer, was_az, was_cnt_en;
     initial {was_rst, was_steer, was_samp_top, was_xfer, was_az, was_cnt_en} = 6'b110000;
 
-    real c3, ramping_vc, current;
+    real c3, lag, decay, ramping_vc, current, previous, ideal;
     always @(clk) begin
         #0.001;
         c3 = slow ? c3_slow : c3_fast;
 
-        // ramp: current into c3, with vc pulled by the ramp's coupling into the summing node
-        if (!was_rst && !was_steer) begin
-            ramping_vc = vc + ramp_to_summing / c2 * (ramp_top - ramp);
-            current = slope_current(ramping_vc);
-            slope = -current / c3;
-            ramp = ramp + slope * HALF_CLOCK;
+        // ramp: while steered into vg2 the slope current charges c3 and vc follows the ramp's
+        // coupling into the summing side. a2 takes the charge up a first-order lag behind, also
+        // after the steering edge, and vg2 follows its finite gain. A negative lag is a lead, a
+        // step of the current times a series resistance.
+        if (!was_rst) begin
+            current = 0.0;
+            if (!was_steer) begin
+                ramping_vc = vc + coupling(slow) * (ramp_top - ramp);
+                vg2 = vrefh + a2_input(vrefh, vrefh - ramp);
+                current = slope_current(vg2, ramping_vc);
+            end
+            lag = slow ? lag_slow : lag_fast;
+            if (lag > 0.0) begin
+                decay = $exp(-HALF_CLOCK / lag);
+                delivered = charge + current * (HALF_CLOCK - lag) + (delivered - charge + current * lag) * decay;
+            end else
+                delivered = charge + current * (HALF_CLOCK - lag);
+            charge = charge + current * HALF_CLOCK;
+            previous = ramp;
+            ideal = ramp_top - delivered / c3;
+            ramp = ideal + a2_input(vrefh, vrefh - ideal) - a2_input(vrefh, vrefh - ramp_top);
+            slope = (ramp - previous) / HALF_CLOCK;
         end else
             slope = 0.0;
 
         if (was_rst || rst) begin
             ramp_top = vrefh + a2_offset;
             ramp = ramp_top;
-            level = nearest_level(vrefh);
+            charge = 0.0;
+            delivered = 0.0;
         end
-        if (steer && !was_steer) begin
-            held = ramp;
-            period++;
-        end
+        // the power-up reset steers the current away too, but ends no ramp
+        if (steer && !was_steer && !was_rst) period++;
 
         // count window, seen at the far end of the line
         if (cnt_en && !was_cnt_en) start_level = ramp - slope * LINE_DELAY;
@@ -149,11 +240,11 @@ module ramp_model (
 
         // charge transfer from cf onto c2, and what the switches leave
         if (!samp_top && was_samp_top) sampled_vrefl = vrefl;
-        if (xfer && !was_xfer) vc = vc + cf / c2 * (sampled_vrefl - held) + vc_switch_step;
+        if (xfer && !was_xfer) vc = vc + cf / c2 * (sampled_vrefl - ramp) + vc_switch_step;
         if (!az && was_az) vc = vc + vc_az_step;
         if (preset) vc = vc_preset;
-        if (vc < table_vc[0]) vc = table_vc[0];
-        if (vc > table_vc[points - 1]) vc = table_vc[points - 1];
+        if (vc < slope_vc[0]) vc = slope_vc[0];
+        if (vc > slope_vc[slope_points - 1]) vc = slope_vc[slope_points - 1];
 
         {was_rst, was_steer, was_samp_top, was_xfer, was_az, was_cnt_en} = {rst, steer, samp_top, xfer, az, cnt_en};
     end

@@ -124,7 +124,7 @@ def test_garbled_values_fail(build, tmp_path, line, message):
 
 @pytest.mark.parametrize("old, new, message", [
     ("cf 2.000000e-12", "cf two", "could not convert"),
-    ("slope_table 4 5", "slope_table 4 6", "4 x 6 lines"),
+    ("table slope_current 4 5", "table slope_current 4 6", "4 x 6 lines"),
     ("c2 1.200000e-11\n", "", "parameters are"),
 ])
 def test_garbled_parameters_fail(build, tmp_path, old, new, message):

@@ -1,30 +1,50 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.__main__ import Schedule  # noqa: E402
-from model.characterise import CharacterisationError, capacitors, phase_sources  # noqa: E402
+from model.__main__ import (AZ_EVERY, AZ_FIRST, QUIET, ModelError, Schedule, after_step, drift_schedule,  # noqa: E402
+                            errors_mv, inl_window, model_inl, segments_of, span_steps)
+from model.characterise import (CharacterisationError, Capacitors, Parameters, Table, capacitors,  # noqa: E402
+                                header_of_run, integrator_lag, read_parameters, switch_steps)
 
 UNIT = 0.5e-12
 
 
 def core(units=None, extra=()):
     """A drawn core reduced to its capacitors, with round parasitics."""
-    counts = {("vg2", "ramp"): 2, ("cs", "ramp"): 46, ("cfa", "cfb"): 4, ("vg1", "vc"): 26}
+    counts = {("vg2", "ramp"): 2, ("cs", "ramp"): 46, ("cfa", "cfb"): 4, ("vg1", "vc"): 26, ("vg1", "a1n"): 8}
     counts.update(units or {})
     lines = [".subckt ramp_core vdda vssa vg2 a2g ramp a1out vc vg1 a1n"]
     for (one, other), count in counts.items():
         lines += [f"X{one}{other}{index} {one} {other} cap_cmim l=18.2u w=18.2u" for index in range(count)]
     lines += ["Xdummy vssa vssa cap_cmim l=18.2u w=18.2u",
               "C1 vg2 ramp 5f", "C2 a2g ramp 1f", "C3 vg2 cs 2f", "C4 cs ramp 200f", "C5 cfa cfb 6f",
-              "C6 vg1 vc 50f", "C7 a1out vg1 1f", "C8 ramp vg1 0.5f", "C9 ramp a1n 0.5f", "C10 vg1 vssa 30f",
-              *extra, ".ends ramp_core"]
+              "C6 vg1 vc 50f", "C7 a1out vg1 1f", "C8 ramp vg1 0.5f", "C9 ramp a1n 0.7f", "C10 vg1 vssa 30f",
+              "C11 a1n vg1 20f", "C12 cs vg1 0.3f", "C13 cs a1n 0.4f", *extra, ".ends ramp_core"]
     return "\n".join(lines) + "\n"
 
+
+def parameters(**changes):
+    """Round parameters: C1 4 pF, C2 12 pF, Cp 0.4 pF, a straight slope table and a flat a2 input."""
+    caps = Capacitors(UNIT, 1e-12, 24e-12, 2e-12, 12e-12, 4e-12, 1e-15, 2e-15, 0.5e-15, 0.25e-15)
+    vc = np.linspace(2.0, 3.0, 51)
+    levels = np.array([2.0, 2.15, 2.3, 2.45])
+    slope = Table(levels, vc, np.array([2.2e-6 - 1e-6 * (vc - 1.5) + 1e-8 * index for index in range(4)]))
+    drop = np.linspace(0.0, 1.5, 151)
+    a2_input = Table(levels, drop, np.full((4, 151), 2.5e-4) + 1e-4 * drop)
+    values = dict(corner="tt", vdd=3.3, capacitors=caps, summing_parasitic=0.4e-12, a2_offset=2.5e-4,
+                  lag_fast=8e-9, lag_slow=-1e-9, vc_preset=2.4, vc_switch_step=-1.2e-4, vc_az_step=-1.7e-4,
+                  slope=slope, a2_input=a2_input)
+    values.update(changes)
+    return Parameters(**values)
+
+
+# capacitors from the drawn core's netlist
 
 def test_capacitors_add_units_and_parasitics():
     caps = capacitors(core(), UNIT)
@@ -34,12 +54,16 @@ def test_capacitors_add_units_and_parasitics():
     assert caps.c3_slow == pytest.approx(48 * UNIT + 5e-15 + 1e-15 + 200e-15)
     assert caps.cf == pytest.approx(4 * UNIT + 6e-15)
     assert caps.c2 == pytest.approx(26 * UNIT + 50e-15 + 1e-15)
-    assert caps.ramp_to_summing == pytest.approx(1e-15)
+    assert caps.c1 == pytest.approx(8 * UNIT + 20e-15)
+    assert (caps.ramp_vg1, caps.ramp_a1n) == (pytest.approx(0.5e-15), pytest.approx(0.7e-15))
+    assert (caps.cs_vg1, caps.cs_a1n) == (pytest.approx(0.3e-15), pytest.approx(0.4e-15))
 
 
 def test_capacitors_refuse_a_wrong_count_or_size():
     with pytest.raises(CharacterisationError, match="expected 4 MIM units"):
         capacitors(core({("cfa", "cfb"): 3}), UNIT)
+    with pytest.raises(CharacterisationError, match="expected 8 MIM units between a1n and vg1"):
+        capacitors(core({("vg1", "a1n"): 7}), UNIT)
     with pytest.raises(CharacterisationError, match="not a 18.2u unit"):
         capacitors(core(extra=["Xodd vg1 vc cap_cmim l=10u w=10u"]), UNIT)
     with pytest.raises(CharacterisationError, match="no subcircuit ramp_core"):
@@ -47,6 +71,180 @@ def test_capacitors_refuse_a_wrong_count_or_size():
     with pytest.raises(CharacterisationError, match="cannot read"):
         capacitors(core(extra=["C99 vg1 vc 5q"]), UNIT)
 
+
+# the loop's weights
+
+def test_coupling_weighs_a1n_by_the_summing_node():
+    params = parameters()
+    # slow: 1 fF on vg1 over C2, 2 fF on a1n times (4 + 12 + 0.4)/(4 x 12) pF
+    assert params.coupling(True) == pytest.approx(1e-15 / 12e-12 + 2e-15 * 16.4e-12 / 48e-24)
+    # fast: cs adds its own 0.5 and 0.25 fF
+    assert params.coupling(False) == pytest.approx(1.5e-15 / 12e-12 + 2.25e-15 * 16.4e-12 / 48e-24)
+    # the same charge on a1n moves vc 4.1 times as far as on vg1
+    swapped = parameters(capacitors=Capacitors(UNIT, 1e-12, 24e-12, 2e-12, 12e-12, 4e-12, 2e-15, 1e-15, 0, 0))
+    assert params.coupling(True) / swapped.coupling(True) == pytest.approx((1 + 2 * 4.1) / (2 + 4.1))
+
+
+def test_switch_steps_from_vc_of_four_periods():
+    # ordinary step -120 uV, the auto-zero after period 2 a further -170 uV
+    level = {"vc_1": 2.4, "vc_2": 2.39988, "vc_3": 2.39959, "vc_4": 2.39947}
+    step, az = switch_steps(level)
+    assert step == pytest.approx(-120e-6, abs=1e-9)
+    assert az == pytest.approx(-170e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("tau, c3", [(8e-9, 1e-12), (2e-9, 24e-12), (-1e-9, 24e-12)])
+def test_integrator_lag_of_a_known_response(tau, c3):
+    omega = 2 * np.pi * 2e6
+    ideal = -10e6 / (1 + 1j * omega * 10e6 * c3)
+    response = ideal / (1 + 1j * omega * tau) if tau > 0 else ideal * (1 - 1j * omega * tau)
+    assert integrator_lag(response.real, response.imag, c3) == pytest.approx(tau, rel=0.02)
+
+
+def test_integrator_lag_refuses_a_response_that_is_no_integrator():
+    with pytest.raises(CharacterisationError, match="outside -45 to 45"):
+        integrator_lag(1.0, 0.0, 1e-12)
+
+
+# the parameter file
+
+def test_parameter_file_round_trip(tmp_path):
+    params = parameters()
+    params.write(tmp_path / "params.txt", "test case")
+    again = read_parameters(tmp_path / "params.txt")
+    assert again.scalars() == pytest.approx(params.scalars(), rel=1e-8)
+    assert np.allclose(again.slope.y, params.slope.y, rtol=1e-8)
+    assert np.allclose(again.a2_input.x, params.a2_input.x)
+    assert again.loop_gain(1.3) == pytest.approx(params.loop_gain(1.3), rel=1e-6)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        read_parameters(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("cf 2.", "cf two"), "could not convert"),
+    (lambda text: text.replace("c1 ", "# c1 "), "expected c3_fast"),
+    (lambda text: text.replace("table a2_input 4 151", "table a2_input 4 150"), "changes its x|should have"),
+    (lambda text: text.replace("table slope_current", "table other"), "tables are"),
+    (lambda text: text + "cf 2e-12\n", "given twice"),
+    (lambda text: text[:len(text) // 2], "should have"),
+    (lambda text: text.replace("2.3000 2.000000", "2.3000 2.000000 7", 1), "should have"),
+])
+def test_garbled_parameter_file_fails(tmp_path, change, message):
+    parameters().write(tmp_path / "params.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(change((tmp_path / "params.txt").read_text()))
+    with pytest.raises(CharacterisationError, match=message):
+        read_parameters(garbled)
+
+
+def test_header_of_a_run_deck(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run at tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=3.3\n.include cells.spice\nx1 a b c\n")
+    header = header_of_run(deck, tmp_path / "header.spice")
+    assert header.read_text() == "* run at tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=3.3\n"
+    deck.write_text("* run at tt\n.include cells.spice\n")
+    with pytest.raises(CharacterisationError, match="loads no models"):
+        header_of_run(deck, tmp_path / "header.spice")
+
+
+# the model's arithmetic
+
+def rows(endpoints, vrefh=2.3, vrefl=1.0):
+    """End point rows as model_runs writes them, one a period."""
+    return np.array([[period + 1, 1000.0 * period, 0, high, low, point, high]
+                     for period, (point, high, low) in enumerate(zip(endpoints, np.broadcast_to(vrefh, len(endpoints)),
+                                                                      np.broadcast_to(vrefl, len(endpoints))))])
+
+
+def test_errors_are_end_point_less_vref_l():
+    points = rows([1.0012, 0.9990, 0.9016], vrefl=[1.0, 1.0, 0.9])
+    assert errors_mv(points) == pytest.approx([1.2, -1.0, 1.6])
+    with pytest.raises(ModelError, match="columns"):
+        errors_mv(points[:, :5])
+
+
+def test_segments_cut_after_each_boundary():
+    schedule = Schedule(1, 2.3, 1.0)
+    schedule.run(20)
+    assert segments_of(schedule, [8, 16]) == [(0, 8), (8, 16), (16, 20)]
+    with pytest.raises(ModelError, match="do not cut"):
+        segments_of(schedule, [16, 8])
+    with pytest.raises(ModelError, match="do not cut"):
+        segments_of(schedule, [8, 20])
+
+
+def test_span_steps_pick_the_steps_that_move_the_span():
+    # a step of the span by 200 mV after period 4, one of 1 mV after 8, one of 200 mV after 12
+    vrefh = [2.3] * 4 + [2.0] * 4 + [2.001] * 4 + [2.3] * 4
+    vrefl = [1.0] * 4 + [0.9] * 4 + [0.9] * 4 + [1.0] * 4
+    points = rows([1.0] * 16, vrefh, vrefl)
+    segments = [(0, 4), (4, 8), (8, 12), (12, 16)]
+    assert span_steps(points, segments) == [(4, 8), (12, 16)]
+    # the first segment has no period before it; the last one counts
+    assert span_steps(points, [(0, 4), (12, 16)]) == [(12, 16)]
+
+
+@pytest.mark.parametrize("worst_at", [6, 13])
+def test_agreement_slice_holds_the_8_periods_after_the_step(worst_at):
+    difference = np.full(14, 0.5)
+    difference[5] = 9.0
+    difference[worst_at] = -2.5
+    compared = after_step(difference, 6)
+    assert len(compared) == 8
+    assert float(np.max(np.abs(compared))) == pytest.approx(2.5)
+    with pytest.raises(ModelError, match="no 8 periods"):
+        after_step(difference[:13], 6)
+
+
+def ramp_samples(bow_lsb=0.0, kink_at=None, kink_lsb=0.0, windows=1):
+    """Half-clock samples of slow ramps as model_runs writes them: 720 clocks of ramp from 2.3 V
+    to 1.0 V, CNT_EN from half a clock after the start to the steering edge, with a parabolic bow
+    and a kink of known size in LSB."""
+    lsb = 1.3 / 4096
+    samples = []
+    for window in range(windows):
+        start = 100.0 + window * 40000.0
+        for index in range(-20, 1460):
+            time = start + 25.0 * index
+            share = min(max(index / 1440, 0.0), 1.0)
+            level = 2.3 - 1.3 * share + 4 * bow_lsb * lsb * share * (1 - share)
+            if kink_at is not None:
+                level += kink_lsb * lsb * max(0.0, 1 - abs(share - kink_at) * 40)
+            samples.append((time, level, int(1 <= index < 1440)))
+    return np.array(samples)
+
+
+def test_inl_window_is_the_last_whole_count_window():
+    ramp = ramp_samples(windows=2)
+    rise, fall = inl_window(ramp)
+    assert rise == pytest.approx((40100.0 + 25.0) * 1e-9)
+    assert fall == pytest.approx((40100.0 + 25.0 * 1440) * 1e-9)
+
+
+def test_inl_window_of_samples_without_a_window_fails():
+    ramp = ramp_samples()
+    with pytest.raises(ModelError, match="no whole count window"):
+        inl_window(np.column_stack((ramp[:, :2], np.zeros(len(ramp)))))
+    with pytest.raises(ModelError, match="rows of time"):
+        inl_window(ramp[:, :2])
+
+
+def test_model_inl_of_a_known_bow():
+    assert model_inl(ramp_samples(bow_lsb=1.0)).inl_lsb == pytest.approx(1.0, abs=0.01)
+    assert model_inl(ramp_samples(bow_lsb=-0.5)).worst_lsb == pytest.approx(-0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("kink_at", [0.05, 0.95])
+def test_model_inl_finds_the_worst_code_at_either_end(kink_at):
+    detail = model_inl(ramp_samples(kink_at=kink_at, kink_lsb=0.8))
+    assert detail.inl_lsb == pytest.approx(0.8, abs=0.02)
+    assert detail.code == pytest.approx(kink_at * 4096, abs=5)
+
+
+# schedules
 
 def test_schedule_periods_follow_the_sequencer():
     fast = Schedule(0, 2.3, 1.0)
@@ -78,11 +276,25 @@ def test_schedule_range_change_before_the_reset_that_takes_it():
     assert schedule.starts[-1] == 6425.0 + 800 * 50
 
 
-def test_phase_sources_keep_non_overlap():
-    text = phase_sources(2, 1, 1e-6, 3.3)
-    assert "vxfer xfer 0 pwl(" in text and "vxfer_b xfer_b 0 pwl(" in text
-    xfer = [word for word in text.splitlines() if word.startswith("vxfer ")][0]
-    samp_top = [word for word in text.splitlines() if word.startswith("vsamp_top ")][0]
-    # xfer rises half a clock after samp_top falls
-    assert "2575.000n 0 2576.000n 3.3" in xfer
-    assert "2550.000n 3.3 2551.000n 0" in samp_top
+def test_walk_and_alternate_step_once_a_period():
+    schedule = Schedule(0, 2.3, 1.0)
+    schedule.run(1)
+    schedule.walk(2.33, 1.0, 3)
+    schedule.alternate(-0.01, 0.0, 4)
+    levels = [(round(high, 6), low) for _, high, low, _ in schedule.rows[2::2]]
+    assert levels == [(2.31, 1.0), (2.32, 1.0), (2.33, 1.0), (2.32, 1.0), (2.33, 1.0), (2.32, 1.0), (2.33, 1.0)]
+    assert len(schedule.ranges) == 8
+
+
+@pytest.mark.parametrize("range_", [0, 1])
+def test_drift_keeps_clear_of_the_auto_zeros(range_):
+    schedule = drift_schedule(range_)
+    starts = np.array(schedule.starts)
+    stepped = {int(np.searchsorted(starts, time, side="right")) for time, *_ in schedule.rows[1:]}
+    auto_zeros = set(range(AZ_FIRST, len(schedule.ranges), AZ_EVERY))
+    assert not any(abs(period - zero) < QUIET for period in stepped for zero in auto_zeros)
+    # each reference walks 150 mV in steps of 3.5 mV, one a reset
+    highs = np.array([high for _, high, _, _ in schedule.rows])
+    lows = np.array([low for _, _, low, _ in schedule.rows])
+    assert (highs.min(), highs.max(), lows.min()) == (pytest.approx(2.15), pytest.approx(2.45), pytest.approx(0.9))
+    assert max(np.abs(np.diff(highs)).max(), np.abs(np.diff(lows)).max()) == pytest.approx(0.150 / 43, rel=1e-6)

@@ -1,0 +1,35 @@
+a2's input against the ramp level, and its lag as an integrator, slope current steered into the ramp
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/bench/line.spice
+
+vsupply vdda 0 {vdd}
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
+vhigh high 0 {vdd}
+vrefh vrefh 0 2.3
+vrefl vrefl 0 1.0
+vvc vc 0 @VC@
+vslow slow 0 @SLOW@
+vslow_b slow_b 0 @SLOW_B@
+
+* reset open. the current pushed into vg2 leaves through 10 Mohm to the ramp, so the ramp settles
+* that far below vg2 at dc, as c3's charge sets it in a ramp, and c3 integrates it above 1 MHz
+rlevel vg2 ramp 10meg
+ilevel 0 vg2 dc 0 ac 1
+
+xbias ibias a2_ib a1_ib vcmi vcas vdda 0 bias
+xcore vdda 0 a2_ib vcas vcmi vrefh vrefl ramp vg2 vg2 vc vc vcmi vcmi
++ 0 high high 0 high 0 high 0 0 high 0 high high 0 0 high slow slow_b ramp_core
+xline ramp far 0 column_line
+
+.control
+dc ilevel 0 160n 1n vrefh 2.0 2.45 0.15
+wrdata @NAME@.txt v(vg2) v(ramp) v(vrefh)
+alter ilevel dc = 80n
+ac lin 1 @FREQUENCY@ @FREQUENCY@
+let ramp_real = real(v(ramp))
+let ramp_imag = imag(v(ramp))
+print ramp_real ramp_imag
+.endc
+.end
