@@ -18,7 +18,10 @@ case ${1:-} in
         top=sequencer_tb
         figure=failures
         sources=("$root/bench/sequencer_tb.sv" "$root/model/ramp_model.sv" "${sequencer[@]}")
-        plusargs=("+params=$root/bench/sequencer_tb.params")
+        # the model's parameters from block runs through signoff's header and netlist, unless given
+        params=${MODEL_PARAMS:-$work/params.txt}
+        [ -n "${MODEL_PARAMS:-}" ] || (cd "$root" && python3 -m model params "$params") >&2
+        plusargs=("+params=$params")
         ;;
     reset)
         top=sequencer_reset
