@@ -69,11 +69,8 @@ def parser():
     sub.add_argument("rawfile")
     sub.add_argument("--ramp-seconds", type=float, default=36e-6, metavar="SECONDS",
                      help="ramp length T (%(default)s s)")
-    sub.add_argument("--c3", type=float, default=24e-12, metavar="FARADS",
-                     help="integrating capacitor (%(default)s F)")
-    sub.add_argument("--cf", type=float, default=2e-12, metavar="FARADS",
-                     help="feedback sample capacitor (%(default)s F)")
-    sub.add_argument("--g", type=float, default=1.0, metavar="GAIN", help="loop gain (%(default)s)")
+    sub.add_argument("--loop", required=True, metavar="FILE",
+                     help="C3, Cf and the loop gain g of the run, as python3 -m model loop writes them")
     sub.add_argument("--temp-c", type=float, default=27.0, metavar="CELSIUS",
                      help="temperature of the kT/C terms (%(default)s C)")
     return top

@@ -1,3 +1,4 @@
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -21,6 +22,31 @@ class RampNoise(NamedTuple):
     @property
     def total(self):
         return self.continuous + self.reset + self.cf
+
+
+LOOP_VALUES = ("c3", "cf", "g")
+
+
+def read_loop(path):
+    """C3, Cf and g from a file of name-value lines, as python3 -m model loop writes it."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read the loop values: {error}") from None
+    values = {}
+    for line in lines:
+        words = line.split()
+        try:
+            name, number = words
+            number = float(number)
+        except ValueError:
+            raise MeasureError(f"{path}: garbled line {line!r}") from None
+        if name in values:
+            raise MeasureError(f"{path}: {name} is given twice")
+        values[name] = number
+    if sorted(values) != sorted(LOOP_VALUES) or not all(np.isfinite(list(values.values()))):
+        raise MeasureError(f"{path} must give {', '.join(LOOP_VALUES)} once each, as numbers")
+    return values
 
 
 def read_spectrum(raw, name="onoise_spectrum"):

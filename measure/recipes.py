@@ -6,7 +6,7 @@ import numpy as np
 from .errors import MeasureError, PeriodError
 from .figures import (end_points, endpoint_errors_mv, inl, loop_gain, loop_gain_fit,
                       mean_current_ma, pick, recovery_periods, start_errors_mv, worst)
-from .noise import ramp_noise, read_spectrum, top_decade_share
+from .noise import ramp_noise, read_loop, read_spectrum, top_decade_share
 from .periods import count_windows
 from .raw import read_raw
 
@@ -212,7 +212,8 @@ def mismatch(args):
 
 def noise(args):
     frequency, density = read_spectrum(read_raw(args.rawfile))
-    terms = ramp_noise(frequency, density, args.ramp_seconds, args.c3, args.cf, args.g, args.temp_c)
+    loop = read_loop(args.loop)
+    terms = ramp_noise(frequency, density, args.ramp_seconds, loop["c3"], loop["cf"], loop["g"], args.temp_c)
     share = top_decade_share(frequency, density, terms.continuous)
     if share > 0.1:
         note(f"the last decade of the sweep holds {share:.0%} of the continuous noise, "

@@ -7,7 +7,7 @@ import pytest
 
 from measure import MeasureError, VectorError, read_raw, write_raw
 from measure.__main__ import main
-from measure.noise import continuous_variance, kt_over_c, loop_factor, ramp_noise, read_spectrum
+from measure.noise import continuous_variance, kt_over_c, loop_factor, ramp_noise, read_loop, read_spectrum
 
 DECK = Path(__file__).parent / "cases" / "rc_noise.cir"
 NOISE_PLOT = "Noise Spectral Density Curves"
@@ -28,7 +28,15 @@ def save(tmp_path, frequency, density, name="onoise_spectrum"):
     return path
 
 
+def loop(tmp_path, c3=24e-12, cf=2e-12, g=1.0):
+    path = tmp_path / "loop.txt"
+    path.write_text(f"c3 {c3:.6e}\ncf {cf:.6e}\ng {g:.6e}\n")
+    return path
+
+
 def run(capsys, *argv):
+    if "--loop" not in argv:
+        argv = argv + ("--loop", loop(Path(argv[0]).parent))
     code = main(["noise"] + [str(item) for item in argv])
     output = capsys.readouterr()
     figures = {}
@@ -133,7 +141,7 @@ def test_command_line(tmp_path, capsys):
     floor, pole = 1e-15, 3e4
     frequency = sweep()
     path = save(tmp_path, frequency, single_pole(frequency, floor, pole))
-    code, figures, messages = run(capsys, path, "--g", "0.8", "--temp-c", "70")
+    code, figures, messages = run(capsys, path, "--loop", loop(tmp_path, g=0.8), "--temp-c", "70")
     assert code == 0, messages
     assert list(figures) == ["ramp_noise_mv", "noise_continuous_mv", "noise_reset_mv", "noise_cf_mv"]
     assert "estimate" in messages
@@ -150,10 +158,38 @@ def test_command_line(tmp_path, capsys):
 def test_command_line_options(tmp_path, capsys):
     frequency = sweep()
     path = save(tmp_path, frequency, single_pole(frequency, 1e-15, 3e4))
-    code, figures, messages = run(capsys, path, "--c3", "6e-12", "--cf", "8e-12", "--ramp-seconds", "2e-6")
+    code, figures, messages = run(capsys, path, "--loop", loop(tmp_path, c3=6e-12, cf=8e-12), "--ramp-seconds", "2e-6")
     assert code == 0, messages
     assert figures["noise_reset_mv"] == pytest.approx(2 * 0.013140, abs=1e-4)
     assert figures["noise_cf_mv"] == pytest.approx(0.045520 / 2, abs=1e-4)
+
+
+def test_loop_values_are_read_by_name(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("g 0.9\ncf 2e-12\nc3 2.4e-11\n")
+    assert read_loop(path) == {"g": 0.9, "cf": 2e-12, "c3": 2.4e-11}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("c3 2.4e-11\ncf 2e-12\n", "must give c3, cf, g"),
+    ("c3 2.4e-11\ncf 2e-12\ng 1.0\ng 0.9\n", "given twice"),
+    ("c3 2.4e-11\ncf 2e-12\ncf\n", "garbled"),
+    ("c3 2.4e-11\ncf two\ng 1.0\n", "garbled"),
+    ("c3 2.4e-11\ncf 2e-12\ng nan\n", "as numbers"),
+])
+def test_garbled_loop_values_fail(tmp_path, text, message):
+    path = tmp_path / "loop.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_loop(path)
+
+
+def test_missing_loop_values_fail(tmp_path, capsys):
+    frequency = sweep()
+    path = save(tmp_path, frequency, single_pole(frequency, 1e-14, 1e4))
+    code, figures, messages = run(capsys, path, "--loop", tmp_path / "absent.txt")
+    assert code == 2 and figures == {}
+    assert "cannot read the loop values" in messages
 
 
 def test_missing_vector_fails(tmp_path, capsys):
