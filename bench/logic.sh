@@ -20,7 +20,10 @@ case ${1:-} in
         sources=("$root/bench/sequencer_tb.sv" "$root/model/ramp_model.sv" "${sequencer[@]}")
         # the model's parameters from block runs through signoff's header and netlist, unless given
         params=${MODEL_PARAMS:-$work/params.txt}
-        [ -n "${MODEL_PARAMS:-}" ] || (cd "$root" && python3 -m model params "$params") >&2
+        if [ -z "${MODEL_PARAMS:-}" ]; then
+            [ -n "${SIGNOFF_HEADER:-}" ] || { echo "run through signoff, or set MODEL_PARAMS to a file that python3 -m model params wrote" >&2; exit 1; }
+            (cd "$root" && python3 -m model params "$params") >&2
+        fi
         plusargs=("+params=$params")
         ;;
     reset)

@@ -36,8 +36,8 @@ LIMIT_MV = 6.0
 CODES = 4096
 COMPARED = 8
 
-# Reference drift: 150 mV in steps of DRIFT_STEP, one at each reset, so the span moves by r a period
-# in the segments that move one reference. A first-order loop then stays r/g off while the span moves
+# Reference drift: 150 mV in steps of r = 150/43 mV, one at each reset, so the span moves by r a
+# period in the segments that move one reference. A first-order loop then stays r/g off while the span moves
 # one way and r/(2 - g) off while it moves back and forth, so at r = 3.5 mV a loop gain outside 0.5
 # to 1.5 leaves more than 6 mV in one of them. The cycle ends where it starts.
 DRIFT_MV = 150.0
