@@ -1,34 +1,49 @@
 Real-number model
 =================
 
-model/ramp_model.sv is a SystemVerilog model of the generator with real variables. It contains the real sequencer (rtl/sequencer.sv) and follows its phases at every clock edge, 1 ps after the edge, when the sequencer has settled. It runs in Icarus, in the model and agreement benches and in the sequencer's own testbench.
+model/ramp_model.sv is a SystemVerilog model of the generator with real variables. It contains the real sequencer (rtl/sequencer.sv) and follows its phases at every clock edge, 1 ps after the edge, when the sequencer has settled. It runs in Icarus, in the model and agreement benches and in the sequencer's own testbench. Its parameters come from block runs at the corner, written to a parameter file that the model reads at its start.
 
 Equations
 ---------
 
-During the ramp (reset switch open, current steered into vg2) the ramp falls in steps of half a clock:
+While the current is steered into vg2, the model advances the ramp in steps of half a clock. A1 holds its input a1n, so charge that the falling ramp couples onto vg1 reaches VC as q/C2, and charge coupled onto a1n reaches VC as q (C1 + C2 + Cp)/(C1 C2), about 4.3 times as much. VC during the ramp is therefore
 
 .. math::
 
-   V_{ramp} \leftarrow V_{ramp} - \frac{I(V_C')}{C_3} \cdot 25\,\mathrm{ns},
-   \qquad V_C' = V_C + \frac{C_c}{C_2}\,(V_{top} - V_{ramp})
+   V_C' = V_C + k\,(V_{top} - V_{ramp}),
+   \qquad k = \frac{C_{r,vg1}}{C_2} + C_{r,a1n}\,\frac{C_1 + C_2 + C_p}{C_1 C_2}
 
-where I(VC) is the slope current that the block runs tabulate against VC, C3 is the fast or slow capacitance of the range in force, and Cc is the ramp's coupling into the summing side (vg1 and A1's inverting input), which A1 answers by moving VC during the ramp. This coupling is the bow of the slow ramp. While the reset switch is closed the ramp sits at V_top = VREF_H + Vos2, with Vos2 the offset of A2 in reset.
+where C_r,vg1 and C_r,a1n are the ramp's couplings onto vg1 and a1n, and Cp is the capacitance of vg1 to every net other than C1's and C2's. In the fast range cs is tied to the ramp, so cs's couplings onto the same two nets add to them. This term is the bow of the slow ramp.
 
-At the steering edge the ramp holds. The end point is the far end of the column line at the falling edge of CNT_EN. Where CNT_EN falls at the steering edge itself (slow range), the far end lags the held ramp by the line's Elmore delay (3 ns) times the slope. Where it falls half a clock later (fast range), the line has settled.
+The slope current I(V_vg2, V_C') is interpolated linearly in both from a table. vg2 does not stay at VREF_H, because A2's gain is finite:
+
+.. math::
+
+   V_{vg2} = V_{REFH} + \Delta V_2(V_{REFH}, V_{REFH} - V_{ramp})
+
+The current charges C3 with q, and A2 takes that charge up a first-order lag τ behind, also after the steering edge. The ramp is
+
+.. math::
+
+   V_{ramp} = V_{top} - \frac{q_\tau}{C_3} + \Delta V_2(V_{ramp}) - \Delta V_2(V_{top}),
+   \qquad V_{top} = V_{REFH} + V_{os2}
+
+with C3 the fast or slow capacitance of the range in force and V_os2 A2's offset in reset. A negative τ is a lead, the drop of the current across the switch in series with the slow C3.
+
+The end point is the far end of the column line at the falling edge of CNT_EN. Where CNT_EN falls at the steering edge itself (slow range), the far end lags the ramp by the line's Elmore delay (3 ns) times the slope. Where it falls half a clock later (fast range), the line has settled.
 
 When Cf leaves VREF_L its level is kept, and when the transfer phase starts Cf's charge moves onto C2:
 
 .. math::
 
-   V_C \leftarrow V_C + \frac{C_f}{C_2}\,(V_{REFL} - V_{held}) + \Delta V_{sw}
+   V_C \leftarrow V_C + \frac{C_f}{C_2}\,(V_{REFL} - V_{ramp}) + \Delta V_{sw}
 
-ΔV_sw is the step that the switch network leaves on VC in a period with no signal. At the end of each auto-zero VC moves by a further ΔV_az, the auto-zero residual. While the preset is on, VC sits at VCMI. A range change only switches C3 and the ramp's length, as in the circuit.
+ΔV_sw is the step that the switch network leaves on VC in a period with no signal. At the end of each auto-zero VC moves by a further ΔV_az. While the preset is on, VC sits at V_pre. A range change only switches C3, its lag and the ramp's length, as in the circuit.
 
 Parameters
 ----------
 
-The model bench and the agreement bench make their own block runs at the corner (model/characterise.py, decks in model/blocks/), through the corner's header and the netlist that signoff gives them, so the drawn core is its extraction:
+The model bench, the agreement bench and the sequencer's testbench make their own block runs (model/characterise.py, decks in model/blocks/) through the corner's header and the netlist that signoff gives them, so the drawn core is its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -36,23 +51,105 @@ The model bench and the agreement bench make their own block runs at the corner 
 
    * - Parameter
      - Block run
-   * - I(VC)
-     - DC sweep of the slope current into vg2 held at VREF_H (2.00, 2.15, 2.30 and 2.45 V), with the bias's cascode gate, VC over A1's output range in 2 mV steps
-   * - C3, Cf, C2, Cc
+   * - I(V_vg2, V_C)
+     - DC sweep of the slope current into vg2 held at 2.00, 2.15, 2.30 and 2.45 V, with the bias's cascode gate, VC over A1's output range in 2 mV steps
+   * - C3, Cf, C2, C1, the couplings
      - the MIM units and parasitic capacitances of the drawn core's netlist, each unit at the value that an AC run of one unit gives at the corner
-   * - Vos2
+   * - Cp
+     - AC run of vg1 with VC, a1n, vg2 and the ramp held, A1 in drive and the ramp's phases, less C1 and C2
+   * - V_os2
      - operating point of the core in reset, current steered into the ramp
-   * - VCMI
-     - operating point of the bias
-   * - ΔV_sw, ΔV_az
-     - transient of the core with A1 and the bias, the ramp held at VREF_L and the hold and reset phases of four fast periods, the third with an auto-zero
+   * - ΔV_2
+     - DC sweep of the core with the reset open, the slope current steered into the ramp and the column line on it. A current pushed into vg2 leaves through 10 MOhm to the ramp, so the ramp settles up to 1.5 V below VREF_H, at each of the four VREF_H levels
+   * - τ
+     - the same deck's AC response of the ramp to that current at 2 MHz, with the fast and with the slow C3
+   * - ΔV_sw, ΔV_az, V_pre
+     - transient of four fast periods with the sequencer in d_cosim, the nine level shifters and the core with A1 and the bias. The ramp is held at VREF_L, and the reset, steering and range lines are tied at the core's pins, reset closed and the current in the ramp, so only switch charge moves VC. VC is read at clock 20 of each period. The auto-zero falls in the reset after period 2, so period 3 against period 4 gives ΔV_sw and period 2 against period 3 gives ΔV_sw + ΔV_az. V_pre is VC in period 1 less ΔV_az.
+
+At tt (model bench, tt, ramp_core extracted) C1 is 4.017 pF and Cp 0.339 pF. The ramp couples 0.478 fF onto vg1 and 0.527 fF onto a1n, and cs 0.341 fF and 0.416 fF, so k is 211.5 uV/V in the slow range and 376.0 uV/V in the fast range. τ is 8.0 ns with the fast C3 and -0.76 ns with the slow C3. Through the level shifters ΔV_sw is -122 uV and ΔV_az -174 uV, where the ideal phases that the first release typed from the RTL gave -78 uV and +11 uV, because a latch level shifter turns a switch's dummies on before the switch turns off (design review, H1). ΔV_az moves the end point of each auto-zero period by about 1.1 mV.
+
+The parameter file holds the scalars as name-value lines, then each table as a line ``table NAME LEVELS POINTS`` followed by one line a point (level, x, value). ``python3 -m model params FILE`` writes it alone.
 
 Loop gain
 ---------
 
-The tangent loop gain at the converged point, (Cf/C2) gm t_ramp / C3 with gm = dI/dVC, is 1.014 at tt for a span of 1.3 V. The fast bench measures 0.989 after each of its two steps that move the span by 200 mV. The difference comes from the slope source: gm falls with the slope current, by 5.6 % from 0.87 uA (span 1.3 V) to 0.74 uA (span 1.1 V), so the tangent g is 0.957 at a span of 1.1 V, and a step between the two spans measures the secant over the step. The model, which takes I(VC) as a table, gives 0.986 for the same steps (model bench, tt, extracted core).
+The tangent loop gain at the converged point, (Cf/C2) gm t_ramp / C3 with gm = dI/dVC, is 1.014 at tt for a span of 1.3 V. gm falls with the slope current, so a step that moves the span by 200 mV measures the secant between the two spans. The model gives 0.985 for the fast bench's two steps and the transistors 0.989 (model bench and agreement bench, tt, ramp_core extracted).
 
 Agreement
 ---------
 
-The agreement bench runs the whole generator in transistors (bench/agreement.sp, fast range, extracted core) and the model from the same corner's block runs through a step from 2.300/1.000 V to 2.000/0.900 V, which moves the span by 200 mV, and compares the end points of the 8 periods after the step. In the last clean-clone CI run the model's end points lay 0.5 to 1.6 mV below the transistors' (agreement bench, tt, extracted core), and the loop gain over the step read 0.986 for the model and 0.989 for the transistors. Most of it is the settled offset (0.3 to 1.0 mV before the step), which comes from charge that the model's block runs do not see and from the transistors' scatter from period to period.
+The agreement bench runs two transistor decks of the whole generator at once, with the drawn core's extraction, and the model from the same corner's block runs. Both step from 2.300/1.000 V to 2.000/0.900 V, which moves the span by 200 mV, and the end points of the 8 periods after the step are compared:
+
+* bench/agreement.sp: fast range, the step in the reset of period 6, periods 7 to 14 compared.
+* bench/agreement_slow.sp: 4 fast periods, the range taken at the reset of period 4, slow period 5 and the step in its reset, slow periods 6 to 13 compared. Slow period 5 is the converged slow ramp whose INL over all 4096 codes, endpoint fit over the count window, is taken from the transistors' far end and from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Figure (agreement bench, tt, ramp_core extracted)
+     - Model
+     - Transistors
+     - Largest difference
+   * - End point, fast periods 7 to 14
+     -
+     -
+     - 0.77 mV
+   * - End point, slow periods 6 to 13
+     -
+     -
+     - 0.54 mV
+   * - End point before the step, fast period 6 and slow period 5
+     -
+     -
+     - 0.19 mV, 0.34 mV
+   * - Loop gain over the step, fast and slow
+     - 0.985, 0.985
+     - 0.989, 0.990
+     -
+   * - INL of slow period 5
+     - 0.723 LSB
+     - 0.746 LSB
+     - 0.023 LSB
+
+The two rows of the project, model_agreement_slow (at most 3 mV) and model_inl_agreement (at most 0.3 LSB), stand beside the specification's model_agreement at tt. The bench took 15.5 minutes of wall time and 16.5 minutes of processor time at tt, most of it the 366 us of the slow deck.
+
+Reference drift
+---------------
+
+The drift figure runs the model through the references' walk in each range and takes the worst end point error after the first 8 periods. Every step lands at the start of a reset and is 150/43 = 3.49 mV. A cycle holds seven segments, each of 43 steps or of 40 alternating steps:
+
+#. VREF_H from 2.30 to 2.45 V, with VREF_L at 1.05 V, so the span grows by r a period.
+#. VREF_H 3.49 mV lower and back, every other period.
+#. both references 150 mV lower together.
+#. VREF_L back to 1.05 V, so the span shrinks by r a period.
+#. VREF_L 3.49 mV higher and back, every other period.
+#. VREF_H down to 2.15 V and back up to 2.30 V, in two segments.
+
+A first-order loop e[n+1] = (1 - g) e[n] + r[n] stays r/g off while the span moves one way and r/(2 - g) off while it moves back and forth, so a loop gain of 0.5 or 1.5 leaves 7 mV against the limit of 6 mV. A1's auto-zero falls in every 64th reset and moves one end point by about 1.1 mV. Each segment therefore starts 8 periods after an auto-zero and ends at least 8 periods before the next, so the figure weighs the loop gain and not where an auto-zero falls. The fast range runs three cycles (1333 frames after the first 8) and the slow range one (437 frames).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Worst end point error (model bench, ramp_core extracted)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - fast range
+     - 4.01 mV
+     - 4.11 mV
+     - 4.22 mV
+   * - slow range
+     - 4.37 mV
+     - 4.61 mV
+     - 4.81 mV
+
+tests/test_model_drift.py writes a parameter file from tests/cases/model/params_tt.txt with C2 scaled so that the tangent g at a span of 1.3 V is 0.49, and another for 1.51, and runs the drift figure on each. They give 9.09 mV and 8.30 mV, and the case as characterised 4.37 mV.
+
+Sequencer testbench and noise estimate
+--------------------------------------
+
+bench/logic.sh runs ``python3 -m model params`` before the sequencer's testbench, through the header and netlist that signoff gives the sequencer_tb and sequencer_flow benches at typical, and passes the file to the model. Outside signoff, MODEL_PARAMS must name a parameter file that such a run wrote.
+
+The noise bench's post runs ``python3 -m model loop`` in the noise run's folder. signoff gives a deck's post no header file, so the command takes the corner's model lines from the head of the run's own deck, runs the unit capacitor and the slope current with them and the run's netlist, and writes the slow C3, Cf and the tangent g at a span of 1.3 V to loop.txt, which the noise measurement reads.
