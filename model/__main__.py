@@ -229,9 +229,11 @@ def drift_figures(vvp, folder, params):
     """Worst end point error after the settling periods of each range while the references drift.
     The two ranges run at once."""
     names = {0: "fast", 1: "slow"}
+    # the fast run keeps the folder that make datasheet plots from
+    folders = {0: "drift", 1: "drift_slow"}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {range_: pool.submit(run_model, vvp, Path(folder) / f"drift_{name}", params, drift_schedule(range_))
-                for range_, name in names.items()}
+        runs = {range_: pool.submit(run_model, vvp, Path(folder) / folders[range_], params, drift_schedule(range_))
+                for range_ in names}
         errors = {range_: np.abs(errors_mv(run.result()[0])[DRIFT_SETTLE:]) for range_, run in runs.items()}
     figures = [("drift_endpoint_mv", float(max(error.max() for error in errors.values())))]
     for range_, name in names.items():
