@@ -145,7 +145,7 @@ A first-order loop e[n+1] = (1 - g) e[n] + r[n] stays r/g off while the span mov
      - 4.61 mV
      - 4.81 mV
 
-tests/test_model_drift.py writes a parameter file from tests/cases/model/params_tt.txt with C2 scaled so that the tangent g at a span of 1.3 V is 0.49, and another for 1.51, and runs the drift figure on each. They give 9.09 mV and 8.30 mV, and the case as characterised 4.37 mV.
+tests/test_model_drift.py writes a parameter file from tests/cases/model/params_tt.txt with C2 scaled so that the tangent g at a span of 1.3 V is 0.49, and another for 1.51, and runs the fast range of the drift figure on each, which is enough to fail the row. They give 8.21 mV and 8.30 mV, and the case as characterised 4.37 mV over both ranges. Run through both ranges, the two planted files gave 9.09 mV and 8.30 mV for the row's figure.
 
 Sequencer testbench and noise estimate
 --------------------------------------

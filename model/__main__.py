@@ -225,10 +225,10 @@ def drift_schedule(range_):
     return schedule
 
 
-def drift_figures(vvp, folder, params):
+def drift_figures(vvp, folder, params, ranges=(0, 1)):
     """Worst end point error after the settling periods of each range while the references drift.
-    The two ranges run at once."""
-    names = {0: "fast", 1: "slow"}
+    The ranges run at once."""
+    names = {range_: {0: "fast", 1: "slow"}[range_] for range_ in ranges}
     # the fast run keeps the folder that make datasheet plots from
     folders = {0: "drift", 1: "drift_slow"}
     with ThreadPoolExecutor(max_workers=2) as pool:

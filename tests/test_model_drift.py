@@ -21,8 +21,8 @@ def model(tmp_path_factory):
     return compile_model(tmp_path_factory.mktemp("model"))
 
 
-def drift(model, folder, params):
-    return dict(drift_figures(model, folder, params))
+def drift(model, folder, params, ranges=(0, 1)):
+    return dict(drift_figures(model, folder, params, ranges))
 
 
 def test_case_holds_its_drift(model, tmp_path):
@@ -31,6 +31,7 @@ def test_case_holds_its_drift(model, tmp_path):
     assert figures["drift_frames_fast"] > 1000 and figures["drift_frames_slow"] > 400
 
 
+# The row takes the worse of the two ranges, so the fast range alone above the limit fails it.
 @pytest.mark.parametrize("gain", [0.49, 1.51])
 def test_loop_gain_outside_its_window_fails_the_drift_row(model, tmp_path, gain):
     params = read_parameters(CASE)
@@ -39,7 +40,7 @@ def test_loop_gain_outside_its_window_fails_the_drift_row(model, tmp_path, gain)
     planted = tmp_path / "params.txt"
     params.write(planted, f"deliberate test case: C2 of {CASE.name} scaled by {nominal / gain:.4f} for g = {gain}")
     assert read_parameters(planted).loop_gain(1.3) == pytest.approx(gain)
-    assert drift(model, tmp_path, planted)["drift_endpoint_mv"] > LIMIT_MV
+    assert drift(model, tmp_path, planted, ranges=(0,))["drift_endpoint_fast_mv"] > LIMIT_MV
 
 
 def test_model_refuses_a_garbled_parameter_file(model, tmp_path):
