@@ -112,6 +112,8 @@ The agreement bench runs two transistor decks of the whole generator at once, wi
      - 0.746 LSB
      - 0.023 LSB
 
+At the other corners the model bench's slow INL is 0.60 LSB (ss_cold) and 0.86 LSB (ff_hot), against 0.62 and 0.87 LSB from the slow bench in the last clean-clone CI run (ramp_core extracted), and 0.72 LSB at tt.
+
 The two rows of the project, model_agreement_slow (at most 3 mV) and model_inl_agreement (at most 0.3 LSB), stand beside the specification's model_agreement at tt. The bench took 15.5 minutes of wall time and 16.5 minutes of processor time at tt, most of it the 366 us of the slow deck.
 
 Reference drift
