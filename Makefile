@@ -80,9 +80,12 @@ build/crossings/%.log:
 
 # stock OpenROAD flow of the sequencer, its slack and its netlist in the sequencer's bench, then the
 # phase timing record from its OpenSTA reports. The record is written even when the flow's own
-# comparison with it failed, so that a missing or stale record can be renewed.
+# comparison with it failed, so that a missing or stale record can be renewed. Outside signoff the
+# routed netlist's testbench runs the model with a recorded parameter file of tt.
+MODEL_PARAMS ?= $(CURDIR)/tests/cases/model/params_tt.txt
+
 flow:
-	flow/run.sh build/flow; status=$$?; \
+	MODEL_PARAMS=$(MODEL_PARAMS) flow/run.sh build/flow; status=$$?; \
 	[ -s build/flow/sta_slow.log ] && [ -s build/flow/sta_fast.log ] && \
 	$(PYTHON) flow/phase_timing.py write circuit/phase_timing.spice build/flow/sta_slow.log build/flow/sta_fast.log && \
 	exit $$status

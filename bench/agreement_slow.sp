@@ -3,6 +3,7 @@ slow range through a step that moves the span by 200 mV, for the model's agreeme
 .include @NETLIST@
 .include @ROOT@/circuit/core.spice
 .include @ROOT@/circuit/phase_shifters.spice
+.include @ROOT@/circuit/phase_timing.spice
 .include @SEQUENCER@
 .include @ROOT@/circuit/orrery_slope.spice
 .include @ROOT@/bench/line.spice

@@ -3,6 +3,7 @@ switch charge on vc in the fast range, with the phases from the sequencer throug
 .include @NETLIST@
 .include @ROOT@/circuit/core.spice
 .include @ROOT@/circuit/phase_shifters.spice
+.include @ROOT@/circuit/phase_timing.spice
 .include @SEQUENCER@
 
 vsupply vdda 0 {vdd}
