@@ -16,22 +16,22 @@ A tanh-shaped clock without corners was tried to save time points. The end point
 Transient runs too slow for the time budget
 -------------------------------------------
 
-The first top level ran 12 us of the fast bench in 105 s, which put the slow benches near half an hour. About three quarters of the time per iteration went to the 170 transistors of the logic interface: kit buffers on CLK, RST_N and RANGE, a buffer and an inverter for each phase, and three-stage level shifters. The pins now go straight into the adc_bridge, each phase uses two kit inverters, and the level shifter drives its outputs from the latch through one inverter. The same 12 us then took 56 s. XSPICE also forces trtol to 1, which `set xtrtol=7` undoes.
+The first top level ran 12 us of the fast bench in 105 s (fast bench, schematic, a corner that was not recorded), which put the slow benches near half an hour. About three quarters of the time per iteration went to the 170 transistors of the logic interface: kit buffers on CLK, RST_N and RANGE, a buffer and an inverter for each phase, and three-stage level shifters. The pins now go straight into the adc_bridge, each phase uses two kit inverters, and the level shifter drives its outputs from the latch through one inverter. The same 12 us then took 56 s. XSPICE also forces trtol to 1, which `set xtrtol=7` undoes.
 
 A2's phase margin read up to 28 degrees high
 --------------------------------------------
 
-With voltage injection alone at A2's inverting gate the loop gain came out 8 to 28 degrees too optimistic, because the gate of the wide input pair is not a negligible load against vg2 near the crossover. The loop benches use Tian's method, a voltage run and a current run at the same break, which is exact there.
+With voltage injection alone at A2's inverting gate the loop gain came out 8 to 28 degrees too optimistic (a2_loop against Tian's method, schematic, corners that were not recorded), because the gate of the wide input pair is not a negligible load against vg2 near the crossover. The loop benches use Tian's method, a voltage run and a current run at the same break, which is exact there.
 
 A1's loop could not be broken at its gate in auto-zero
 ------------------------------------------------------
 
-In auto-zero C1 hangs from A1's inverting gate to VCMI, which is also its non-inverting input. A break at the inverting gate leaves that second loop closed, and the phase read there means nothing. A1 is broken at its output pin, which both paths share.
+In auto-zero C1 hangs from A1's inverting gate to VCMI, which is also its non-inverting input. A break at the inverting gate leaves that second loop closed, and the phase read there means nothing. This follows from the circuit's topology, and no run is behind it. A1 is broken at its output pin, which both paths share.
 
 Loop benches ran every configuration as the first one
 -----------------------------------------------------
 
-ngspice's alterparam takes one assignment. Lines that gave several left all but the first parameter unchanged, so two configurations of the A1 loop bench reported the same margin. Each parameter now has its own alterparam line.
+ngspice's alterparam takes one assignment. Lines that gave several left all but the first parameter unchanged, so two configurations of the A1 loop bench reported the same margin (a1_loop, schematic, a corner that was not recorded). Each parameter now has its own alterparam line.
 
 First period after a range change off by 21 mV
 ----------------------------------------------
