@@ -17,7 +17,7 @@ UNIT = 0.5e-12
 
 def core(units=None, extra=()):
     """A drawn core reduced to its capacitors, with round parasitics."""
-    counts = {("vg2", "ramp"): 2, ("cs", "ramp"): 46, ("cfa", "cfb"): 4, ("vg1", "vc"): 26, ("vg1", "a1n"): 8}
+    counts = {("vg2", "ramp"): 2, ("cs", "ramp"): 46, ("cfa", "cfb"): 4, ("vg1", "vc"): 28, ("vg1", "a1n"): 8}
     counts.update(units or {})
     lines = [".subckt ramp_core vdda vssa vg2 a2g ramp a1out vc vg1 a1n"]
     for (one, other), count in counts.items():
@@ -53,7 +53,7 @@ def test_capacitors_add_units_and_parasitics():
     # slow: cs is tied to vg2, so cs to ramp adds
     assert caps.c3_slow == pytest.approx(48 * UNIT + 5e-15 + 1e-15 + 200e-15)
     assert caps.cf == pytest.approx(4 * UNIT + 6e-15)
-    assert caps.c2 == pytest.approx(26 * UNIT + 50e-15 + 1e-15)
+    assert caps.c2 == pytest.approx(28 * UNIT + 50e-15 + 1e-15)
     assert caps.c1 == pytest.approx(8 * UNIT + 20e-15)
     assert (caps.ramp_vg1, caps.ramp_a1n) == (pytest.approx(0.5e-15), pytest.approx(0.7e-15))
     assert (caps.cs_vg1, caps.cs_a1n) == (pytest.approx(0.3e-15), pytest.approx(0.4e-15))
