@@ -40,16 +40,18 @@ fast: rtl python extracted
 	$(PYTHON) -m measure.plot fast $(FAST_RUN)/fast.raw doc/fast_tt.png
 
 # every sign-off configuration whole, and the measurement tests. The generator's configuration
-# starts first. The tests and the other configurations wait until its slow_powerup run has started,
-# because from then on that one run is the last to end and leaves the other cores idle. Their
-# reports follow once all have ended.
+# starts first. The tests and the other configurations wait until its slow_powerup run has started
+# and its simulators leave three cores free, because from then on the few long runs are the last to
+# end and leave the other cores idle. Their reports follow once all have ended.
 OTHER_CONFIGS := $(filter-out signoff/ramp.toml,$(CONFIGS))
 
 test: rtl python extracted
 	@mkdir -p build/logs && rm -f build/logs/*.status && rm -rf build/signoff/ramp/spec/slow_powerup
 	@signoff run signoff/ramp.toml & generator=$$!; \
 	( sleep 10; \
-	  while kill -0 $$generator 2>/dev/null && [ ! -d build/signoff/ramp/spec/slow_powerup ]; do sleep 5; done; \
+	  idle=$$(( $$(nproc) > 4 ? $$(nproc) - 3 : 1 )); \
+	  while kill -0 $$generator 2>/dev/null && { [ ! -d build/signoff/ramp/spec/slow_powerup ] || \
+	        [ $$(cat /proc/[0-9]*/comm 2>/dev/null | grep -cxE 'ngspice|vvp') -gt $$idle ]; }; do sleep 5; done; \
 	  ($(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1; echo $$? > build/logs/pytest.status) & \
 	  for config in $(OTHER_CONFIGS); do \
 	      name=$$(basename $$config .toml); \
@@ -101,7 +103,7 @@ datasheet: python
 	$(PLOT) inl $(RUNS)/ramp/spec/fast/tt/fast.raw doc/inl_fast_tt.png --codes 1024 --low 0.02 --high 0.98
 	$(PLOT) inl $(RUNS)/ramp/spec/slow/tt/slow.raw doc/inl_slow_tt.png --codes 4096 --low 0 --high 1
 	$(PLOT) endpoints $(RUNS)/ramp/spec/slow_powerup/tt/slow_powerup.raw doc/powerup_slow_tt.png
-	$(PLOT) drift $(RUNS)/ramp/spec/model/tt/drift/endpoints.txt doc/drift_tt.png
+	$(PLOT) drift $(RUNS)/ramp/spec/drift/tt/drift/endpoints.txt doc/drift_tt.png
 
 clean:
 	rm -rf build

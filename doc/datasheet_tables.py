@@ -25,6 +25,7 @@ VERDICTS = ["PASS", "OPEN", "PARTIAL", "FAIL", "ERROR"]
 # what each command bench simulates; a deck bench simulates transistors
 COMMANDS = {
     "model": "model",
+    "drift": "model",
     "agreement": "model against transistors, {netlist}",
     "sequencer_tb": "sequencer RTL and model, Icarus",
     "sequencer_reset": "sequencer RTL, Icarus",

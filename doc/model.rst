@@ -43,7 +43,7 @@ When Cf leaves VREF_L its level is kept, and when the transfer phase starts Cf's
 Parameters
 ----------
 
-The model bench, the agreement bench and the sequencer's testbench make their own block runs (model/characterise.py, decks in model/blocks/) through the corner's header and the netlist that signoff gives them, so the drawn core is its extraction.
+The model, drift and agreement benches and the sequencer's testbench make their own block runs (model/characterise.py, decks in model/blocks/) through the corner's header and the netlist that signoff gives them, so the drawn core is its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ The two rows of the project, model_agreement_slow (at most 3 mV) and model_inl_a
 Reference drift
 ---------------
 
-The drift figure runs the model through the references' walk in each range and takes the worst end point error after the first 8 periods. Every step lands at the start of a reset and is 150/43 = 3.49 mV. A cycle holds seven segments, each of 43 steps or of 40 alternating steps:
+The drift bench runs the model through the references' walk in each range and takes the worst end point error after the first 8 periods. Every step lands at the start of a reset and is 150/43 = 3.49 mV. A cycle holds seven segments, each of 43 steps or of 40 alternating steps:
 
 #. VREF_H from 2.30 to 2.45 V, with VREF_L at 1.05 V, so the span grows by r a period.
 #. VREF_H 3.49 mV lower and back, every other period.
@@ -134,7 +134,7 @@ A first-order loop e[n+1] = (1 - g) e[n] + r[n] stays r/g off while the span mov
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Worst end point error (model bench, ramp_core extracted)
+   * - Worst end point error (drift bench, ramp_core extracted)
      - tt
      - ss_cold
      - ff_hot

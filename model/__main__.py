@@ -1,12 +1,13 @@
 """Block runs at the corner, then the real-number model in Icarus.
 
-    python3 -m model figures      the model bench: slow-range recovery, INL and reference drift
+    python3 -m model figures      the model bench: slow-range recovery, loop gain and INL
+    python3 -m model drift        the drift bench: end points while the references drift, in both ranges
     python3 -m model agreement    transistors and model through a step that moves the span, in both ranges
     python3 -m model params FILE  the parameter file alone, for the sequencer's testbench
     python3 -m model loop FOLDER  C3, Cf and g of the slow range for the noise bench, after its run
 
 Each reads signoff's environment (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
-SIGNOFF_CORNER) and the first two print "name = value" lines. Every figure comes from the model,
+SIGNOFF_CORNER) and the first three print "name = value" lines. Every figure comes from the model,
 except the transistor end points and INL that agreement compares it with.
 """
 
@@ -285,7 +286,6 @@ def model_figures(folder, params):
     _, ramp = run_model(vvp, folder / "inl", params, schedule, ramp_period=8)
     figures.append(("inl_lsb", model_inl(ramp).inl_lsb))
 
-    figures += drift_figures(vvp, folder, params)
     return figures
 
 
@@ -390,7 +390,7 @@ def loop_file(folder, span, vrefh):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model", description=__doc__.splitlines()[0])
-    parser.add_argument("what", choices=("figures", "agreement", "params", "loop"))
+    parser.add_argument("what", choices=("figures", "drift", "agreement", "params", "loop"))
     parser.add_argument("path", nargs="?", help="the file that params writes, or the run folder of loop")
     parser.add_argument("--span", type=float, default=1.3, help="span at which loop takes g (%(default)s V)")
     parser.add_argument("--vrefh", type=float, default=2.3, help="vref_h at which loop takes g (%(default)s V)")
@@ -412,6 +412,8 @@ def main(argv=None):
         params.write(folder / "params.txt", f"written by python3 -m model from block runs at {params.corner}")
         if args.what == "figures":
             figures = model_figures(folder, folder / "params.txt")
+        elif args.what == "drift":
+            figures = drift_figures(compile_model(folder), folder, folder / "params.txt")
         else:
             figures = agreement(folder, folder / "params.txt", header, netlist)
     except (ModelError, CharacterisationError, MeasureError, OSError, ValueError) as error:
