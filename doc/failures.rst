@@ -122,3 +122,8 @@ Latch-up spacing of the wide slope cascode
 ------------------------------------------
 
 The first drawing of the 40/1 um slope cascode used four fingers of 10 um, whose far end lay 23 um from the row's n-well tap, and the kit's deck reported LU.a (at most 20 um from P+ active in n-well to an n-well tie) in signoff's DRC of ramp_core. The cascode is now eight fingers of 5 um.
+
+A1 slower than its settling target in its block bench
+-----------------------------------------------------
+
+The plan gives A1 100 ns to settle VC to 0.05 mV in drive and in auto-zero. Its block bench takes 84, 120 and 64 ns in drive and 128, 152 and 102 ns in auto-zero at tt, ss_cold and ff_hot (a1_block of the crossing configuration, schematic, before the slope source was resized), against a 150 ns auto-zero window in the fast range. The bench feeds VCMI through 3 kOhm, the design's limit, where the replica measures 1.13 kOhm, and steps the error by 200 mV, so it may be pessimistic. The cause has not been traced and nothing was changed. Every end point row, which judges the periods right after an auto-zero, passes at every corner.
