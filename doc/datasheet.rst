@@ -266,7 +266,7 @@ Each plot is remade by ``make datasheet`` from the same CI run as the tables and
 .. figure:: drift_tt.png
    :width: 90%
 
-   End point error of the real-number model over 1000 frames of the fast range while the references drift by 150 mV, first in common mode and then in span, with the references on the right axis (model bench, tt, model).
+   End point error of the real-number model over 1333 frames of the fast range while the references walk through 150 mV in steps of 3.49 mV, one at the start of each reset, with the references on the right axis (drift bench, tt, model). The drift bench runs 437 slow frames of the same walk as well.
 
 Model parameters
 ----------------
@@ -290,8 +290,8 @@ ramp_core is drawn by a klayout.db script with the kit's PCells. The capacitor u
 Open items and limitations
 --------------------------
 
-signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. After the last run it holds no row. Every row of the specification and of the project is built and met, and the CI runs took 1244 s and 1461 s of wall time on 8 cores and 97.9 and 104.9 summed minutes, against 35 minutes and 200.
+signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. After the last run it holds no row. Every row of the specification and of the project is built and met, and the CI run took 1727 s of wall time on 8 cores and 163.7 summed minutes, against 35 minutes and 200.
 
-The slow-range INL is a bow from parasitic coupling that remains in the drawn core, and the schematic shows almost none of it. The same coupling makes the first periods after a range change end further from VREF_L than settled periods (Design failures, First slow period 21 mV low on the extracted core). The function_tt row judges those periods in the sequence bench.
+The slow-range INL is a bow from parasitic coupling that remains in the drawn core, and the schematic shows almost none of it. The same coupling, the range change's auto-zero and the charges that differ between the ranges make the first periods after a range change end further from VREF_L than settled periods, up to 4.09 mV in the first fast period after the slow range (sequence, tt, extracted core; Design failures, First slow period 21 mV low on the extracted core). The function_tt row judges those periods in the sequence bench. RAMP's and cs's crossings of the summing nets and the unlike routing of A2's fold nodes (design review, H2 and H5) stay in the drawn core until the analog macro is drawn whole.
 
 Two cases are not characterised. With VREFH and VREFL swapped, A1 is driven toward VDDA and VC winds up, so the loop needs several periods once the references return. A clock stopped in the middle of a ramp leaves the ramp running until the clock returns. No bench of the project runs either case, and no row covers them. RST_N asserted in the middle of a ramp is covered by the sequencer's testbench, which runs the model.

@@ -127,3 +127,23 @@ A1 slower than its settling target in its block bench
 -----------------------------------------------------
 
 The plan gives A1 100 ns to settle VC to 0.05 mV in drive and in auto-zero. Its block bench takes 84, 120 and 64 ns in drive and 128, 152 and 102 ns in auto-zero at tt, ss_cold and ff_hot (a1_block of the crossing configuration, schematic, before the slope source was resized), against a 150 ns auto-zero window in the fast range. The bench feeds VCMI through 3 kOhm, the design's limit, where the replica measures 1.13 kOhm, and steps the error by 200 mV, so it may be pessimistic. The cause has not been traced and nothing was changed. Every end point row, which judges the periods right after an auto-zero, passes at every corner.
+
+Model's slow-range INL from one coupling capacitor
+--------------------------------------------------
+
+The first model added the ramp's coupling onto a1n to its coupling onto vg1 and divided both by C2, although A1 holds a1n and charge there reaches VC (C1 + C2 + Cp)/C1 times as strongly, about 4.3 times. Its 4096-code INL read 0.26 LSB against 0.75 LSB in transistors. Weighted as the loop weights it, the model gave 0.72 LSB against 0.75 (agreement, tt, extracted core, before the level shifters and the slope source changed).
+
+Model's first slow period 9.8 mV off with a start lag fitted in time
+--------------------------------------------------------------------
+
+A2's start lag was first taken as a delay fitted to the start of the ramp (10.6 ns fast, -5.4 ns slow), which had no counterpart at the steering edge. The model's first slow period after the range change then ended 9.8 mV from the transistors'. A first-order lag from an AC run of A2 with its load, applied after the steering edge as well, brought it to 0.34 mV (agreement, tt, extracted core, same state).
+
+Model periods counted one too high
+----------------------------------
+
+The model counted the reset after power-up as a ramp, so every period number was one too high. The first release's INL window took the last ramp, which hid this. Only steering edges that end a ramp are counted now, and tests/test_model.py holds the count.
+
+Complements of the sequencer skewed by up to 1.5 ns
+---------------------------------------------------
+
+With a second flop for each complement and the flow's port buffers, preset's complement led preset by up to 0.96 ns, and by 1.49 ns with the pins grouped (flow/run.sh on copies of the flow, slow Liberty). The kit's flops reset low only, so a line that resets high needs inverters, the reset tree and the repair buffers differed from line to line, and the port buffers' rise and fall differ by about 35 ps. Q and Q_N of one flop with the port buffers still gave -0.140 ns, because Q also fed logic. Each phase and its complement now come from Q and Q_N of one flop, or from an AND and an OR of two for the phases that change on both clock edges, with the pins in pairs, no port buffers and no output line that feeds logic. The worst skew is 0.106 ns (sequencer_flow, slow and fast Liberty).

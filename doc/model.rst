@@ -66,14 +66,14 @@ The model, drift and agreement benches and the sequencer's testbench make their 
    * - ΔV_sw, ΔV_az, V_pre
      - transient of four fast periods with the sequencer in d_cosim, the nine level shifters and the core with A1 and the bias. The ramp is held at VREF_L, and the reset, steering and range lines are tied at the core's pins, reset closed and the current in the ramp, so only switch charge moves VC. VC is read at clock 20 of each period. The auto-zero falls in the reset after period 2, so period 3 against period 4 gives ΔV_sw and period 2 against period 3 gives ΔV_sw + ΔV_az. V_pre is VC in period 1 less ΔV_az.
 
-At tt (model bench, tt, ramp_core extracted) C1 is 4.017 pF and Cp 0.339 pF. The ramp couples 0.478 fF onto vg1 and 0.527 fF onto a1n, and cs 0.341 fF and 0.416 fF, so k is 211.5 uV/V in the slow range and 376.0 uV/V in the fast range. τ is 8.0 ns with the fast C3 and -0.76 ns with the slow C3. Through the level shifters ΔV_sw is -122 uV and ΔV_az -174 uV, where the ideal phases that the first release typed from the RTL gave -78 uV and +11 uV, because a latch level shifter turns a switch's dummies on before the switch turns off (design review, H1). ΔV_az moves the end point of each auto-zero period by about 1.1 mV.
+At tt (model bench, tt, ramp_core extracted, clean-clone CI run) C1 is 4.020 pF and Cp 0.345 pF. The ramp couples 0.478 fF onto vg1 and 0.527 fF onto a1n, and cs 0.341 fF and 0.416 fF, so k is 205.7 uV/V in the slow range and 365.8 uV/V in the fast range. τ is 8.1 ns with the fast C3 and -0.58 ns with the slow C3. Through the level shifters ΔV_sw is -77 uV and ΔV_az +37 uV. With the latch level shifters of the first release, which turned a switch's dummies on before the switch turned off (design review, H1), the same block run gave -122 uV and -174 uV.
 
 The parameter file holds the scalars as name-value lines, then each table as a line ``table NAME LEVELS POINTS`` followed by one line a point (level, x, value). ``python3 -m model params FILE`` writes it alone.
 
 Loop gain
 ---------
 
-The tangent loop gain at the converged point, (Cf/C2) gm t_ramp / C3 with gm = dI/dVC, is 1.014 at tt for a span of 1.3 V. gm falls with the slope current, so a step that moves the span by 200 mV measures the secant between the two spans. The model gives 0.985 for the fast bench's two steps and the transistors 0.989 (model bench and agreement bench, tt, ramp_core extracted).
+The tangent loop gain at the converged point, (Cf/C2) gm t_ramp / C3 with gm = dI/dVC, is 1.023 at tt for a span of 1.3 V. gm falls with the slope current, so a step that moves the span by 200 mV measures the secant between the two spans. The model gives 0.995 for the agreement bench's fast step and the transistors 0.998 (model bench and agreement bench, tt, ramp_core extracted).
 
 Agreement
 ---------
@@ -94,27 +94,27 @@ The agreement bench runs two transistor decks of the whole generator at once, wi
    * - End point, fast periods 7 to 14
      -
      -
-     - 0.77 mV
+     - 1.10 mV
    * - End point, slow periods 6 to 13
      -
      -
-     - 0.54 mV
+     - 0.80 mV
    * - End point before the step, fast period 6 and slow period 5
      -
      -
-     - 0.19 mV, 0.34 mV
+     - 0.54 mV, 0.26 mV
    * - Loop gain over the step, fast and slow
-     - 0.985, 0.985
-     - 0.989, 0.990
+     - 0.995, 0.995
+     - 0.998, 1.000
      -
    * - INL of slow period 5
-     - 0.723 LSB
-     - 0.746 LSB
-     - 0.023 LSB
+     - 0.760 LSB
+     - 0.776 LSB
+     - 0.016 LSB
 
-At the other corners the model bench's slow INL is 0.60 LSB (ss_cold) and 0.86 LSB (ff_hot), against 0.62 and 0.87 LSB from the slow bench in the last clean-clone CI run (ramp_core extracted), and 0.72 LSB at tt.
+At the other corners the model bench's slow INL is 0.62 LSB (ss_cold) and 0.91 LSB (ff_hot), against 0.65 and 0.91 LSB from the slow bench of the same clean-clone CI run (ramp_core extracted), and 0.76 LSB at tt.
 
-The two rows of the project, model_agreement_slow (at most 3 mV) and model_inl_agreement (at most 0.3 LSB), stand beside the specification's model_agreement at tt. The bench took 15.5 minutes of wall time and 16.5 minutes of processor time at tt, most of it the 366 us of the slow deck.
+The two rows of the project, model_agreement_slow (at most 3 mV) and model_inl_agreement (at most 0.3 LSB), stand beside the specification's model_agreement at tt. The bench took 883 s of wall time at tt in the clean-clone CI run, most of it the 366 us of the slow deck, which runs beside the fast one.
 
 Reference drift
 ---------------
@@ -139,13 +139,13 @@ A first-order loop e[n+1] = (1 - g) e[n] + r[n] stays r/g off while the span mov
      - ss_cold
      - ff_hot
    * - fast range
-     - 4.01 mV
-     - 4.11 mV
-     - 4.22 mV
+     - 4.32 mV
+     - 4.48 mV
+     - 4.76 mV
    * - slow range
-     - 4.37 mV
-     - 4.61 mV
-     - 4.81 mV
+     - 4.10 mV
+     - 4.21 mV
+     - 4.45 mV
 
 tests/test_model_drift.py writes a parameter file from tests/cases/model/params_tt.txt with C2 scaled so that the tangent g at a span of 1.3 V is 0.49, and another for 1.51, and runs the fast range of the drift figure on each, which is enough to fail the row. They give 8.21 mV and 8.30 mV, and the case as characterised 4.37 mV over both ranges. Run through both ranges, the two planted files gave 9.09 mV and 8.30 mV for the row's figure.
 

@@ -25,46 +25,55 @@ Every figure below comes from one `.ci/run` on a clean clone of the code as comm
 
 <!-- results table: written by make datasheet from the run that it names -->
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| End point error, fast | 6 mV | 0.51 | 0.54 | 0.76 | fast |
-| End point error, slow | 6 mV | 1.17 | 0.97 | 1.88 | slow |
-| End point error, mismatch (30 samples, worst) | 6 mV | 0.55 | | | mismatch |
-| Whole generator through both ranges | 6 mV | 2.18 | | | sequence |
-| Recovery after a step, fast | 6 periods | 2 | 3 | 3 | fast |
-| Recovery from power-up, fast | 12 periods | 2 | 3 | 2 | fast |
-| Recovery after a step, slow, transistors | 6 periods | 2 | | | slow_steps |
-| Recovery from power-up, slow, transistors | 12 periods | 2 | | | slow_powerup |
-| Recovery after a step, slow, model | 6 periods | 2 | 3 | 3 | model |
-| Recovery from power-up, slow, model | 12 periods | 2 | 3 | 2 | model |
-| Loop gain g, fast | 0.5 to 1.5 | 0.989 | 0.913 | 1.043 | fast |
-| Loop gain g, slow | 0.5 to 1.5 | 0.991 | 0.919 | 1.046 | slow |
-| INL, fast, 10 bits, 2 to 98 % | 1.0 LSB | 0.24 | 0.19 | 0.35 | fast |
-| INL, slow, 12 bits | 2.0 LSB (1.0 stretch) | 0.75 | 0.62 | 0.87 | slow |
-| Phase margin, A2 | 50 deg | 77.1 | 78.3 | 75.4 | a2_loop |
-| Phase margin, A1 | 55 deg | 69.4 | 69.1 | 68.7 | a1_loop |
-| Supply current at 3.3 V, fast range | 1.8 mA | 1.50 | | | fast |
-| Model against transistors, 8 periods after a 200 mV span step | 3 mV | 1.63 | | | agreement |
-| Sequencer testbench failures | 0 | 0 | | | sequencer_tb |
-| Unknown sequencer outputs after reset | 0 | 0 | | | sequencer_reset |
-| Routing violations of the sequencer | 0 | 0 | | | sequencer_flow |
-| Setup slack, slow and fast Liberty, 5 % derate | 0 ns | 13.47 | | | sequencer_flow |
-| Hold slack, slow and fast Liberty, 5 % derate | 0 ns | 0.119 | | | sequencer_flow |
-| Ramp noise, slow, estimate from .noise (stretch) | 0.15 mV | 0.131 | 0.122 | 0.143 | noise |
-| INL, slow, all 4096 codes, model (project row) | 2 LSB | 0.26 | 0.22 | 0.31 | model |
-| End point over 1000 frames of 150 mV reference drift, model (project row) | 6 mV | 1.36 | 1.28 | 1.34 | model |
-| Ramp below VREF_H when counting starts, fast (project row) | 6 mV | 0.27 | 0.30 | 0.24 | fast |
-| Ramp below VREF_H when counting starts, slow (project row) | 6 mV | 0.82 | 0.89 | 0.79 | slow |
-| Sequencer testbench on the routed netlist (project row) | 0 | 0 | | | sequencer_flow |
-| Charge left on the summing node a period, VC held (project row, drawn core alone) | 1 fC | -0.01 | 0.11 | -0.12 | core_charge |
+The figures come from build/signoff/ramp and build/signoff/ramp_core at commit 152a3c6ad284, both SIGNOFF PASS (signoff 1.6c).
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch or one run | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| End point error after convergence, fast range, untrimmed (main function at every corner) | at most 6 mV | 1.872 | 1.748 | 2.362 |  | fast | transistors, ramp_core extracted, other cells schematic |
+| End point error after convergence, slow range, untrimmed | at most 6 mV | 0.529 | 0.5167 | 0.6234 |  | slow | transistors, ramp_core extracted, other cells schematic |
+| End point error after convergence, fast range, every mismatch sample | at most 6 mV |  |  |  | 1.738 to 1.998 (30 tt samples) | mismatch | transistors, ramp_core extracted, other cells schematic |
+| Periods to within 6 mV after each reference step, fast range, transistors | at most 6 periods | 1, 2 | 1, 3 | 1, 3 |  | fast | transistors, ramp_core extracted, other cells schematic |
+| Periods to within 6 mV from power-up, fast range, transistors | at most 12 periods | 2 | 3 | 2 |  | fast | transistors, ramp_core extracted, other cells schematic |
+| Periods to within 6 mV after each reference step, slow range, transistors | at most 6 periods | 1, 2 |  |  |  | slow_steps | transistors, ramp_core extracted, other cells schematic |
+| Periods to within 6 mV from power-up, slow range, transistors | at most 12 periods | 2 |  |  |  | slow_powerup | transistors, ramp_core extracted, other cells schematic |
+| Periods to within 6 mV after each reference step, slow range, model | at most 6 periods | 1, 2 | 1, 3 | 1, 3 |  | model | model |
+| Periods to within 6 mV from power-up, slow range, model | at most 12 periods | 2 | 3 | 2 |  | model | model |
+| Per-period loop gain g after each reference step that moves the span by 200 mV, fast range, transistors | 0.5 to 1.5 | 0.9979, 0.9987 | 0.9208, 0.9177 | 1.054, 1.059 |  | fast | transistors, ramp_core extracted, other cells schematic |
+| Per-period loop gain g after a reference step, slow range, transistors | 0.5 to 1.5 | 1 | 0.9239 | 1.062 |  | slow | transistors, ramp_core extracted, other cells schematic |
+| INL at 12 bits, endpoint fit, whole window, one ramp from the converged state | at most 2 LSB | 0.7758 | 0.6483 | 0.9071 |  | slow | transistors, ramp_core extracted, other cells schematic |
+| INL at 10 bits, endpoint fit, 2% to 98% of the window | at most 1 LSB | 0.4241 | 0.3466 | 0.5895 |  | fast | transistors, ramp_core extracted, other cells schematic |
+| Phase margin of A2 with its load, worst configuration | at least 50 deg | 76.84 | 78.08 | 75.17 |  | a2_loop | transistors, ramp_core extracted, other cells schematic |
+| Phase margin of A1 with its load, worst configuration | at least 55 deg | 69.37 | 69.16 | 68.51 |  | a1_loop | transistors, ramp_core extracted, other cells schematic |
+| Mean VDDA current over one period at 3.3 V, fast range, switch drivers included | at most 1.8 mA | 1.494 |  |  |  | fast | transistors, ramp_core extracted, other cells schematic |
+| End point error in the settled periods of a run through both ranges and back | at most 6 mV | 4.091 |  |  |  | sequence | transistors, ramp_core extracted, other cells schematic |
+| Model end point against the transistors', each period of 8 after a step | at most 3 mV | 1.096 |  |  |  | agreement | model against transistors, ramp_core extracted, other cells schematic |
+| Failures of the self-checking sequencer bench around the model | at most 0 | 0 |  |  |  | sequencer_tb | sequencer RTL and model, Icarus |
+| Unknown sequencer outputs after reset in Icarus | at most 0 | 0 |  |  |  | sequencer_reset | sequencer RTL, Icarus |
+| Violations of the routed sequencer | at most 0 | 0 |  |  |  | sequencer_flow | routed sequencer, OpenROAD and Icarus |
+| Worst setup slack of the routed sequencer at the slow and fast corners | at least 0 ns | 13.25 |  |  |  | sequencer_flow | routed sequencer, OpenROAD and Icarus |
+| Worst hold slack of the routed sequencer at the slow and fast corners | at least 0 ns | 0.1245 |  |  |  | sequencer_flow | routed sequencer, OpenROAD and Icarus |
+| INL at 12 bits, endpoint fit, stretch (stretch) | at most 1 LSB | 0.7758 | 0.6483 | 0.9071 |  | slow | transistors, ramp_core extracted, other cells schematic |
+| Ramp noise at the end of a slow-range ramp, rms, an estimate from .noise (stretch) | at most 0.15 mV | 0.1284 | 0.1177 | 0.1435 |  | noise | transistors, ramp_core extracted, other cells schematic |
+| INL over all 4096 codes of a converged slow ramp, endpoint fit, model (project row) | at most 2 LSB | 0.7597 | 0.6239 | 0.907 |  | model | model |
+| Worst end point in either range while the references drift by 150 mV in 3.5 mV steps, one a reset, model (project row) | at most 6 mV | 4.321 | 4.482 | 4.759 |  | drift | model |
+| Model end point against the transistors', each slow period of 8 after a step (project row) | at most 3 mV | 0.8031 |  |  |  | agreement | model against transistors, ramp_core extracted, other cells schematic |
+| Model's slow INL against the transistors', one converged slow ramp, all 4096 codes, endpoint fit (project row) | at most 0.3 LSB | 0.0159 |  |  |  | agreement | model against transistors, ramp_core extracted, other cells schematic |
+| Far-end ramp below VREF_H at the rising edge of CNT_EN, fast range (project row) | at most 6 mV | 0.261 | 0.2922 | 0.2266 |  | fast | transistors, ramp_core extracted, other cells schematic |
+| Far-end ramp below VREF_H at the rising edge of CNT_EN, slow range (project row) | at most 6 mV | 0.821 | 0.8774 | 0.7942 |  | slow | transistors, ramp_core extracted, other cells schematic |
+| Least margin over vdsat of a2's output source and cascode and of the slope source and its cascode, RAMP and vg2 at VREF_H = 2.45 V (project row) | at least 60 mV |  |  |  | 70.03 (tt temp=70 vdd=3.0); 66.73 (ss_cold temp=70 vdd=3.0); 68.86 (ff_hot temp=70 vdd=3.0) | headroom | transistors, schematic |
+| Time from the main line of a switch with dummies passing 1.9 V to its dummy line passing 1.9 V, ordered level shifter (project row) | at least 0 ns | 0.8911 | 0.761 | 1.035 |  | level_shifter | transistors, schematic |
+| Time from the main line of a switch with dummies passing 1.9 V to its dummy line passing 1.9 V, buffered level shifter (project row) | at least 0 ns | 1.63 | 1.762 | 1.561 |  | level_shifter | transistors, schematic |
+| Failures of the self-checking sequencer bench with the routed netlist in place of the RTL (project row) | at most 0 | 0 |  |  |  | sequencer_flow | routed sequencer, OpenROAD and Icarus |
+| Largest change of a phase-to-complement skew or of the output slew against circuit/phase_timing.spice, which the benches' bridges take; a stale record fails (project row) | at most 0.02 ns | 0 |  |  |  | sequencer_flow | routed sequencer, OpenROAD and Icarus |
+| Charge left on vg1 by one fast period with vc held, extracted core (project row) | -1 to 1 fC | -0.01559 | 0.07163 | -0.1685 |  | core_charge | transistors, ramp_core extracted |
 
 <!-- end of the results table -->
 
-The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point comes from the periods right after the counter auto-zero, which scatter by up to 0.8 mV from period to period before later periods repeat (fast, tt, extracted core). The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is a bow of 0.6 to 0.9 LSB, where the schematic gave 0.01 LSB, and the periods right after a range change end up to 2.2 mV off (sequence, tt, extracted core), both from parasitic coupling that remains in the drawn core (doc/failures.rst). The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
+The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point comes from the periods right after the counter auto-zero, in which the auto-zero switches leave the end point about 1 mV above the settled periods (1.87 mV in period 3 against 0.87 mV once the run repeats in periods 11 and 12, fast, tt, extracted core). The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is a bow of 0.65 to 0.91 LSB from parasitic coupling that remains in the drawn core (doc/failures.rst), and the model, which carries that coupling as the loop weights it, gives the same ramp's INL within 0.02 LSB (agreement, tt). The first fast period after a return from the slow range ends 4.09 mV off, where every other period that the sequence bench judges stays within 1.9 mV, because the range change's auto-zero and the charges that differ between the two ranges add up in it (sequence, tt, extracted core). The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
 
-The four planted faults are caught: A1's Miller capacitor wired past its nulling resistor fails pm_a1, the bias's cascode-gate diode drawn ten times too wide takes the model's loop gain to 0.20 and 0.35 and fails model_recovery_slow, a samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench, and a phase line drawn in place of the shield beside Cf's summing plate fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges, and every limited figure passed (doc/crossings.rst).
+The four planted faults are caught: A1's Miller capacitor wired past its nulling resistor fails pm_a1, the bias's cascode-gate diode drawn ten times too wide takes the model's slow loop gain to 0.25 and 0.42 at ss_cold and fails model_recovery_slow with 9 periods, a samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench, and a phase line drawn in place of the shield beside Cf's summing plate fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges, including ss and ff at 3.0 V and 70 C with VREF_H at 2.45 V, and every limited figure passed (doc/crossings.rst).
 
-The run took 1244 s of wall time on 8 cores and 97.9 minutes of summed processor time, as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. The commit that recorded these figures ran again in 1461 s and 104.9 minutes, with the same values.csv. slow_powerup, the longest run, starts after the fast, slow and mismatch runs and sets the wall time (doc/run_time.rst).
+The run took 1727 s of wall time on 8 cores and 163.7 minutes of summed processor time (161.4 user, 2.3 system), as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. slow_powerup, the longest run, starts after the fast, slow and mismatch runs and sets the wall time, with the agreement bench's slow run beside it (doc/run_time.rst).
 
 ![fast bench at tt](doc/fast_tt.png)
 
@@ -102,7 +111,7 @@ Magic writes each finger as a transistor, which made the extracted core three ti
 
 ## Model and sequencer
 
-model/ramp_model.sv is a real-number SystemVerilog model of the generator that runs the real sequencer in Icarus. Its slope current table, capacitors, A2 offset and switch steps come from block runs that the model and agreement benches make at each corner through the same netlists as the transistor benches (doc/model.rst). The model carries the slow range's recovery at every corner, its INL over all 4096 codes and 1000 frames of reference drift, and the agreement bench compares it with the transistors over the 8 periods after a step that moves the span by 200 mV.
+model/ramp_model.sv is a real-number SystemVerilog model of the generator that runs the real sequencer in Icarus. Its slope current table against VC and vg2, capacitors and the ramp's coupling onto vg1 and a1n as the loop weights them, A2's gain and lag, its offset and the switch steps through the sequencer and the level shifters come from block runs that the model, drift and agreement benches make at each corner through the same netlists as the transistor benches (doc/model.rst). The model carries the slow range's recovery at every corner, its INL over all 4096 codes, and 1333 fast and 437 slow frames of a 150 mV reference walk. The agreement bench compares it with the transistors over the 8 periods after a step that moves the span by 200 mV in each range, and compares the INL of one converged slow ramp.
 
 The sequencer has a self-checking testbench around the model (bench/sequencer_tb.sv) and a reset test that asserts RST_N at each count of each range at both clock levels, in the release, at the start of period 1, in a range change and in a counted auto-zero, and checks that no output is unknown (bench/sequencer_reset.sv), both run by bench/logic.sh. flow/run.sh takes it through the kit's stock OpenROAD flow with slow and fast Liberty and a 5 % derate, reads the router's violations and each corner's slack, and runs the same testbench on the routed netlist. `make flow` runs it into build/flow.
 
