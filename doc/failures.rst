@@ -141,7 +141,7 @@ A2's start lag was first taken as a delay fitted to the start of the ramp (10.6 
 Model periods counted one too high
 ----------------------------------
 
-The model counted the reset after power-up as a ramp, so every period number was one too high. The first release's INL window took the last ramp, which hid this. Only steering edges that end a ramp are counted now, and tests/test_model.py holds the count.
+The model counted the reset after power-up as a ramp, so every period number was one too high. The first release's INL window took the last ramp, which hid this. Only steering edges that end a ramp are counted now, and the agreement bench compares the model with the transistors period by period.
 
 Complements of the sequencer skewed by up to 1.5 ns
 ---------------------------------------------------
