@@ -147,3 +147,8 @@ Complements of the sequencer skewed by up to 1.5 ns
 ---------------------------------------------------
 
 With a second flop for each complement and the flow's port buffers, preset's complement led preset by up to 0.96 ns, and by 1.49 ns with the pins grouped (flow/run.sh on copies of the flow, slow Liberty). The kit's flops reset low only, so a line that resets high needs inverters, the reset tree and the repair buffers differed from line to line, and the port buffers' rise and fall differ by about 35 ps. Q and Q_N of one flop with the port buffers still gave -0.140 ns, because Q also fed logic. Each phase and its complement now come from Q and Q_N of one flop, or from an AND and an OR of two for the phases that change on both clock edges, with the pins in pairs, no port buffers and no output line that feeds logic. The worst skew is 0.106 ns (sequencer_flow, slow and fast Liberty).
+
+CI wall time over its budget with the slow agreement
+----------------------------------------------------
+
+The first clean-clone run with the ordered level shifters, the slow agreement and the slow drift took 2248 s against 35 minutes, with 183.4 summed minutes. A time point costs 25 % more than with the latch level shifters, the agreement bench's slow deck ran 1090 s beside slow_powerup, and the faults took 395 s after both, because the planted cascode-gate fault reran the model bench with its 437 slow drift frames at every corner. The drift frames now have a bench of their own, and the tests and the drawn core's configuration wait for three free cores. The next run took 1727 s and 163.7 summed minutes (Simulation time, Ordered level shifters, slow agreement and slow drift).

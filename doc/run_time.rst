@@ -301,4 +301,85 @@ With seven of the nine level shifters reduced to their latch and the CNT_EN buff
 Budget
 ^^^^^^
 
+Ordered level shifters, slow agreement and slow drift
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first clean-clone run with the ordered level shifters, the routed sequencer's skew and slew, the model's slow agreement and its slow drift took 2248 s of wall time and 183.4 summed minutes (180.7 user, 2.7 system), SIGNOFF PASS for both configurations but over the wall-time budget. slow_powerup started at 580 s and took 1273 s, and the agreement bench, whose slow deck covers 366 us of the whole generator, took 1090 s beside it. The faults then took 395 s, because the planted cascode-gate fault reruns the model bench at every corner, two corners at a time, and that bench also ran the 437 slow drift frames in Icarus (about 120 s a corner). The drift frames now run on a bench of their own, so the fault reruns 80 s of model bench a corner, and the tests and the drawn core's configuration wait until the generator's simulators leave three cores free, which they do once the queue of short runs has emptied. The next clean-clone run, of the commit that these figures describe, took 1727 s of wall time and 163.7 summed minutes (161.4 user, 2.3 system), SIGNOFF PASS for both configurations. Its runs, as the time from each run folder's first file to its last:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds in all
+     - Longest run, s
+     - Started, s into the run
+   * - mismatch
+     - 30
+     - 1746
+     - 79
+     - 16
+   * - slow
+     - 3
+     - 1641
+     - 567
+     - 16
+   * - slow_powerup
+     - 1
+     - 1014
+     - 1014
+     - 556
+   * - fast
+     - 3
+     - 995
+     - 337
+     - 16
+   * - agreement
+     - 1
+     - 883
+     - 883
+     - 598
+   * - slow_steps
+     - 1
+     - 766
+     - 766
+     - 540
+   * - drift
+     - 3
+     - 636
+     - 215
+     - 670
+   * - sequencer_flow
+     - 1
+     - 407
+     - 407
+     - 636
+   * - sequence
+     - 1
+     - 325
+     - 325
+     - 597
+   * - model
+     - 3
+     - 226
+     - 80
+     - 558
+   * - level_shifter
+     - 3
+     - 123
+     - 45
+     - 886
+   * - sequencer_tb
+     - 1
+     - 92
+     - 92
+     - 602
+   * - a1_loop, a2_loop, noise, headroom, sequencer_reset
+     - 13
+     - 142
+     - 29
+     - 571
+
+The three faults of ramp.toml took 156 s after the last run, the cascode-gate fault being the longest, and the tests and the drawn core's configuration ended before slow_powerup.
+
 The budget with the model and the flow is 35 minutes of wall time on 8 cores and 200 summed minutes, so that a 2-core machine finishes inside CI's 120 minutes. The run with latch level shifters met both, with 856 s and 102 minutes to spare, and a second run, of the commit that recorded its figures (documents only), took 1461 s and 104.9 summed minutes (103.0 user, 1.9 system) with the same values.csv, slow_powerup taking 961 s. On a 2-core machine its 97.9 summed minutes come to about 49 minutes of wall time. Before that change four runs of the same code took 2068 s, 1971 s, 2514 s and 2119 s, so the wall time was met in two of them. The three attempts recorded for it (periods, the auto-zero preset, the kit inverters in front of the level shifters and finger merging; the auto-zero after period 2, shorter mismatch and slow benches and the dummy MIM units left out; the drift frames in the fast range and the tests and the drawn core's configuration on the cores that slow_powerup leaves idle) brought the wall time to between 1971 s and 2514 s depending on the machine's speed, which varied by a third during a day. The fourth, the latch level shifters, lowered the cost of a time point by 28 %, and with it the start of slow_powerup as well as its length.
