@@ -414,26 +414,27 @@ def header_of_run(deck, header):
     return Path(header)
 
 
-def loop_values(folder, header, netlist, vdd, span, vrefh):
-    """C3 and Cf of the slow range and its tangent loop gain at span, from the netlist and the
-    unit capacitor and slope current runs."""
+def netlist_capacitors(folder, header, netlist):
+    """The block runs' folder and substitutions, and the netlist's capacitors with each MIM unit at
+    the value that the unit capacitor run gives at the corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     common = {"HEADER": Path(header).resolve(), "NETLIST": Path(netlist).resolve(), "ROOT": ROOT}
     log = run_deck("unit_capacitor", folder, common)
-    caps = capacitors(Path(netlist).read_text(), printed(log, "unit_farads", "unit_capacitor"))
+    return folder, common, capacitors(Path(netlist).read_text(), printed(log, "unit_farads", "unit_capacitor"))
+
+
+def loop_values(folder, header, netlist, vdd, span, vrefh):
+    """C3 and Cf of the slow range and its tangent loop gain at span, from the netlist and the
+    unit capacitor and slope current runs."""
+    folder, common, caps = netlist_capacitors(folder, header, netlist)
     slope, _ = slope_table(folder, common, vdd)
     gain = operating_point(slope, caps, span, vrefh, SLOW_STEER, caps.c3_slow)[2]
     return {"c3": caps.c3_slow, "cf": caps.cf, "g": gain}
 
 
 def characterise(folder, header, netlist, vdd, corner="tt"):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    common = {"HEADER": Path(header).resolve(), "NETLIST": Path(netlist).resolve(), "ROOT": ROOT}
-
-    log = run_deck("unit_capacitor", folder, common)
-    caps = capacitors(Path(netlist).read_text(), printed(log, "unit_farads", "unit_capacitor"))
+    folder, common, caps = netlist_capacitors(folder, header, netlist)
 
     slope, vcmi = slope_table(folder, common, vdd)
     ramp_vc = float(np.interp(1.3 * caps.c3_fast / (FAST_STEER * CLOCK), slope.row(2.3)[::-1], slope.x[::-1]))
