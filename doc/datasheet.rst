@@ -290,7 +290,7 @@ ramp_core is drawn by a klayout.db script with the kit's PCells. The capacitor u
 Open items and limitations
 --------------------------
 
-signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. After the last run it holds no row. Every row of the specification and of the project is built and met, and the CI run took 1727 s of wall time on 8 cores and 163.7 summed minutes, against 35 minutes and 200.
+signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. After the last run it holds no row. Every row of the specification and of the project is built and met, and the last two CI runs took 1727 s and 1579 s of wall time on 8 cores and 163.7 and 143.0 summed minutes, against 35 minutes and 200.
 
 The slow-range INL is a bow from parasitic coupling that remains in the drawn core, and the schematic shows almost none of it. The same coupling, the range change's auto-zero and the charges that differ between the ranges make the first periods after a range change end further from VREF_L than settled periods, up to 4.09 mV in the first fast period after the slow range (sequence, tt, extracted core; Design failures, First slow period 21 mV low on the extracted core). The function_tt row judges those periods in the sequence bench. RAMP's and cs's crossings of the summing nets and the unlike routing of A2's fold nodes (design review, H2 and H5) stay in the drawn core until the analog macro is drawn whole.
 

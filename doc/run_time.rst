@@ -380,6 +380,6 @@ The first clean-clone run with the ordered level shifters, the routed sequencer'
      - 29
      - 571
 
-The three faults of ramp.toml took 156 s after the last run, the cascode-gate fault being the longest, and the tests and the drawn core's configuration ended before slow_powerup.
+The three faults of ramp.toml took 156 s after the last run, the cascode-gate fault being the longest, and the tests and the drawn core's configuration ended before slow_powerup. A third clean-clone run, of the commit after it, which shares one block-run preamble of the model and rewords core_charge's row, took 1579 s of wall time and 143.0 summed minutes (140.9 user, 2.2 system), with the same figures in values.csv.
 
 The budget with the model and the flow is 35 minutes of wall time on 8 cores and 200 summed minutes, so that a 2-core machine finishes inside CI's 120 minutes. The run with latch level shifters met both, with 856 s and 102 minutes to spare, and a second run, of the commit that recorded its figures (documents only), took 1461 s and 104.9 summed minutes (103.0 user, 1.9 system) with the same values.csv, slow_powerup taking 961 s. On a 2-core machine its 97.9 summed minutes come to about 49 minutes of wall time. Before that change four runs of the same code took 2068 s, 1971 s, 2514 s and 2119 s, so the wall time was met in two of them. The three attempts recorded for it (periods, the auto-zero preset, the kit inverters in front of the level shifters and finger merging; the auto-zero after period 2, shorter mismatch and slow benches and the dummy MIM units left out; the drift frames in the fast range and the tests and the drawn core's configuration on the cores that slow_powerup leaves idle) brought the wall time to between 1971 s and 2514 s depending on the machine's speed, which varied by a third during a day. The fourth, the latch level shifters, lowered the cost of a time point by 28 %, and with it the start of slow_powerup as well as its length.

@@ -25,7 +25,7 @@ Every figure below comes from one `.ci/run` on a clean clone of the code as comm
 
 <!-- results table: written by make datasheet from the run that it names -->
 
-The figures come from build/signoff/ramp and build/signoff/ramp_core at commit 152a3c6ad284, both SIGNOFF PASS (signoff 1.6c).
+The figures come from build/signoff/ramp and build/signoff/ramp_core at commit 38cb39342bbc, both SIGNOFF PASS (signoff 1.6c).
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch or one run | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The figures come from build/signoff/ramp and build/signoff/ramp_core at commit 1
 | Time from the main line of a switch with dummies passing 1.9 V to its dummy line passing 1.9 V, buffered level shifter (project row) | at least 0 ns | 1.63 | 1.762 | 1.561 |  | level_shifter | transistors, schematic |
 | Failures of the self-checking sequencer bench with the routed netlist in place of the RTL (project row) | at most 0 | 0 |  |  |  | sequencer_flow | routed sequencer, OpenROAD and Icarus |
 | Largest change of a phase-to-complement skew or of the output slew against circuit/phase_timing.spice, which the benches' bridges take; a stale record fails (project row) | at most 0.02 ns | 0 |  |  |  | sequencer_flow | routed sequencer, OpenROAD and Icarus |
-| Charge left on vg1 by one fast period with vc held, extracted core (project row) | -1 to 1 fC | -0.01559 | 0.07163 | -0.1685 |  | core_charge | transistors, ramp_core extracted |
+| Charge that one fast period leaves on vg1 and a1n, a1n's weighted as the loop weights it, with vc held and every phase driven at 1.2 V through the level shifters, extracted core (project row) | -1 to 1 fC | -0.01559 | 0.07163 | -0.1685 |  | core_charge | transistors, ramp_core extracted |
 
 <!-- end of the results table -->
 
@@ -73,7 +73,7 @@ The loop gain is the worse of the two steps that move the span by 200 mV, and th
 
 The four planted faults are caught: A1's Miller capacitor wired past its nulling resistor fails pm_a1, the bias's cascode-gate diode drawn ten times too wide takes the model's slow loop gain to 0.25 and 0.42 at ss_cold and fails model_recovery_slow with 9 periods, a samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench, and a phase line drawn in place of the shield beside Cf's summing plate fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges, including ss and ff at 3.0 V and 70 C with VREF_H at 2.45 V, and every limited figure passed (doc/crossings.rst).
 
-The run took 1727 s of wall time on 8 cores and 163.7 minutes of summed processor time (161.4 user, 2.3 system), as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. slow_powerup, the longest run, starts after the fast, slow and mismatch runs and sets the wall time, with the agreement bench's slow run beside it (doc/run_time.rst).
+The run took 1579 s of wall time on 8 cores and 143.0 minutes of summed processor time (140.9 user, 2.2 system), as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. The commit before it, which differs in one block-run preamble of the model and in core_charge's row text, took 1727 s and 163.7 minutes with the same values.csv figures, so the machine's load moves these times by about a tenth. slow_powerup, the longest run, starts after the fast, slow and mismatch runs and sets the wall time, with the agreement bench's slow run beside it (doc/run_time.rst).
 
 ![fast bench at tt](doc/fast_tt.png)
 
