@@ -21,18 +21,18 @@ build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
-# drawn core cell and its picture
-layout: build/layout/ramp_core.gds
+# the analog macro, its abstract and its picture
+layout: build/layout/ramp_analog.gds
 
-build/layout/ramp_core.gds: layout/ramp_core.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/ramp_core.py
+build/layout/ramp_analog.gds: $(wildcard layout/*.py)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/ramp_analog.py
 
-# magic's extraction of the drawn core, with its fingers merged for simulation
-extracted: build/extracted/ramp_core_merged.spice
+# magic's extraction of the macro, with its fingers merged for simulation
+extracted: build/extracted/ramp_analog_merged.spice
 
-build/extracted/ramp_core_merged.spice: build/layout/ramp_core.gds layout/merge_fingers.py $(wildcard circuit/*.spice)
-	signoff extract signoff/ramp_core.toml ramp_core -D merged= --to build/extracted/magic
-	$(PYTHON) layout/merge_fingers.py build/extracted/magic/ramp_core.spice $@
+build/extracted/ramp_analog_merged.spice: build/layout/ramp_analog.gds layout/merge_fingers.py $(wildcard circuit/*.spice)
+	signoff extract signoff/ramp_analog.toml ramp_analog -D merged= --to build/extracted/magic
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/ramp_analog.spice $@
 
 # main job: the fast bench at typical, with its plot
 fast: rtl python extracted

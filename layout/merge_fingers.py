@@ -2,8 +2,8 @@
 
 Magic writes every finger as its own transistor, which made the extracted core three times slower
 to simulate. Widths, junction areas and perimeters are summed and ng counts the fingers. Dummy MIM
-units with both plates on one net hold no charge and are left out, because each costs the simulator
-a node. Other capacitors, resistors and parasitic capacitances pass through unchanged.
+units with both plates on one net and dummy transistors with every terminal on one rail hold no
+charge and are left out, because each costs the simulator a node or a device. Other capacitors, resistors and parasitic capacitances pass through unchanged.
 """
 
 import re
@@ -45,6 +45,9 @@ def merge(text):
             kept.append(line)
             continue
         drain, gate, source, bulk, model = words[1:6]
+        if drain == gate == source == bulk:
+            # a dummy finger with every terminal on its rail carries nothing
+            continue
         parameters = dict(word.split("=", 1) for word in words[6:])
         if parameters.get("ng", "1") != "1" or parameters.get("m", "1") != "1":
             raise ValueError(f"{words[0]} already has ng or m set; only single fingers are merged")

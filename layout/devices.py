@@ -1,0 +1,316 @@
+import os
+import sys
+
+import klayout.db as db
+
+sys.modules.setdefault("pya", db)
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path.append(os.path.join(KIT, "python"))
+sys.path.append(os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0),
+    "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0),
+    "metal2.pin": (10, 2), "metal3.pin": (30, 2), "metal4.pin": (50, 2),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ramp_analog")
+layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+TRACK = 0.9
+TRACK_WIDTH = 0.4
+
+
+def box(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def via_stack(x, y, low, high):
+    # square vias centred on (x, y) from metal<low> up to metal<high> (6 is topmetal1)
+    for level in range(low, high):
+        if level < 5:
+            cut, size, bottom_pad, top_pad = "via%d" % level, 0.19, 0.15, 0.15
+            if level == 1:
+                bottom_pad = 0.145
+            # a pad between two vias stands alone, so it needs the metal's minimum area
+            if level > low:
+                bottom_pad = 0.2
+            if level + 1 < high and level + 1 < 5:
+                top_pad = 0.2
+        else:
+            cut, size, bottom_pad, top_pad = "topvia1", 0.42, 0.52, 0.82
+        box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        lower = "metal%d" % level
+        upper = "metal%d" % (level + 1) if level < 5 else "topmetal1"
+        box(lower, x - bottom_pad, y - bottom_pad, x + bottom_pad, y + bottom_pad)
+        box(upper, x - top_pad, y - top_pad, x + top_pad, y + top_pad)
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    if cell is None:
+        raise SystemExit("no PCell %s in SG13_dev" % name)
+    return cell
+
+
+def shapes_of(cell, name):
+    found = []
+    it = cell.begin_shapes_rec(layer[name])
+    while not it.at_end():
+        if not it.shape().is_text():
+            found.append(it.shape().dbox.transformed(it.dtrans()))
+        it.next()
+    return found
+
+
+def um(value):
+    text = ("%.3f" % value).rstrip("0").rstrip(".")
+    return text + "u"
+
+
+# one transistor, its active bottom edge on y = 0 of its row; size is total width, length and finger
+class Element:
+    def __init__(self, kind, size, gate, drain, source, fingers=None):
+        width, length, finger = size
+        self.kind = kind
+        self.length = length
+        self.fingers = fingers or int(round(width / finger))
+        self.finger = finger
+        self.gate, self.drain, self.source = gate, drain, source
+        self.width = finger * self.fingers
+
+    def build(self):
+        model = "nmosHV" if self.kind == "n" else "pmosHV"
+        self.cell = pcell(model, w=um(self.width), l=um(self.length), ng=self.fingers)
+        strips = sorted(
+            (b for b in shapes_of(self.cell, "metal1") if b.height() > 0.1 and b.width() < 0.2),
+            key=lambda b: b.left)
+        gates = sorted(shapes_of(self.cell, "gatpoly"), key=lambda b: b.left)
+        active = sorted(shapes_of(self.cell, "activ"), key=lambda b: -b.area())[0]
+        self.strips = [(b.center().x, self.source if index % 2 == 0 else self.drain)
+                       for index, b in enumerate(strips)]
+        self.polys = [(b.left, b.right) for b in gates]
+        self.left, self.right = active.left, active.right
+        self.top = active.top
+        return self.right - self.left
+
+    def nets_below(self):
+        return [self.source, self.drain]
+
+    def nets_above(self):
+        return [self.gate]
+
+    def draw(self, x, y0, tracks, gate_tracks):
+        x -= self.left
+        top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(x, y0)))
+        for sx, net in self.strips:
+            y = tracks[net]
+            box("metal1", x + sx - 0.08, y, x + sx + 0.08, y0 + 0.1)
+            via_stack(x + sx, y, 1, 2)
+        ytop = y0 + self.top
+        box("gatpoly", x + self.polys[0][0], ytop + 0.1, x + self.polys[-1][1], ytop + 0.53)
+        centres = [x + (a + b) / 2 for a, b in self.polys]
+        for cx in centres:
+            box("cont", cx - 0.08, ytop + 0.25, cx + 0.08, ytop + 0.41)
+        box("metal1", centres[0] - 0.13, ytop + 0.2, centres[-1] + 0.13, ytop + 0.46)
+        y = gate_tracks[self.gate]
+        box("metal1", centres[0] - 0.1, ytop + 0.2, centres[0] + 0.1, y)
+        via_stack(centres[0], y, 1, 2)
+
+
+# rppd; a straight one has a pad at each end, and its top pad goes to a track above the row
+class Resistor:
+    kind = "r"
+    gate = None
+
+    def __init__(self, first, second, width, leg, bends):
+        self.first, self.second = first, second
+        self.size = (width, leg, bends)
+
+    def build(self):
+        width, leg, bends = self.size
+        self.cell = pcell("rppd", w=um(width), l=um(leg), b=bends, ps="0.18u")
+        pads = sorted(shapes_of(self.cell, "metal1"), key=lambda b: (b.bottom, b.left))
+        bbox = self.cell.dbbox()
+        middle = (bbox.top + bbox.bottom) / 2
+        self.pads = [(pad, net, pad.center().y < middle) for pad, net in ((pads[0], self.first),
+                                                                          (pads[-1], self.second))]
+        self.below = [net for pad, net, low in self.pads if low]
+        self.above = [net for pad, net, low in self.pads if not low]
+        self.left, self.right = bbox.left, bbox.right
+        self.bottom = bbox.bottom
+        self.top = bbox.top - bbox.bottom
+        return self.right - self.left
+
+    def nets_below(self):
+        return self.below
+
+    def nets_above(self):
+        return self.above
+
+    def draw(self, x, y0, tracks, gate_tracks):
+        x -= self.left
+        y_origin = y0 - self.bottom
+        top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(x, y_origin)))
+        for pad, net, low in self.pads:
+            cx = x + pad.center().x
+            if low:
+                y = tracks[net]
+                box("metal1", cx - 0.12, y, cx + 0.12, y_origin + pad.top)
+            else:
+                y = gate_tracks[net]
+                box("metal1", cx - 0.12, y_origin + pad.bottom, cx + 0.12, y)
+            via_stack(cx, y, 1, 2)
+
+
+# MIM capacitor, its plates brought down to the row's tracks like the array's units
+class Capacitor:
+    kind = "c"
+    gate = None
+
+    def __init__(self, top_plate, bottom_plate, side):
+        self.top_plate, self.bottom_plate, self.side = top_plate, bottom_plate, side
+
+    def build(self):
+        self.cell = pcell("cmim", w=um(self.side), l=um(self.side))
+        self.left, self.right = -0.6, self.side + 0.6
+        self.top = self.side + 1.2
+        return self.right - self.left
+
+    def nets_below(self):
+        return [self.top_plate, self.bottom_plate]
+
+    def nets_above(self):
+        return []
+
+    def draw(self, x, y0, tracks, gate_tracks):
+        x -= self.left
+        uy = y0 + 0.6
+        top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(x, uy)))
+        tab = x + 1.0
+        y = tracks[self.top_plate]
+        box("topmetal1", tab, uy + 1.0, tab + 1.64, y - 0.84)
+        via_stack(tab + 0.82, y, 2, 6)
+        tab = x + self.side - 3.2
+        y = tracks[self.bottom_plate]
+        box("metal5", tab, uy - 0.3, tab + 1.0, y - 0.3)
+        via_stack(tab + 0.5, y, 2, 5)
+
+
+def well_of(bulk, elements):
+    # a resistor on vdda sits in an n-well of its own, as the slope source's always has
+    if any(element.kind == "p" for element in elements):
+        return "p"
+    if bulk == "vdda" and not any(element.kind == "n" for element in elements):
+        return "p"
+    return "n"
+
+
+# a row of groups, each (bulk net, elements) over its own well and tap; tracks hang below the
+# devices for diffusion and plate nets, and sit above them for gates
+class Row:
+    def __init__(self, name, groups, below=(), above=()):
+        self.name, self.groups = name, groups
+        self.below_order, self.above_order = list(below), list(above)
+
+    def gap_after(self, index):
+        wells = [well_of(*self.groups[index])]
+        if index + 1 < len(self.groups):
+            wells.append(well_of(*self.groups[index + 1]))
+        return 3.5 if "p" in wells else 1.2
+
+    def build(self):
+        self.widths = [[element.build() for element in elements] for _, elements in self.groups]
+        below = list(self.below_order)
+        above = list(self.above_order)
+        for bulk, elements in self.groups:
+            for element in elements:
+                for net in element.nets_below():
+                    if net not in below:
+                        below.append(net)
+                for net in element.nets_above():
+                    if net not in above:
+                        above.append(net)
+            if bulk not in below:
+                below.append(bulk)
+        self.below, self.above = below, above
+        self.device_top = max(element.top for _, elements in self.groups for element in elements)
+        self.width = sum(sum(w) + 1.0 * len(w) + self.gap_after(index)
+                         for index, w in enumerate(self.widths)) + 2.0
+        self.depth = 1.0 + TRACK * len(below) + 2.0
+        self.height = self.device_top + 1.2 + TRACK * len(above)
+        return self.width
+
+    def draw(self, x_right, y0):
+        # y0 is the devices' bottom edge
+        track_y = {}
+        tracks = []
+        for index, net in enumerate(self.below):
+            y = y0 - 1.0 - TRACK * index
+            track_y.setdefault(net, y)
+            tracks.append((net, y))
+        gate_y = {}
+        for index, net in enumerate(self.above):
+            y = y0 + self.device_top + 1.2 + TRACK * index
+            gate_y.setdefault(net, y)
+            tracks.append((net, y))
+        tap_y = y0 - self.depth + 0.5
+        x = x_right - self.width
+        self.x_left, self.x_right = x, x_right
+        for index, ((bulk, elements), widths) in enumerate(zip(self.groups, self.widths)):
+            group_left = x
+            x += 1.0
+            for element, width in zip(elements, widths):
+                element.draw(x, y0, track_y, gate_y)
+                x += width + 1.0
+            group_right = x - 1.0
+            tap_length = max(group_right - group_left, 1.0)
+            well = well_of(bulk, elements)
+            tap = pcell("ntap1" if well == "p" else "ptap1", w=um(tap_length), l="1u")
+            top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(group_left, tap_y)))
+            stub_x = group_left + 0.5
+            box("metal1", stub_x - 0.12, tap_y + 0.5, stub_x + 0.12, track_y[bulk])
+            via_stack(stub_x, track_y[bulk], 1, 2)
+            if well == "p":
+                box("nwell", group_left - 0.6, tap_y - 0.6, group_right + 1.0, y0 + self.device_top + 0.9)
+            if any(element.kind in "np" for element in elements):
+                box("tgo", group_left, y0 - 0.9, group_right + 1.0, y0 + self.device_top + 0.9)
+            x += self.gap_after(index)
+        self.tracks = tracks
+        self.bottom = tap_y - 1.0
+        self.top = y0 + self.height
+        return tracks
+
+
+def n(size, gate, drain, source, fingers=None):
+    return Element("n", size, gate, drain, source, fingers)
+
+
+def p(size, gate, drain, source, fingers=None):
+    return Element("p", size, gate, drain, source, fingers)
+
+
+def half(size):
+    width, length, finger = size
+    return (width / 2, length, finger)
+
+
+def abba(kind, size, first, second):
+    # first and second are (gate, drain, source); halves in common centroid
+    make = n if kind == "n" else p
+    return [make(half(size), *first), make(half(size), *second),
+            make(half(size), *second), make(half(size), *first)]
+
+
+def dummy(kind, size):
+    # a finger at a matched group's end, every terminal on its rail; lvs and the merged extraction drop it
+    rail = "vssa" if kind == "n" else "vdda"
+    width, length, finger = size
+    make = n if kind == "n" else p
+    return make((finger, length, finger), rail, rail, rail)
