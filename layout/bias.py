@@ -16,16 +16,17 @@ def unit_n(drain, count=1):
 
 
 def rows():
-    # the replica's sixteen units in halves of four around the other three, over two rows
-    first = [dummy("n", UNIT_N), unit_n("vcmi", 4), unit_n("ibias"), unit_n("vcmi", 4), dummy("n", UNIT_N)]
-    second = [dummy("n", UNIT_N), unit_n("vcmi", 4), unit_n("pgate"), unit_n("vcas"), unit_n("vcmi", 4),
-              dummy("n", UNIT_N)]
+    # the replica's sixteen units around the other three over three rows, in common centroid
+    # about the reference at the middle row's centre, dummies at the ends
+    first = [dummy("n", UNIT_N), unit_n("vcmi", 3), unit_n("pgate"), unit_n("vcmi", 3), dummy("n", UNIT_N)]
+    second = [dummy("n", UNIT_N), unit_n("vcmi", 2), unit_n("ibias"), unit_n("vcmi", 2), dummy("n", UNIT_N)]
+    third = [dummy("n", UNIT_N), unit_n("vcmi", 3), unit_n("vcas"), unit_n("vcmi", 3), dummy("n", UNIT_N)]
     mirror = [dummy("p", UNIT_P), p(UNIT_P, "pgate", "a2_ib", "vdda"), p(UNIT_P, "pgate", "pgate", "vdda"),
               p(UNIT_P, "pgate", "a1_ib", "vdda"), p(UNIT_P, "pgate", "a2_ib", "vdda"), dummy("p", UNIT_P)]
     return [
-        Row("bias_units", [("vssa", first)], below=["vssa", "vcmi", "vssa", "ibias"], above=["ibias", "vssa"]),
-        Row("bias_units_2", [("vssa", second)], below=["vssa", "vcmi", "vssa", "pgate", "vcas"],
-            above=["ibias", "vssa"]),
+        Row("bias_units_1", [("vssa", first)], below=["vssa", "vcmi", "vssa", "pgate"], above=["ibias", "vssa"]),
+        Row("bias_units_2", [("vssa", second)], below=["vssa", "vcmi", "vssa", "ibias"], above=["ibias", "vssa"]),
+        Row("bias_units_3", [("vssa", third)], below=["vssa", "vcmi", "vssa", "vcas"], above=["ibias", "vssa"]),
         Row("bias_mirror", [
             ("vdda", mirror),
             ("srccas", [p(SIZES["cascode"], "vcas", "vcas", "srccas")]),
