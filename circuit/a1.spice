@@ -20,10 +20,4 @@ xdrv out o1 vdda vdda sg13_hv_pmos w=300u l=1u ng=8 $ 6x load width, vdsat under
 xrz o1 z vssa rppd w=0.5u l=6u $ about 3.1 kOhm, puts the zero above crossing in drive and adds phase with the switch loads
 xcc z out cap_cmim w=44.7u l=44.7u $ 3 pF, because at 2 pF the drawn core's load on vc left 51 degrees of margin at ff_hot
 
-* wire estimate, plain c
-cw1 o1 vssa 10f
-cw2 d1 vssa 5f
-cw3 tail vssa 5f
-cw4 out vssa 20f
-
 .ends a1

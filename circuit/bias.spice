@@ -28,8 +28,4 @@ xrrep vdda srcrep vdda rppd w=5u l=10.4u
 * 100 kohm over 184 with the same sheet
 xmrep vcmi vcmi srcrep srcrep sg13_hv_pmos w=442u l=1u ng=16
 * the width over length of ms times 184 at a shorter length, to keep vcmi's own capacitance near 1.5 pF
-
-* wire estimates
-cw_vcmi vcmi vssa 30f
-cw_vcas vcas vssa 10f
 .ends bias

@@ -17,23 +17,4 @@ xdrive_shift drive_l drive_lb drive drive_b vdda vssa level_shifter_ordered
 xpreset_shift preset_l preset_lb preset preset_b vdda vssa level_shifter_ordered
 xslow_shift slow_l slow_lb slow slow_b vdda vssa level_shifter_latch
 
-* wire estimate to the core's edge, plain c
-cw_rst rst vssa 20f
-cw_rst_b rst_b vssa 20f
-cw_steer steer vssa 20f
-cw_steer_b steer_b vssa 20f
-cw_samp_top samp_top vssa 20f
-cw_samp_top_b samp_top_b vssa 20f
-cw_samp_bot samp_bot vssa 20f
-cw_samp_bot_b samp_bot_b vssa 20f
-cw_xfer xfer vssa 20f
-cw_xfer_b xfer_b vssa 20f
-cw_az az vssa 20f
-cw_az_b az_b vssa 20f
-cw_drive drive vssa 20f
-cw_drive_b drive_b vssa 20f
-cw_preset preset vssa 20f
-cw_preset_b preset_b vssa 20f
-cw_slow slow vssa 20f
-cw_slow_b slow_b vssa 20f
 .ends phase_shifters
