@@ -1,6 +1,6 @@
 """Block runs at one corner that give the real-number model its parameters.
 
-Every deck includes the corner's header and the netlist of the cells under test, so the drawn core
+Every deck includes the corner's header and the netlist of the cells under test, so a drawn macro
 is its extraction. The capacitors are read from the same netlist.
 """
 
@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ROOT / "model" / "blocks"
 UNIT_SIZE = "18.2u"
+MACRO = "ramp_core"
 CLOCK = 50e-9
 FAST_STEER = 30
 FAST_PERIOD = 40
@@ -204,27 +205,32 @@ def value(text):
 
 
 def capacitors(netlist_text, unit):
-    """C3, Cf, C2, C1 and the couplings of the ramp and of cs onto the summing side, from the drawn
-    core's netlist.
+    """C3, Cf, C2, C1 and the couplings of the ramp and of cs onto the summing side, from the analog
+    macro's netlist.
 
-    MIM units count at the corner's unit value, and every parasitic capacitance between the same
-    nets adds. a2g is vg2 and a1out is vc one level up. The slow units hang from cs, which the
-    range switches tie to vg2 in the slow range and to the ramp in the fast range.
+    The macro is flattened as signoff's extraction is, so an inner net n of instance x1 is x1_n and
+    a schematic reads as its extraction does. MIM units count at the corner's unit value, and every
+    parasitic capacitance between the same nets adds. a2g is vg2 and a1amp and a1out are vc one
+    level up. The slow units hang from cs, which the range switches tie to vg2 in the slow range
+    and to the ramp in the fast range. A MIM device of another size is refused between two of these
+    nets and left out elsewhere, as a1's Miller capacitor is.
     """
-    body = _subcircuit(netlist_text, "ramp_core")
-    alias = {"a2g": "vg2", "a1out": "vc"}
+    alias = {"a2g": "vg2", "a1amp": "vc", "a1out": "vc"}
+    loop_nets = {"vg2", "ramp", "cs", "cfa", "cfb", "vc", "vg1", "a1n"}
     units, parasitic = {}, {}
-    for line in body:
-        words = line.split()
-        if len(words) >= 4 and words[0][0] in "xX" and "cap_cmim" in words:
+    for words in flat_elements(netlist_text, MACRO):
+        if len(words) >= 4 and words[0][0] == "x" and "cap_cmim" in words:
             size = dict(word.split("=", 1) for word in words if "=" in word)
             if words[1] == words[2]:
                 continue
-            if (size.get("w"), size.get("l")) != (UNIT_SIZE, UNIT_SIZE):
-                raise CharacterisationError(f"MIM device {words[0]} is not a {UNIT_SIZE} unit: {line}")
             key = frozenset(alias.get(word, word) for word in words[1:3])
+            if (size.get("w"), size.get("l")) != (UNIT_SIZE, UNIT_SIZE):
+                if key <= loop_nets:
+                    raise CharacterisationError(f"MIM device {words[0]} is not a {UNIT_SIZE} unit: "
+                                                f"{' '.join(words)}")
+                continue
             units[key] = units.get(key, 0) + 1
-        elif len(words) >= 4 and words[0][0] in "cC":
+        elif len(words) >= 4 and words[0][0] == "c":
             key = frozenset(alias.get(word, word) for word in words[1:3])
             parasitic[key] = parasitic.get(key, 0.0) + value(words[3])
 
@@ -256,17 +262,72 @@ def capacitors(netlist_text, unit):
     )
 
 
-def _subcircuit(text, name):
-    lines, inside = [], False
+def subcircuits(text):
+    """Ports and element cards of every subcircuit in a netlist, in lower case, with continuation
+    lines joined and comments dropped."""
+    cards = []
     for line in text.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", name]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            return lines
+        line = re.split(r"\s[$;]", line, maxsplit=1)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise CharacterisationError(f"the netlist starts with a continuation line: {line}")
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    found, inside = {}, None
+    for card in cards:
+        words = card.split()
+        if words[0] == ".subckt":
+            if inside or len(words) < 2:
+                raise CharacterisationError(f"the netlist opens a subcircuit inside another: {card}")
+            inside = words[1]
+            found[inside] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            inside = None
         elif inside:
-            lines.append(line)
-    raise CharacterisationError(f"the netlist has no subcircuit {name}")
+            found[inside][1].append(words)
+    return found
+
+
+def flat_elements(text, name):
+    """The element cards of subcircuit name with every instance of a subcircuit of the same netlist
+    expanded, as word lists. Ports take the nets of the level above, and an inner net n of
+    instance x1 becomes x1_n, as in signoff's extraction. Only the nodes of x and c cards are
+    renamed, since only those are read."""
+    defined = subcircuits(text)
+    if name not in defined:
+        raise CharacterisationError(f"the netlist has no subcircuit {name}")
+
+    def expand(subcircuit, prefix, nets, depth):
+        if depth > 20:
+            raise CharacterisationError(f"subcircuit {subcircuit} instantiates itself")
+        ports, cards = defined[subcircuit]
+
+        def net(word):
+            return "0" if word == "0" else nets.get(word, prefix + word)
+
+        for words in cards:
+            if words[0][0] == "x":
+                nodes = [word for word in words[1:] if "=" not in word]
+                model, nodes = nodes[-1], nodes[:-1]
+                if model in defined:
+                    inner = defined[model][0]
+                    if len(nodes) != len(inner):
+                        raise CharacterisationError(f"{words[0]} gives {len(nodes)} nets to {model}, "
+                                                    f"which has {len(inner)} ports")
+                    yield from expand(model, f"{prefix}{words[0]}_",
+                                      {port: net(node) for port, node in zip(inner, nodes)}, depth + 1)
+                    continue
+                yield [prefix + words[0], *map(net, nodes), model,
+                       *(word for word in words[1:] if "=" in word)]
+            elif words[0][0] == "c" and len(words) >= 4:
+                yield [prefix + words[0], net(words[1]), net(words[2]), *words[3:]]
+            else:
+                yield [prefix + words[0], *words[1:]]
+
+    yield from expand(name, "", {}, 0)
 
 
 def sequencer_copy(folder):

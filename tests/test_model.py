@@ -10,16 +10,16 @@ sys.path.insert(0, str(ROOT))
 from model.__main__ import (AZ_EVERY, AZ_FIRST, QUIET, ModelError, Schedule, after_step, drift_schedule,  # noqa: E402
                             errors_mv, inl_window, model_inl, segments_of, span_steps)
 from model.characterise import (CharacterisationError, Capacitors, Parameters, Table, capacitors,  # noqa: E402
-                                header_of_run, integrator_lag, read_parameters, switch_steps)
+                                flat_elements, header_of_run, integrator_lag, read_parameters, switch_steps)
 
 UNIT = 0.5e-12
 
 
-def core(units=None, extra=()):
-    """A drawn core reduced to its capacitors, with round parasitics."""
+def macro(units=None, extra=()):
+    """An extracted analog macro reduced to its capacitors, with round parasitics."""
     counts = {("vg2", "ramp"): 2, ("cs", "ramp"): 46, ("cfa", "cfb"): 4, ("vg1", "vc"): 28, ("vg1", "a1n"): 8}
     counts.update(units or {})
-    lines = [".subckt ramp_core vdda vssa vg2 a2g ramp a1out vc vg1 a1n"]
+    lines = [".subckt ramp_core vdda vssa vg2 a2g ramp a1amp a1out vc vg1 a1n"]
     for (one, other), count in counts.items():
         lines += [f"X{one}{other}{index} {one} {other} cap_cmim l=18.2u w=18.2u" for index in range(count)]
     lines += ["Xdummy vssa vssa cap_cmim l=18.2u w=18.2u",
@@ -44,10 +44,10 @@ def parameters(**changes):
     return Parameters(**values)
 
 
-# capacitors from the drawn core's netlist
+# capacitors from the analog macro's netlist
 
 def test_capacitors_add_units_and_parasitics():
-    caps = capacitors(core(), UNIT)
+    caps = capacitors(macro(), UNIT)
     # fast: cs is tied to the ramp, so vg2 to cs adds; a2g is vg2
     assert caps.c3_fast == pytest.approx(2 * UNIT + 5e-15 + 1e-15 + 2e-15)
     # slow: cs is tied to vg2, so cs to ramp adds
@@ -61,16 +61,82 @@ def test_capacitors_add_units_and_parasitics():
 
 def test_capacitors_refuse_a_wrong_count_or_size():
     with pytest.raises(CharacterisationError, match="expected 4 MIM units"):
-        capacitors(core({("cfa", "cfb"): 3}), UNIT)
+        capacitors(macro({("cfa", "cfb"): 3}), UNIT)
     with pytest.raises(CharacterisationError, match="expected 8 MIM units between a1n and vg1"):
-        capacitors(core({("vg1", "a1n"): 7}), UNIT)
+        capacitors(macro({("vg1", "a1n"): 7}), UNIT)
     with pytest.raises(CharacterisationError, match="not a 18.2u unit"):
-        capacitors(core(extra=["Xodd vg1 vc cap_cmim l=10u w=10u"]), UNIT)
+        capacitors(macro(extra=["Xodd vg1 vc cap_cmim l=10u w=10u"]), UNIT)
+    with pytest.raises(CharacterisationError, match="not a 18.2u unit"):
+        capacitors(macro(extra=["Xodd a1amp vg1 cap_cmim l=10u w=10u"]), UNIT)
     with pytest.raises(CharacterisationError, match="no subcircuit ramp_core"):
-        capacitors(core().replace("ramp_core", "other"), UNIT)
+        capacitors(macro().replace("ramp_core", "other"), UNIT)
     with pytest.raises(CharacterisationError, match="cannot read"):
-        capacitors(core(extra=["C99 vg1 vc 5q"]), UNIT)
+        capacitors(macro(extra=["C99 vg1 vc 5q"]), UNIT)
 
+
+
+def schematic(extra=()):
+    """The same capacitors as a schematic: units in nested subcircuits, a1 with its own Miller
+    capacitor and inner net, comments and continuation lines."""
+    return "\n".join([
+        ".subckt pair a b",
+        "* two units and a wire to an inner net",
+        "xu0 a b cap_cmim w=18.2u l=18.2u $ unit",
+        "xu1 a b cap_cmim",
+        "+ w=18.2u l=18.2u",
+        "cw a inner 1f",
+        ".ends pair",
+        ".subckt quad a b",
+        "xp0 a b pair",
+        "xp1 b a pair",
+        ".ends quad",
+        ".subckt amp inp inn out",
+        "xcc z out cap_cmim w=44.7u l=44.7u $ miller, not a unit",
+        "cz z inn 3f",
+        "cout out inp 2f",
+        ".ends amp",
+        ".subckt ramp_core vdda vssa vg2 a2g ramp a1amp a1out vc vg1 a1n",
+        "+ cs cfa cfb",
+        "xfast vg2 ramp pair",
+        *[f"xslow{index} cs ramp pair" for index in range(23)],
+        "xcf cfa cfb quad",
+        *[f"xc2_{index} vc vg1 pair" for index in range(14)],
+        "xc1a vg1 a1n quad",
+        "xc1b a1n vg1 quad",
+        "xa1 vg1 a1n a1amp amp",
+        "c1 a2g ramp 1f",
+        *extra,
+        ".ends ramp_core",
+    ]) + "\n"
+
+
+def test_capacitors_of_a_schematic_follow_its_hierarchy():
+    caps = capacitors(schematic(), UNIT)
+    assert caps.c3_fast == pytest.approx(2 * UNIT + 1e-15)
+    assert caps.c3_slow == pytest.approx(48 * UNIT + 1e-15)
+    assert caps.cf == pytest.approx(4 * UNIT)
+    # a1's output pin is vc one level up; its miller capacitor and inner net add nothing
+    assert caps.c2 == pytest.approx(28 * UNIT + 2e-15)
+    assert caps.c1 == pytest.approx(8 * UNIT)
+    assert caps.ramp_vg1 == caps.ramp_a1n == caps.cs_vg1 == caps.cs_a1n == 0
+
+
+def test_flat_elements_name_inner_nets_as_the_extraction():
+    elements = {words[0]: words for words in flat_elements(schematic(), "ramp_core")}
+    assert elements["xcf_xp1_cw"][1:4] == ["cfb", "xcf_xp1_inner", "1f"]
+    assert elements["xcf_xp1_xu1"][1:4] == ["cfb", "cfa", "cap_cmim"]
+    assert elements["xa1_xcc"][1:3] == ["xa1_z", "a1amp"]
+    assert elements["xa1_cz"][1:3] == ["xa1_z", "a1n"]
+    assert elements["c1"][1:3] == ["a2g", "ramp"]
+
+
+def test_flat_elements_refuse_a_wrong_instance():
+    with pytest.raises(CharacterisationError, match="gives 2 nets to amp, which has 3 ports"):
+        capacitors(schematic(["xbad vg1 a1n amp"]), UNIT)
+    with pytest.raises(CharacterisationError, match="expected 46 MIM units between cs and ramp, found 44"):
+        capacitors(schematic().replace("xslow22 cs ramp pair", "xslow22 cs vssa pair"), UNIT)
+    with pytest.raises(CharacterisationError, match="continuation line"):
+        capacitors("+ vg2 ramp\n" + schematic(), UNIT)
 
 # the loop's weights
 
