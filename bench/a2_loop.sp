@@ -1,7 +1,7 @@
 a2 loop gain, broken at its inverting input gate with the real load
 .include cells.spice
 .include line.spice
-.param vdd=3.3
+.param vdd=3.3 vddd=1.2
 .param p_rst=1 p_steer=0 p_samp=1 p_xfer=0 p_az=0 p_slow=0
 .param vrefh=2.45 vrefl=1.149 ramp_drop=0
 
@@ -19,8 +19,8 @@ rrl refl vrefl 1k
 
 * generator with a2's loop opened at the gate
 xcore vdda 0 ibias vrefh vrefl ramp vg2 a2g a1out a1out vc vg1 a1n
-+ rst rst_b steer steer_b samp_top samp_top_b samp_bot samp_bot_b xfer xfer_b
-+ az az_b drive drive_b preset preset_b slow slow_b core
++ rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l
++ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb core
 
 * tian's method: a voltage run and a current run at the same break, exact although the gate
 * carries its own capacitance

@@ -2,7 +2,6 @@ fast range through a step that moves the span by 200 mV, for the model's agreeme
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuit/core.spice
-.include @ROOT@/circuit/phase_shifters.spice
 .include @ROOT@/circuit/phase_timing.spice
 .include @SEQUENCER@
 .include @ROOT@/circuit/orrery_slope.spice

@@ -9,7 +9,7 @@
 .include ../circuit/switch_tgate.spice
 .include ../circuit/switch_wide.spice
 .include ../circuit/cap_array.spice
-.include ../circuit/ramp_core.spice
+.include ../circuit/ramp_analog.spice
 .include ../circuit/core.spice
 .include ../circuit/phase_shifters.spice
 .include ../circuit/phase_timing.spice

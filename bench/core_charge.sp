@@ -1,10 +1,5 @@
-charge that one fast period leaves on the loop of the drawn core, with vc held, driven at 1.2 V through the level shifters
+charge that one fast period leaves on the loop of the analog macro, with vc held, driven at 1.2 V through its level shifters
 .include line.spice
-.include ../circuit/bias.spice
-.include ../circuit/level_shifter.spice
-.include ../circuit/level_shifter_latch.spice
-.include ../circuit/level_shifter_ordered.spice
-.include ../circuit/phase_shifters.spice
 .include ../circuit/phase_timing.spice
 .param vdd=3.3 vddd=1.2
 .param vrefh_level=2.3 vrefl_level=1.0
@@ -17,16 +12,16 @@ charge that one fast period leaves on the loop of the drawn core, with vc held, 
 .param clock=50n period=2u start=200n
 .param edge={output_slew/0.8}
 
-* supplies, bias and references
+* supplies and references
 vsupply vdda 0 {vdd}
 ibias vdda ibias 10u
-xbias ibias a2_ib a1_ib vcmi vcas vdda 0 bias
 vrh refh 0 {vrefh_level}
 vrl refl 0 {vrefl_level}
 rrh refh vrefh 1k
 rrl refl vrefl 1k
 
-* a1 held: vc and a1out on one source, vg1 and a1n at a1's virtual ground, vcmi
+* a1 held: vc and a1out on one source, vg1 and a1n at a1's virtual ground, vcmi. a1's own output
+* pin is left open
 vvc vc 0 {vc_level}
 vsum vg1 vcmi pwl(0 0 50n 0 51n {sum_step})
 va1n a1n vg1 pwl(0 0 50n 0 51n {a1n_step})
@@ -52,16 +47,10 @@ vpreset_b preset_lb 0 {vddd}
 vslow slow_l 0 0
 vslow_b slow_lb 0 {vddd}
 
-* the generator's own level shifters
-xshifters rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l
-+ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb
-+ rst rst_b steer steer_b samp_top samp_top_b samp_bot samp_bot_b xfer xfer_b
-+ az az_b drive drive_b preset preset_b slow slow_b vdda 0 phase_shifters
-
-* drawn core, a2 closed on c3 as one level up, and the column line
-xcore vdda 0 a2_ib vcas vcmi vrefh vrefl ramp vg2 vg2 vc vc vg1 a1n
-+ rst rst_b steer steer_b samp_top samp_top_b samp_bot samp_bot_b xfer xfer_b
-+ az az_b drive drive_b preset preset_b slow slow_b ramp_core
+* analog macro, a2 closed on c3 as one level up, and the column line
+xanalog vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1amp vc vc vg1 a1n vcmi
++ rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l
++ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb ramp_analog
 xline ramp far 0 column_line
 
 * charge through vsum (into vg1 and a1n) and through va1n (into a1n alone), integrated in the

@@ -1,7 +1,7 @@
 ramp noise at the end of a slow ramp, estimated from .noise
 .include cells.spice
 .include line.spice
-.param vdd=3.3
+.param vdd=3.3 vddd=1.2
 .param p_rst=0 p_steer=0 p_samp=1 p_xfer=0 p_az=0 p_slow=1
 .param vrefh=2.3 vrefl=1.0
 
@@ -17,8 +17,8 @@ rrl refl vrefl 1k
 * slow ramp configuration with a1 in drive
 .include phases_dc.spice
 xcore vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1out a1out vc vg1 a1n
-+ rst rst_b steer steer_b samp_top samp_top_b samp_bot samp_bot_b xfer xfer_b
-+ az az_b drive drive_b preset preset_b slow slow_b core
++ rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l
++ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb core
 xline ramp far 0 column_line
 
 * operating point of the integrating configuration: 10 Mohm across c3 and a sink at vg2 that

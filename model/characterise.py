@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ROOT / "model" / "blocks"
 UNIT_SIZE = "18.2u"
-MACRO = "ramp_core"
+MACRO = "ramp_analog"
 CLOCK = 50e-9
 FAST_STEER = 30
 FAST_PERIOD = 40
@@ -507,8 +507,8 @@ def characterise(folder, header, netlist, vdd, corner="tt"):
     lags = {}
     for name, slow in (("fast", False), ("slow", True)):
         run_name = f"a2_input_{name}"
-        log = run_deck("a2_input", folder, at_ramp | {"NAME": run_name, "SLOW": vdd * slow,
-                                                      "SLOW_B": vdd * (not slow), "FREQUENCY": LAG_FREQUENCY},
+        log = run_deck("a2_input", folder, at_ramp | {"NAME": run_name, "SLOW": int(slow),
+                                                      "SLOW_B": int(not slow), "FREQUENCY": LAG_FREQUENCY},
                        run_name)
         lags[name] = integrator_lag(printed(log, "ramp_real", run_name), printed(log, "ramp_imag", run_name),
                                     caps.c3_slow if slow else caps.c3_fast)

@@ -19,13 +19,13 @@ def macro(units=None, extra=()):
     """An extracted analog macro reduced to its capacitors, with round parasitics."""
     counts = {("vg2", "ramp"): 2, ("cs", "ramp"): 46, ("cfa", "cfb"): 4, ("vg1", "vc"): 28, ("vg1", "a1n"): 8}
     counts.update(units or {})
-    lines = [".subckt ramp_core vdda vssa vg2 a2g ramp a1amp a1out vc vg1 a1n"]
+    lines = [".subckt ramp_analog vdda vssa vg2 a2g ramp a1amp a1out vc vg1 a1n"]
     for (one, other), count in counts.items():
         lines += [f"X{one}{other}{index} {one} {other} cap_cmim l=18.2u w=18.2u" for index in range(count)]
     lines += ["Xdummy vssa vssa cap_cmim l=18.2u w=18.2u",
               "C1 vg2 ramp 5f", "C2 a2g ramp 1f", "C3 vg2 cs 2f", "C4 cs ramp 200f", "C5 cfa cfb 6f",
               "C6 vg1 vc 50f", "C7 a1out vg1 1f", "C8 ramp vg1 0.5f", "C9 ramp a1n 0.7f", "C10 vg1 vssa 30f",
-              "C11 a1n vg1 20f", "C12 cs vg1 0.3f", "C13 cs a1n 0.4f", *extra, ".ends ramp_core"]
+              "C11 a1n vg1 20f", "C12 cs vg1 0.3f", "C13 cs a1n 0.4f", *extra, ".ends ramp_analog"]
     return "\n".join(lines) + "\n"
 
 
@@ -68,8 +68,8 @@ def test_capacitors_refuse_a_wrong_count_or_size():
         capacitors(macro(extra=["Xodd vg1 vc cap_cmim l=10u w=10u"]), UNIT)
     with pytest.raises(CharacterisationError, match="not a 18.2u unit"):
         capacitors(macro(extra=["Xodd a1amp vg1 cap_cmim l=10u w=10u"]), UNIT)
-    with pytest.raises(CharacterisationError, match="no subcircuit ramp_core"):
-        capacitors(macro().replace("ramp_core", "other"), UNIT)
+    with pytest.raises(CharacterisationError, match="no subcircuit ramp_analog"):
+        capacitors(macro().replace("ramp_analog", "other"), UNIT)
     with pytest.raises(CharacterisationError, match="cannot read"):
         capacitors(macro(extra=["C99 vg1 vc 5q"]), UNIT)
 
@@ -95,7 +95,7 @@ def schematic(extra=()):
         "cz z inn 3f",
         "cout out inp 2f",
         ".ends amp",
-        ".subckt ramp_core vdda vssa vg2 a2g ramp a1amp a1out vc vg1 a1n",
+        ".subckt ramp_analog vdda vssa vg2 a2g ramp a1amp a1out vc vg1 a1n",
         "+ cs cfa cfb",
         "xfast vg2 ramp pair",
         *[f"xslow{index} cs ramp pair" for index in range(23)],
@@ -106,7 +106,7 @@ def schematic(extra=()):
         "xa1 vg1 a1n a1amp amp",
         "c1 a2g ramp 1f",
         *extra,
-        ".ends ramp_core",
+        ".ends ramp_analog",
     ]) + "\n"
 
 
@@ -122,7 +122,7 @@ def test_capacitors_of_a_schematic_follow_its_hierarchy():
 
 
 def test_flat_elements_name_inner_nets_as_the_extraction():
-    elements = {words[0]: words for words in flat_elements(schematic(), "ramp_core")}
+    elements = {words[0]: words for words in flat_elements(schematic(), "ramp_analog")}
     assert elements["xcf_xp1_cw"][1:4] == ["cfb", "xcf_xp1_inner", "1f"]
     assert elements["xcf_xp1_xu1"][1:4] == ["cfb", "cfa", "cap_cmim"]
     assert elements["xa1_xcc"][1:3] == ["xa1_z", "a1amp"]

@@ -6,21 +6,21 @@ a2's input against the ramp level, and its lag as an integrator, slope current s
 vsupply vdda 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
 ibias bias_supply ibias 10u
-vhigh high 0 {vdd}
+vhigh high 0 {vddd}
 vrefh vrefh 0 2.3
 vrefl vrefl 0 1.0
 vvc vc 0 @VC@
-vslow slow 0 @SLOW@
-vslow_b slow_b 0 @SLOW_B@
+vslow slow_l 0 {@SLOW@*vddd}
+vslow_b slow_lb 0 {@SLOW_B@*vddd}
 
 * reset open. the current pushed into vg2 leaves through 10 Mohm to the ramp, so the ramp settles
 * that far below vg2 at dc, as c3's charge sets it in a ramp, and c3 integrates it above 1 MHz
 rlevel vg2 ramp 10meg
 ilevel 0 vg2 dc 0 ac 1
 
-xbias ibias a2_ib a1_ib vcmi vcas vdda 0 bias
-xcore vdda 0 a2_ib vcas vcmi vrefh vrefl ramp vg2 vg2 vc vc vcmi vcmi
-+ 0 high high 0 high 0 high 0 0 high 0 high high 0 0 high slow slow_b ramp_core
+xanalog vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1amp vc vc vcmi vcmi vcmi
++ 0 high high high 0 0 high 0 slow_l
++ high 0 0 0 high high 0 high slow_lb ramp_analog
 xline ramp far 0 column_line
 
 .control

@@ -5,14 +5,14 @@ a2 offset in reset with the slope current steered into the ramp
 vsupply vdda 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
 ibias bias_supply ibias 10u
-vhigh high 0 {vdd}
+vhigh high 0 {vddd}
 vrefh vrefh 0 2.3
 vrefl vrefl 0 1.0
 vvc vc 0 @VC@
 
-xbias ibias a2_ib a1_ib vcmi vcas vdda 0 bias
-xcore vdda 0 a2_ib vcas vcmi vrefh vrefl ramp vg2 vg2 vc vc vcmi vcmi
-+ high 0 high 0 high 0 high 0 0 high 0 high high 0 0 high 0 high ramp_core
+xanalog vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1amp vc vc vcmi vcmi vcmi
++ high high high high 0 0 high 0 0
++ 0 0 0 0 high high 0 high high ramp_analog
 
 .control
 op

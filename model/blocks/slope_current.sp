@@ -5,7 +5,7 @@ slope current into vg2 against vc and vref_h, with the bias's cascode gate
 vsupply vdda 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
 ibias bias_supply ibias 10u
-vhigh high 0 {vdd}
+vhigh high 0 {vddd}
 vrefh vrefh 0 2.3
 vrefl vrefl 0 1.0
 
@@ -14,9 +14,9 @@ vvc vc 0 {vdd-1.0}
 vvg2 vg2 0 2.3
 vramp ramp 0 1.0
 
-xbias ibias a2_ib a1_ib vcmi vcas vdda 0 bias
-xcore vdda 0 a2_ib vcas vcmi vrefh vrefl ramp vg2 vg2 vc vc vcmi vcmi
-+ 0 high 0 high high 0 high 0 0 high 0 high high 0 0 high 0 high ramp_core
+xanalog vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1amp vc vc vcmi vcmi vcmi
++ 0 0 high high 0 0 high 0 0
++ high high 0 0 high high 0 high high ramp_analog
 
 .control
 dc vvc @VC_LOW@ @VC_HIGH@ 2m vvg2 2.0 2.45 0.15

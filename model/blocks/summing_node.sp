@@ -5,7 +5,7 @@ capacitance of the summing node vg1 with a1 driving vc during the ramp
 vsupply vdda 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
 ibias bias_supply ibias 10u
-vhigh high 0 {vdd}
+vhigh high 0 {vddd}
 vrefh vrefh 0 2.3
 vrefl vrefl 0 1.0
 
@@ -16,9 +16,9 @@ va1n a1n 0 @VCMI@
 vvg2 vg2 0 2.3
 vramp ramp 0 1.65
 
-xbias ibias a2_ib a1_ib vcmi vcas vdda 0 bias
-xcore vdda 0 a2_ib vcas vcmi vrefh vrefl ramp vg2 vg2 vc vc vg1 a1n
-+ 0 high 0 high high 0 high 0 0 high 0 high high 0 0 high high 0 ramp_core
+xanalog vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1amp vc vc vg1 a1n vcmi
++ 0 0 high high 0 0 high 0 high
++ high high 0 0 high high 0 high 0 ramp_analog
 
 .control
 ac lin 1 1meg 1meg
