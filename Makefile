@@ -98,7 +98,7 @@ RUNS ?= build/signoff
 PLOT := $(PYTHON) -m measure.plot
 
 datasheet: python
-	$(PYTHON) doc/datasheet_tables.py $(RUNS)/ramp $(RUNS)/ramp_core
+	$(PYTHON) doc/datasheet_tables.py $(RUNS)/ramp $(RUNS)/ramp_analog
 	$(PLOT) fast $(RUNS)/ramp/spec/fast/tt/fast.raw doc/fast_tt.png
 	$(PLOT) inl $(RUNS)/ramp/spec/fast/tt/fast.raw doc/inl_fast_tt.png --codes 1024 --low 0.02 --high 0.98
 	$(PLOT) inl $(RUNS)/ramp/spec/slow/tt/slow.raw doc/inl_slow_tt.png --codes 4096 --low 0 --high 1
