@@ -152,3 +152,23 @@ CI wall time over its budget with the slow agreement
 ----------------------------------------------------
 
 The first clean-clone run with the ordered level shifters, the slow agreement and the slow drift took 2248 s against 35 minutes, with 183.4 summed minutes. A time point costs 25 % more than with the latch level shifters, the agreement bench's slow deck ran 1090 s beside slow_powerup, and the faults took 395 s after both, because the planted cascode-gate fault reran the model bench with its 437 slow drift frames at every corner. The drift frames now have a bench of their own, and the tests and the drawn core's configuration wait for three free cores. The next run took 1727 s and 163.7 summed minutes (Simulation time, Ordered level shifters, slow agreement and slow drift).
+
+Level shifters' inner nets in two pieces
+----------------------------------------
+
+The first drawing of the macro failed LVS with 95 nets in the layout against 86 in the schematic (signoff's LVS of ramp_analog). Each level shifter's latch node, or its two latch nodes in the buffered one, is a drain below the devices and a gate above them, so it has a track on each side, and only tracks that reach a trunk were joined. The two tracks of each inner net are now joined by a metal3 jumper at the left end of the shifter's row.
+
+Lone via pads under the minimum area
+------------------------------------
+
+The same drawing gave 29 Metal3 and 2 Metal4 areas under the kit's 0.144 um2 (M3.d, M4.d in signoff's DRC of ramp_analog). The level shifters' outputs climb from Metal2 to Metal4 and A1's Miller capacitor's plates come down to Metal2 through stacked vias, and the pads between two vias of a stack stood alone at 0.3 um square. Such pads are now 0.4 um square.
+
+Latch-up spacing of A1's loads and VCMI's replica
+-------------------------------------------------
+
+A1's loads and output device in 12.5 um fingers and VCMI's replica in 13 um fingers lay more than 20 um from their row's n-well tie (LU.a in signoff's DRC of ramp_analog). They are now 6.25 um and 8.5 um fingers, as the slope cascode's were made before.
+
+Planted faults of A1 and the bias no longer reached the benches
+---------------------------------------------------------------
+
+The planted faults of A1's nulling resistor and of the bias's cascode-gate diode patched only the schematic files. Once the macro held A1 and the bias, every bench simulated their drawing, so the patched schematic changed no figure that the faults' rows read. Each patch now makes the same slip in the block's drawing script as in its schematic, and the fault remakes the extraction before its row runs. The A1 fault then gave a phase margin of 25.9 degrees (a1_loop, tt, extracted macro with the patch).

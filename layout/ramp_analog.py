@@ -294,7 +294,7 @@ def write_lef(path, width, height):
         if not rects:
             raise SystemExit("no pin shape for %s" % net)
         use = "POWER" if net == "vdda" else "GROUND" if net == "vssa" else "SIGNAL"
-        direction = "OUTPUT" if net == "ramp" else "INOUT"
+        direction = "OUTPUT" if net == "ramp" else "INPUT" if net in INPUT_LINES + ["ibias", "vrefh", "vrefl"] else "INOUT"
         lines += ["  PIN %s" % net, "    DIRECTION %s ;" % direction, "    USE %s ;" % use, "    PORT"]
         for name, rect in rects:
             lines += ["      LAYER %s ;" % name,

@@ -16,12 +16,15 @@ VREFL ─ Cf ─ (on VREFL during the ramp, on RAMP in hold)
                 vg1 ─ C1 ─ (-) A1 ── VC   (C2 from vg1 to VC)
                        VCMI (+)
 IBIAS ─ bias mirrors ─ A1 and A2 bias, VCMI replica, slope cascode gate
-CLK, RST_N, RANGE ─ sequencer (1.2 V) ─ level shifters (3.3 V) ─ switch phases; CNT_EN out
+CLK, RST_N, RANGE ─ sequencer (1.2 V) ─┬─ level shifters (3.3 V) ─ switch phases
+                                       └─ CNT_EN out
 ```
+
+Every analog device above, from the level shifters to RAMP's pin, is drawn in one macro, ramp_analog, and every transistor bench simulates it from its extracted layout. The sequencer is logic beside it.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of the code as committed here, which ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_core.toml`, both SIGNOFF PASS. The transistor benches simulate the core (A2, slope source, switches, capacitors) from its extracted layout, A1, the bias and the level shifters from their schematics with estimated wire loads, and the sequencer in d_cosim with the skew and slew of its routed outputs. signoff's values.csv marks these runs "schematic" because some cells have no layout, and its notes list A1, the bias and the three level shifters as the cells simulated from SPICE. The model rows come from the real-number model, with its parameters from block runs at the same corner through the same netlists. doc/datasheet.rst gives every figure with its bench.
+Every figure below comes from one `.ci/run` on a clean clone of the code as committed here, which ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`, both SIGNOFF PASS. The transistor benches of the whole generator simulate every analog device from the macro's merged extraction, and the sequencer in d_cosim with the skew and slew of its routed outputs. Two block benches simulate schematics. The headroom bench reads the operating points of A2's and the slope source's devices, which an extracted netlist renumbers, and the level_shifter bench drives one level shifter of each kind alone with both signs of the sequencer's skew. signoff lists only the macro as a cell and marks those two runs "configured". The model rows come from the real-number model, with its parameters from block runs at the same corner through the macro's extraction. doc/datasheet.rst gives every figure with its bench.
 
 <!-- results table: written by make datasheet from the run that it names -->
 
@@ -101,13 +104,24 @@ The slope current is the same in both ranges. The ramp lasts 30 clocks with C3 =
 
 CNT_EN rises when the reset switch opens in the fast range and half a clock later in the slow range. It falls half a clock after the steering edge in the fast range and at the steering edge in the slow range. The end point is the far-end ramp at the falling edge of CNT_EN.
 
-## Drawn core
+## Drawn macro
 
-A2, the slope source, every switch with its dummies and the capacitor arrays are drawn as one cell, ramp_core, by layout/ramp_core.py with the kit's PCells. A1, the bias and the level shifters stay schematic outside it. The capacitor units form two arrays in common centroid inside a ring of dummy units: Cf, C2 and C1 in the lower rows, C3 in the upper rows, with a row of dummies between, so that no RAMP plate or bus lies beside the integrator's summing node. The two fast C3 units sit on a diagonal at the centre of C3's rows with dummy units around them. A2's input pair, mirrors, cascodes and top sources are each split into two halves placed A-B-B-A, the 100 kOhm rppd is one bent body, and every switch sits between its dummies. A vssa line runs between every two nets in the wiring channel and in the capacitor buses, except RAMP and cs in C3's rows, whose coupling gives the slow C3 its share of what the switches and wiring add to the fast one. The cell is 532.7 by 363.9 um.
+Every analog device of the IP is drawn in one cell, ramp_analog, with the kit's PCells. layout/ramp_analog.py places the rows that the block scripts beside it draw (a1, a2, bias, slope_source, switches, cap_array and level_shifters) and routes the wires between them. The nine level shifters form a column on the left edge, which faces the sequencer, with the eighteen 1.2 V phase inputs as pins on that edge. Their 3.3 V lines run in a channel beside them, each phase next to its complement with vssa between pairs, and reach the switches from the left. The transistor rows rise from A1 through the switches of the loop, the slope source with VCMI's replica in the same row, and the bias, to the switches of the ramp and A2. The capacitor arrays are on the right, Cf, C2 and C1 in the lower rows beside A1 and C3 above a row of dummy units, and RAMP's pin is on the right edge at one of C3's buses.
 
-Magic writes each finger as a transistor, which made the extracted core three times slower to simulate than its schematic. The benches simulate Magic's extraction with the fingers of each device merged (layout/merge_fingers.py), which keeps every parasitic capacitance, and signoff compares it with the schematic. signoff/ramp_core.toml holds the drawn core's DRC, LVS and extraction and its own row, core_charge: the charge that one fast period leaves on the summing node with VC held, at most 1 fC.
+The trunks of vg1, a1n, VC and Cf's top plate lie nearest the arrays, so their tracks from the rows end beyond every other trunk, and the arrays sit high enough that every bus of C3 passes above the highest track of the summing side. No RAMP, cs or phase wire therefore crosses the summing side, and the script stops if one does. A1's input pair and loads are split A-B-B-A with dummies at the ends, its mirror is placed in halves around its reference, the bias's 10/20 um NMOS units are in common centroid over three rows about its reference diode, and A2 keeps its A-B-B-A halves. The cell is 643.1 by 602.7 um.
 
-![drawn core](doc/ramp_core.png)
+| Pins | Edge | Layer |
+|---|---|---|
+| rst_l, steer_l, samp_top_l, samp_bot_l, xfer_l, az_l, drive_l, preset_l, slow_l and their complements (_lb) | left | Metal2 |
+| VDDA, VSSA, IBIAS, VREFH, VREFL, vcmi, a1amp, a1out, vc, vg1, a1n | bottom | Metal3 |
+| vg2, a2g | top | Metal3 |
+| RAMP | right | Metal4 |
+
+a2g is A2's inverting gate and a1amp A1's output. core.spice joins them to vg2 and a1out one level up, so that the loop benches can break each loop there, and a chip joins each pair with a strap at the edge, where their pins lie 4.9 um apart with a vssa trunk between them. vc, vg1, a1n and vcmi give the benches their operating points and are left open in a chip. The script writes the macro's LEF, with each pin on its layer and every metal of the cell under an obstruction.
+
+Magic writes each finger as a transistor. The benches simulate Magic's extraction with the fingers of each device merged (layout/merge_fingers.py), which keeps every parasitic capacitance and drops the dummy transistors and MIM units whose terminals share one net, and signoff compares it with the schematic. signoff/ramp_analog.toml holds the macro's DRC, LVS, LEF and extraction and its own row, core_charge: the charge that one fast period leaves on the summing node with VC held, every phase driven at its 1.2 V pin, at most 1 fC.
+
+![drawn macro](doc/ramp_analog.png)
 
 ## Model and sequencer
 
@@ -119,7 +133,7 @@ doc/datasheet.rst is the reference manual for integrating the IP.
 
 ## Commands
 
-The main job builds the sequencer and the drawn core, runs the fast bench at typical on the extracted core, then plots it to doc/fast_tt.png:
+The main job builds the sequencer and the drawn macro, runs the fast bench at typical on the extracted macro, then plots it to doc/fast_tt.png:
 
     make fast
 
@@ -127,7 +141,7 @@ The tests run the measurement tests and every sign-off configuration whole, then
 
     make test
 
-Both install the pinned Python packages of requirements.txt first. `.ci/run` calls `make test` and prints its wall time and the summed processor time of everything it ran. `make layout` draws the core into build/layout, `make extracted` extracts and merges it, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, into doc/crossings.rst. `make datasheet` rebuilds the tables and plots of doc/datasheet.rst from the runs that `make test` left in build/signoff (`RUNS=` names another folder), without simulating.
+Both install the pinned Python packages of requirements.txt first. `.ci/run` calls `make test` and prints its wall time and the summed processor time of everything it ran. `make layout` draws the macro and its LEF into build/layout, `make extracted` extracts and merges it, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, into doc/crossings.rst. `make datasheet` rebuilds the tables and plots of doc/datasheet.rst from the runs that `make test` left in build/signoff (`RUNS=` names another folder), without simulating.
 
 ## Tools
 
@@ -137,11 +151,11 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 | Folder | Content |
 |---|---|
-| circuit/ | one block a file (a1, a2, slope_source, bias, level_shifter, level_shifter_latch, level_shifter_ordered, switch_pmos, switch_tgate, switch_wide, cap_array), then ramp_core.spice (the drawn cell), core.spice, phase_shifters.spice (the row of level shifters), sequencer_cosim.spice (the sequencer in d_cosim with its output skew and slew from phase_timing.spice, which `make flow` writes) and orrery_slope.spice |
+| circuit/ | one block a file (a1, a2, slope_source, bias, level_shifter, level_shifter_latch, level_shifter_ordered, switch_pmos, switch_tgate, switch_wide, cap_array), phase_shifters.spice (the column of level shifters), then ramp_analog.spice (the drawn macro), core.spice, sequencer_cosim.spice (the sequencer in d_cosim with its output skew and slew from phase_timing.spice, which `make flow` writes) and orrery_slope.spice |
 | rtl/ | sequencer.sv |
 | model/ | the real-number model, its block runs (model/blocks) and the command behind the model and agreement benches |
 | flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
-| layout/ | the drawing script of ramp_core and the finger merge of its extraction |
+| layout/ | the drawing of the macro, a script a block and ramp_analog.py that places them, and the finger merge of its extraction |
 | bench/ | ngspice decks of the whole generator, the loop, noise, core_charge and agreement benches, the crossing configuration, and the SystemVerilog benches of the model and the sequencer; bench/blocks has the block decks, which bench/crossings.toml runs one bench and corner at a time |
 | measure/ | raw-file reader, end points, recovery counts, loop gain, INL, supply current, noise and plots |
 | signoff/ | the sign-off configurations, the locked limits (copies) and the pending list |
