@@ -56,6 +56,9 @@ Changes
    * - The five phases of the switches with dummies use the ordered level shifter, six transistors instead of the latch's four, so a time point evaluates 127 MOS devices instead of 117 (ngspice's device count of the fast bench). The bridges now carry the routed sequencer's skew between each phase and its complement and its 0.97 ns output slew instead of simultaneous 0.5 ns edges, and each phase line has 20 fF of wire
      - 46.1 s of analysis for the first 12.5 us of the fast bench at tt, extracted core, with 9294 accepted time points and 30839 iterations, the first release's deck running beside the changed one
      - 57.7 s for the same 12.5 us, with 9851 accepted time points and 33295 iterations, 25 % more. The time points grew by 6 % with the skewed and slower edges, and the device evaluation of an iteration by 17 %
+   * - Every analog device is simulated from the macro's merged extraction: A1, the bias and the level shifters are drawn, the estimated wire loads are gone, and the dummy transistors whose terminals share one rail are dropped from the merged netlist. A time point evaluates 123 MOS devices, as many as before (transistor instances of the flattened decks of both runs)
+     - 81.7 s of analysis for the first 12.5 us of the fast bench at tt, drawn core extracted and the other blocks schematic, with 9851 accepted time points and 33484 iterations, the changed deck running beside it and a clean-clone CI run on the machine
+     - 85.0 s for the same 12.5 us, with 10066 accepted time points and 34027 iterations, 4 % more. The whole fast bench at tt took 306 s of wall time on the extracted macro with three other simulations beside it
 
 Whole run
 ---------
