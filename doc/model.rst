@@ -43,7 +43,7 @@ When Cf leaves VREF_L its level is kept, and when the transfer phase starts Cf's
 Parameters
 ----------
 
-The model, drift and agreement benches and the sequencer's testbench make their own block runs (model/characterise.py, decks in model/blocks/) through the corner's header and the netlist that signoff gives them, so the drawn core is its extraction.
+The model, drift and agreement benches and the sequencer's testbench make their own block runs (model/characterise.py, decks in model/blocks/) through the corner's header and the netlist that signoff gives them, so every analog block is the macro's extraction.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ The model, drift and agreement benches and the sequencer's testbench make their 
    * - I(V_vg2, V_C)
      - DC sweep of the slope current into vg2 held at 2.00, 2.15, 2.30 and 2.45 V, with the bias's cascode gate, VC over A1's output range in 2 mV steps
    * - C3, Cf, C2, C1, the couplings
-     - the MIM units and parasitic capacitances of the drawn core's netlist, each unit at the value that an AC run of one unit gives at the corner
+     - the MIM units and parasitic capacitances of the macro's netlist, each unit at the value that an AC run of one unit gives at the corner
    * - Cp
      - AC run of vg1 with VC, a1n, vg2 and the ramp held, A1 in drive and the ramp's phases, less C1 and C2
    * - V_os2
@@ -66,19 +66,19 @@ The model, drift and agreement benches and the sequencer's testbench make their 
    * - ΔV_sw, ΔV_az, V_pre
      - transient of four fast periods with the sequencer in d_cosim, the nine level shifters and the core with A1 and the bias. The ramp is held at VREF_L, and the reset, steering and range lines are tied at the core's pins, reset closed and the current in the ramp, so only switch charge moves VC. VC is read at clock 20 of each period. The auto-zero falls in the reset after period 2, so period 3 against period 4 gives ΔV_sw and period 2 against period 3 gives ΔV_sw + ΔV_az. V_pre is VC in period 1 less ΔV_az.
 
-At tt (model bench, tt, ramp_core extracted, clean-clone CI run) C1 is 4.020 pF and Cp 0.345 pF. The ramp couples 0.478 fF onto vg1 and 0.527 fF onto a1n, and cs 0.341 fF and 0.416 fF, so k is 205.7 uV/V in the slow range and 365.8 uV/V in the fast range. τ is 8.1 ns with the fast C3 and -0.58 ns with the slow C3. Through the level shifters ΔV_sw is -77 uV and ΔV_az +37 uV. With the latch level shifters of the first release, which turned a switch's dummies on before the switch turned off (design review, H1), the same block run gave -122 uV and -174 uV.
+At tt (model bench, tt, ramp_analog extracted, clean-clone CI run) C1 is 4.020 pF and Cp 0.327 pF. The macro's extraction holds no capacitance from the ramp or cs to vg1 or a1n, so k is zero in both ranges, where the drawn core's crossings gave 205.7 uV/V slow and 365.8 uV/V fast. τ is 8.1 ns with the fast C3 and -0.62 ns with the slow C3. Through the level shifters ΔV_sw is -1 uV and ΔV_az +27 uV, where the drawn core with schematic level shifters gave -77 uV and +37 uV. With the latch level shifters of the first release, which turned a switch's dummies on before the switch turned off (design review, H1), the same block run gave -122 uV and -174 uV.
 
 The parameter file holds the scalars as name-value lines, then each table as a line ``table NAME LEVELS POINTS`` followed by one line a point (level, x, value). ``python3 -m model params FILE`` writes it alone.
 
 Loop gain
 ---------
 
-The tangent loop gain at the converged point, (Cf/C2) gm t_ramp / C3 with gm = dI/dVC, is 1.023 at tt for a span of 1.3 V. gm falls with the slope current, so a step that moves the span by 200 mV measures the secant between the two spans. The model gives 0.995 for the agreement bench's fast step and the transistors 0.998 (model bench and agreement bench, tt, ramp_core extracted).
+The tangent loop gain at the converged point, (Cf/C2) gm t_ramp / C3 with gm = dI/dVC, is 1.023 at tt for a span of 1.3 V. gm falls with the slope current, so a step that moves the span by 200 mV measures the secant between the two spans. The model gives @G_MODEL@ for the agreement bench's fast step and the transistors @G_TRANS@ (model bench and agreement bench, tt, ramp_analog extracted).
 
 Agreement
 ---------
 
-The agreement bench runs two transistor decks of the whole generator at once, with the drawn core's extraction, and the model from the same corner's block runs. Both step from 2.300/1.000 V to 2.000/0.900 V, which moves the span by 200 mV, and the end points of the 8 periods after the step are compared:
+The agreement bench runs two transistor decks of the whole generator at once, with the macro's extraction, and the model from the same corner's block runs. Both step from 2.300/1.000 V to 2.000/0.900 V, which moves the span by 200 mV, and the end points of the 8 periods after the step are compared:
 
 * bench/agreement.sp: fast range, the step in the reset of period 6, periods 7 to 14 compared.
 * bench/agreement_slow.sp: 4 fast periods, the range taken at the reset of period 4, slow period 5 and the step in its reset, slow periods 6 to 13 compared. Slow period 5 is the converged slow ramp whose INL over all 4096 codes, endpoint fit over the count window, is taken from the transistors' far end and from the model.
@@ -87,7 +87,7 @@ The agreement bench runs two transistor decks of the whole generator at once, wi
    :header-rows: 1
    :widths: 50 15 15 20
 
-   * - Figure (agreement bench, tt, ramp_core extracted)
+   * - Figure (agreement bench, tt, ramp_analog extracted)
      - Model
      - Transistors
      - Largest difference
@@ -112,7 +112,7 @@ The agreement bench runs two transistor decks of the whole generator at once, wi
      - 0.776 LSB
      - 0.016 LSB
 
-At the other corners the model bench's slow INL is 0.62 LSB (ss_cold) and 0.91 LSB (ff_hot), against 0.65 and 0.91 LSB from the slow bench of the same clean-clone CI run (ramp_core extracted), and 0.76 LSB at tt.
+At the other corners the model bench's slow INL is 0.008 LSB (ss_cold) and 0.014 LSB (ff_hot), against 0.018 and 0.007 LSB from the slow bench of the same clean-clone CI run (ramp_analog extracted), and 0.010 LSB against 0.013 LSB at tt. With no coupling left onto the summing side, what the model carries of the slow ramp's shape is A2's finite gain and the slope current's dependence on vg2.
 
 The two rows of the project, model_agreement_slow (at most 3 mV) and model_inl_agreement (at most 0.3 LSB), stand beside the specification's model_agreement at tt. The bench took 883 s of wall time at tt in the clean-clone CI run, most of it the 366 us of the slow deck, which runs beside the fast one.
 
@@ -134,7 +134,7 @@ A first-order loop e[n+1] = (1 - g) e[n] + r[n] stays r/g off while the span mov
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Worst end point error (drift bench, ramp_core extracted)
+   * - Worst end point error (drift bench, ramp_analog extracted)
      - tt
      - ss_cold
      - ff_hot

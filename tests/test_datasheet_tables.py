@@ -104,7 +104,7 @@ def build(clone):
 
 @pytest.fixture
 def core(clone):
-    folder = build_folder(clone, "ramp_core")
+    folder = build_folder(clone, "ramp_analog")
     (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
                                                 "core_charge,tt,-0.0078,fC,layout\n")
     return folder
@@ -228,9 +228,9 @@ def test_both_configurations(build, core, clone, output):
     assert result.returncode == 0, result.stderr
     commit = git(clone, "rev-parse", "HEAD").strip()
     first = (output / "characteristics.rst").read_text().splitlines()[0]
-    assert first.endswith(f"from build/signoff/ramp and build/signoff/ramp_core at commit {commit}, both SIGNOFF PASS")
+    assert first.endswith(f"from build/signoff/ramp and build/signoff/ramp_analog at commit {commit}, both SIGNOFF PASS")
     assert rows(output / "characteristics.rst")["``core_charge`` (project row)"][3] == "-0.0078"
-    assert "build/signoff/ramp_core: SIGNOFF PASS" in result.stdout
+    assert "build/signoff/ramp_analog: SIGNOFF PASS" in result.stdout
 
 
 # verdicts and rows that must keep the tables from being written
@@ -243,7 +243,7 @@ def item(content, name):
 def failed(content):
     content["verdict"] = "FAIL"
     content["checks"]["spec"]["status"] = "fail"
-    row = "core_charge" if content["name"] == "ramp_core" else "endpoint_fast"
+    row = "core_charge" if content["name"] == "ramp_analog" else "endpoint_fast"
     item(content, row).update(status="fail", text="6.2 mV (at most 6) at ff_hot")
 
 
@@ -324,13 +324,13 @@ def test_partial_run_names_what_was_left_out(build, output):
     assert "  not run: lock, faults" in result.stdout
 
 
-@pytest.mark.parametrize("failing", ["ramp", "ramp_core"])
+@pytest.mark.parametrize("failing", ["ramp", "ramp_analog"])
 def test_either_configuration_failing_stops_both(build, core, output, failing):
-    edit_report({"ramp": build, "ramp_core": core}[failing], failed)
+    edit_report({"ramp": build, "ramp_analog": core}[failing], failed)
     result = generate(output, build, core)
     assert result.returncode == 1
     assert f"build/signoff/{failing} is SIGNOFF FAIL" in result.stderr
-    other = {"ramp": "ramp_core", "ramp_core": "ramp"}[failing]
+    other = {"ramp": "ramp_analog", "ramp_analog": "ramp"}[failing]
     assert f"build/signoff/{other} is" not in result.stderr
     assert untouched(output)
 
