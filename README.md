@@ -24,7 +24,7 @@ Every analog device above, from the level shifters to RAMP's pin, is drawn in on
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of the code as committed here, which ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`, both SIGNOFF PASS. The transistor benches of the whole generator simulate every analog device from the macro's merged extraction, and the sequencer in d_cosim with the skew and slew of its routed outputs. Two block benches simulate schematics. The headroom bench reads the operating points of A2's and the slope source's devices, which an extracted netlist renumbers, and the level_shifter bench drives one level shifter of each kind alone with both signs of the sequencer's skew. signoff lists only the macro as a cell and marks those two runs "configured". The model rows come from the real-number model, with its parameters from block runs at the same corner through the macro's extraction. doc/datasheet.rst gives every figure with its bench.
+Every figure below comes from one `.ci/run` on a clean clone of the code as committed here, which ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`, both SIGNOFF PASS. The transistor benches of the whole generator simulate every analog device from the macro's merged extraction, and the sequencer in d_cosim with the skew and slew of its routed outputs. Two block benches simulate schematics. The headroom bench reads the operating points of A2's and the slope source's devices, which an extracted netlist renumbers, and the level_shifter bench drives one level shifter of each kind alone with both signs of the sequencer's skew. The model rows come from the real-number model, with its parameters from block runs at the same corner through the macro's extraction. doc/datasheet.rst gives every figure with its bench.
 
 <!-- results table: written by make datasheet from the run that it names -->
 
