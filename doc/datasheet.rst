@@ -315,7 +315,7 @@ ramp_analog holds every analog device and is drawn by klayout.db scripts with th
      - Metal4
      - to the column line
 
-a2g (A2's inverting gate) and a1amp (A1's output) are separate pins so that the loop benches can break each loop there. core.spice joins them to vg2 and a1out, and a chip does the same with a strap across the 4.9 um between each pair's pins. ``make layout`` writes the macro's LEF to build/layout/ramp_analog.lef, with every metal of the cell under an obstruction.
+a2g (A2's inverting gate) and a1amp (A1's output) are separate pins so that the loop benches can break each loop there. core.spice joins them to vg2 and a1out, and a chip does the same with a strap across the 4.9 um between each pair's pins. ``make layout`` writes the macro's LEF to build/layout/ramp_analog.lef, with every metal of the cell under an obstruction and MUSTJOIN on a2g and a1amp.
 
 .. figure:: ramp_analog.png
    :width: 90%
@@ -325,8 +325,10 @@ a2g (A2's inverting gate) and a1amp (A1's output) are separate pins so that the 
 Open items and limitations
 --------------------------
 
-signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. After the last run it holds no row. Every row of the specification and of the project is built and met, and the last two CI runs took 1727 s and 1579 s of wall time on 8 cores and 163.7 and 143.0 summed minutes, against 35 minutes and 200.
+signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. After the last run it holds no row. Every row of the specification and of the project is built and met, and the run time of the last CI run is given in README's results.
 
-The slow-range INL is a bow from parasitic coupling that remains in the drawn core, and the schematic shows almost none of it. The same coupling, the range change's auto-zero and the charges that differ between the ranges make the first periods after a range change end further from VREF_L than settled periods, up to 4.09 mV in the first fast period after the slow range (sequence, tt, extracted core; Design failures, First slow period 21 mV low on the extracted core). The function_tt row judges those periods in the sequence bench. RAMP's and cs's crossings of the summing nets and the unlike routing of A2's fold nodes (design review, H2 and H5) stay in the drawn core until the analog macro is drawn whole.
+With the macro drawn whole, no RAMP, cs or phase wire crosses the summing nets, and the slow-range INL is below 0.02 LSB at every corner (slow, extracted macro). The range change's auto-zero and the charges that differ between the ranges still make the first period after a range change end a little further from VREF_L than settled periods, 1.28 mV in the first fast period after the slow range (sequence, tt, extracted macro). The function_tt row judges those periods in the sequence bench. The headroom and level_shifter rows come from block benches on schematics, and the crossing record of doc/crossings.rst was made before the macro was drawn.
+
+The macro brings out a2g and a1amp beside vg2 and a1out so that its loops can be broken in the loop benches. A chip must join each pair with a strap at the macro's edge, which the LEF states with MUSTJOIN on a2g and a1amp. vc, vg1, a1n and vcmi are test points that a chip leaves open.
 
 Two cases are not characterised. With VREFH and VREFL swapped, A1 is driven toward VDDA and VC winds up, so the loop needs several periods once the references return. A clock stopped in the middle of a ramp leaves the ramp running until the clock returns. No bench of the project runs either case, and no row covers them. RST_N asserted in the middle of a ramp is covered by the sequencer's testbench, which runs the model.

@@ -73,7 +73,7 @@ The parameter file holds the scalars as name-value lines, then each table as a l
 Loop gain
 ---------
 
-The tangent loop gain at the converged point, (Cf/C2) gm t_ramp / C3 with gm = dI/dVC, is 1.023 at tt for a span of 1.3 V. gm falls with the slope current, so a step that moves the span by 200 mV measures the secant between the two spans. The model gives @G_MODEL@ for the agreement bench's fast step and the transistors @G_TRANS@ (model bench and agreement bench, tt, ramp_analog extracted).
+The tangent loop gain at the converged point, (Cf/C2) gm t_ramp / C3 with gm = dI/dVC, is 1.023 at tt for a span of 1.3 V. gm falls with the slope current, so a step that moves the span by 200 mV measures the secant between the two spans. The model gives 0.996 for the agreement bench's fast step and the transistors 1.003 (model bench and agreement bench, tt, ramp_analog extracted).
 
 Agreement
 ---------
@@ -94,23 +94,23 @@ The agreement bench runs two transistor decks of the whole generator at once, wi
    * - End point, fast periods 7 to 14
      -
      -
-     - 1.10 mV
+     - 0.87 mV
    * - End point, slow periods 6 to 13
      -
      -
-     - 0.80 mV
+     - 1.31 mV
    * - End point before the step, fast period 6 and slow period 5
      -
      -
-     - 0.54 mV, 0.26 mV
+     - 0.22 mV, 0.71 mV
    * - Loop gain over the step, fast and slow
-     - 0.995, 0.995
-     - 0.998, 1.000
+     - 0.996, 0.995
+     - 1.003, 1.004
      -
    * - INL of slow period 5
-     - 0.760 LSB
-     - 0.776 LSB
-     - 0.016 LSB
+     - 0.0095 LSB
+     - 0.0123 LSB
+     - 0.0027 LSB
 
 At the other corners the model bench's slow INL is 0.008 LSB (ss_cold) and 0.014 LSB (ff_hot), against 0.018 and 0.007 LSB from the slow bench of the same clean-clone CI run (ramp_analog extracted), and 0.010 LSB against 0.013 LSB at tt. With no coupling left onto the summing side, what the model carries of the slow ramp's shape is A2's finite gain and the slope current's dependence on vg2.
 
@@ -139,13 +139,15 @@ A first-order loop e[n+1] = (1 - g) e[n] + r[n] stays r/g off while the span mov
      - ss_cold
      - ff_hot
    * - fast range
-     - 4.32 mV
-     - 4.48 mV
-     - 4.76 mV
+     - 4.86 mV
+     - 4.95 mV
+     - 5.36 mV
    * - slow range
+     - 3.74 mV
+     - 4.09 mV
      - 4.10 mV
-     - 4.21 mV
-     - 4.45 mV
+
+With the drawn core the fast range gave 4.32, 4.48 and 4.76 mV. On the macro the model's settled fast end point at 2.300/1.050 V lies 1.07 mV above VREF_L at tt (drift bench, tt), close to the transistors' 0.92 mV (fast bench, tt, extracted macro), and a walk that moves the span one way adds about r/g to it.
 
 tests/test_model_drift.py writes a parameter file from tests/cases/model/params_tt.txt with C2 scaled so that the tangent g at a span of 1.3 V is 0.49, and another for 1.51, and runs the fast range of the drift figure on each, which is enough to fail the row. They give 8.21 mV and 8.30 mV, and the case as characterised 4.37 mV over both ranges. Run through both ranges, the two planted files gave 9.09 mV and 8.30 mV for the row's figure.
 

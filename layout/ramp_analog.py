@@ -22,6 +22,8 @@ INPUT_LINES = [phase + "_l" for phase in PHASES] + [phase + "_lb" for phase in P
 # the schematic's port order
 PORTS = ["vdda", "vssa", "ibias", "vrefh", "vrefl", "ramp", "vg2", "a2g", "a1amp", "a1out", "vc", "vg1", "a1n",
          "vcmi", *INPUT_LINES]
+# a2g and a1amp are separate pins so that the loop benches can break each loop; a chip joins them
+MUST_JOIN = {"a2g": "vg2", "a1amp": "a1out"}
 BOTTOM_PINS = ["vdda", "vssa", "ibias", "vrefh", "vrefl", "a1amp", "a1out", "vc", "vg1", "a1n", "vcmi"]
 TOP_PINS = ["vg2", "a2g"]
 
@@ -295,7 +297,10 @@ def write_lef(path, width, height):
             raise SystemExit("no pin shape for %s" % net)
         use = "POWER" if net == "vdda" else "GROUND" if net == "vssa" else "SIGNAL"
         direction = "OUTPUT" if net == "ramp" else "INPUT" if net in INPUT_LINES + ["ibias", "vrefh", "vrefl"] else "INOUT"
-        lines += ["  PIN %s" % net, "    DIRECTION %s ;" % direction, "    USE %s ;" % use, "    PORT"]
+        lines += ["  PIN %s" % net, "    DIRECTION %s ;" % direction, "    USE %s ;" % use]
+        if net in MUST_JOIN:
+            lines += ["    MUSTJOIN %s ;" % MUST_JOIN[net]]
+        lines += ["    PORT"]
         for name, rect in rects:
             lines += ["      LAYER %s ;" % name,
                       "        RECT %.3f %.3f %.3f %.3f ;" % (rect.left, rect.bottom, rect.right, rect.top)]

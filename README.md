@@ -72,9 +72,9 @@ The figures come from build/signoff/ramp and build/signoff/ramp_core at commit 3
 
 <!-- end of the results table -->
 
-The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point comes from the periods right after the counter auto-zero, in which the auto-zero switches leave the end point about 1 mV above the settled periods (1.87 mV in period 3 against 0.87 mV once the run repeats in periods 11 and 12, fast, tt, extracted core). The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is a bow of 0.65 to 0.91 LSB from parasitic coupling that remains in the drawn core (doc/failures.rst), and the model, which carries that coupling as the loop weights it, gives the same ramp's INL within 0.02 LSB (agreement, tt). The first fast period after a return from the slow range ends 4.09 mV off, where every other period that the sequence bench judges stays within 1.9 mV, because the range change's auto-zero and the charges that differ between the two ranges add up in it (sequence, tt, extracted core). The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
+The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point comes from the three periods right after the counter auto-zero, which end 0.72, 0.22 and 0.92 mV above VREF_L against 0.62 mV once the run repeats (fast, tt, extracted macro). The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is 0.007 to 0.018 LSB, where the drawn core's crossings of the summing nets bowed it by 0.65 to 0.91 LSB (design review, H2), and the model gives the same ramp's INL within 0.003 LSB (agreement, tt). The first fast period after a return from the slow range ends 1.28 mV below VREF_L (sequence, tt, extracted macro), against 4.09 mV with the drawn core. The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
 
-The four planted faults are caught: A1's Miller capacitor wired past its nulling resistor fails pm_a1, the bias's cascode-gate diode drawn ten times too wide takes the model's slow loop gain to 0.25 and 0.42 at ss_cold and fails model_recovery_slow with 9 periods, a samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench, and a phase line drawn in place of the shield beside Cf's summing plate fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges, including ss and ff at 3.0 V and 70 C with VREF_H at 2.45 V, and every limited figure passed (doc/crossings.rst).
+The four planted faults are caught. A1's Miller capacitor wired past its nulling resistor, in its drawing and its schematic, takes pm_a1 to 23.3 to 27.7 degrees. The bias's cascode-gate diode drawn ten times too wide takes the model's slow recovery to 9 periods at ss_cold and fails model_recovery_slow. A samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench. A phase track drawn in place of the vssa shield between the tracks of Cf's summing plate and vg1 in the macro's loop switches leaves 10.9 to 13.3 fC a period and fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges before the macro was drawn, including ss and ff at 3.0 V and 70 C with VREF_H at 2.45 V, and every limited figure passed (doc/crossings.rst).
 
 The run took 1579 s of wall time on 8 cores and 143.0 minutes of summed processor time (140.9 user, 2.2 system), as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. The commit before it, which differs in one block-run preamble of the model and in core_charge's row text, took 1727 s and 163.7 minutes with the same values.csv figures, so the machine's load moves these times by about a tenth. slow_powerup, the longest run, starts after the fast, slow and mismatch runs and sets the wall time, with the agreement bench's slow run beside it (doc/run_time.rst).
 
@@ -117,7 +117,7 @@ The trunks of vg1, a1n, VC and Cf's top plate lie nearest the arrays, so their t
 | vg2, a2g | top | Metal3 |
 | RAMP | right | Metal4 |
 
-a2g is A2's inverting gate and a1amp A1's output. core.spice joins them to vg2 and a1out one level up, so that the loop benches can break each loop there, and a chip joins each pair with a strap at the edge, where their pins lie 4.9 um apart with a vssa trunk between them. vc, vg1, a1n and vcmi give the benches their operating points and are left open in a chip. The script writes the macro's LEF, with each pin on its layer and every metal of the cell under an obstruction.
+a2g is A2's inverting gate and a1amp A1's output. core.spice joins them to vg2 and a1out one level up, so that the loop benches can break each loop there, and a chip joins each pair with a strap at the edge, where their pins lie 4.9 um apart with a vssa trunk between them. vc, vg1, a1n and vcmi give the benches their operating points and are left open in a chip. The script writes the macro's LEF, with each pin on its layer, MUSTJOIN on a2g and a1amp, and every metal of the cell under an obstruction.
 
 Magic writes each finger as a transistor. The benches simulate Magic's extraction with the fingers of each device merged (layout/merge_fingers.py), which keeps every parasitic capacitance and drops the dummy transistors and MIM units whose terminals share one net, and signoff compares it with the schematic. signoff/ramp_analog.toml holds the macro's DRC, LVS, LEF and extraction and its own row, core_charge: the charge that one fast period leaves on the summing node with VC held, every phase driven at its 1.2 V pin, at most 1 fC.
 
