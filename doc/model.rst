@@ -114,7 +114,7 @@ The agreement bench runs two transistor decks of the whole generator at once, wi
 
 At the other corners the model bench's slow INL is 0.008 LSB (ss_cold) and 0.014 LSB (ff_hot), against 0.018 and 0.007 LSB from the slow bench of the same clean-clone CI run (ramp_analog extracted), and 0.010 LSB against 0.013 LSB at tt. With no coupling left onto the summing side, what the model carries of the slow ramp's shape is A2's finite gain and the slope current's dependence on vg2.
 
-The two rows of the project, model_agreement_slow (at most 3 mV) and model_inl_agreement (at most 0.3 LSB), stand beside the specification's model_agreement at tt. The bench took 883 s of wall time at tt in the clean-clone CI run, most of it the 366 us of the slow deck, which runs beside the fast one.
+The two rows of the project, model_agreement_slow (at most 3 mV) and model_inl_agreement (at most 0.3 LSB), stand beside the specification's model_agreement at tt. The bench took 751 s of wall time at tt in the clean-clone CI run, most of it the 366 us of the slow deck, which runs beside the fast one.
 
 Reference drift
 ---------------

@@ -133,14 +133,14 @@ Results
      - ramp_noise_mv now
    * - tt
      - 0.1873
-     - 0.1307
+     - 0.1284
    * - ss_cold
      - 0.1706
-     - 0.1218
+     - 0.1177
    * - ff_hot
      - 0.2093
      - 0.1434
 
 The limit of 0.15 mV is met at the three corners.
 
-The first circuit's figures come from the noise bench on its schematic. The present ones come from the CI run on a clean clone that the README's results name, with the drawn core extracted, A2 at twice its first bias current, A1's 3 pF Miller capacitor and the bench's DC paths silent.
+The first circuit's figures come from the noise bench on its schematic. The present ones come from the CI run on a clean clone that the README's results name, with every analog device simulated from the macro's extraction, A2 at twice its first bias current, A1's 3 pF Miller capacitor and the bench's DC paths silent.

@@ -386,3 +386,104 @@ The first clean-clone run with the ordered level shifters, the routed sequencer'
 The three faults of ramp.toml took 156 s after the last run, the cascode-gate fault being the longest, and the tests and the drawn core's configuration ended before slow_powerup. A third clean-clone run, of the commit after it, which shares one block-run preamble of the model and rewords core_charge's row, took 1579 s of wall time and 143.0 summed minutes (140.9 user, 2.2 system), with the same figures in values.csv.
 
 The budget with the model and the flow is 35 minutes of wall time on 8 cores and 200 summed minutes, so that a 2-core machine finishes inside CI's 120 minutes. The run with latch level shifters met both, with 856 s and 102 minutes to spare, and a second run, of the commit that recorded its figures (documents only), took 1461 s and 104.9 summed minutes (103.0 user, 1.9 system) with the same values.csv, slow_powerup taking 961 s. On a 2-core machine its 97.9 summed minutes come to about 49 minutes of wall time. Before that change four runs of the same code took 2068 s, 1971 s, 2514 s and 2119 s, so the wall time was met in two of them. The three attempts recorded for it (periods, the auto-zero preset, the kit inverters in front of the level shifters and finger merging; the auto-zero after period 2, shorter mismatch and slow benches and the dummy MIM units left out; the drift frames in the fast range and the tests and the drawn core's configuration on the cores that slow_powerup leaves idle) brought the wall time to between 1971 s and 2514 s depending on the machine's speed, which varied by a third during a day. The fourth, the latch level shifters, lowered the cost of a time point by 28 %, and with it the start of slow_powerup as well as its length.
+
+The analog macro drawn whole
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With every analog device simulated from the macro's merged extraction, the clean-clone run of bf6057f took 1578 s of wall time and 147.6 summed minutes (145.5 user, 2.1 system), SIGNOFF PASS for both configurations, with its first two minutes shared with the remains of a stopped run. The run before it, of the same circuits and benches, gave the same values.csv figures. Its runs of ramp.toml, as the time from each run folder's first file to its last:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds in all
+     - Longest run, s
+     - Started, s into the run
+   * - mismatch
+     - 30
+     - 1695
+     - 97
+     - 0
+   * - slow
+     - 3
+     - 1560
+     - 524
+     - 0
+   * - fast
+     - 3
+     - 923
+     - 322
+     - 0
+   * - slow_powerup
+     - 1
+     - 864
+     - 864
+     - 512
+   * - agreement
+     - 1
+     - 751
+     - 751
+     - 570
+   * - slow_steps
+     - 1
+     - 632
+     - 632
+     - 504
+   * - drift
+     - 3
+     - 465
+     - 165
+     - 644
+   * - sequencer_flow
+     - 1
+     - 330
+     - 330
+     - 603
+   * - sequence
+     - 1
+     - 269
+     - 269
+     - 569
+   * - model
+     - 3
+     - 231
+     - 80
+     - 524
+   * - sequencer_tb
+     - 1
+     - 100
+     - 100
+     - 580
+   * - level_shifter
+     - 3
+     - 94
+     - 36
+     - 807
+   * - a2_loop
+     - 3
+     - 90
+     - 34
+     - 528
+   * - noise
+     - 3
+     - 65
+     - 26
+     - 604
+   * - a1_loop
+     - 3
+     - 37
+     - 13
+     - 556
+   * - sequencer_reset
+     - 1
+     - 29
+     - 29
+     - 596
+   * - headroom
+     - 3
+     - 5
+     - 2
+     - 801
+
+The three faults of ramp.toml took 159 s after the last run, now with the macro's extraction remade for the two faults in A1 and the bias, and the macro's configuration, with its DRC, LVS, LEF, extraction, core_charge at three corners and its layout fault, ran beside the generator's. Against the run of the drawn core (1579 s, 143.0 summed minutes), slow_powerup took 864 s instead of 1014 s and the agreement bench 751 s instead of 883 s, while the fast bench's longest run went from 337 s to 322 s, within the machine's spread.

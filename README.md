@@ -28,47 +28,47 @@ Every figure below comes from one `.ci/run` on a clean clone of the code as comm
 
 <!-- results table: written by make datasheet from the run that it names -->
 
-The figures come from build/signoff/ramp and build/signoff/ramp_core at commit 38cb39342bbc, both SIGNOFF PASS (signoff 1.6c).
+The figures come from build/signoff/ramp and build/signoff/ramp_analog at commit bf6057fa2e5d, both SIGNOFF PASS (signoff 1.6c).
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch or one run | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| End point error after convergence, fast range, untrimmed (main function at every corner) | at most 6 mV | 1.872 | 1.748 | 2.362 |  | fast | transistors, ramp_core extracted, other cells schematic |
-| End point error after convergence, slow range, untrimmed | at most 6 mV | 0.529 | 0.5167 | 0.6234 |  | slow | transistors, ramp_core extracted, other cells schematic |
-| End point error after convergence, fast range, every mismatch sample | at most 6 mV |  |  |  | 1.738 to 1.998 (30 tt samples) | mismatch | transistors, ramp_core extracted, other cells schematic |
-| Periods to within 6 mV after each reference step, fast range, transistors | at most 6 periods | 1, 2 | 1, 3 | 1, 3 |  | fast | transistors, ramp_core extracted, other cells schematic |
-| Periods to within 6 mV from power-up, fast range, transistors | at most 12 periods | 2 | 3 | 2 |  | fast | transistors, ramp_core extracted, other cells schematic |
-| Periods to within 6 mV after each reference step, slow range, transistors | at most 6 periods | 1, 2 |  |  |  | slow_steps | transistors, ramp_core extracted, other cells schematic |
-| Periods to within 6 mV from power-up, slow range, transistors | at most 12 periods | 2 |  |  |  | slow_powerup | transistors, ramp_core extracted, other cells schematic |
+| End point error after convergence, fast range, untrimmed (main function at every corner) | at most 6 mV | 0.9185 | 0.793 | 1.169 |  | fast | transistors, ramp_analog extracted |
+| End point error after convergence, slow range, untrimmed | at most 6 mV | 1.185 | 0.9776 | 1.451 |  | slow | transistors, ramp_analog extracted |
+| End point error after convergence, fast range, every mismatch sample | at most 6 mV |  |  |  | 0.8505 to 0.9856 (30 tt samples) | mismatch | transistors, ramp_analog extracted |
+| Periods to within 6 mV after each reference step, fast range, transistors | at most 6 periods | 1, 2 | 1, 3 | 1, 3 |  | fast | transistors, ramp_analog extracted |
+| Periods to within 6 mV from power-up, fast range, transistors | at most 12 periods | 2 | 3 | 2 |  | fast | transistors, ramp_analog extracted |
+| Periods to within 6 mV after each reference step, slow range, transistors | at most 6 periods | 1, 2 |  |  |  | slow_steps | transistors, ramp_analog extracted |
+| Periods to within 6 mV from power-up, slow range, transistors | at most 12 periods | 2 |  |  |  | slow_powerup | transistors, ramp_analog extracted |
 | Periods to within 6 mV after each reference step, slow range, model | at most 6 periods | 1, 2 | 1, 3 | 1, 3 |  | model | model |
 | Periods to within 6 mV from power-up, slow range, model | at most 12 periods | 2 | 3 | 2 |  | model | model |
-| Per-period loop gain g after each reference step that moves the span by 200 mV, fast range, transistors | 0.5 to 1.5 | 0.9979, 0.9987 | 0.9208, 0.9177 | 1.054, 1.059 |  | fast | transistors, ramp_core extracted, other cells schematic |
-| Per-period loop gain g after a reference step, slow range, transistors | 0.5 to 1.5 | 1 | 0.9239 | 1.062 |  | slow | transistors, ramp_core extracted, other cells schematic |
-| INL at 12 bits, endpoint fit, whole window, one ramp from the converged state | at most 2 LSB | 0.7758 | 0.6483 | 0.9071 |  | slow | transistors, ramp_core extracted, other cells schematic |
-| INL at 10 bits, endpoint fit, 2% to 98% of the window | at most 1 LSB | 0.4241 | 0.3466 | 0.5895 |  | fast | transistors, ramp_core extracted, other cells schematic |
-| Phase margin of A2 with its load, worst configuration | at least 50 deg | 76.84 | 78.08 | 75.17 |  | a2_loop | transistors, ramp_core extracted, other cells schematic |
-| Phase margin of A1 with its load, worst configuration | at least 55 deg | 69.37 | 69.16 | 68.51 |  | a1_loop | transistors, ramp_core extracted, other cells schematic |
-| Mean VDDA current over one period at 3.3 V, fast range, switch drivers included | at most 1.8 mA | 1.494 |  |  |  | fast | transistors, ramp_core extracted, other cells schematic |
-| End point error in the settled periods of a run through both ranges and back | at most 6 mV | 4.091 |  |  |  | sequence | transistors, ramp_core extracted, other cells schematic |
-| Model end point against the transistors', each period of 8 after a step | at most 3 mV | 1.096 |  |  |  | agreement | model against transistors, ramp_core extracted, other cells schematic |
+| Per-period loop gain g after each reference step that moves the span by 200 mV, fast range, transistors | 0.5 to 1.5 | 1.003, 1.003 | 0.9222, 0.9192 | 1.058, 1.063 |  | fast | transistors, ramp_analog extracted |
+| Per-period loop gain g after a reference step, slow range, transistors | 0.5 to 1.5 | 1.005 | 0.9251 | 1.066 |  | slow | transistors, ramp_analog extracted |
+| INL at 12 bits, endpoint fit, whole window, one ramp from the converged state | at most 2 LSB | 0.0127 | 0.0183 | 0.0072 |  | slow | transistors, ramp_analog extracted |
+| INL at 10 bits, endpoint fit, 2% to 98% of the window | at most 1 LSB | 0.3705 | 0.3344 | 0.486 |  | fast | transistors, ramp_analog extracted |
+| Phase margin of A2 with its load, worst configuration | at least 50 deg | 76.99 | 78.22 | 75.32 |  | a2_loop | transistors, ramp_analog extracted |
+| Phase margin of A1 with its load, worst configuration | at least 55 deg | 68.55 | 68.24 | 67.83 |  | a1_loop | transistors, ramp_analog extracted |
+| Mean VDDA current over one period at 3.3 V, fast range, switch drivers included | at most 1.8 mA | 1.501 |  |  |  | fast | transistors, ramp_analog extracted |
+| End point error in the settled periods of a run through both ranges and back | at most 6 mV | 1.282 |  |  |  | sequence | transistors, ramp_analog extracted |
+| Model end point against the transistors', each period of 8 after a step | at most 3 mV | 0.8733 |  |  |  | agreement | model against transistors, ramp_analog extracted |
 | Failures of the self-checking sequencer bench around the model | at most 0 | 0 |  |  |  | sequencer_tb | sequencer RTL and model, Icarus |
 | Unknown sequencer outputs after reset in Icarus | at most 0 | 0 |  |  |  | sequencer_reset | sequencer RTL, Icarus |
 | Violations of the routed sequencer | at most 0 | 0 |  |  |  | sequencer_flow | routed sequencer, OpenROAD and Icarus |
 | Worst setup slack of the routed sequencer at the slow and fast corners | at least 0 ns | 13.25 |  |  |  | sequencer_flow | routed sequencer, OpenROAD and Icarus |
 | Worst hold slack of the routed sequencer at the slow and fast corners | at least 0 ns | 0.1245 |  |  |  | sequencer_flow | routed sequencer, OpenROAD and Icarus |
-| INL at 12 bits, endpoint fit, stretch (stretch) | at most 1 LSB | 0.7758 | 0.6483 | 0.9071 |  | slow | transistors, ramp_core extracted, other cells schematic |
-| Ramp noise at the end of a slow-range ramp, rms, an estimate from .noise (stretch) | at most 0.15 mV | 0.1284 | 0.1177 | 0.1435 |  | noise | transistors, ramp_core extracted, other cells schematic |
-| INL over all 4096 codes of a converged slow ramp, endpoint fit, model (project row) | at most 2 LSB | 0.7597 | 0.6239 | 0.907 |  | model | model |
-| Worst end point in either range while the references drift by 150 mV in 3.5 mV steps, one a reset, model (project row) | at most 6 mV | 4.321 | 4.482 | 4.759 |  | drift | model |
-| Model end point against the transistors', each slow period of 8 after a step (project row) | at most 3 mV | 0.8031 |  |  |  | agreement | model against transistors, ramp_core extracted, other cells schematic |
-| Model's slow INL against the transistors', one converged slow ramp, all 4096 codes, endpoint fit (project row) | at most 0.3 LSB | 0.0159 |  |  |  | agreement | model against transistors, ramp_core extracted, other cells schematic |
-| Far-end ramp below VREF_H at the rising edge of CNT_EN, fast range (project row) | at most 6 mV | 0.261 | 0.2922 | 0.2266 |  | fast | transistors, ramp_core extracted, other cells schematic |
-| Far-end ramp below VREF_H at the rising edge of CNT_EN, slow range (project row) | at most 6 mV | 0.821 | 0.8774 | 0.7942 |  | slow | transistors, ramp_core extracted, other cells schematic |
+| INL at 12 bits, endpoint fit, stretch (stretch) | at most 1 LSB | 0.0127 | 0.0183 | 0.0072 |  | slow | transistors, ramp_analog extracted |
+| Ramp noise at the end of a slow-range ramp, rms, an estimate from .noise (stretch) | at most 0.15 mV | 0.1284 | 0.1177 | 0.1434 |  | noise | transistors, ramp_analog extracted |
+| INL over all 4096 codes of a converged slow ramp, endpoint fit, model (project row) | at most 2 LSB | 0.0096 | 0.0079 | 0.0142 |  | model | model |
+| Worst end point in either range while the references drift by 150 mV in 3.5 mV steps, one a reset, model (project row) | at most 6 mV | 4.861 | 4.947 | 5.359 |  | drift | model |
+| Model end point against the transistors', each slow period of 8 after a step (project row) | at most 3 mV | 1.306 |  |  |  | agreement | model against transistors, ramp_analog extracted |
+| Model's slow INL against the transistors', one converged slow ramp, all 4096 codes, endpoint fit (project row) | at most 0.3 LSB | 0.0027 |  |  |  | agreement | model against transistors, ramp_analog extracted |
+| Far-end ramp below VREF_H at the rising edge of CNT_EN, fast range (project row) | at most 6 mV | 0.2595 | 0.2907 | 0.225 |  | fast | transistors, ramp_analog extracted |
+| Far-end ramp below VREF_H at the rising edge of CNT_EN, slow range (project row) | at most 6 mV | 0.8433 | 0.8947 | 0.816 |  | slow | transistors, ramp_analog extracted |
 | Least margin over vdsat of a2's output source and cascode and of the slope source and its cascode, RAMP and vg2 at VREF_H = 2.45 V (project row) | at least 60 mV |  |  |  | 70.03 (tt temp=70 vdd=3.0); 66.73 (ss_cold temp=70 vdd=3.0); 68.86 (ff_hot temp=70 vdd=3.0) | headroom | transistors, schematic |
 | Time from the main line of a switch with dummies passing 1.9 V to its dummy line passing 1.9 V, ordered level shifter (project row) | at least 0 ns | 0.8911 | 0.761 | 1.035 |  | level_shifter | transistors, schematic |
 | Time from the main line of a switch with dummies passing 1.9 V to its dummy line passing 1.9 V, buffered level shifter (project row) | at least 0 ns | 1.63 | 1.762 | 1.561 |  | level_shifter | transistors, schematic |
 | Failures of the self-checking sequencer bench with the routed netlist in place of the RTL (project row) | at most 0 | 0 |  |  |  | sequencer_flow | routed sequencer, OpenROAD and Icarus |
 | Largest change of a phase-to-complement skew or of the output slew against circuit/phase_timing.spice, which the benches' bridges take; a stale record fails (project row) | at most 0.02 ns | 0 |  |  |  | sequencer_flow | routed sequencer, OpenROAD and Icarus |
-| Charge that one fast period leaves on vg1 and a1n, a1n's weighted as the loop weights it, with vc held and every phase driven at 1.2 V through the level shifters, extracted core (project row) | -1 to 1 fC | -0.01559 | 0.07163 | -0.1685 |  | core_charge | transistors, ramp_core extracted |
+| Charge that one fast period leaves on vg1 and a1n, a1n's weighted as the loop weights it, with vc held and every phase driven from the macro's 1.2 V pins through its own drawn level shifters, extracted macro (project row) | -1 to 1 fC | -0.02354 | 0.01613 | -0.08797 |  | core_charge | transistors, ramp_analog extracted |
 
 <!-- end of the results table -->
 
@@ -76,7 +76,7 @@ The loop gain is the worse of the two steps that move the span by 200 mV, and th
 
 The four planted faults are caught. A1's Miller capacitor wired past its nulling resistor, in its drawing and its schematic, takes pm_a1 to 23.3 to 27.7 degrees. The bias's cascode-gate diode drawn ten times too wide takes the model's slow recovery to 9 periods at ss_cold and fails model_recovery_slow. A samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench. A phase track drawn in place of the vssa shield between the tracks of Cf's summing plate and vg1 in the macro's loop switches leaves 10.9 to 13.3 fC a period and fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges before the macro was drawn, including ss and ff at 3.0 V and 70 C with VREF_H at 2.45 V, and every limited figure passed (doc/crossings.rst).
 
-The run took 1579 s of wall time on 8 cores and 143.0 minutes of summed processor time (140.9 user, 2.2 system), as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. The commit before it, which differs in one block-run preamble of the model and in core_charge's row text, took 1727 s and 163.7 minutes with the same values.csv figures, so the machine's load moves these times by about a tenth. slow_powerup, the longest run, starts after the fast, slow and mismatch runs and sets the wall time, with the agreement bench's slow run beside it (doc/run_time.rst).
+The run took 1578 s of wall time on 8 cores and 147.6 minutes of summed processor time (145.5 user, 2.1 system), as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. Its first two minutes shared the machine with the remains of an earlier run that had been stopped. An earlier run of the same circuits and benches (b6948f5) gave the same values.csv figures. slow_powerup, the longest run, starts after the fast, slow and mismatch runs and sets the wall time, with the agreement bench's slow run beside it (doc/run_time.rst).
 
 ![fast bench at tt](doc/fast_tt.png)
 
