@@ -39,5 +39,6 @@ def rows():
         Row("a1_input", [("vssa", inputs)], below=["a1_tail", "vssa", "a1_d1", "vssa", "a1_o1", "vssa"],
             above=["a1n", "vssa", "vcmi", "vssa"]),
         Row("a1_load", [("vdda", loads), ("vdda", [p(size["drive"], "a1_o1", "a1amp", "vdda")])],
-            below=["vdda", "vssa", "a1_d1", "vssa", "a1_o1", "vssa", "a1amp"], above=["a1_d1", "vssa", "a1_o1", "vssa"]),
+            below=["vdda", "vssa", "a1_d1", "vssa", "a1_o1", "vssa", "a1amp"],
+            above=["a1_d1", "vssa", "a1_o1", "vssa"]),
     ]

@@ -3,7 +3,8 @@
 Magic writes every finger as its own transistor, which made the extracted core three times slower
 to simulate. Widths, junction areas and perimeters are summed and ng counts the fingers. Dummy MIM
 units with both plates on one net and dummy transistors with every terminal on one rail hold no
-charge and are left out, because each costs the simulator a node or a device. Other capacitors, resistors and parasitic capacitances pass through unchanged.
+charge and are left out, because each costs the simulator a node or a device. Other capacitors,
+resistors and parasitic capacitances pass through unchanged.
 """
 
 import re

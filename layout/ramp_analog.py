@@ -22,6 +22,7 @@ INPUT_LINES = [phase + "_l" for phase in PHASES] + [phase + "_lb" for phase in P
 # the schematic's port order
 PORTS = ["vdda", "vssa", "ibias", "vrefh", "vrefl", "ramp", "vg2", "a2g", "a1amp", "a1out", "vc", "vg1", "a1n",
          "vcmi", *INPUT_LINES]
+INPUTS = INPUT_LINES + ["ibias", "vrefh", "vrefl"]
 # a2g and a1amp are separate pins so that the loop benches can break each loop; a chip joins them
 MUST_JOIN = {"a2g": "vg2", "a1amp": "a1out"}
 BOTTOM_PINS = ["vdda", "vssa", "ibias", "vrefh", "vrefl", "a1amp", "a1out", "vc", "vg1", "a1n", "vcmi"]
@@ -93,19 +94,23 @@ def stack():
     ]
 
 
-def place_trunks(names, x, wide):
+def place_trunks(names, widths, x):
     placed = []
-    for index, net in enumerate(names):
-        half = wide.get(net, 0.5) / 2 if (index < 2 or wide is WIDE) else 0.25
+    for net, width in zip(names, widths):
+        half = width / 2
         x += half
         placed.append((net, x, half))
         x += half + TRUNK_PITCH - 0.5
     return placed, x
 
 
+PINS = []
+
+
 def label(name, net, x0, y0, x1, y1):
     box(name + ".pin", x0, y0, x1, y1)
     top.shapes(layer[name + ".pin"]).insert(db.DText(net, db.DTrans((x0 + x1) / 2, (y0 + y1) / 2)))
+    PINS.append((net, name, (x0, y0, x1, y1)))
 
 
 def build():
@@ -119,10 +124,11 @@ def build():
     # the arrays
     shifter_right = max(row.width for row in shifters) + 3.0
     via_x = shifter_right + 1.0
-    phase_trunks, x = place_trunks(PHASE_TRUNKS, via_x + 1.5, {"vdda": 3.0, "vssa": 3.0})
+    # the shifters' supplies are wide, the shields between pairs narrow
+    phase_trunks, x = place_trunks(PHASE_TRUNKS, [3.0, 3.0] + [0.5] * (len(PHASE_TRUNKS) - 2), via_x + 1.5)
     rows_left = x + 2.0
     channel_left = rows_left + max(row.width for row in rows) + 2.0
-    trunks, x = place_trunks(TRUNKS, channel_left, WIDE)
+    trunks, x = place_trunks(TRUNKS, [WIDE.get(net, 0.5) for net in TRUNKS], channel_left)
     caps_x = x + 5.0
 
     def draw_rows(which, right):
@@ -270,40 +276,22 @@ def build():
 
 
 def write_lef(path, width, height):
-    names = {2: "Metal2", 3: "Metal3", 4: "Metal4"}
-    pins = []
-    for level, name in names.items():
-        it = top.begin_shapes_rec(layer["metal%d.pin" % level])
-        while not it.at_end():
-            shape = it.shape()
-            if shape.is_text():
-                pins.append((shape.text_string, level))
-            it.next()
+    layers = {"metal2": "Metal2", "metal3": "Metal3", "metal4": "Metal4"}
     lines = ["VERSION 5.8 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", "",
              "MACRO ramp_analog", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN ramp_analog 0 0 ;",
              "  SIZE %.3f BY %.3f ;" % (width, height)]
     for net in PORTS:
-        rects = []
-        for level, name in names.items():
-            region = db.Region(top.begin_shapes_rec(layer["metal%d.pin" % level]))
-            texts = [text for text, found in pins if found == level and text == net]
-            if not texts:
-                continue
-            for polygon in region.each():
-                box_ = polygon.bbox().to_dtype(layout.dbu)
-                if label_at(level, net, box_):
-                    rects.append((name, box_))
+        rects = [(layers[name], rect) for pin, name, rect in PINS if pin == net]
         if not rects:
             raise SystemExit("no pin shape for %s" % net)
         use = "POWER" if net == "vdda" else "GROUND" if net == "vssa" else "SIGNAL"
-        direction = "OUTPUT" if net == "ramp" else "INPUT" if net in INPUT_LINES + ["ibias", "vrefh", "vrefl"] else "INOUT"
+        direction = "OUTPUT" if net == "ramp" else "INPUT" if net in INPUTS else "INOUT"
         lines += ["  PIN %s" % net, "    DIRECTION %s ;" % direction, "    USE %s ;" % use]
         if net in MUST_JOIN:
             lines += ["    MUSTJOIN %s ;" % MUST_JOIN[net]]
         lines += ["    PORT"]
         for name, rect in rects:
-            lines += ["      LAYER %s ;" % name,
-                      "        RECT %.3f %.3f %.3f %.3f ;" % (rect.left, rect.bottom, rect.right, rect.top)]
+            lines += ["      LAYER %s ;" % name, "        RECT %.3f %.3f %.3f %.3f ;" % rect]
         lines += ["    END", "  END %s" % net]
     lines += ["  OBS"]
     for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
@@ -311,18 +299,6 @@ def write_lef(path, width, height):
     lines += ["  END", "END ramp_analog", "", "END LIBRARY", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
-
-
-def label_at(level, net, rect):
-    it = top.begin_shapes_rec(layer["metal%d.pin" % level])
-    while not it.at_end():
-        shape = it.shape()
-        if shape.is_text() and shape.text_string == net:
-            point = shape.text.trans.disp.to_dtype(layout.dbu)
-            if rect.contains(point):
-                return True
-        it.next()
-    return False
 
 
 def picture(path):
