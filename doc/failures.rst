@@ -172,3 +172,8 @@ Planted faults of A1 and the bias no longer reached the benches
 ---------------------------------------------------------------
 
 The planted faults of A1's nulling resistor and of the bias's cascode-gate diode patched only the schematic files. Once the macro held A1 and the bias, every bench simulated their drawing, so the patched schematic changed no figure that the faults' rows read. Each patch now makes the same slip in the block's drawing script as in its schematic, and the fault remakes the extraction before its row runs. The A1 fault then gave a phase margin of 25.9 degrees (a1_loop, tt, extracted macro with the patch).
+
+Planted fault's build lost to the kit's temporary files
+-------------------------------------------------------
+
+In one clean-clone CI run the bias's planted fault failed to build, which signoff counts as no catch, and the generator's configuration ended SIGNOFF FAIL. The kit's PCell library writes each preprocessed PCell module to a file of a fixed name in the temporary folder and deletes it after loading, and the two faults that remake the macro's extraction draw the macro at the same time, so one drawing deleted a file that the other was loading (FileNotFoundError in the fault's build log). The drawing scripts now give the library a temporary folder of their own. Six drawings at once without that change all succeeded, so the race is rare, and four at once with it succeeded too.

@@ -1,7 +1,15 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
+
+# the kit's PCell library writes preprocessed modules under fixed names in the temporary folder and
+# deletes them, so two drawings at once (the faults' builds, the tests) removed each other's files
+tempfile.tempdir = tempfile.mkdtemp(prefix="ramp_analog_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 sys.modules.setdefault("pya", db)
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
