@@ -390,7 +390,7 @@ The budget with the model and the flow is 35 minutes of wall time on 8 cores and
 The analog macro drawn whole
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-With every analog device simulated from the macro's merged extraction, the clean-clone run of bf6057f took 1578 s of wall time and 147.6 summed minutes (145.5 user, 2.1 system), SIGNOFF PASS for both configurations, with its first two minutes shared with the remains of a stopped run. The run before it, of the same circuits and benches, gave the same values.csv figures. Its runs of ramp.toml, as the time from each run folder's first file to its last:
+With every analog device simulated from the macro's merged extraction, the clean-clone run of 036f3a4 took 1554 s of wall time and 147.9 summed minutes (145.8 user, 2.1 system), SIGNOFF PASS for both configurations. Two runs before it, of the same circuits and benches, gave the same values.csv figures: bf6057f took 1578 s and 147.6 summed minutes, with its first two minutes shared with the remains of a stopped run, and the run of 9d0fc49 lost one planted fault to the kit's temporary files (Design failures, Planted fault's build lost to the kit's temporary files). The runs of ramp.toml in the run of 036f3a4, as the time from each run folder's first file to its last:
 
 .. list-table::
    :header-rows: 1
@@ -402,88 +402,88 @@ With every analog device simulated from the macro's merged extraction, the clean
      - Started, s into the run
    * - mismatch
      - 30
-     - 1695
-     - 97
+     - 1514
+     - 56
      - 0
    * - slow
      - 3
-     - 1560
-     - 524
-     - 0
-   * - fast
-     - 3
-     - 923
-     - 322
+     - 1369
+     - 477
      - 0
    * - slow_powerup
      - 1
-     - 864
-     - 864
-     - 512
+     - 924
+     - 924
+     - 441
    * - agreement
      - 1
-     - 751
-     - 751
-     - 570
+     - 791
+     - 791
+     - 516
+   * - fast
+     - 3
+     - 778
+     - 264
+     - 0
    * - slow_steps
      - 1
-     - 632
-     - 632
-     - 504
+     - 668
+     - 668
+     - 440
    * - drift
      - 3
-     - 465
-     - 165
-     - 644
+     - 479
+     - 164
+     - 572
    * - sequencer_flow
      - 1
-     - 330
-     - 330
-     - 603
+     - 329
+     - 329
+     - 531
    * - sequence
      - 1
-     - 269
-     - 269
-     - 569
+     - 271
+     - 271
+     - 509
    * - model
      - 3
-     - 231
-     - 80
-     - 524
+     - 224
+     - 79
+     - 452
    * - sequencer_tb
      - 1
-     - 100
-     - 100
-     - 580
+     - 93
+     - 93
+     - 516
    * - level_shifter
      - 3
-     - 94
-     - 36
-     - 807
+     - 92
+     - 37
+     - 739
    * - a2_loop
      - 3
-     - 90
-     - 34
-     - 528
+     - 84
+     - 32
+     - 468
    * - noise
      - 3
-     - 65
-     - 26
-     - 604
+     - 62
+     - 23
+     - 532
    * - a1_loop
      - 3
-     - 37
-     - 13
-     - 556
+     - 41
+     - 17
+     - 493
    * - sequencer_reset
      - 1
-     - 29
-     - 29
-     - 596
+     - 31
+     - 31
+     - 529
    * - headroom
      - 3
-     - 5
-     - 2
-     - 801
+     - 6
+     - 3
+     - 733
 
-The three faults of ramp.toml took 159 s after the last run, now with the macro's extraction remade for the two faults in A1 and the bias, and the macro's configuration, with its DRC, LVS, LEF, extraction, core_charge at three corners and its layout fault, ran beside the generator's. Against the run of the drawn core (1579 s, 143.0 summed minutes), slow_powerup took 864 s instead of 1014 s and the agreement bench 751 s instead of 883 s, while the fast bench's longest run went from 337 s to 322 s, within the machine's spread.
+The three faults of ramp.toml took 171 s after the last run, now with the macro's extraction remade for the two faults in A1 and the bias, and the macro's configuration, with its DRC, LVS, LEF, extraction, core_charge at three corners and its layout fault, ran beside the generator's. Against the last run of the drawn core (1579 s, 143.0 summed minutes), slow_powerup took 924 s instead of 1014 s and the agreement bench 791 s instead of 883 s, while the fast bench's longest run went from 337 s to 264 s, within the machine's spread.

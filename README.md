@@ -28,7 +28,7 @@ Every figure below comes from one `.ci/run` on a clean clone of the code as comm
 
 <!-- results table: written by make datasheet from the run that it names -->
 
-The figures come from build/signoff/ramp and build/signoff/ramp_analog at commit bf6057fa2e5d, both SIGNOFF PASS (signoff 1.6c).
+The figures come from build/signoff/ramp and build/signoff/ramp_analog at commit 036f3a4b3b0f, both SIGNOFF PASS (signoff 1.6c).
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch or one run | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The loop gain is the worse of the two steps that move the span by 200 mV, and th
 
 The four planted faults are caught. A1's Miller capacitor wired past its nulling resistor, in its drawing and its schematic, takes pm_a1 to 23.3 to 27.7 degrees. The bias's cascode-gate diode drawn ten times too wide takes the model's slow recovery to 9 periods at ss_cold and fails model_recovery_slow. A samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench. A phase track drawn in place of the vssa shield between the tracks of Cf's summing plate and vg1 in the macro's loop switches leaves 10.9 to 13.3 fC a period and fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges before the macro was drawn, including ss and ff at 3.0 V and 70 C with VREF_H at 2.45 V, and every limited figure passed (doc/crossings.rst).
 
-The run took 1578 s of wall time on 8 cores and 147.6 minutes of summed processor time (145.5 user, 2.1 system), as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. Its first two minutes shared the machine with the remains of an earlier run that had been stopped. An earlier run of the same circuits and benches (b6948f5) gave the same values.csv figures. slow_powerup, the longest run, starts after the fast, slow and mismatch runs and sets the wall time, with the agreement bench's slow run beside it (doc/run_time.rst).
+The run took 1554 s of wall time on 8 cores and 147.9 minutes of summed processor time (145.8 user, 2.1 system), as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. Two earlier runs of the same circuits and benches (b6948f5, and bf6057f in 1578 s and 147.6 minutes) gave the same values.csv figures. slow_powerup, the longest run, starts after the fast, slow and mismatch runs and sets the wall time, with the agreement bench's slow run beside it (doc/run_time.rst).
 
 ![fast bench at tt](doc/fast_tt.png)
 
