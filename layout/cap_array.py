@@ -65,37 +65,44 @@ PITCH_X = 20.5
 BUS = 1.2
 
 
-def draw_caps(x0, y0, dry=False):
-    """Buses as (net, y, right end, in a c3 row) and the array's top; with dry, nothing is drawn."""
+def bus_rows(y0):
+    """Each row of units as (row, the units' y, its buses' nets from the units down)."""
     plan = cap_plan()
-    unit = None if dry else pcell("cmim", w=um(CAP_UNIT), l=um(CAP_UNIT))
-    columns, rows = CAP_COLUMNS + 2, LOOP_ROWS + 1 + C3_ROWS + 2
-    layouts = []
-    for row in range(rows):
+    rows = []
+    y = y0
+    for row in range(LOOP_ROWS + 1 + C3_ROWS + 2):
         nets = set()
-        for column in range(columns):
-            kind = plan.get((column - 1, row - 1), "dummy")
-            nets.update(UNIT_NETS[kind])
+        for column in range(CAP_COLUMNS + 2):
+            nets.update(UNIT_NETS[plan.get((column - 1, row - 1), "dummy")])
         order = []
         for net in BUS_ORDER:
             if net in nets and (not order or order[-1] != net):
                 order.append(net)
         while order and order[-1] == "vssa" and order.count("vssa") > 1:
             order.pop()
-        layouts.append(order)
-    deepest = max(len(order) for order in layouts)
-    pitch_y = 19.4 + 2.0 + BUS * (deepest - 1) + 0.7 + 1.8
-    buses = []
-    y = y0
-    for row in range(rows):
-        order = layouts[row]
         uy = y + 2.0 + BUS * (len(order) - 1) + 0.7
+        rows.append((row, uy, order))
+        y = uy + 19.4 - 0.6 + 1.8
+    return rows, y
+
+
+def lowest_c3_bus(y0):
+    rows, _ = bus_rows(y0)
+    return min(uy - 2.0 - BUS * (len(order) - 1) for row, uy, order in rows if row > LOOP_ROWS + 1)
+
+
+def draw_caps(x0, y0):
+    """Buses as (net, y, right end, in a c3 row) and the array's top."""
+    plan = cap_plan()
+    unit = pcell("cmim", w=um(CAP_UNIT), l=um(CAP_UNIT))
+    rows, top_y = bus_rows(y0)
+    buses = []
+    for row, uy, order in rows:
         bus_y = {}
         for index, net in enumerate(order):
             bus_y.setdefault(net, uy - 2.0 - BUS * index)
         extent = {}
-        c3_row = row > LOOP_ROWS + 1
-        for column in range(columns if not dry else 0):
+        for column in range(CAP_COLUMNS + 2):
             ux = x0 + column * PITCH_X
             kind = plan.get((column - 1, row - 1), "dummy")
             top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(ux, uy)))
@@ -111,7 +118,5 @@ def draw_caps(x0, y0, dry=False):
             via_stack(tab + 0.5, yb, 4, 5)
             extent[plate_bottom] = max(extent.get(plate_bottom, 0), tab + 0.5)
         for index, net in enumerate(order):
-            yb = uy - 2.0 - BUS * index
-            buses.append((net, yb, extent.get(net, x0), c3_row))
-        y = uy + 19.4 - 0.6 + 1.8
-    return buses, y
+            buses.append((net, uy - 2.0 - BUS * index, extent.get(net, x0), row > LOOP_ROWS + 1))
+    return buses, top_y

@@ -148,9 +148,7 @@ def build():
 
     # the arrays sit high enough that every bus of c3 passes above the summing side's highest track
     summing_top = max(y for _, tracks in row_tracks for net, y in tracks if net in SUMMING | {"a1out", "a1amp"})
-    dry, _ = cap_array.draw_caps(caps_x, 0.0, dry=True)
-    lowest_c3 = min(y for _, y, _, c3 in dry if c3)
-    caps_y = max(BOTTOM, summing_top + 3.0 - lowest_c3)
+    caps_y = max(BOTTOM, summing_top + 3.0 - cap_array.lowest_c3_bus(0.0))
     buses, caps_top = cap_array.draw_caps(caps_x, caps_y)
 
     reach = {}

@@ -43,6 +43,6 @@ def test_abstract_has_every_port_as_a_pin(drawn):
 
 def test_arrays_left_low_stop_the_drawing(tmp_path):
     # c3's lowest buses then run across the summing side's trunks on their way to the channel
-    result = draw(tmp_path, [("caps_y = max(BOTTOM, summing_top + 3.0 - lowest_c3)", "caps_y = BOTTOM")])
+    result = draw(tmp_path, [("caps_y = max(BOTTOM, summing_top + 3.0 - cap_array.lowest_c3_bus(0.0))", "caps_y = BOTTOM")])
     assert result.returncode != 0
     assert "crossings between the ramp's side and the summing side" in result.stdout + result.stderr
