@@ -2,7 +2,7 @@ a1 loop gain, broken at its output pin with the real load
 .include cells.spice
 .include line.spice
 .param vdd=3.3 vddd=1.2
-.param p_rst=0 p_steer=1 p_samp=1 p_xfer=0 p_az=0 p_slow=0
+.param p_rst=0 p_steer=1 p_samp=1 p_xfer=0 p_az=0 p_slow=0 p_dir=0
 .param vrefh=2.3 vrefl=1.0 ramp_drop=1.3
 
 * supplies and references
@@ -20,7 +20,7 @@ rrl refl vrefl 1k
 * generator with a1's loop opened at its output; a2 holds the ramp near its end
 xcore vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1amp a1out vc vg1 a1n
 + rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l
-+ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb core
++ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb dir_l dir_lb core
 
 * tian's method: a voltage run and a current run at the same break
 vinject a1out a1amp dc 0 ac 0

@@ -11,6 +11,7 @@ fast range through a step that moves the span by 200 mV, for the model's agreeme
 
 * the step lands at the reset of period 6, and 8 periods follow it
 vrange range_source 0 0
+vdir dir_source 0 0
 vrefh refh 0 pwl(0 2.3 {first+5*period+reset} 2.3 {first+5*period+reset+1n} 2.0)
 vrefl refl 0 pwl(0 1.0 {first+5*period+reset} 1.0 {first+5*period+reset+1n} 0.9)
 

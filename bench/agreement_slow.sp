@@ -12,6 +12,7 @@ slow range through a step that moves the span by 200 mV, for the model's agreeme
 * four fast periods, the range taken at the reset of period 4, then slow period 5 (the converged
 * ramp) and the step at its reset, with 8 slow periods after it
 vrange range_source 0 pwl(0 0 {first+3*period} 0 {first+3*period+1n} {vddd})
+vdir dir_source 0 0
 vrefh refh 0 pwl(0 2.3 {first+4*period+slow_reset} 2.3 {first+4*period+slow_reset+1n} 2.0)
 vrefl refl 0 pwl(0 1.0 {first+4*period+slow_reset} 1.0 {first+4*period+slow_reset+1n} 0.9)
 

@@ -8,6 +8,9 @@
 .include ../circuit/switch_pmos.spice
 .include ../circuit/switch_tgate.spice
 .include ../circuit/switch_wide.spice
+.include ../circuit/switch_reset.spice
+.include ../circuit/cf_select.spice
+.include ../circuit/mirror.spice
 .include ../circuit/cap_array.spice
 .include ../circuit/ramp_analog.spice
 .include ../circuit/core.spice

@@ -46,11 +46,13 @@ vpreset preset_l 0 0
 vpreset_b preset_lb 0 {vddd}
 vslow slow_l 0 0
 vslow_b slow_lb 0 {vddd}
+vdir dir_l 0 0
+vdir_b dir_lb 0 {vddd}
 
 * analog macro, a2 closed on c3 as one level up, and the column line
 xanalog vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1amp vc vc vg1 a1n vcmi
 + rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l
-+ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb ramp_analog
++ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb dir_l dir_lb ramp_analog
 xline ramp far 0 column_line
 
 * charge through vsum (into vg1 and a1n) and through va1n (into a1n alone), integrated in the

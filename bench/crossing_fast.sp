@@ -9,6 +9,7 @@ fast range at a crossing: convergence from power-up, then one reference step for
 
 * the step lands at the reset of period 7
 vrange range_source 0 0
+vdir dir_source 0 0
 vrefh refh 0 pwl(0 {vrefh} {first+6*period+reset} {vrefh} {first+6*period+reset+1n} {vrefh_after})
 vrefl refl 0 pwl(0 {vrefl} {first+6*period+reset} {vrefl} {first+6*period+reset+1n} {vrefl_after})
 

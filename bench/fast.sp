@@ -7,6 +7,7 @@ fast range: convergence, reference steps, linearity and supply current
 .param first=2.425u period=2u reset=1.7u floor_cap=1p
 
 vrange range_source 0 0
+vdir dir_source 0 0
 * steps land at the resets of periods 12, 18 and 24
 vrefh refh 0 pwl(0 2.3 {first+11*period+reset} 2.3 {first+11*period+reset+1n} 2.45 {first+17*period+reset} 2.45 {first+17*period+reset+1n} 2.0 {first+23*period+reset} 2.0 {first+23*period+reset+1n} 2.3)
 vrefl refl 0 pwl(0 1.0 {first+11*period+reset} 1.0 {first+11*period+reset+1n} 1.149 {first+17*period+reset} 1.149 {first+17*period+reset+1n} 0.9 {first+23*period+reset} 0.9 {first+23*period+reset+1n} 1.0)

@@ -9,7 +9,9 @@ xbias ibias a2_ib a1_ib vcmi vcas vdda 0 bias
 
 * a2 in reset, its output on vref_h
 vrefh vrefh 0 {vrefh_level}
-xa2 vrefh ramp ramp a2_ib vdda 0 a2
+vdir dir 0 0
+vdir_b dir_b 0 {vdd}
+xa2 vrefh vrefh ramp ramp a2_ib cn dir dir_b vdda 0 a2
 
 * slope source into vg2 at vref_h, as a2 holds it during the ramp
 vvc vc 0 {vdd-0.9}
@@ -17,7 +19,7 @@ vvg2 vg2 0 {vrefh_level}
 vsteer steer 0 0
 vsteer_b steer_b 0 {vdd}
 vheld held 0 1.0
-xslope vc vcas vg2 held steer steer_b vdda slope_source
+xslope vc vcas vg2 held mirror steer steer_b dir dir_b vdda slope_source
 
 .control
 * slope current of the widest span, 1.45 V over 30 clocks on the fast c3 of 1 pF

@@ -6,6 +6,7 @@ fast range end point with mismatch
 .param vdd=3.3 vddd=1.2
 
 vrange range_source 0 0
+vdir dir_source 0 0
 vrefh refh 0 2.3
 vrefl refl 0 1.0
 

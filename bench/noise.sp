@@ -2,7 +2,7 @@ ramp noise at the end of a slow ramp, estimated from .noise
 .include cells.spice
 .include line.spice
 .param vdd=3.3 vddd=1.2
-.param p_rst=0 p_steer=0 p_samp=1 p_xfer=0 p_az=0 p_slow=1
+.param p_rst=0 p_steer=0 p_samp=1 p_xfer=0 p_az=0 p_slow=1 p_dir=0
 .param vrefh=2.3 vrefl=1.0
 
 * supplies and references
@@ -18,7 +18,7 @@ rrl refl vrefl 1k
 .include phases_dc.spice
 xcore vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1out a1out vc vg1 a1n
 + rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l
-+ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb core
++ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb dir_l dir_lb core
 xline ramp far 0 column_line
 
 * operating point of the integrating configuration: 10 Mohm across c3 and a sink at vg2 that

@@ -16,3 +16,5 @@ vp_preset preset_l 0 0
 vn_preset preset_lb 0 {vddd}
 vp_slow slow_l 0 {vddd*p_slow}
 vn_slow slow_lb 0 {vddd*(1-p_slow)}
+vp_dir dir_l 0 {vddd*p_dir}
+vn_dir dir_lb 0 {vddd*(1-p_dir)}

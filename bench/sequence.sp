@@ -8,6 +8,7 @@ whole generator through both ranges and back
 
 * fast periods 1 to 6, slow 7 and 8, fast 9 to 12
 vrange range_source 0 pwl(0 0 {first+5*period} 0 {first+5*period+1n} {vddd} {first+6*period+slow_period} {vddd} {first+6*period+slow_period+1n} 0)
+vdir dir_source 0 0
 vrefh refh 0 2.3
 vrefl refl 0 1.0
 

@@ -8,6 +8,7 @@ slow range after fast convergence: end point, loop gain and 12-bit linearity
 
 * the range is taken at the reset of period 4
 vrange range_source 0 pwl(0 0 {first+3*period} 0 {first+3*period+1n} {vddd})
+vdir dir_source 0 0
 vrefh refh 0 pwl(0 2.0 {first+4*period+slow_reset} 2.0 {first+4*period+slow_reset+1n} 2.3)
 vrefl refl 0 pwl(0 0.9 {first+4*period+slow_reset} 0.9 {first+4*period+slow_reset+1n} 1.0)
 

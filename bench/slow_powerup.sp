@@ -6,6 +6,7 @@ slow range from power-up
 .param vdd=3.3 vddd=1.2
 
 vrange range_source 0 {vddd}
+vdir dir_source 0 0
 vrefh refh 0 2.3
 vrefl refl 0 1.0
 

@@ -15,8 +15,9 @@ rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 2u 0 2.001u {vddd})
 rreset reset_source rst_n 50
 rrange range_source range 50
+rdir dir_source dir 50
 
 * generator, its column line and the counters' enable load
-xdut vdda 0 vddd 0 ibias vrefh vrefl clk rst_n range ramp cnt_en orrery_slope
+xdut vdda 0 vddd 0 ibias vrefh vrefl clk rst_n range dir ramp cnt_en orrery_slope
 xline ramp far 0 column_line
 ccount cnt_en 0 50f

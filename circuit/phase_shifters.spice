@@ -1,7 +1,7 @@
 .subckt phase_shifters rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l
-+ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb
++ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb dir_l dir_lb
 + rst rst_b steer steer_b samp_top samp_top_b samp_bot samp_bot_b xfer xfer_b
-+ az az_b drive drive_b preset preset_b slow slow_b vdda vssa
++ az az_b drive drive_b preset preset_b slow slow_b dir dir_b vdda vssa
 
 * each phase and its complement from the sequencer go straight to a level shifter, because kit
 * inverters for the complements added 36 transistors that every time point evaluates.
@@ -16,5 +16,6 @@ xaz_shift az_l az_lb az az_b vdda vssa level_shifter_ordered
 xdrive_shift drive_l drive_lb drive drive_b vdda vssa level_shifter_ordered
 xpreset_shift preset_l preset_lb preset preset_b vdda vssa level_shifter_ordered
 xslow_shift slow_l slow_lb slow slow_b vdda vssa level_shifter_latch
+xdir_shift dir_l dir_lb dir dir_b vdda vssa level_shifter_latch
 
 .ends phase_shifters

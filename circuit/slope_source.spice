@@ -1,4 +1,4 @@
-.subckt slope_source vc vcas vg2 ramp steer steer_b vdda
+.subckt slope_source vc vcas vg2 ramp mirror steer steer_b dir dir_b vdda
 
 * degenerated source
 xrdeg vdda src vdda rppd w=0.5u l=192u
@@ -12,9 +12,17 @@ xmcas d2 vcas d1 d1 sg13_hv_pmos w=40u l=1u ng=8
 * deep in weak inversion, so its vdsat is near its floor of about 0.12 V at 70 C
 
 * steering pair
-xmramp vg2 steer d2 vdda sg13_hv_pmos w=0.8u l=0.4u
-xmhold ramp steer_b d2 vdda sg13_hv_pmos w=0.8u l=0.4u
+xmramp to_vg2 steer d2 vdda sg13_hv_pmos w=0.8u l=0.4u
+xmhold to_ramp steer_b d2 vdda sg13_hv_pmos w=0.8u l=0.4u
 * small: they carry under 1 uA, and the charge each edge leaves on vg2 reaches the fast ramp 24 times
 * more than the slow one. 0.8 um drops 10 mV, which the stack's headroom needs
+
+* direction
+xfall_ramp vg2 dir to_vg2 vdda sg13_hv_pmos w=4u l=0.4u
+xfall_hold ramp dir to_ramp vdda sg13_hv_pmos w=4u l=0.4u
+xrise_ramp mirror dir_b to_vg2 vdda sg13_hv_pmos w=4u l=0.4u
+xrise_hold mirror dir_b to_ramp vdda sg13_hv_pmos w=4u l=0.4u
+* static; with dir high both halves of the pair feed the mirror, so the mirror never stops and the
+* pair's drains stay at its input. 4 um drops under 1 mV at 2.45 V
 
 .ends slope_source

@@ -37,7 +37,7 @@ c5 far 0 2p
 .subckt a2_fast a b vdda refh refl reset hold park rhelp=1meg islope=0
 xbias ib vdda bias_source
 rin refh inp 1k
-xamp inp a ramp ib vdda 0 a2
+xamp inp inp a ramp ib cn 0 vdda vdda 0 a2
 xline ramp far column_line
 xc3 ramp b cap_cmim w=25.8u l=25.8u
 xresetswitch ramp reset b vdda sg13_hv_pmos w=8u l=0.4u
@@ -53,7 +53,7 @@ cslope b 0 20f
 .subckt a2_slow a b vdda refh rhelp=1meg islope=0
 xbias ib vdda bias_source
 rin refh inp 1k
-xamp inp a ramp ib vdda 0 a2
+xamp inp inp a ramp ib cn 0 vdda vdda 0 a2
 xline ramp far column_line
 xc3 ramp b cap_cmim w=25.8u l=25.8u
 xc3slow ramp slow cap_cmim w=124u l=124u
@@ -91,7 +91,7 @@ ii_hold 0 b_hold dc 0 ac 0
 xbiasgain ibgain vdda bias_source
 vidd vdda vddgain 0
 rgain refh inpgain 1k
-xgain inpgain inngain outgain ibgain vddgain 0 a2
+xgain inpgain inpgain inngain outgain ibgain cngain 0 vddgain vddgain 0 a2
 rset set inngain 1g
 rfeedback outgain inngain 1g
 vset set 0 dc {2*vrefh-1.6} ac 1

@@ -15,7 +15,7 @@ vvirtual vg2 0 {vrefh}
 vhold ramp 0 {vrefl}
 vsteer steer 0 0
 vsteer_b steer_b 0 {vdd}
-xdut vc vcas vg2 ramp steer steer_b vdda slope_source
+xdut vc vcas vg2 ramp mirror steer steer_b 0 vdda vdda slope_source
 
 * fast c3 of two kit units, so that the current follows the corner's capacitance
 vprobe probe 0 dc 0 ac 1

@@ -20,7 +20,7 @@ ilevel 0 vg2 dc 0 ac 1
 
 xanalog vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1amp vc vc vcmi vcmi vcmi
 + 0 high high high 0 0 high 0 slow_l
-+ high 0 0 0 high high 0 high slow_lb ramp_analog
++ high 0 0 0 high high 0 high slow_lb 0 high ramp_analog
 xline ramp far 0 column_line
 
 .control

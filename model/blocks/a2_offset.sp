@@ -12,7 +12,7 @@ vvc vc 0 @VC@
 
 xanalog vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1amp vc vc vcmi vcmi vcmi
 + high high high high 0 0 high 0 0
-+ 0 0 0 0 high high 0 high high ramp_analog
++ 0 0 0 0 high high 0 high high 0 high ramp_analog
 
 .control
 op

@@ -16,7 +16,7 @@ vramp ramp 0 1.0
 
 xanalog vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1amp vc vc vcmi vcmi vcmi
 + 0 0 high high 0 0 high 0 0
-+ high high 0 0 high high 0 high high ramp_analog
++ high high 0 0 high high 0 high high 0 high ramp_analog
 
 .control
 dc vvc @VC_LOW@ @VC_HIGH@ 2m vvg2 2.0 2.45 0.15

@@ -18,7 +18,7 @@ vramp ramp 0 1.65
 
 xanalog vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1amp vc vc vg1 a1n vcmi
 + 0 0 high high 0 0 high 0 high
-+ high high 0 0 high high 0 high 0 ramp_analog
++ high high 0 0 high high 0 high 0 0 high ramp_analog
 
 .control
 ac lin 1 1meg 1meg

@@ -19,9 +19,9 @@ vreset reset_source 0 pwl(0 0 2u 0 2.001u {vddd})
 rreset reset_source rst_n 50
 vrange range 0 0
 
-xsequencer clk rst_n range cnt_en
+xsequencer clk rst_n range 0 cnt_en
 + rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l
-+ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb sequencer_cosim
++ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb dir_l dir_lb sequencer_cosim
 ccount cnt_en 0 50f
 
 * the ramp is held at vref_l, so the transfer carries no signal and only switch charge moves vc.
@@ -30,7 +30,7 @@ ccount cnt_en 0 50f
 vramp ramp 0 1.0
 xcore vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1out a1out vc vg1 a1n
 + vddd vddd samp_top_l samp_bot_l xfer_l az_l drive_l preset_l 0
-+ 0 0 samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb vddd core
++ 0 0 samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb vddd 0 vddd core
 
 .control
 tran 10n @STOP@

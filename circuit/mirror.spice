@@ -1,0 +1,24 @@
+.subckt mirror in vg2 ramp steer steer_b cn vssa
+
+* the slope current turned round for the rising ramp
+
+* degeneration
+xrdeg_in src_in vssa vssa rppd w=0.5u l=192u
+xrdeg_out src_out vssa vssa rppd w=0.5u l=192u
+* 100 kohm each, like the slope source's own, so the mirror's noise stays near the source's
+
+* mirror pair
+xmin in in src_in vssa sg13_hv_nmos w=4u l=10u
+xmout out in src_out vssa sg13_hv_nmos w=4u l=10u
+* long for matching and output resistance; moderate inversion at 0.87 uA
+
+* cascode
+xmcas cas cn out vssa sg13_hv_nmos w=4u l=1u
+* gate on a2's nmos cascode bias, which leaves the pair's drain near 0.5 V and the output 0.4 V below vref_l
+
+* steering pair
+xnramp vg2 steer_b cas vssa sg13_hv_nmos w=0.6u l=0.45u
+xnhold ramp steer cas vssa sg13_hv_nmos w=0.6u l=0.45u
+* small, as the slope source's own pair; on the same phases, so the current leaves vg2 during the ramp
+
+.ends mirror
