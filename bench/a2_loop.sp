@@ -41,8 +41,8 @@ rdc_vg1 vg1 a1n 10meg
 .control
 let worst = 999
 let names = 0
-* reset, fast ramp start and end, slow ramp start and end, hold with cf on ramp
-foreach config 1 2 3 4 5 6 7
+* reset, fast ramp start and end, slow ramp start and end, hold with cf on ramp; falling, then rising
+foreach config 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   if $config = 1
     alterparam p_rst=1
     alterparam p_steer=0
@@ -50,6 +50,7 @@ foreach config 1 2 3 4 5 6 7
     alterparam p_xfer=0
     alterparam p_samp=1
     alterparam ramp_drop=0
+    alterparam p_dir=0
   end
   if $config = 2
     alterparam p_rst=0
@@ -58,6 +59,7 @@ foreach config 1 2 3 4 5 6 7
     alterparam p_xfer=0
     alterparam p_samp=1
     alterparam ramp_drop=0
+    alterparam p_dir=0
   end
   if $config = 3
     alterparam p_rst=0
@@ -66,6 +68,7 @@ foreach config 1 2 3 4 5 6 7
     alterparam p_xfer=0
     alterparam p_samp=1
     alterparam ramp_drop=1.3
+    alterparam p_dir=0
   end
   if $config = 4
     alterparam p_rst=0
@@ -74,6 +77,7 @@ foreach config 1 2 3 4 5 6 7
     alterparam p_xfer=0
     alterparam p_samp=1
     alterparam ramp_drop=0
+    alterparam p_dir=0
   end
   if $config = 5
     alterparam p_rst=0
@@ -82,6 +86,7 @@ foreach config 1 2 3 4 5 6 7
     alterparam p_xfer=0
     alterparam p_samp=1
     alterparam ramp_drop=1.3
+    alterparam p_dir=0
   end
   if $config = 6
     alterparam p_rst=0
@@ -90,6 +95,7 @@ foreach config 1 2 3 4 5 6 7
     alterparam p_xfer=1
     alterparam p_samp=0
     alterparam ramp_drop=1.3
+    alterparam p_dir=0
   end
   if $config = 7
     alterparam p_rst=1
@@ -98,6 +104,70 @@ foreach config 1 2 3 4 5 6 7
     alterparam p_xfer=0
     alterparam p_samp=1
     alterparam ramp_drop=0
+    alterparam p_dir=0
+  end
+  if $config = 8
+    alterparam p_rst=1
+    alterparam p_steer=0
+    alterparam p_slow=0
+    alterparam p_xfer=0
+    alterparam p_samp=1
+    alterparam ramp_drop=0
+    alterparam p_dir=1
+  end
+  if $config = 9
+    alterparam p_rst=0
+    alterparam p_steer=1
+    alterparam p_slow=0
+    alterparam p_xfer=0
+    alterparam p_samp=1
+    alterparam ramp_drop=0
+    alterparam p_dir=1
+  end
+  if $config = 10
+    alterparam p_rst=0
+    alterparam p_steer=1
+    alterparam p_slow=0
+    alterparam p_xfer=0
+    alterparam p_samp=1
+    alterparam ramp_drop=-1.3
+    alterparam p_dir=1
+  end
+  if $config = 11
+    alterparam p_rst=0
+    alterparam p_steer=1
+    alterparam p_slow=1
+    alterparam p_xfer=0
+    alterparam p_samp=1
+    alterparam ramp_drop=0
+    alterparam p_dir=1
+  end
+  if $config = 12
+    alterparam p_rst=0
+    alterparam p_steer=1
+    alterparam p_slow=1
+    alterparam p_xfer=0
+    alterparam p_samp=1
+    alterparam ramp_drop=-1.3
+    alterparam p_dir=1
+  end
+  if $config = 13
+    alterparam p_rst=0
+    alterparam p_steer=1
+    alterparam p_slow=0
+    alterparam p_xfer=1
+    alterparam p_samp=0
+    alterparam ramp_drop=-1.3
+    alterparam p_dir=1
+  end
+  if $config = 14
+    alterparam p_rst=1
+    alterparam p_steer=0
+    alterparam p_slow=1
+    alterparam p_xfer=0
+    alterparam p_samp=1
+    alterparam ramp_drop=0
+    alterparam p_dir=1
   end
   reset
   alter vinject ac = 1
