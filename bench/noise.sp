@@ -5,36 +5,7 @@ ramp noise at the end of a slow ramp, estimated from .noise
 .param p_rst=0 p_steer=0 p_samp=1 p_xfer=0 p_az=0 p_slow=1 p_dir=0
 .param vrefh=2.3 vrefl=1.0
 
-* supplies and references
-vsup vdda 0 {vdd}
-vbias_supply bias_supply 0 {vdd}
-ibias bias_supply ibias 10u
-vrh refh 0 {vrefh} ac 1
-vrl refl 0 {vrefl}
-rrh refh vrefh 1k
-rrl refl vrefl 1k
-
-* slow ramp configuration with a1 in drive
-.include phases_dc.spice
-xcore vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1out a1out vc vg1 a1n
-+ rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l
-+ rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb dir_l dir_lb core
-xline ramp far 0 column_line
-
-* operating point of the integrating configuration: 10 Mohm across c3 and a sink at vg2 that
-* takes the slope current at dc only (its control is filtered at 1e-9 Hz), so the ramp
-* rests mid-swing while the slope current still flows into vg2 in the noise analysis
-rdc ramp vg2 10meg noisy=0
-rfilter ramp held 1g noisy=0
-cfilter held 0 1
-gsink vg2 0 value={1m*(1.65 - v(held))}
-
-* vc and vg1 take their dc level from 1 Gohm, as in the a1 loop bench
-rdc_vc vc a1n 1g noisy=0
-rdc_vg1 vg1 a1n 1g noisy=0
-
-* these resistors exist only to give the bench an operating point, and the circuit has no such
-* paths, so they are silent. noisy, the two 1 Gohm paths added 78 uV at typical
+.include noise_setup.spice
 
 .control
 op

@@ -1,4 +1,4 @@
-slow range after fast convergence: end point, loop gain and 12-bit linearity
+slow range after fast convergence: end point, loop gain and 12-bit linearity, falling and then rising
 .include cells.spice
 .include ../circuit/orrery_slope.spice
 .include line.spice
@@ -8,7 +8,8 @@ slow range after fast convergence: end point, loop gain and 12-bit linearity
 
 * the range is taken at the reset of period 4
 vrange range_source 0 pwl(0 0 {first+3*period} 0 {first+3*period+1n} {vddd})
-vdir dir_source 0 0
+* rising from slow period 6 (period 10), the direction being taken at the reset of period 9
+vdir dir_source 0 pwl(0 0 {first+4*period+4*slow_period} 0 {first+4*period+4*slow_period+1n} {vddd})
 vrefh refh 0 pwl(0 2.0 {first+4*period+slow_reset} 2.0 {first+4*period+slow_reset+1n} 2.3)
 vrefl refl 0 pwl(0 0.9 {first+4*period+slow_reset} 0.9 {first+4*period+slow_reset+1n} 1.0)
 
@@ -17,7 +18,7 @@ cfloor floor 0 {floor_cap}
 bfloor floor 0 i = v(cnt_en) > {vddd/2} ? 0.87u : 1m*(v(floor) - 2.3)
 
 .save v(far) v(cnt_en) v(refh) v(refl) i(vmeas) v(floor)
-.tran 10n 210.5u
+.tran 10n 290.5u
 .control
 run
 set filetype=binary

@@ -38,8 +38,15 @@ def parser():
         sub.add_argument("--span-step-mv", type=float, default=100.0,
                          help="span change that makes a step count for loop gain")
 
+    def rising(sub, default=""):
+        sub.add_argument("--rising", type=periods, default=periods(default) if default else [],
+                         help="periods whose ramp rises, ending at vref_h")
+
     sub = bench("fast", 30, "fast range with reference steps")
     sub.add_argument("--steps", type=periods, default=[12, 18, 24], help="periods after which a step lands")
+    sub.add_argument("--turns", type=periods, default=[], help="periods after which the direction changes")
+    sub.add_argument("--inl-period", type=int, help="falling period of inl_lsb and idd_ma (the last falling one)")
+    rising(sub)
     sub.add_argument("--settled", type=periods, default=periods("3-5"),
                      help="periods after the counter auto-zero, judged with the last three of each segment")
     sub.add_argument("--supply", default="i(vmeas)")
@@ -51,6 +58,7 @@ def parser():
     sub.add_argument("--fast-periods", type=int, default=4)
     sub.add_argument("--steps-slow", type=periods, default=[1], help="slow periods after which a step lands")
     ramp(sub, 4096, 0.0, 1.0)
+    rising(sub)
 
     bench("slow_powerup", 12, "slow range from power-up")
 
@@ -61,9 +69,12 @@ def parser():
     sub = bench("sequence", 12, "fast, slow and fast again")
     sub.add_argument("--slow-periods", type=periods, default=periods("7-8"))
     sub.add_argument("--endpoint-periods", type=periods, default=periods("3-6,7-8,9-12"))
+    rising(sub)
 
     sub = bench("mismatch", 5, "fast range, one mismatch sample")
     sub.add_argument("--endpoint-periods", type=periods, default=periods("3-5"))
+    sub.add_argument("--endpoint-periods-rising", type=periods, default=[])
+    rising(sub)
 
     sub = benches.add_parser("noise", help="ramp noise from the noise1 plot of .noise")
     sub.add_argument("rawfile")

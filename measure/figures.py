@@ -36,6 +36,34 @@ def start_errors_mv(time, far, refh, windows):
     return (np.interp(windows.rise, time, refh) - np.interp(windows.rise, time, far)) * 1e3
 
 
+def directions(time, far, windows, rising):
+    """+1 for each period listed in rising, -1 for the others, once every ramp is seen to go that way."""
+    count = windows.count
+    outside = [period for period in rising if not 1 <= period <= count]
+    if outside:
+        raise PeriodError(f"rising periods {outside} lie outside 1..{count}")
+    expected = np.full(count, -1)
+    expected[np.array(sorted(rising), dtype=int) - 1] = 1
+    moved = end_points(time, far, windows) - np.interp(windows.rise, time, far)
+    wrong = [index + 1 for index in range(count) if np.sign(moved[index]) != expected[index]]
+    if wrong:
+        raise RampError(f"periods {wrong} ramp the other way from the bench's direction")
+    return expected
+
+
+def directed_errors_mv(time, far, refh, refl, windows, rising):
+    """End point errors against VREF_L for falling periods and VREF_H for rising ones, and the
+    start errors against the other reference, both in mV with the ramp's direction as sign."""
+    way = directions(time, far, windows, rising)
+    low_end = np.interp(windows.fall, time, refl)
+    high_end = np.interp(windows.fall, time, refh)
+    ends = (end_points(time, far, windows) - np.where(way > 0, high_end, low_end)) * 1e3
+    low_start = np.interp(windows.rise, time, refl)
+    high_start = np.interp(windows.rise, time, refh)
+    starts = (np.where(way > 0, low_start, high_start) - np.interp(windows.rise, time, far)) * 1e3
+    return ends, starts * -way
+
+
 def worst(values):
     values = np.asarray(values, dtype=float)
     if values.size == 0:
@@ -83,7 +111,7 @@ def loop_gain_fit(points, minimum_v=0.020):
     return 1 - np.dot(before, after) / np.dot(before, before)
 
 
-def inl_curve(time, ramp, start, stop, codes, low=0.0, high=1.0):
+def inl_curve(time, ramp, start, stop, codes, low=0.0, high=1.0, direction=-1):
     """INL in LSB of each kept code of one count window, against the line through its first and
     last kept codes. Returns the codes, their INL and the LSB in volts."""
     code = np.arange(codes)
@@ -95,18 +123,21 @@ def inl_curve(time, ramp, start, stop, codes, low=0.0, high=1.0):
     values = np.interp(at, time, ramp)
 
     first, last = values[0], values[-1]
-    if first <= last:
+    if direction not in (1, -1):
+        raise MeasureError(f"direction must be 1 or -1, not {direction}")
+    if (last - first) * direction <= 0:
+        expected = "rising" if direction > 0 else "falling"
         raise RampError(
-            f"ramp rises from {first:.4f} V to {last:.4f} V over the window, a falling ramp is expected"
+            f"ramp goes from {first:.4f} V to {last:.4f} V over the window, a {expected} ramp is expected"
         )
-    lsb = (first - last) / (code[-1] - code[0])
-    line = first - lsb * (code - code[0])
+    lsb = abs(last - first) / (code[-1] - code[0])
+    line = first + direction * lsb * (code - code[0])
     return code, (values - line) / lsb, float(lsb)
 
 
-def inl(time, ramp, start, stop, codes, low=0.0, high=1.0):
+def inl(time, ramp, start, stop, codes, low=0.0, high=1.0, direction=-1):
     """Worst INL of one count window."""
-    code, error, lsb = inl_curve(time, ramp, start, stop, codes, low, high)
+    code, error, lsb = inl_curve(time, ramp, start, stop, codes, low, high, direction)
     index = int(np.argmax(np.abs(error)))
     return Linearity(float(abs(error[index])), float(error[index]), int(code[index]), lsb)
 

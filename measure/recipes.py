@@ -4,8 +4,8 @@ import sys
 import numpy as np
 
 from .errors import MeasureError, PeriodError
-from .figures import (end_points, endpoint_errors_mv, inl, loop_gain, loop_gain_fit,
-                      mean_current_ma, pick, recovery_periods, start_errors_mv, worst)
+from .figures import (directed_errors_mv, end_points, inl, loop_gain, loop_gain_fit, mean_current_ma,
+                      pick, recovery_periods, worst)
 from .noise import ramp_noise, read_loop, read_spectrum, top_decade_share
 from .periods import count_windows
 from .raw import read_raw
@@ -20,6 +20,11 @@ class Run:
 
     def vector(self, name):
         return self.raw.vector(name)
+
+    def errors(self, args, rising=()):
+        """End point and start errors in mV, each against the reference of its period's direction."""
+        return directed_errors_mv(self.time, self.vector(args.far), self.vector(args.refh),
+                                  self.vector(args.refl), self.windows, rising)
 
 
 class Report:
@@ -81,7 +86,7 @@ def check_layout(windows, slow):
         )
 
 
-def add_loop_gains(report, run, points, parts, refh, refl, span_step_mv):
+def add_loop_gains(report, run, points, parts, refh, refl, span_step_mv, name="loop_gain"):
     spans = np.interp(run.windows.fall, run.time, refh - refl)
     found = 0
     for first, last in parts:
@@ -90,17 +95,22 @@ def add_loop_gains(report, run, points, parts, refh, refl, span_step_mv):
             continue
         found += 1
         segment = pick(points, range(first, last + 1))
-        if report.add("loop_gain", loop_gain, segment) is not None:
+        if report.add(name, loop_gain, segment) is not None:
             note(f"loop gain after period {first - 1} (span {moved:+.1f} mV), "
                  f"least squares over three periods {loop_gain_fit(segment):.4f}")
     if not found:
-        report.problems.append(f"loop_gain: no step moves the span by {span_step_mv:g} mV")
+        report.problems.append(f"{name}: no step moves the span by {span_step_mv:g} mV")
+        report.figures.append((name, math.nan))
 
 
-def add_inl(report, name, run, vector, period, codes, low, high):
+def add_inl(report, name, run, vector, period, codes, low, high, direction=-1):
+    if not 1 <= period <= run.windows.count:
+        report.problems.append(f"{name}: period {period} lies outside 1..{run.windows.count}")
+        report.figures.append((name, math.nan))
+        return
     rise, fall = run.windows.rise[period - 1], run.windows.fall[period - 1]
     try:
-        detail = inl(run.time, vector, rise, fall, codes, low, high)
+        detail = inl(run.time, vector, rise, fall, codes, low, high, direction)
     except MeasureError as error:
         report.problems.append(f"{name}: {error}")
         report.figures.append((name, math.nan))
@@ -110,11 +120,12 @@ def add_inl(report, name, run, vector, period, codes, low, high):
          f"LSB {detail.lsb_v * 1e6:.2f} uV")
 
 
-def supply_current(run, current, sign):
+def supply_current(run, current, sign, period=None):
     rising = run.windows.rising
-    period = min(run.windows.count, len(rising) - 1)
-    if period < 1:
-        raise PeriodError("no complete period from one rising edge to the next")
+    if period is None:
+        period = min(run.windows.count, len(rising) - 1)
+    if not 1 <= period <= len(rising) - 1:
+        raise PeriodError(f"no complete period {period} from one rising edge to the next")
     value = mean_current_ma(run.time, current, rising[period - 1], rising[period], sign)
     if value <= 0:
         raise MeasureError(f"mean supply current of period {period} is {value:.4f} mA, check the sign")
@@ -127,22 +138,44 @@ def fast(args):
     current = run.vector(args.supply)
     floor = run.vector(args.floor) if args.floor else None
     count = run.windows.count
-    errors = endpoint_errors_mv(run.time, far, refl, run.windows)
-    parts = segments(args.steps, 1, count)
+    rising = set(args.rising)
+    turns = set(args.turns)
+    parts = segments(sorted(set(args.steps) | turns), 1, count)
+    falling_parts = [part for part in parts if part[0] not in rising]
+    rising_parts = [part for part in parts if part[0] in rising]
 
     report = Report()
-    settled = sorted(set(tails(parts, 3)) | set(args.settled))
+    try:
+        errors, starts = run.errors(args, rising)
+    except MeasureError as error:
+        report.problems.append(f"end points: {error}")
+        errors = starts = np.full(count, np.nan)
+    settled = sorted(set(tails(falling_parts, 3)) | set(args.settled))
     report.add("endpoint_mv", lambda: worst(pick(errors, settled)))
     report.add_recovery("powerup_periods", errors, *parts[0], args.limit_mv)
     for first, last in parts[1:]:
-        report.add_recovery("step_periods", errors, first, last, args.limit_mv)
-    add_loop_gains(report, run, end_points(run.time, far, run.windows), parts[1:], refh, refl,
-                   args.span_step_mv)
-    add_inl(report, "inl_lsb", run, far, count, args.codes, args.low, args.high)
+        if first - 1 in turns:
+            report.add_recovery("direction_periods", errors, first, last, args.limit_mv)
+        else:
+            name = "step_periods_rising" if first in rising else "step_periods"
+            report.add_recovery(name, errors, first, last, args.limit_mv)
+    points = end_points(run.time, far, run.windows)
+    steps_only = lambda chosen: [part for part in chosen[1:] if part[0] - 1 not in turns]
+    add_loop_gains(report, run, points, steps_only(falling_parts), refh, refl, args.span_step_mv)
+    inl_period = args.inl_period or max(falling_parts[-1])
+    add_inl(report, "inl_lsb", run, far, inl_period, args.codes, args.low, args.high)
     if floor is not None:
         add_inl(report, "inl_floor_lsb", run, floor, count, args.codes, args.low, args.high)
-    report.add("idd_ma", supply_current, run, current, args.sign)
-    report.add("start_mv", lambda: worst(start_errors_mv(run.time, far, refh, run.windows)))
+    report.add("idd_ma", supply_current, run, current, args.sign, args.inl_period)
+    report.add("start_mv", lambda: worst(pick(starts, [p for p in range(1, count + 1) if p not in rising])))
+    if rising:
+        report.add("endpoint_mv_rising", lambda: worst(pick(errors, tails(rising_parts, 3))))
+        add_loop_gains(report, run, points, [part for part in rising_parts if part[0] - 1 not in turns],
+                       refh, refl, args.span_step_mv, "loop_gain_rising")
+        last_rising = max(rising)
+        add_inl(report, "inl_lsb_rising", run, far, last_rising, args.codes, args.low, args.high, 1)
+        report.add("idd_ma_rising", supply_current, run, current, args.sign, last_rising)
+        report.add("start_mv_rising", lambda: worst(pick(starts, sorted(rising))))
     return report
 
 
@@ -153,26 +186,33 @@ def slow(args):
     count = run.windows.count
     slow_periods = list(range(args.fast_periods + 1, count + 1))
     check_layout(run.windows, slow_periods)
+    rising = sorted(args.rising)
+    last_falling = min(rising) - 1 if rising else count
     steps = [args.fast_periods + step for step in args.steps_slow]
-    parts = segments(steps, args.fast_periods + 1, count)
+    parts = segments(steps, args.fast_periods + 1, last_falling)
 
     report = Report()
-    errors = endpoint_errors_mv(run.time, far, refl, run.windows)
+    errors, starts = run.errors(args, rising)
     # the first slow period follows the range change and its auto-zero, so it counts too
-    report.add("endpoint_mv", lambda: worst(pick(errors, [args.fast_periods + 1, count - 1, count])))
+    judged = [args.fast_periods + 1, last_falling - 1, last_falling]
+    report.add("endpoint_mv", lambda: worst(pick(errors, judged)))
     add_loop_gains(report, run, end_points(run.time, far, run.windows), parts[1:], refh, refl,
                    args.span_step_mv)
-    add_inl(report, "inl_lsb", run, far, count, args.codes, args.low, args.high)
+    add_inl(report, "inl_lsb", run, far, last_falling, args.codes, args.low, args.high)
     if floor is not None:
         add_inl(report, "inl_floor_lsb", run, floor, count, args.codes, args.low, args.high)
-    starts = start_errors_mv(run.time, far, refh, run.windows)
-    report.add("start_mv", lambda: worst(pick(starts, slow_periods)))
+    report.add("start_mv", lambda: worst(pick(starts, range(args.fast_periods + 1, last_falling + 1))))
+    if rising:
+        # the first rising period follows the direction change, so it counts too
+        report.add("endpoint_mv_rising", lambda: worst(pick(errors, rising)))
+        add_inl(report, "inl_lsb_rising", run, far, rising[-1], args.codes, args.low, args.high, 1)
+        report.add("start_mv_rising", lambda: worst(pick(starts, rising)))
     return report
 
 
 def slow_powerup(args):
     run = Run(args.rawfile, args.cnt_en, args.periods, "slow_powerup")
-    errors = endpoint_errors_mv(run.time, run.vector(args.far), run.vector(args.refl), run.windows)
+    errors, _ = run.errors(args)
     report = Report()
     report.add_recovery("powerup_periods", errors, 1, run.windows.count, args.limit_mv)
     return report
@@ -180,7 +220,7 @@ def slow_powerup(args):
 
 def slow_steps(args):
     run = Run(args.rawfile, args.cnt_en, args.periods, "slow_steps")
-    errors = endpoint_errors_mv(run.time, run.vector(args.far), run.vector(args.refl), run.windows)
+    errors, _ = run.errors(args)
     count = run.windows.count
     check_layout(run.windows, list(range(args.fast_periods + 1, count + 1)))
     steps = [args.fast_periods + step for step in args.steps_slow]
@@ -195,18 +235,22 @@ def slow_steps(args):
 
 def sequence(args):
     run = Run(args.rawfile, args.cnt_en, args.periods, "sequence")
-    errors = endpoint_errors_mv(run.time, run.vector(args.far), run.vector(args.refl), run.windows)
+    errors, _ = run.errors(args, args.rising)
     check_layout(run.windows, args.slow_periods)
     report = Report()
     report.add("endpoint_mv", lambda: worst(pick(errors, args.endpoint_periods)))
+    if args.rising:
+        report.add("endpoint_mv_rising", lambda: worst(pick(errors, args.rising)))
     return report
 
 
 def mismatch(args):
     run = Run(args.rawfile, args.cnt_en, args.periods, "mismatch")
-    errors = endpoint_errors_mv(run.time, run.vector(args.far), run.vector(args.refl), run.windows)
+    errors, _ = run.errors(args, args.rising)
     report = Report()
     report.add("endpoint_mv", lambda: worst(pick(errors, args.endpoint_periods)))
+    if args.rising:
+        report.add("endpoint_mv_rising", lambda: worst(pick(errors, args.endpoint_periods_rising)))
     return report
 
 

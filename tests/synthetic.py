@@ -8,10 +8,15 @@ WINDOW_CURRENT = 1.2e-3
 RESET_CURRENT = 1.8e-3
 
 
-def period(refh, refl, end, window=1.5e-6, length=2e-6, lead=0.0, bow=0.0, codes=1024):
-    """One count window: the ramp falls from refh to end, reaching it as count enable falls."""
+def period(refh, refl, end, window=1.5e-6, length=2e-6, lead=0.0, bow=0.0, codes=1024, rising=False):
+    """One count window: the ramp falls from refh to end, or rises from refl to it, reaching it as
+    count enable falls."""
     return dict(refh=refh, refl=refl, end=end, window=window, length=length, lead=lead, bow=bow,
-                codes=codes)
+                codes=codes, rising=rising)
+
+
+def first_level(item):
+    return item["refl"] if item.get("rising") else item["refh"]
 
 
 def build(periods, start=1e-6, step=5e-9, partial=False):
@@ -22,7 +27,7 @@ def build(periods, start=1e-6, step=5e-9, partial=False):
     vector is the negative of a current that is WINDOW_CURRENT inside the window and
     RESET_CURRENT outside it. v(ideal) is the ramp without its bow.
     """
-    far = [(0.0, periods[0]["refh"])]
+    far = [(0.0, first_level(periods[0]))]
     cnt_en = [(0.0, 0.0)]
     refh = [(0.0, periods[0]["refh"])]
     refl = [(0.0, periods[0]["refl"])]
@@ -34,8 +39,8 @@ def build(periods, start=1e-6, step=5e-9, partial=False):
         following = periods[min(index + 1, len(periods) - 1)]
         stop = t0 + item["window"]
         reset = stop + HOLD
-        far += [(t0 - item["lead"], item["refh"]), (stop, item["end"]), (reset, item["end"]),
-                (reset + RESET_SLEW, following["refh"])]
+        far += [(t0 - item["lead"], first_level(item)), (stop, item["end"]), (reset, item["end"]),
+                (reset + RESET_SLEW, first_level(following))]
         cnt_en += [(t0 - EDGE / 2, 0.0), (t0 + EDGE / 2, VDDD), (stop - EDGE / 2, VDDD),
                    (stop + EDGE / 2, 0.0)]
         current += [(t0 - EDGE / 2, -RESET_CURRENT), (t0 + EDGE / 2, -WINDOW_CURRENT),
@@ -43,7 +48,7 @@ def build(periods, start=1e-6, step=5e-9, partial=False):
         for points, key in ((refh, "refh"), (refl, "refl")):
             points += [(reset - EDGE / 2, item[key]), (reset + EDGE / 2, following[key])]
         if item["bow"]:
-            slope = (item["refh"] - item["end"]) / (item["window"] + item["lead"])
+            slope = (first_level(item) - item["end"]) / (item["window"] + item["lead"])
             bows.append((t0, stop, item["bow"] * slope * item["window"] / item["codes"]))
         t0 += item["length"]
 

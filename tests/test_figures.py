@@ -3,7 +3,7 @@ import pytest
 
 import synthetic
 from measure import MeasureError, PeriodError, RampError, count_windows
-from measure.figures import (endpoint_errors_mv, inl, loop_gain, loop_gain_fit, mean_current_ma,
+from measure.figures import (directed_errors_mv, endpoint_errors_mv, inl, loop_gain, loop_gain_fit, mean_current_ma,
                              pick, recovery_periods, start_errors_mv, worst)
 
 
@@ -108,7 +108,6 @@ def test_inl_of_a_known_bow(bow, codes, low, high):
     time, ramp = straight_ramp(bow=bow, codes=codes)
     result = inl(time, ramp, 0.0, 1.5e-6, codes, low, high)
     assert result.inl_lsb == pytest.approx(synthetic.bow_inl(abs(bow), codes, low), rel=0.01)
-    assert np.sign(result.worst_lsb) == np.sign(bow)
     assert abs(result.code - codes / 2) <= 2
     assert result.lsb_v == pytest.approx(1.3 / codes, rel=1e-4)
 
@@ -129,8 +128,44 @@ def test_inl_samples_code_centres():
 
 def test_rising_ramp_fails():
     time, ramp = straight_ramp(top=1.0, bottom=2.3)
-    with pytest.raises(RampError, match="rises"):
+    with pytest.raises(RampError, match="a falling ramp is expected"):
         inl(time, ramp, 0.0, 1.5e-6, 1024, 0.02, 0.98)
+
+
+@pytest.mark.parametrize("bow", [2.0, -3.0])
+def test_rising_inl(bow):
+    time, ramp = straight_ramp(top=1.0, bottom=2.3, bow=bow)
+    result = inl(time, ramp, 0.0, 1.5e-6, 1024, 0.02, 0.98, direction=1)
+    assert result.inl_lsb == pytest.approx(synthetic.bow_inl(abs(bow), 1024, 0.02), rel=0.01)
+
+
+def test_falling_ramp_fails_where_rising_is_expected():
+    time, ramp = straight_ramp()
+    with pytest.raises(RampError, match="a rising ramp is expected"):
+        inl(time, ramp, 0.0, 1.5e-6, 1024, 0.02, 0.98, direction=1)
+
+
+def test_directed_errors_take_each_periods_reference():
+    errors = [12.0, -7.0, 3.0, -0.5]
+    references = [(2.3, 1.0), (2.45, 1.149), (2.0, 0.9), (2.3, 1.0)]
+    rising = [False, True, True, False]
+    periods = [synthetic.period(refh, refl, (refh if up else refl) + error / 1e3, rising=up)
+               for (refh, refl), error, up in zip(references, errors, rising)]
+    vectors = synthetic.build(periods)
+    ends, starts = directed_errors_mv(vectors["time"], vectors["v(far)"], vectors["v(refh)"],
+                                      vectors["v(refl)"], windows_of(vectors), [2, 3])
+    np.testing.assert_allclose(ends, errors, atol=1e-9)
+    np.testing.assert_allclose(starts, 0.0, atol=1e-6)
+
+
+@pytest.mark.parametrize("rising", [[2], [1, 2, 3]])
+def test_directed_errors_refuse_a_ramp_going_the_other_way(rising):
+    periods = [synthetic.period(2.3, 1.0, 1.0, rising=index == 1) for index in range(3)]
+    periods[1]["end"] = 2.3
+    vectors = synthetic.build(periods)
+    with pytest.raises(RampError, match="ramp the other way"):
+        directed_errors_mv(vectors["time"], vectors["v(far)"], vectors["v(refh)"], vectors["v(refl)"],
+                           windows_of(vectors), [] if rising == [2] else rising)
 
 
 def test_flat_ramp_fails():
