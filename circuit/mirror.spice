@@ -19,6 +19,7 @@ xmcas cas cn out vssa sg13_hv_nmos w=4u l=1u
 * steering pair
 xnramp vg2 steer_b cas vssa sg13_hv_nmos w=0.6u l=0.45u
 xnhold ramp steer cas vssa sg13_hv_nmos w=0.6u l=0.45u
-* small, as the slope source's own pair; on the same phases, so the current leaves vg2 during the ramp
+* small, as the slope source's own pair. their gates come from the steering level shifter's latch, whose
+* falling edge leads, so the pair breaks before it makes and never joins vg2 to ramp
 
 .ends mirror

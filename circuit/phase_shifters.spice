@@ -1,17 +1,19 @@
 .subckt phase_shifters rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l
 + rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb dir_l dir_lb
 + rst rst_b steer steer_b samp_top samp_top_b samp_bot samp_bot_b xfer xfer_b
-+ az az_b drive drive_b preset preset_b slow slow_b dir dir_b vdda vssa
++ az az_b drive drive_b preset preset_b slow slow_b dir dir_b steer_late steer_late_b vdda vssa
 
 * each phase and its complement from the sequencer go straight to a level shifter, because kit
 * inverters for the complements added 36 transistors that every time point evaluates.
 * the phases of switches with dummies use the ordered shifter, whose dummy line follows the main line.
-* steer and xfer keep the buffered shifter, whose rising output leads, and the tgates the latch
+* steer and xfer keep the buffered shifter, whose rising output leads, and the tgates the latch.
+* the steer shifter's latch, whose falling edges lead by a few ns, drives the mirror's nmos steering pair,
+* which needs the opposite order to its pmos twin to break before it makes
 xrst_shift rst_l rst_lb rst rst_b vdda vssa level_shifter_ordered
-xsteer_shift steer_l steer_lb steer steer_b vdda vssa level_shifter
+xsteer_shift steer_l steer_lb steer steer_b steer_late steer_late_b vdda vssa level_shifter
 xsamp_top_shift samp_top_l samp_top_lb samp_top samp_top_b vdda vssa level_shifter_latch
 xsamp_bot_shift samp_bot_l samp_bot_lb samp_bot samp_bot_b vdda vssa level_shifter_ordered
-xxfer_shift xfer_l xfer_lb xfer xfer_b vdda vssa level_shifter
+xxfer_shift xfer_l xfer_lb xfer xfer_b xfer_latch xfer_latch_b vdda vssa level_shifter
 xaz_shift az_l az_lb az az_b vdda vssa level_shifter_ordered
 xdrive_shift drive_l drive_lb drive drive_b vdda vssa level_shifter_ordered
 xpreset_shift preset_l preset_lb preset preset_b vdda vssa level_shifter_ordered

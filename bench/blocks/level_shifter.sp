@@ -25,12 +25,12 @@ vinb_late inb_late 0 pulse({vddd} 0 {20n+skew} {edge} {edge} 200n 400n)
 vinb_early inb_early 0 pulse({vddd} 0 {20n-skew} {edge} {edge} 200n 400n)
 
 * buffered shifter with the transfer switches and the wire
-xdut in inb_late out outb vdda 0 level_shifter
+xdut in inb_late out outb latch latch_b vdda 0 level_shifter
 xdut_pmos node bot out outb vdda switch_pmos
 xdut_tgate node top out outb vdda 0 switch_tgate
 cdut out 0 20f
 cdutb outb 0 20f
-xearly in inb_early early earlyb vdda 0 level_shifter
+xearly in inb_early early earlyb early_latch early_latch_b vdda 0 level_shifter
 xearly_pmos node bot early earlyb vdda switch_pmos
 xearly_tgate node top early earlyb vdda 0 switch_tgate
 cearly early 0 20f
