@@ -10,7 +10,7 @@ module model_runs;
     real  ramp;
     logic cnt_en;
 
-    ramp_model dut (.clk, .rst_n, .range_i, .vrefh, .vrefl, .ramp, .cnt_en);
+    ramp_model dut (.clk, .rst_n, .range_i, .dir(1'b0), .vrefh, .vrefl, .ramp, .cnt_en);
 
     // references and range from a schedule of corners, linear between them
     localparam int MAX_ROWS = 8192;

@@ -4,6 +4,7 @@ module ramp_model (
     input  logic clk,
     input  logic rst_n,
     input  logic range_i,
+    input  logic dir,
     input  real  vrefh,
     input  real  vrefl,
     output real  ramp,
@@ -21,9 +22,10 @@ module ramp_model (
     logic rst_n_out, steer_n, samp_top_n, samp_bot_n, xfer_n, az_n, drive_n, preset_n, slow_n;
 
     sequencer phases (
-        .clk, .rst_n, .range_i,
+        .clk, .rst_n, .range_i, .dir_i(dir),
         .rst, .steer, .samp_top, .samp_bot, .xfer, .az, .drive, .preset, .slow, .cnt_en,
-        .rst_n_out, .steer_n, .samp_top_n, .samp_bot_n, .xfer_n, .az_n, .drive_n, .preset_n, .slow_n
+        .rst_n_out, .steer_n, .samp_top_n, .samp_bot_n, .xfer_n, .az_n, .drive_n, .preset_n, .slow_n,
+        .dir(), .dir_n()
     );
 
     // parameters from the block runs at the corner

@@ -7,6 +7,7 @@ module sequencer (
     input  logic clk,
     input  logic rst_n,
     input  logic range_i,
+    input  logic dir_i,
     output logic rst,
     output logic steer,
     output logic samp_top,
@@ -25,7 +26,9 @@ module sequencer (
     output logic az_n,
     output logic drive_n,
     output logic preset_n,
-    output logic slow_n
+    output logic slow_n,
+    output logic dir,
+    output logic dir_n
 );
 
     localparam logic [9:0] FAST_STEER  = 10'd30;
@@ -51,52 +54,68 @@ module sequencer (
 
     assign run_n = release_sync[1];
 
-    // range synchroniser
-    logic [1:0] range_sync;
-    logic       range_synced;
+    // range and direction synchronisers
+    logic [1:0] range_sync, dir_sync;
+    logic       range_synced, dir_synced;
 
     always_ff @(posedge clk or negedge arst_n)
-        if (!arst_n) range_sync <= 2'b00;
-        else         range_sync <= {range_sync[0], range_i};
+        if (!arst_n) begin
+            range_sync <= 2'b00;
+            dir_sync   <= 2'b00;
+        end else begin
+            range_sync <= {range_sync[0], range_i};
+            dir_sync   <= {dir_sync[0], dir_i};
+        end
 
     assign range_synced = range_sync[1];
+    assign dir_synced   = dir_sync[1];
 
     // period state
     logic       starting;
     logic [9:0] count;
     logic       range_now;
     logic       range_next;
+    logic       dir_now;
+    logic       dir_next;
     logic [5:0] az_count;
     logic       az_cycle;
 
-    logic [9:0] steer_clock, period_clocks;
+    // The rising order's hold takes one clock more, so its transfer, reset closing and decision come
+    // one clock later than the falling order's. The transfer's first rising edge is S + 1 or S + 2.
+    logic [9:0] steer_clock, period_clocks, transfer_clock;
     assign steer_clock   = range_now ? SLOW_STEER  : FAST_STEER;
     assign period_clocks = range_now ? SLOW_PERIOD : FAST_PERIOD;
+    assign transfer_clock      = steer_clock + (dir_now ? 10'd2 : 10'd1);
 
-    // count and range after the coming rising edge
+    // count, range and direction after the coming rising edge
     logic [9:0] next_count;
-    logic       next_range;
+    logic       next_range, next_dir;
 
     always_comb begin
         if (starting) begin
             next_range = range_synced;
-            next_count = (range_synced ? SLOW_STEER : FAST_STEER) + 10'd4;
+            next_dir   = dir_synced;
+            next_count = (range_synced ? SLOW_STEER : FAST_STEER) + (dir_synced ? 10'd5 : 10'd4);
         end else if (count == period_clocks - 10'd1) begin
             next_range = range_next;
+            next_dir   = dir_next;
             next_count = 10'd0;
         end else begin
             next_range = range_now;
+            next_dir   = dir_now;
             next_count = count + 10'd1;
         end
     end
 
-    logic [9:0] next_steer, next_period;
-    assign next_steer  = next_range ? SLOW_STEER  : FAST_STEER;
-    assign next_period = next_range ? SLOW_PERIOD : FAST_PERIOD;
+    logic [9:0] next_steer, next_period, next_transfer_clock;
+    assign next_steer    = next_range ? SLOW_STEER  : FAST_STEER;
+    assign next_period   = next_range ? SLOW_PERIOD : FAST_PERIOD;
+    assign next_transfer_clock = next_steer + (next_dir ? 10'd2 : 10'd1);
 
-    // range and auto-zero decision at S + 4
+    // range, direction and auto-zero decision at S + 4 falling, S + 5 rising. A direction change
+    // alone needs no auto-zero, because VC and the loop gain are the same in both directions.
     logic take_range, az_due;
-    assign take_range = next_count == next_steer + 10'd4;
+    assign take_range = next_count == next_transfer_clock + 10'd3;
     assign az_due     = starting || range_synced != next_range || az_count == 6'd0;
 
     // Outputs that change on both clock edges are the AND of a rising-edge flop and a falling-edge
@@ -116,12 +135,13 @@ module sequencer (
     assign cnt_en     = cnt_en_pos & cnt_en_neg;
 
     // next state of the rising-edge phases
-    logic slow_d, drive_d, rst_pos_d, cnt_en_pos_d, steer_d, samp_top_pos_d, xfer_pos_d;
+    logic slow_d, dir_d, drive_d, rst_pos_d, cnt_en_pos_d, steer_d, samp_top_pos_d, xfer_pos_d;
 
     always_comb begin
         slow_d         = take_range ? range_synced : range_next;
+        dir_d          = take_range ? dir_synced : dir_next;
         drive_d        = !((take_range ? az_due : az_cycle)
-                           && next_count >= next_steer + 10'd4 && next_count <= next_period - 10'd3);
+                           && next_count >= next_transfer_clock + 10'd3 && next_count <= next_period - 10'd3);
         rst_pos_d      = next_count >= next_steer + 10'd3;
         // The slow window closes at the steering edge itself: half a clock of held ramp inside it
         // would bend the endpoint fit by more than 2 LSB, while the far end lags by under 0.5 mV.
@@ -129,21 +149,32 @@ module sequencer (
         // The current returns to vg2 at the edge that opens the reset switch. Returned earlier,
         // it flowed through that switch and left C3 charged by its drop.
         steer_d        = next_count >= next_steer;
-        samp_top_pos_d = !(next_count == next_steer + 10'd1 || next_count == next_steer + 10'd2);
-        xfer_pos_d     = next_count == next_steer + 10'd1 || next_count == next_steer + 10'd2;
+        xfer_pos_d     = next_count == next_transfer_clock || next_count == next_transfer_clock + 10'd1;
+
+        // Cf's bottom plate stays on VREFL through a falling ramp and is left open through a rising
+        // one. From the decision on, samp_top follows the direction that the dir lines now carry.
+        if (next_count >= next_transfer_clock + 10'd3) samp_top_pos_d = !dir_d;
+        else if (next_dir)                       samp_top_pos_d = next_count < next_steer + 10'd2;
+        else                                     samp_top_pos_d = !xfer_pos_d;
     end
 
     // next state of the falling-edge phases, held until the first rising edge after release
     logic az_d, samp_bot_d, rst_neg_d, cnt_en_neg_d, samp_top_neg_d, xfer_neg_d;
 
     always_comb begin
-        az_d           = az_cycle && count >= steer_clock + 10'd4 && count <= period_clocks - 10'd4;
-        samp_bot_d     = !(count >= steer_clock && count <= steer_clock + 10'd2);
-        rst_neg_d      = count >= steer_clock + 10'd3;
+        az_d           = az_cycle && count >= transfer_clock + 10'd3 && count <= period_clocks - 10'd4;
+        samp_bot_d     = !(count >= transfer_clock - 10'd1 && count <= transfer_clock + 10'd1);
+        rst_neg_d      = count >= transfer_clock + 10'd2;
         // the slow window opens half a clock after the reset switch, once a2 has taken the ramp
         cnt_en_neg_d   = count != steer_clock && !(range_next && count == period_clocks - 10'd1);
-        samp_top_neg_d = !(count == steer_clock + 10'd1 || count == steer_clock + 10'd2);
-        xfer_neg_d     = count == steer_clock + 10'd1 || count == steer_clock + 10'd2;
+        xfer_neg_d     = count == transfer_clock || count == transfer_clock + 10'd1;
+
+        // samp_top closes for a rising hold at S + 0.5 through this flop, which stays set through the
+        // reset. Ahead of a rising period it clears at the last half clock, so that the rising-edge
+        // flop can set again at the period's start while samp_top stays open.
+        if (count == period_clocks - 10'd1) samp_top_neg_d = !dir_next;
+        else if (dir_now)                   samp_top_neg_d = count >= steer_clock;
+        else                                samp_top_neg_d = !xfer_neg_d;
 
         // While starting, the flops take again the reset values that they still hold. Their own
         // outputs would do as well, but no output line should also feed logic.
@@ -157,6 +188,8 @@ module sequencer (
             count      <= 10'd0;
             range_now  <= 1'b0;
             range_next <= 1'b0;
+            dir_now    <= 1'b0;
+            dir_next   <= 1'b0;
             az_count   <= AZ_PRESET;
             az_cycle   <= 1'b1;
             cnt_en_pos <= 1'b0;
@@ -164,10 +197,12 @@ module sequencer (
             starting   <= 1'b0;
             count      <= next_count;
             range_now  <= next_range;
+            dir_now    <= next_dir;
             cnt_en_pos <= cnt_en_pos_d;
 
             if (take_range) begin
                 range_next <= range_synced;
+                dir_next   <= dir_synced;
                 az_cycle   <= az_due;
                 az_count   <= az_count + 6'd1;
             end
@@ -182,6 +217,7 @@ module sequencer (
     assign clk_n = !clk;
 
     phase_flop #(0) slow_flop         (clk, run_n, slow_d, slow, slow_n);
+    phase_flop #(0) dir_flop          (clk, run_n, dir_d, dir, dir_n);
     phase_flop #(1) preset_flop       (clk, run_n, 1'b0, preset, preset_n);
     phase_flop #(0) drive_flop        (clk, run_n, drive_d, drive, drive_n);
     phase_flop #(0) steer_flop        (clk, run_n, steer_d, steer, steer_n);
