@@ -137,97 +137,150 @@ Every characteristic below was simulated with the references fed through 1 kOhm,
 Timing
 ------
 
-One clock is 50 ns. Clock edges are counted within a period. Edge n is the rising edge at which the sequencer's counter reaches n, and n.5 is the falling edge half a clock later. A period starts at edge 0, when the reset switch across C3 opens. The fast period has 40 clocks and the slow period 800.
+One clock is 50 ns. Clock edges are counted within a period. Edge n is the rising edge at which the sequencer's counter reaches n, and n.5 is the falling edge half a clock later. A period starts at edge 0, when the reset switch across C3 opens. The fast period has 40 clocks and the slow period 800. DIR selects the order of the hold, in which the rising order takes one clock more than the falling order and its reset one clock less.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 16 16
+   :widths: 44 14 14 14 14
 
    * - Event
-     - Fast
-     - Slow
+     - Fast, falling
+     - Fast, rising
+     - Slow, falling
+     - Slow, rising
    * - Reset switch opens, slope current into vg2, ramp starts
+     - 0
+     - 0
      - 0
      - 0
    * - CNT_EN rises
      - 0
+     - 0
+     - 0.5
      - 0.5
    * - Steering edge, slope current into RAMP, ramp held
      - 30
+     - 30
+     - 720
      - 720
    * - CNT_EN falls
      - 30.5
+     - 30.5
      - 720
+     - 720
+   * - Cf on the held ramp through samp_top
+     -
+     - 30.5 to 32
+     -
+     - 720.5 to 722
    * - Cf's switch to VCMI opens
      - 30.5
+     - 31.5
      - 720.5
+     - 721.5
    * - Cf leaves VREFL
      - 31
+     -
      - 721
-   * - Cf on the held ramp and vg1 (charge transfer)
+     -
+   * - Charge transfer, Cf on the held ramp (falling) or VREFH (rising) and on vg1
      - 31.5 to 33
+     - 32.5 to 34
      - 721.5 to 723
-   * - RANGE sampled for the next period
+     - 722.5 to 724
+   * - RANGE and DIR sampled for the next period
      - 32
+     - 33
      - 722
-   * - Reset switch closes, Cf returns to VREFL and VCMI
+     - 723
+   * - Reset switch closes, Cf returns to VCMI, and to VREFL in the falling order
      - 33.5
+     - 34.5
      - 723.5
-   * - C3 switched to the next period's range
+     - 724.5
+   * - C3 switched to the next period's range, DIR lines to its direction
      - 34
+     - 35
      - 724
+     - 725
    * - Auto-zero periods only: A1 leaves VC
      - 34
+     - 35
      - 724
+     - 725
    * - Auto-zero periods only: A1 auto-zeroed on C1
      - 34.5 to 37.5
+     - 35.5 to 37.5
      - 724.5 to 797.5
+     - 725.5 to 797.5
    * - Auto-zero periods only: A1 drives VC again
      - 38
+     - 38
+     - 798
      - 798
    * - Next period starts
      - 40
+     - 40
      - 800
+     - 800
+
+Each column holds for a period whose own direction is the one named. A period keeps the direction and range that it started with through its hold and its reset, and the next period's are applied at the edge that switches C3.
 
 The end point is the far-end ramp at the falling edge of CNT_EN. In the fast range CNT_EN falls half a clock after the steering edge, so that the column line has settled on the held ramp. In the slow range it rises half a clock after the reset switch opens, to keep A2's start lag out of the codes, and falls at the steering edge itself, because half a clock of held ramp inside the window would bend the endpoint fit. CNT_EN follows its clock edge by the delay of the sequencer and the kit's output buffers.
 
-RANGE passes through a two-flop synchroniser and may change at any time. It is sampled at edge 32 (fast) or 722 (slow) of every period, and the value taken there applies from the next period on. The period in which it is sampled runs to its end in the old range, and its reset auto-zeroes A1. A change that arrives after that edge waits one more period.
+RANGE passes through a two-flop synchroniser and may change at any time. It is sampled at edge 32 (fast) or 722 (slow) of a falling period and one clock later in a rising period, and the value taken there applies from the next period on. The period in which it is sampled runs to its end in the old range, and its reset auto-zeroes A1. A change that arrives after that edge waits one more period.
 
-RST_N clears the sequencer asynchronously, whether the clock runs or not. Every output takes its reset state at the instant RST_N falls: the reset switch is closed, C2 is shorted so that VC sits at VCMI (the preset), A1 is auto-zeroed, Cf is on VREFL and VCMI, C3 is the fast array and CNT_EN is low. That instant is the one exception to the half clock that separates a switch opening from a switch that must not overlap it closing. If RST_N falls during the charge transfer, xfer opens as samp_top, samp_bot, rst, az and preset close, and whenever A1 drives VC, drive opens as az and preset close.
+DIR is taken in the same way, through a synchroniser of its own and at the same edge as RANGE, so a change of both at once applies to the same period. It needs no preset and no auto-zero, because VC and the loop gain do not change with the direction. The DIR lines switch with C3's range at edge 34 or 35 (fast) and 724 or 725 (slow), and from that edge samp_top follows the new direction. Before a falling period Cf therefore returns to VREFL for the rest of the reset, and before a rising period it is left open.
 
-The order cannot matter there. Take RST_N falling 10 ns after edge 32 of a fast period. For the skew of the level shifters, Cf can connect the held ramp to VREFL and vg1 to VCMI, and A1's output can reach vg1 through drive and the preset. Every capacitor that this can charge then has both plates driven: C3 and C2 are shorted, Cf sits between VREFL and VCMI, and C1 between VCMI and A1's input in unity gain. The preset lasts at least two clocks after RST_N rises and the auto-zero five, so no charge from the overlap reaches period 1. The sequencer does not delay the closing switches by a clock edge instead, because they would then wait for the clock, and RST_N asserted with the clock stopped would give neither the preset nor the auto-zero.
+RST_N clears the sequencer asynchronously, whether the clock runs or not. Every output takes its reset state at the instant RST_N falls: the reset switch is closed, C2 is shorted so that VC sits at VCMI (the preset), A1 is auto-zeroed, Cf is on VREFL and VCMI, C3 is the fast array, the DIR lines select the falling order and CNT_EN is low. That instant is the one exception to the half clock that separates a switch opening from a switch that must not overlap it closing. If RST_N falls during the charge transfer, xfer opens as samp_top, samp_bot, rst, az and preset close, and whenever A1 drives VC, drive opens as az and preset close.
 
-The release passes two flops, so a pulse shorter than a clock resets the sequencer as a long one does, and the start below follows it. RST_N must stay low for at least 4 ns, the shortest pulse that the testbench applies. If the clock stops, every output holds its level. RST_N asserted while the clock is stopped still gives the reset state at once, and after RST_N rises that state holds until the clock runs again. Counted from the first rising clock edge after RST_N rises:
+The order cannot matter there. Take RST_N falling 10 ns after edge 32 of a fast period. For the skew of the level shifters, Cf can connect the held ramp to VREFL and vg1 to VCMI, and A1's output can reach vg1 through drive and the preset. Every capacitor that this can charge then has both plates driven: C3 and C2 are shorted, Cf sits between VREFL and VCMI, and C1 between VCMI and A1's input in unity gain. In a rising period the DIR lines return to the falling order at the same instant, so Cf's reference selection can join VREFH or the held ramp to VREFL for that skew, and each of those nodes is driven as well. The preset lasts at least two clocks after RST_N rises and the auto-zero four, so no charge from the overlap reaches period 1. The sequencer does not delay the closing switches by a clock edge instead, because they would then wait for the clock, and RST_N asserted with the clock stopped would give neither the preset nor the auto-zero.
+
+The release passes two flops, so a pulse shorter than a clock resets the sequencer as a long one does, and the start below follows it. RANGE and DIR are both taken at the start, and a rising start enters its first reset at the count that a rising period's decision has, so that reset is one clock shorter. RST_N must stay low for at least 4 ns, the shortest pulse that the testbench applies. If the clock stops, every output holds its level. RST_N asserted while the clock is stopped still gives the reset state at once, and after RST_N rises that state holds until the clock runs again. Counted from the first rising clock edge after RST_N rises:
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 16 16
+   :widths: 44 14 14 14 14
 
    * - Event
-     - Fast
-     - Slow
-   * - RANGE sampled for the first period
+     - Fast, falling
+     - Fast, rising
+     - Slow, falling
+     - Slow, rising
+   * - RANGE and DIR sampled for the first period
      - 1
      - 1
-   * - Preset ends, C3 switched to the range
+     - 1
+     - 1
+   * - Preset ends, C3 switched to the range, DIR lines to the direction
+     - 3
+     - 3
      - 3
      - 3
    * - Auto-zero ends
      - 6.5
+     - 5.5
      - 76.5
+     - 75.5
    * - A1 drives VC
      - 7
+     - 6
      - 77
+     - 76
    * - Period 1 starts, reset switch opens
      - 9
+     - 8
      - 79
+     - 78
    * - CNT_EN rises for the first time
      - 9
+     - 8
      - 79.5
+     - 78.5
 
-A1 stays in auto-zero from the assertion of RST_N through the first reset after its release. The counter's own auto-zero falls in the reset after period 2 and then in every 64th reset (after periods 66, 130 and so on). Both tables were read from the sequencer's RTL and checked against an Icarus run of it with a 50 ns clock, for either range and for RANGE changed just before and just after its sampling edge.
+A1 stays in auto-zero from the assertion of RST_N through the first reset after its release. The counter's own auto-zero falls in the reset after period 2 and then in every 64th reset (after periods 66, 130 and so on). Both tables were read from the sequencer's RTL and checked against an Icarus run of its testbench with a 50 ns clock, in either range and direction, for RANGE and DIR changed alone and together, and just before and just after their sampling edge.
 
-Each of the nine phases leaves the sequencer on two lines, the phase and its complement, for the two inputs of its level shifter. Both lines come from Q and Q_N of one flop, or, for rst, samp_top and xfer, which change on both clock edges, from the AND of two flops and the OR of their complements, so the two lines switch on the same clock edge. The flops and gates drive the pins with no buffer. The routed sequencer's static timing at the slow and fast Liberty, with its extracted parasitics and a 5 % derate, gives the skew of each complement against its phase and the slowest output edge, and ``make flow`` writes them into circuit/phase_timing.spice for the sequencer's bridges in the testbenches. The row sequencer_phase_timing fails when that record differs from the routed sequencer by more than 0.02 ns.
+Each of the nine phases and the direction leaves the sequencer on two lines, the phase and its complement, for the two inputs of its level shifter. Both lines come from Q and Q_N of one flop, or, for rst, samp_top and xfer, which change on both clock edges, from the AND of two flops and the OR of their complements, so the two lines switch on the same clock edge. The flops and gates drive the pins with no buffer. The routed sequencer's static timing at the slow and fast Liberty, with its extracted parasitics and a 5 % derate, gives the skew of each complement against its phase and the slowest output edge, and ``make flow`` writes them into circuit/phase_timing.spice for the sequencer's bridges in the testbenches. The row sequencer_phase_timing fails when that record differs from the routed sequencer by more than 0.02 ns.
 
 Electrical characteristics
 --------------------------
