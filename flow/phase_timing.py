@@ -2,7 +2,7 @@ import math
 import sys
 from pathlib import Path
 
-PHASES = ["rst", "steer", "samp_top", "samp_bot", "xfer", "az", "drive", "preset", "slow"]
+PHASES = ["rst", "steer", "samp_top", "samp_bot", "xfer", "az", "drive", "preset", "slow", "dir"]
 COMPLEMENTS = {phase: phase + "_n" for phase in PHASES}
 COMPLEMENTS["rst"] = "rst_n_out"
 OUTPUTS = PHASES + list(COMPLEMENTS.values()) + ["cnt_en"]

@@ -15,8 +15,8 @@ puts "slew_thresholds $thresholds"
 # Arrival of each output edge from each launching event, the late paths with the derate. The
 # input delay of rst_n counts from the clock's rising edge, so the flops' clear arcs, which carry
 # RST_N's fall to the outputs, are enabled only for the last source.
-set outputs {rst steer samp_top samp_bot xfer az drive preset slow
-             rst_n_out steer_n samp_top_n samp_bot_n xfer_n az_n drive_n preset_n slow_n cnt_en}
+set outputs {rst steer samp_top samp_bot xfer az drive preset slow dir
+             rst_n_out steer_n samp_top_n samp_bot_n xfer_n az_n drive_n preset_n slow_n dir_n cnt_en}
 
 proc report_arrivals {source from} {
     global outputs
