@@ -83,9 +83,9 @@ module sequencer (
     // The rising order's hold takes one clock more, so its transfer, reset closing and decision come
     // one clock later than the falling order's. The transfer's first rising edge is S + 1 or S + 2.
     logic [9:0] steer_clock, period_clocks, transfer_clock;
-    assign steer_clock   = range_now ? SLOW_STEER  : FAST_STEER;
-    assign period_clocks = range_now ? SLOW_PERIOD : FAST_PERIOD;
-    assign transfer_clock      = steer_clock + (dir_now ? 10'd2 : 10'd1);
+    assign steer_clock    = range_now ? SLOW_STEER  : FAST_STEER;
+    assign period_clocks  = range_now ? SLOW_PERIOD : FAST_PERIOD;
+    assign transfer_clock = steer_clock + (dir_now ? 10'd2 : 10'd1);
 
     // count, range and direction after the coming rising edge
     logic [9:0] next_count;
@@ -108,8 +108,8 @@ module sequencer (
     end
 
     logic [9:0] next_steer, next_period, next_transfer_clock;
-    assign next_steer    = next_range ? SLOW_STEER  : FAST_STEER;
-    assign next_period   = next_range ? SLOW_PERIOD : FAST_PERIOD;
+    assign next_steer          = next_range ? SLOW_STEER  : FAST_STEER;
+    assign next_period         = next_range ? SLOW_PERIOD : FAST_PERIOD;
     assign next_transfer_clock = next_steer + (next_dir ? 10'd2 : 10'd1);
 
     // range, direction and auto-zero decision at S + 4 falling, S + 5 rising. A direction change
@@ -154,8 +154,8 @@ module sequencer (
         // Cf's bottom plate stays on VREFL through a falling ramp and is left open through a rising
         // one. From the decision on, samp_top follows the direction that the dir lines now carry.
         if (next_count >= next_transfer_clock + 10'd3) samp_top_pos_d = !dir_d;
-        else if (next_dir)                       samp_top_pos_d = next_count < next_steer + 10'd2;
-        else                                     samp_top_pos_d = !xfer_pos_d;
+        else if (next_dir)                             samp_top_pos_d = next_count < next_steer + 10'd2;
+        else                                           samp_top_pos_d = !xfer_pos_d;
     end
 
     // next state of the falling-edge phases, held until the first rising edge after release
