@@ -161,6 +161,23 @@ def test_garbled_include_fails(tmp_path, change):
         phase_timing.read_include(path)
 
 
+def test_record_without_the_direction_pair_fails(tmp_path):
+    path = tmp_path / "record.spice"
+    phase_timing.write_include(path, phase_timing.phase_timing([sta_log(tmp_path, "slow.log")]))
+    lines = [line for line in path.read_text().splitlines() if "skew_dir" not in line]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(PhaseTimingError):
+        phase_timing.read_include(path)
+
+
+def test_direction_pair_is_read_from_the_log(tmp_path):
+    path = sta_log(tmp_path, "slow.log", drop=("phase_arrival dir_n",))
+    with pytest.raises(PhaseTimingError):
+        phase_timing.phase_timing([path])
+    figures = phase_timing.phase_timing([sta_log(tmp_path, "fast.log", skews={"dir": (-0.035, 0.0)})])
+    assert figures["skew_dir"] == pytest.approx(-35e-12, abs=1e-15)
+
+
 def test_committed_record_reads():
     figures = phase_timing.read_include(ROOT / "circuit" / "phase_timing.spice")
     assert 0 < figures["output_slew"] < 5e-9
