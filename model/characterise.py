@@ -31,11 +31,21 @@ VC_CLOCK = 20
 LAG_FREQUENCY = 2e6
 LEVEL_RESISTOR = 10e6
 DROPS = np.linspace(0.0, 1.5, 151)
+# a rising ramp ends at most 2.45 V high, and a2's output stops near 2.5 V at the low supply, so its
+# rise above vref_l is tabled to 1.3 V at every vref_l level; the model holds the last value beyond
+RISES = np.linspace(0.0, 1.3, 131)
 
 SCALARS = ["c3_fast", "c3_slow", "cf", "c2", "c1", "summing_parasitic", "ramp_vg1", "ramp_a1n",
            "cs_vg1", "cs_a1n", "a2_offset", "lag_fast", "lag_slow", "vc_preset", "vc_switch_step",
-           "vc_az_step"]
-TABLES = ["slope_current", "a2_input"]
+           "vc_az_step", "a2_offset_rising", "lag_fast_rising", "lag_slow_rising", "vc_switch_step_rising",
+           "vc_az_step_rising"]
+TABLES = ["slope_current", "a2_input", "mirror_current", "a2_input_rising"]
+RISING = ["a2_offset", "lag_fast", "lag_slow", "vc_switch_step", "vc_az_step"]
+
+# the levels at which each direction's current and a2's input are tabled: vg2 sits at vref_h
+# falling and at vref_l rising
+FALLING_LEVELS = (2.0, 2.45, 0.15)
+RISING_LEVELS = (0.9, 1.2, 0.1)
 
 
 class CharacterisationError(Exception):
@@ -95,6 +105,13 @@ class Parameters:
     vc_az_step: float
     slope: Table
     a2_input: Table
+    a2_offset_rising: float
+    lag_fast_rising: float
+    lag_slow_rising: float
+    vc_switch_step_rising: float
+    vc_az_step_rising: float
+    mirror: Table
+    a2_input_rising: Table
 
     def coupling(self, slow):
         """VC's move per volt that the ramp falls. A1 holds a1n, so charge q on vg1 reaches VC as
@@ -104,12 +121,19 @@ class Parameters:
         onto_a1n = caps.ramp_a1n + (0 if slow else caps.cs_a1n)
         return onto_vg1 / caps.c2 + onto_a1n * (caps.c1 + caps.c2 + self.summing_parasitic) / (caps.c1 * caps.c2)
 
-    def operating_point(self, span, vrefh=2.3, steer_clocks=FAST_STEER, c3=None):
-        """VC and slope current where the ramp spans span, and the tangent loop gain there."""
-        return operating_point(self.slope, self.capacitors, span, vrefh, steer_clocks, c3)
+    def current_table(self, rising=False):
+        """The current that C3 integrates against VC: the slope source's into vg2, or the mirror's
+        out of it."""
+        return self.mirror if rising else self.slope
 
-    def loop_gain(self, span, vrefh=2.3, steer_clocks=FAST_STEER, c3=None):
-        return self.operating_point(span, vrefh, steer_clocks, c3)[2]
+    def operating_point(self, span, level=None, steer_clocks=FAST_STEER, c3=None, rising=False):
+        """VC and slope current where the ramp spans span, and the tangent loop gain there. level is
+        the reference that vg2 sits at, vref_h falling (2.3 V unless given) and vref_l rising (1.0 V)."""
+        level = level if level is not None else (1.0 if rising else 2.3)
+        return operating_point(self.current_table(rising), self.capacitors, span, level, steer_clocks, c3)
+
+    def loop_gain(self, span, level=None, steer_clocks=FAST_STEER, c3=None, rising=False):
+        return self.operating_point(span, level, steer_clocks, c3, rising)[2]
 
     def scalars(self):
         caps = self.capacitors
@@ -118,10 +142,12 @@ class Parameters:
                 "ramp_a1n": caps.ramp_a1n, "cs_vg1": caps.cs_vg1, "cs_a1n": caps.cs_a1n,
                 "a2_offset": self.a2_offset, "lag_fast": self.lag_fast, "lag_slow": self.lag_slow,
                 "vc_preset": self.vc_preset, "vc_switch_step": self.vc_switch_step,
-                "vc_az_step": self.vc_az_step}
+                "vc_az_step": self.vc_az_step,
+                **{f"{name}_rising": getattr(self, f"{name}_rising") for name in RISING}}
 
     def tables(self):
-        return {"slope_current": self.slope, "a2_input": self.a2_input}
+        return {"slope_current": self.slope, "a2_input": self.a2_input, "mirror_current": self.mirror,
+                "a2_input_rising": self.a2_input_rising}
 
     def write(self, path, comment=None):
         """The parameter file that model/ramp_model.sv reads: the scalars, then each table as its
@@ -135,15 +161,17 @@ class Parameters:
         Path(path).write_text("\n".join(lines) + "\n")
 
 
-def operating_point(slope, caps, span, vrefh=2.3, steer_clocks=FAST_STEER, c3=None):
-    """VC and slope current where the ramp spans span, and the tangent loop gain there,
-    g = (Cf/C2) gm t_ramp / C3 with gm = -dI/dVC. vref_h must be a level of the slope table."""
+def operating_point(slope, caps, span, level=2.3, steer_clocks=FAST_STEER, c3=None):
+    """VC and current where the ramp spans span, and the tangent loop gain there,
+    g = (Cf/C2) gm t_ramp / C3 with gm = -dI/dVC. level, the reference that vg2 sits at, must be a
+    level of the current table. A rising ramp's transfer is turned round as well as its current, so
+    the same expression holds with the mirror's table."""
     c3 = c3 or caps.c3_fast
     ramp_seconds = steer_clocks * CLOCK
     try:
-        current = slope.row(vrefh)
+        current = slope.row(level)
     except CharacterisationError:
-        raise CharacterisationError(f"the slope table has no level at vref_h = {vrefh} V") from None
+        raise CharacterisationError(f"the current table has no level at vg2 = {level} V") from None
     wanted = span * c3 / ramp_seconds
     if not current.min() <= wanted <= current.max():
         raise CharacterisationError(f"a slope current of {wanted * 1e6:.3f} uA lies outside the table")
@@ -194,7 +222,9 @@ def read_parameters(path, corner="", vdd=0.0):
     return Parameters(corner=corner, vdd=vdd, capacitors=caps, summing_parasitic=scalars["summing_parasitic"],
                       a2_offset=scalars["a2_offset"], lag_fast=scalars["lag_fast"], lag_slow=scalars["lag_slow"],
                       vc_preset=scalars["vc_preset"], vc_switch_step=scalars["vc_switch_step"],
-                      vc_az_step=scalars["vc_az_step"], slope=tables["slope_current"], a2_input=tables["a2_input"])
+                      vc_az_step=scalars["vc_az_step"], slope=tables["slope_current"], a2_input=tables["a2_input"],
+                      **{f"{name}_rising": scalars[f"{name}_rising"] for name in RISING},
+                      mirror=tables["mirror_current"], a2_input_rising=tables["a2_input_rising"])
 
 
 def value(text):
@@ -391,45 +421,66 @@ def printed(log, name, deck):
     return float(found[-1])
 
 
-def slope_table(folder, common, vdd):
-    """Slope current into vg2 against VC at each vg2 level, and VCMI."""
+def sweep_levels(levels):
+    first, last, step = levels
+    return f"{first} {last} {step}"
+
+
+def current_table(folder, common, vdd, rising=False):
+    """The current that C3 integrates against VC at each vg2 level: the slope source's into vg2
+    falling, and the mirror's out of vg2 rising."""
+    name = "mirror_current" if rising else "slope_current"
     # a1's whole output range, so that a loop far from its design point stays inside the table
     low, high = 0.8, round(vdd - 0.3, 3)
-    log = run_deck("slope_current", folder, common | {"VC_LOW": low, "VC_HIGH": high})
-    vcmi = printed(log, "v(vcmi)", "slope_current")
-    data = np.loadtxt(Path(folder) / "slope_current.txt", ndmin=2)
+    levels = RISING_LEVELS if rising else FALLING_LEVELS
+    log = run_deck(name, folder, common | {"VC_LOW": low, "VC_HIGH": high, "LEVELS": sweep_levels(levels)})
+    data = np.loadtxt(Path(folder) / f"{name}.txt", ndmin=2)
     if data.shape[1] < 4:
-        raise CharacterisationError("slope_current.txt has too few columns")
-    vc, current, vg2 = data[:, 0], data[:, 1], data[:, 3]
-    levels = np.unique(np.round(vg2, 4))
-    rows = [current[np.isclose(vg2, level)] for level in levels]
-    if len(levels) != 4 or len({len(row) for row in rows}) != 1:
-        raise CharacterisationError(f"slope current table is not 4 vg2 levels of equal length: {levels}")
-    table = Table(levels, vc[np.isclose(vg2, levels[0])], np.array(rows))
+        raise CharacterisationError(f"{name}.txt has too few columns")
+    # ngspice gives a source's current into its positive pin, which is vg2's current into it
+    vc, current, vg2 = data[:, 0], data[:, 1] * (-1 if rising else 1), data[:, 3]
+    table = level_table(name, vc, current, vg2, round((levels[1] - levels[0]) / levels[2]) + 1)
     if not np.all(np.diff(table.y, axis=1) <= 1e-12):
-        raise CharacterisationError("slope current does not fall monotonically as vc rises")
-    table.check("slope_current")
-    return table, vcmi
+        raise CharacterisationError(f"{name.replace('_', ' ')} does not fall monotonically as vc rises")
+    return table, log
 
 
-def input_table(path, drops=DROPS):
-    """A2's input against the ramp, vg2 - vref_h over vref_h - ramp, from the rows of a dc sweep."""
+def level_table(name, x, y, level, count):
+    levels = np.unique(np.round(level, 4))
+    rows = [y[np.isclose(level, value)] for value in levels]
+    if len(levels) != count or len({len(row) for row in rows}) != 1:
+        raise CharacterisationError(f"{name} table is not {count} levels of equal length: {levels}")
+    table = Table(levels, x[np.isclose(level, levels[0])], np.array(rows))
+    table.check(name)
+    return table
+
+
+def slope_table(folder, common, vdd):
+    """Slope current into vg2 against VC at each vg2 level, and VCMI."""
+    table, log = current_table(folder, common, vdd)
+    return table, printed(log, "v(vcmi)", "slope_current")
+
+
+def input_table(path, drops=DROPS, rising=False):
+    """A2's input against the ramp from the rows of a dc sweep: vg2 - vref_h over vref_h - ramp
+    falling, and vg2 - vref_l over ramp - vref_l rising."""
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] < 6:
         raise CharacterisationError(f"{Path(path).name} has too few columns")
-    vg2, ramp, vrefh = data[:, 1], data[:, 3], data[:, 5]
-    levels = np.unique(np.round(vrefh, 4))
+    vg2, ramp, reference = data[:, 1], data[:, 3], data[:, 5]
+    levels = np.unique(np.round(reference, 4))
     rows = []
     for level in levels:
-        inside = np.isclose(vrefh, level)
-        drop = level - ramp[inside]
+        inside = np.isclose(reference, level)
+        drop = (ramp[inside] - level) if rising else (level - ramp[inside])
         order = np.argsort(drop)
         if drop[order[-1]] < drops[-1] or drop[order[0]] > drops[0] + 0.01:
-            raise CharacterisationError(f"{Path(path).name}: at vref_h = {level} V the ramp spans only "
-                                        f"{drop.min():.3f} to {drop.max():.3f} V below it")
+            raise CharacterisationError(f"{Path(path).name}: at a reference of {level} V the ramp spans only "
+                                        f"{drop.min():.3f} to {drop.max():.3f} V from it")
         rows.append(np.interp(drops, drop[order], vg2[inside][order] - level))
+    name = "a2_input_rising" if rising else "a2_input"
     table = Table(levels, np.asarray(drops, dtype=float), np.array(rows))
-    table.check("a2_input")
+    table.check(name)
     return table
 
 
@@ -494,37 +545,64 @@ def loop_values(folder, header, netlist, vdd, span, vrefh):
     return {"c3": caps.c3_slow, "cf": caps.cf, "g": gain}
 
 
+def direction_runs(folder, common, caps, current, rising):
+    """A2's offset and lag and the input table, and the switch steps, of one direction. The ramp's
+    own runs sit at the VC of a 1.3 V span at the middle references."""
+    suffix = "_rising" if rising else ""
+    level = 1.0 if rising else 2.3
+    vc = operating_point(current, caps, 1.3, level)[0]
+    at_ramp = common | {"VC": f"{vc:.5f}", "DIR": int(rising)}
+
+    log = run_deck("a2_offset", folder, at_ramp | {"REFERENCE": "vrefl" if rising else "vrefh"}, f"a2_offset{suffix}")
+    offset = printed(log, "a2_offset", f"a2_offset{suffix}")
+
+    # the slow run also sweeps a2's input, which the fast run would only repeat
+    deck = "a2_input_rising" if rising else "a2_input"
+    lags = {}
+    for name, slow in (("fast", False), ("slow", True)):
+        run_name = f"{deck}_{name}"
+        sweep = ""
+        if slow and rising:
+            sweep = (f"dc ilevel 0 -145n -1n vrefl {sweep_levels(RISING_LEVELS)}\n"
+                     f"wrdata {run_name}.txt v(vg2) v(ramp) v(vrefl)")
+        elif slow:
+            sweep = (f"dc ilevel 0 160n 1n vrefh {sweep_levels(FALLING_LEVELS)}\n"
+                     f"wrdata {run_name}.txt v(vg2) v(ramp) v(vrefh)")
+        log = run_deck(deck, folder, at_ramp | {"SLOW": int(slow), "SLOW_B": int(not slow),
+                                                "FREQUENCY": LAG_FREQUENCY, "SWEEP": sweep}, run_name)
+        lags[name] = integrator_lag(printed(log, "ramp_real", run_name), printed(log, "ramp_imag", run_name),
+                                    caps.c3_slow if slow else caps.c3_fast)
+    inputs = input_table(folder / f"{deck}_slow.txt", RISES if rising else DROPS, rising)
+
+    measures, names, stop = phase_measures()
+    log = run_deck("switch_charge", folder, common | {"SEQUENCER": sequencer_copy(folder), "MEASURES": measures,
+                                                      "STOP": f"{stop * 1e9:.0f}n", "DIR": int(rising),
+                                                      "RAMP": 2.3 if rising else 1.0},
+                   f"switch_charge{suffix}")
+    level = {name: printed(log, name, f"switch_charge{suffix}") for name in names}
+    return offset, lags, inputs, level
+
+
 def characterise(folder, header, netlist, vdd, corner="tt"):
     folder, common, caps = netlist_capacitors(folder, header, netlist)
 
     slope, vcmi = slope_table(folder, common, vdd)
-    ramp_vc = float(np.interp(1.3 * caps.c3_fast / (FAST_STEER * CLOCK), slope.row(2.3)[::-1], slope.x[::-1]))
-    at_ramp = common | {"VC": f"{ramp_vc:.5f}"}
+    mirror, _ = current_table(folder, common, vdd, rising=True)
 
-    log = run_deck("a2_offset", folder, at_ramp)
-    a2_offset = printed(log, "a2_offset", "a2_offset")
-
-    lags = {}
-    for name, slow in (("fast", False), ("slow", True)):
-        run_name = f"a2_input_{name}"
-        log = run_deck("a2_input", folder, at_ramp | {"NAME": run_name, "SLOW": int(slow),
-                                                      "SLOW_B": int(not slow), "FREQUENCY": LAG_FREQUENCY},
-                       run_name)
-        lags[name] = integrator_lag(printed(log, "ramp_real", run_name), printed(log, "ramp_imag", run_name),
-                                    caps.c3_slow if slow else caps.c3_fast)
-    a2_input = input_table(folder / "a2_input_slow.txt")
-
-    log = run_deck("summing_node", folder, at_ramp | {"VCMI": f"{vcmi:.5f}"})
+    ramp_vc = operating_point(slope, caps, 1.3, 2.3)[0]
+    log = run_deck("summing_node", folder, common | {"VC": f"{ramp_vc:.5f}", "VCMI": f"{vcmi:.5f}"})
     summing_parasitic = printed(log, "summing_farads", "summing_node") - caps.c1 - caps.c2
 
-    measures, names, stop = phase_measures()
-    log = run_deck("switch_charge", folder, common | {"SEQUENCER": sequencer_copy(folder), "MEASURES": measures,
-                                                      "STOP": f"{stop * 1e9:.0f}n"})
-    level = {name: printed(log, name, "switch_charge") for name in names}
+    a2_offset, lags, a2_input, level = direction_runs(folder, common, caps, slope, False)
     switch_step, az_step = switch_steps(level)
+    rising = direction_runs(folder, common, caps, mirror, True)
+    switch_step_rising, az_step_rising = switch_steps(rising[3])
 
     # the preset and the first auto-zero leave VC where the first period finds it
     return Parameters(corner=corner, vdd=vdd, capacitors=caps, summing_parasitic=summing_parasitic,
                       a2_offset=a2_offset, lag_fast=lags["fast"], lag_slow=lags["slow"],
                       vc_preset=level["vc_1"] - az_step, vc_switch_step=switch_step, vc_az_step=az_step,
-                      slope=slope, a2_input=a2_input)
+                      slope=slope, a2_input=a2_input,
+                      a2_offset_rising=rising[0], lag_fast_rising=rising[1]["fast"],
+                      lag_slow_rising=rising[1]["slow"], vc_switch_step_rising=switch_step_rising,
+                      vc_az_step_rising=az_step_rising, mirror=mirror, a2_input_rising=rising[2])

@@ -24,8 +24,7 @@ xanalog vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1amp vc vc vcmi vcmi vcmi
 xline ramp far 0 column_line
 
 .control
-dc ilevel 0 160n 1n vrefh 2.0 2.45 0.15
-wrdata @NAME@.txt v(vg2) v(ramp) v(vrefh)
+@SWEEP@
 alter ilevel dc = 80n
 ac lin 1 @FREQUENCY@ @FREQUENCY@
 let ramp_real = real(v(ramp))

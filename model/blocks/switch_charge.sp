@@ -1,4 +1,4 @@
-switch charge on vc in the fast range, with the phases from the sequencer through the level shifters
+switch charge on vc in the fast range, with the phases from the sequencer through the level shifters, either direction
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuit/core.spice
@@ -18,19 +18,22 @@ rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 2u 0 2.001u {vddd})
 rreset reset_source rst_n 50
 vrange range 0 0
+vdir dir 0 {@DIR@*vddd}
+vdir_b dir_b 0 {(1-@DIR@)*vddd}
 
-xsequencer clk rst_n range 0 cnt_en
+xsequencer clk rst_n range dir cnt_en
 + rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l
 + rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb dir_l dir_lb sequencer_cosim
 ccount cnt_en 0 50f
 
-* the ramp is held at vref_l, so the transfer carries no signal and only switch charge moves vc.
-* the reset, steering and range pins are tied instead of the sequencer's lines, reset closed and
-* the slope current in the ramp
-vramp ramp 0 1.0
+* the ramp is held at the reference that cf meets it against (vref_l falling, vref_h rising), so
+* the transfer carries no signal and only switch charge moves vc. the reset, steering, range and
+* direction pins are tied instead of the sequencer's lines, reset closed and the slope current in
+* the ramp
+vramp ramp 0 @RAMP@
 xcore vdda 0 ibias vrefh vrefl ramp vg2 vg2 a1out a1out vc vg1 a1n
 + vddd vddd samp_top_l samp_bot_l xfer_l az_l drive_l preset_l 0
-+ 0 0 samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb vddd 0 vddd core
++ 0 0 samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb vddd dir dir_b core
 
 .control
 tran 10n @STOP@
