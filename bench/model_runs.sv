@@ -5,19 +5,21 @@ module model_runs;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic range_i = 1'b0;
+    logic dir = 1'b0;
     real  vrefh = 2.3;
     real  vrefl = 1.0;
     real  ramp;
     logic cnt_en;
 
-    ramp_model dut (.clk, .rst_n, .range_i, .vrefh, .vrefl, .ramp, .cnt_en);
+    ramp_model dut (.clk, .rst_n, .range_i, .dir, .vrefh, .vrefl, .ramp, .cnt_en);
 
-    // references and range from a schedule of corners, linear between them
+    // references, range and direction from a schedule of corners, linear between them
     localparam int MAX_ROWS = 8192;
     real schedule_time [MAX_ROWS];
     real schedule_vrefh [MAX_ROWS];
     real schedule_vrefl [MAX_ROWS];
     int  schedule_range [MAX_ROWS];
+    int  schedule_dir [MAX_ROWS];
     int  rows;
     real stop_ns;
     int  ramp_period;
@@ -31,9 +33,9 @@ module model_runs;
         if (file == 0) $fatal(1, "model_runs: cannot open %s", path);
         rows = 0;
         while (!$feof(file) && rows < MAX_ROWS) begin
-            found = $fscanf(file, "%f %f %f %d\n", schedule_time[rows], schedule_vrefh[rows],
-                            schedule_vrefl[rows], schedule_range[rows]);
-            if (found == 4) rows++;
+            found = $fscanf(file, "%f %f %f %d %d\n", schedule_time[rows], schedule_vrefh[rows],
+                            schedule_vrefl[rows], schedule_range[rows], schedule_dir[rows]);
+            if (found == 5) rows++;
             else if (found != -1) $fatal(1, "model_runs: line %0d of %s is garbled", rows + 1, path);
         end
         $fclose(file);
@@ -41,6 +43,7 @@ module model_runs;
         stop_ns = schedule_time[rows - 1];
         if (!$value$plusargs("ramp_period=%d", ramp_period)) ramp_period = -1;
         range_i = schedule_range[0] != 0;
+        dir = schedule_dir[0] != 0;
         vrefh = schedule_vrefh[0];
         vrefl = schedule_vrefl[0];
         endpoints_file = $fopen("endpoints.txt", "w");
@@ -63,6 +66,7 @@ module model_runs;
         if (row + 1 < rows && schedule_time[row + 1] <= $realtime) begin
             while (row + 1 < rows && schedule_time[row + 1] <= $realtime) row++;
             range_i = schedule_range[row] != 0;
+            dir = schedule_dir[row] != 0;
             vrefh = schedule_vrefh[row];
             vrefl = schedule_vrefl[row];
         end

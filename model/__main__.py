@@ -1,8 +1,9 @@
 """Block runs at the corner, then the real-number model in Icarus.
 
-    python3 -m model figures      the model bench: slow-range recovery, loop gain and INL
+    python3 -m model figures      the model bench: slow-range recovery, loop gain and INL, in each direction
     python3 -m model drift        the drift bench: end points while the references drift, in both ranges
     python3 -m model agreement    transistors and model through a step that moves the span, in both ranges
+                                  and in a rising segment
     python3 -m model params FILE  the parameter file alone, for the sequencer's testbench
     python3 -m model loop FOLDER  C3, Cf and g of the slow range for the noise bench, after its run
 
@@ -36,6 +37,9 @@ PERIOD = {0: 40, 1: 800}
 LIMIT_MV = 6.0
 CODES = 4096
 COMPARED = 8
+# the agreement bench's fast deck steps after these periods, falling and then rising
+FALLING_STEP = 6
+RISING_STEP = 18
 
 # Reference drift: 150 mV in steps of r = 150/43 mV, one at each reset, so the span moves by r a
 # period in the segments that move one reference. A first-order loop then stays r/g off while the span moves
@@ -61,35 +65,44 @@ class ModelError(Exception):
 
 
 class Schedule:
-    """Periods of a run, each with its range and references, as corners of a reference schedule.
+    """Periods of a run, each with its range, direction and references, as corners of a reference
+    schedule.
 
     The sequencer starts its first period S + 5 clocks after the rising edge that follows the
-    release of RST_N, where S is the steering clock of the first range. References change at the
-    start of a reset, and RANGE changes just after the steering edge of the period before.
+    release of RST_N, where S is the steering clock of the first range, or S + 6 clocks rising. The
+    references change at the start of a reset, and RANGE and DIR just after the steering edge of the
+    period before.
     """
 
-    def __init__(self, first_range, vrefh, vrefl):
+    def __init__(self, first_range, vrefh, vrefl, first_direction=0):
         counting = (RELEASE_NS // 50 + 2) * 50 + 25
-        self.starts = [counting + (PERIOD[first_range] - STEER[first_range] - 4) * 50.0]
+        hold = 5 if first_direction else 4
+        self.starts = [counting + (PERIOD[first_range] - STEER[first_range] - hold) * 50.0]
         self.ranges = []
-        self.rows = [(0.0, vrefh, vrefl, first_range)]
-        self.vrefh, self.vrefl, self.range = vrefh, vrefl, first_range
+        self.directions = []
+        self.rows = [(0.0, vrefh, vrefl, first_range, first_direction)]
+        self.vrefh, self.vrefl, self.range, self.direction = vrefh, vrefl, first_range, first_direction
 
-    def run(self, count, range_=None):
-        """count more periods; range_ applies from the first of them."""
+    def run(self, count, range_=None, direction=None):
+        """count more periods; range_ and direction apply from the first of them."""
         for _ in range(count):
-            if range_ is not None and range_ != self.range and self.ranges:
+            changes = range_ is not None and range_ != self.range or direction is not None and direction != self.direction
+            if changes and self.ranges:
                 before = self.starts[len(self.ranges) - 1]
-                self._row(before + STEER[self.ranges[-1]] * 50 + 10, range_=range_)
+                self._row(before + STEER[self.ranges[-1]] * 50 + 10, range_=range_, direction=direction)
             if range_ is not None:
                 self.range = range_
+            if direction is not None:
+                self.direction = direction
             self.ranges.append(self.range)
+            self.directions.append(self.direction)
             self.starts.append(self.starts[-1] + PERIOD[self.range] * 50.0)
 
     def step(self, vrefh, vrefl):
-        """A step in the reset of the last period run."""
+        """A step in the reset of the last period run, which starts half a clock later rising."""
         period = len(self.ranges) - 1
-        self._row(self.starts[period] + (STEER[self.ranges[period]] + 4) * 50, vrefh, vrefl)
+        reset = STEER[self.ranges[period]] + (4.5 if self.directions[period] else 4)
+        self._row(self.starts[period] + reset * 50, vrefh, vrefl)
 
     def walk(self, vrefh, vrefl, count):
         """count periods, each after a step, in equal steps from the present references to vrefh and vrefl."""
@@ -106,19 +119,20 @@ class Schedule:
             self.step(base_h + vrefh_by * moved, base_l + vrefl_by * moved)
             self.run(1)
 
-    def _row(self, time, vrefh=None, vrefl=None, range_=None):
+    def _row(self, time, vrefh=None, vrefl=None, range_=None, direction=None):
         vrefh = self.vrefh if vrefh is None else vrefh
         vrefl = self.vrefl if vrefl is None else vrefl
         range_ = self.range if range_ is None else range_
-        self.rows.append((time, self.vrefh, self.vrefl, self.range))
-        self.rows.append((time + 1.0, vrefh, vrefl, range_))
-        self.vrefh, self.vrefl, self.range = vrefh, vrefl, range_
+        direction = self.direction if direction is None else direction
+        self.rows.append((time, self.vrefh, self.vrefl, self.range, self.direction))
+        self.rows.append((time + 1.0, vrefh, vrefl, range_, direction))
+        self.vrefh, self.vrefl, self.range, self.direction = vrefh, vrefl, range_, direction
 
     def write(self, path):
         stop = self.starts[len(self.ranges)] + 100.0
-        rows = sorted(self.rows) + [(stop, self.vrefh, self.vrefl, self.range)]
-        Path(path).write_text("".join(f"{time:.3f} {vrefh:.6f} {vrefl:.6f} {range_}\n"
-                                      for time, vrefh, vrefl, range_ in rows))
+        rows = sorted(self.rows) + [(stop, self.vrefh, self.vrefl, self.range, self.direction)]
+        Path(path).write_text("".join(f"{time:.3f} {vrefh:.6f} {vrefl:.6f} {range_} {direction}\n"
+                                      for time, vrefh, vrefl, range_, direction in rows))
 
 
 def compile_model(folder):
@@ -152,12 +166,22 @@ def run_model(vvp, folder, params, schedule, ramp_period=None):
     return points[:len(schedule.ranges)], ramp
 
 
-def errors_mv(points):
-    """End point less vref_l of each period, from the rows that model_runs writes."""
+def errors_mv(points, directions=None):
+    """End point less the reference where the ramp ends, vref_l falling and vref_h rising, of each
+    period, from the rows that model_runs writes and the directions of the schedule (falling if
+    not given). An end point nearer the other reference means that the two disagree, which fails."""
     points = np.asarray(points, dtype=float)
     if points.ndim != 2 or points.shape[1] != 7:
         raise ModelError(f"end point rows have {points.shape[-1] if points.ndim else 0} columns, not 7")
-    return (points[:, 5] - points[:, 4]) * 1e3
+    rising = np.zeros(len(points), dtype=bool) if directions is None else np.asarray(directions) != 0
+    if rising.shape != (len(points),):
+        raise ModelError(f"{rising.size} directions for {len(points)} end points")
+    errors = points[:, 5] - np.where(rising, points[:, 3], points[:, 4])
+    wrong = np.flatnonzero(np.abs(errors) > (points[:, 3] - points[:, 4]) / 2)
+    if wrong.size:
+        raise ModelError(f"period {int(points[wrong[0], 0])} ends at {points[wrong[0], 5]:.4f} V, nearer the other "
+                         "reference than the schedule's direction puts it")
+    return errors * 1e3
 
 
 def segments_of(schedule, boundaries):
@@ -199,9 +223,11 @@ def inl_window(ramp):
     return ramp[rising[-1] + 1, 0] * 1e-9, ramp[falling[-1] + 1, 0] * 1e-9
 
 
-def model_inl(ramp):
+def model_inl(ramp, rising=False):
+    """INL of the last count window. A rising ramp is measured upside down, which leaves its INL in
+    LSB as it is and turns the sign of its worst code."""
     rise, fall = inl_window(ramp)
-    return inl(ramp[:, 0] * 1e-9, ramp[:, 1], rise, fall, CODES)
+    return inl(ramp[:, 0] * 1e-9, -ramp[:, 1] if rising else ramp[:, 1], rise, fall, CODES)
 
 
 def drift_schedule(range_):
@@ -243,50 +269,58 @@ def drift_figures(vvp, folder, params, ranges=(0, 1)):
     return figures
 
 
-def model_figures(folder, params):
-    folder = Path(folder)
-    vvp = compile_model(folder)
+def direction_figures(vvp, folder, params, direction):
+    """Slow-range recovery from power-up and after each step, the loop gain over the steps that move
+    the span in each range, the settled end point and the slow INL, in one direction."""
+    suffix = "_rising" if direction else ""
     figures = []
 
     # slow range from power-up
-    schedule = Schedule(1, 2.3, 1.0)
+    schedule = Schedule(1, 2.3, 1.0, direction)
     schedule.run(16)
-    points, _ = run_model(vvp, folder / "powerup", params, schedule)
-    figures.append(("powerup_periods_slow", recovery_periods(errors_mv(points)[:16], LIMIT_MV)))
+    points, _ = run_model(vvp, folder / f"powerup{suffix}", params, schedule)
+    errors = errors_mv(points, schedule.directions)
+    figures.append((f"powerup_periods_slow{suffix}", recovery_periods(errors, LIMIT_MV)))
 
     # slow range through the specification's steps and back, 8 periods each
-    schedule = Schedule(1, 2.3, 1.0)
+    schedule = Schedule(1, 2.3, 1.0, direction)
     schedule.run(8)
     for vrefh, vrefl in ((2.45, 1.149), (2.3, 1.0), (2.0, 0.9), (2.3, 1.0)):
         schedule.step(vrefh, vrefl)
         schedule.run(8)
-    points, _ = run_model(vvp, folder / "steps", params, schedule)
-    errors = errors_mv(points)
+    points, _ = run_model(vvp, folder / f"steps{suffix}", params, schedule)
+    errors = errors_mv(points, schedule.directions)
     segments = segments_of(schedule, [8, 16, 24, 32])
     for first, last in segments[1:]:
-        figures.append(("step_periods_slow", recovery_periods(errors[first:last], LIMIT_MV)))
+        figures.append((f"step_periods_slow{suffix}", recovery_periods(errors[first:last], LIMIT_MV)))
     for first, last in span_steps(points, segments):
-        figures.append(("loop_gain_slow", loop_gain(points[first:last, 5])))
+        figures.append((f"loop_gain_slow{suffix}", loop_gain(points[first:last, 5])))
     settled = [errors[last - 2:last] for _, last in segments]
-    figures.append(("endpoint_mv", float(np.max(np.abs(np.concatenate(settled))))))
+    figures.append((f"endpoint_mv{suffix}", float(np.max(np.abs(np.concatenate(settled))))))
 
     # fast range, for its loop gain
-    schedule = Schedule(0, 2.3, 1.0)
+    schedule = Schedule(0, 2.3, 1.0, direction)
     schedule.run(12)
     for vrefh, vrefl in ((2.0, 0.9), (2.3, 1.0)):
         schedule.step(vrefh, vrefl)
         schedule.run(8)
-    points, _ = run_model(vvp, folder / "fast", params, schedule)
+    points, _ = run_model(vvp, folder / f"fast{suffix}", params, schedule)
+    errors_mv(points, schedule.directions)
     for first, last in span_steps(points, segments_of(schedule, [12, 20])):
-        figures.append(("loop_gain_fast", loop_gain(points[first:last, 5])))
+        figures.append((f"loop_gain_fast{suffix}", loop_gain(points[first:last, 5])))
 
     # slow ramp from the converged state, all 4096 codes, endpoint fit
-    schedule = Schedule(1, 2.3, 1.0)
+    schedule = Schedule(1, 2.3, 1.0, direction)
     schedule.run(8)
-    _, ramp = run_model(vvp, folder / "inl", params, schedule, ramp_period=8)
-    figures.append(("inl_lsb", model_inl(ramp).inl_lsb))
-
+    _, ramp = run_model(vvp, folder / f"inl{suffix}", params, schedule, ramp_period=8)
+    figures.append(("inl_lsb_slow_rising" if direction else "inl_lsb", model_inl(ramp, bool(direction)).inl_lsb))
     return figures
+
+
+def model_figures(folder, params):
+    folder = Path(folder)
+    vvp = compile_model(folder)
+    return direction_figures(vvp, folder, params, 0) + direction_figures(vvp, folder, params, 1)
 
 
 def transistor_run(folder, name, periods):
@@ -297,20 +331,35 @@ def transistor_run(folder, name, periods):
     return time, raw.vector("v(far)"), windows
 
 
-def compare(label, model_points, transistors, step_period):
+def compare(label, model_points, transistors, step_period, first=1):
     difference = (model_points[:, 5] - transistors) * 1e3
     for period, (model_v, transistor_v) in enumerate(zip(model_points[:, 5], transistors), start=1):
-        print(f"note: {label} period {period}: model {model_v:.5f} V, transistors {transistor_v:.5f} V, "
-              f"difference {difference[period - 1]:+.3f} mV", file=sys.stderr)
+        if period >= first:
+            print(f"note: {label} period {period}: model {model_v:.5f} V, transistors {transistor_v:.5f} V, "
+                  f"difference {difference[period - 1]:+.3f} mV", file=sys.stderr)
     return (float(np.max(np.abs(after_step(difference, step_period)))), float(abs(difference[step_period - 1])),
             loop_gain(after_step(model_points[:, 5], step_period)),
             loop_gain(after_step(transistors, step_period)))
 
 
+def agreement_schedule():
+    """The fast deck: a step of 2.300/1.000 V to 2.000/0.900 V after 6 falling periods, 8 periods
+    after it, then DIR taken at the reset of period 14, 4 rising periods and a step back to
+    2.300/1.000 V after period 18, with 8 rising periods after it."""
+    schedule = Schedule(0, 2.3, 1.0)
+    schedule.run(FALLING_STEP)
+    schedule.step(2.0, 0.9)
+    schedule.run(COMPARED)
+    schedule.run(RISING_STEP - FALLING_STEP - COMPARED, direction=1)
+    schedule.step(2.3, 1.0)
+    schedule.run(COMPARED)
+    return schedule
+
+
 def agreement(folder, params, header, netlist):
-    """Transistors and model through a step of 2.300/1.000 V to 2.000/0.900 V in each range: the
-    fast range after 6 periods, and the slow range after 4 fast periods and one slow one, whose
-    ramp gives the slow INL of both."""
+    """Transistors and model through a step that moves the span by 200 mV: in the fast range after
+    6 periods and again after a direction change, and in the slow range after 4 fast periods and one
+    slow one, whose ramp gives the slow INL of both."""
     folder = Path(folder)
     substitutions = {"HEADER": Path(header).resolve(), "NETLIST": Path(netlist).resolve(), "ROOT": ROOT,
                      "SEQUENCER": sequencer_copy(folder)}
@@ -329,13 +378,13 @@ def agreement(folder, params, header, netlist):
                 process.wait()
     vvp = compile_model(folder)
 
-    time, far, windows = transistor_run(folder, "agreement", 14)
-    schedule = Schedule(0, 2.3, 1.0)
-    schedule.run(6)
-    schedule.step(2.0, 0.9)
-    schedule.run(COMPARED)
+    schedule = agreement_schedule()
+    time, far, windows = transistor_run(folder, "agreement", len(schedule.ranges))
     points, _ = run_model(vvp, folder / "model_fast", params, schedule)
-    fast = compare("fast", points, end_points(time, far, windows), 6)
+    errors_mv(points, schedule.directions)
+    transistors = end_points(time, far, windows)
+    fast = compare("fast", points[:RISING_STEP], transistors[:RISING_STEP], FALLING_STEP)
+    rising = compare("fast rising", points, transistors, RISING_STEP, RISING_STEP - 3)
 
     time, far, windows = transistor_run(folder, "agreement_slow", 13)
     schedule = Schedule(0, 2.3, 1.0)
@@ -352,6 +401,8 @@ def agreement(folder, params, header, netlist):
 
     return [("max_diff_mv", fast[0]), ("settled_diff_mv", fast[1]),
             ("loop_gain_model", fast[2]), ("loop_gain_transistors", fast[3]),
+            ("max_diff_mv_rising", rising[0]), ("settled_diff_mv_rising", rising[1]),
+            ("loop_gain_model_rising", rising[2]), ("loop_gain_transistors_rising", rising[3]),
             ("max_diff_slow_mv", slow[0]), ("settled_diff_slow_mv", slow[1]),
             ("loop_gain_slow_model", slow[2]), ("loop_gain_slow_transistors", slow[3]),
             ("inl_lsb_transistors", transistors_inl.inl_lsb), ("inl_lsb_model", model.inl_lsb),

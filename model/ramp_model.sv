@@ -4,6 +4,7 @@ module ramp_model (
     input  logic clk,
     input  logic rst_n,
     input  logic range_i,
+    input  logic dir,
     input  real  vrefh,
     input  real  vrefl,
     output real  ramp,
@@ -15,15 +16,17 @@ module ramp_model (
     localparam real HALF_CLOCK = 25e-9;
     localparam int  MAX_POINTS = 2048;
     localparam int  MAX_LEVELS = 8;
-    localparam int  SCALARS = 16;
+    localparam int  SCALARS = 21;
+    localparam int  TABLES = 4;
 
-    logic rst, steer, samp_top, samp_bot, xfer, az, drive, preset, slow;
-    logic rst_n_out, steer_n, samp_top_n, samp_bot_n, xfer_n, az_n, drive_n, preset_n, slow_n;
+    logic rst, steer, samp_top, samp_bot, xfer, az, drive, preset, slow, rising;
+    logic rst_n_out, steer_n, samp_top_n, samp_bot_n, xfer_n, az_n, drive_n, preset_n, slow_n, rising_n;
 
     sequencer phases (
-        .clk, .rst_n, .range_i,
+        .clk, .rst_n, .range_i, .dir_i(dir),
         .rst, .steer, .samp_top, .samp_bot, .xfer, .az, .drive, .preset, .slow, .cnt_en,
-        .rst_n_out, .steer_n, .samp_top_n, .samp_bot_n, .xfer_n, .az_n, .drive_n, .preset_n, .slow_n
+        .rst_n_out, .steer_n, .samp_top_n, .samp_bot_n, .xfer_n, .az_n, .drive_n, .preset_n, .slow_n,
+        .dir(rising), .dir_n(rising_n)
     );
 
     // parameters from the block runs at the corner
@@ -31,19 +34,23 @@ module ramp_model (
     real ramp_vg1, ramp_a1n, cs_vg1, cs_a1n;
     real a2_offset, lag_fast, lag_slow;
     real vc_preset, vc_switch_step, vc_az_step;
+    real a2_offset_rising, lag_fast_rising, lag_slow_rising;
+    real vc_switch_step_rising, vc_az_step_rising;
 
-    // slope current over vc at each vg2 level, and a2's input (vg2 - vref_h) over the ramp's drop
-    // below vref_h at each vref_h level; both on even grids
-    int  slope_levels, slope_points, input_levels, input_points;
-    real slope_vg2 [MAX_LEVELS];
-    real slope_vc [MAX_POINTS];
-    real slope_table [MAX_LEVELS][MAX_POINTS];
-    real input_vrefh [MAX_LEVELS];
-    real input_drop [MAX_POINTS];
-    real input_table [MAX_LEVELS][MAX_POINTS];
+    // Tables on even grids, y over x at each of a few levels:
+    // slope current into vg2 over vc at each vg2 level (falling),
+    // a2's input vg2 - vref_h over the ramp's drop below vref_h at each vref_h level,
+    // the mirror's current out of vg2 over vc at each vg2 level (rising),
+    // a2's input vg2 - vref_l over the ramp's rise above vref_l at each vref_l level.
+    localparam int SLOPE = 0, A2_INPUT = 1, MIRROR = 2, A2_INPUT_RISING = 3;
+    int  table_levels [TABLES];
+    int  table_points [TABLES];
+    real table_level [TABLES][MAX_LEVELS];
+    real table_x [TABLES][MAX_POINTS];
+    real table_y [TABLES][MAX_LEVELS][MAX_POINTS];
 
     task automatic load_parameters(input string path);
-        int file, found, scalars, tables, levels, points;
+        int file, found, scalars, tables, levels, points, index;
         string name, kind, rest;
         real number, level, x, y;
         file = $fopen(path, "r");
@@ -59,22 +66,20 @@ module ramp_model (
                 found = $fscanf(file, "%s %d %d", kind, levels, points);
                 if (found != 3 || levels < 1 || levels > MAX_LEVELS || points < 2 || points > MAX_POINTS)
                     $fatal(1, "ramp_model: %s has an unusable table %s", path, kind);
-                if (kind == "slope_current") {slope_levels, slope_points} = {levels, points};
-                else if (kind == "a2_input") {input_levels, input_points} = {levels, points};
+                if (kind == "slope_current") index = SLOPE;
+                else if (kind == "a2_input") index = A2_INPUT;
+                else if (kind == "mirror_current") index = MIRROR;
+                else if (kind == "a2_input_rising") index = A2_INPUT_RISING;
                 else $fatal(1, "ramp_model: unknown table %s in %s", kind, path);
+                table_levels[index] = levels;
+                table_points[index] = points;
                 for (int row = 0; row < levels; row++)
                     for (int point = 0; point < points; point++) begin
                         found = $fscanf(file, "%f %f %f", level, x, y);
                         if (found != 3) $fatal(1, "ramp_model: table %s of %s ends early", kind, path);
-                        if (kind == "slope_current") begin
-                            slope_vg2[row] = level;
-                            slope_vc[point] = x;
-                            slope_table[row][point] = y;
-                        end else begin
-                            input_vrefh[row] = level;
-                            input_drop[point] = x;
-                            input_table[row][point] = y;
-                        end
+                        table_level[index][row] = level;
+                        table_x[index][point] = x;
+                        table_y[index][row][point] = y;
                     end
                 tables++;
             end else begin
@@ -96,13 +101,19 @@ module ramp_model (
                 else if (name == "vc_preset") vc_preset = number;
                 else if (name == "vc_switch_step") vc_switch_step = number;
                 else if (name == "vc_az_step") vc_az_step = number;
+                else if (name == "a2_offset_rising") a2_offset_rising = number;
+                else if (name == "lag_fast_rising") lag_fast_rising = number;
+                else if (name == "lag_slow_rising") lag_slow_rising = number;
+                else if (name == "vc_switch_step_rising") vc_switch_step_rising = number;
+                else if (name == "vc_az_step_rising") vc_az_step_rising = number;
                 else $fatal(1, "ramp_model: unknown parameter %s in %s", name, path);
                 scalars++;
             end
         end
         $fclose(file);
-        if (scalars != SCALARS || tables != 2)
-            $fatal(1, "ramp_model: %s holds %0d parameters and %0d tables, not %0d and 2", path, scalars, tables, SCALARS);
+        if (scalars != SCALARS || tables != TABLES)
+            $fatal(1, "ramp_model: %s holds %0d parameters and %0d tables, not %0d and %0d", path, scalars, tables,
+                   SCALARS, TABLES);
     endtask
 
     // where x lies on an even grid, clamped to its ends, as index + share
@@ -123,36 +134,33 @@ module ramp_model (
         return index;
     endfunction
 
-    // slope current at vg2 and vc, linear in each; a1's output saturates at the table's ends
-    function automatic real slope_current(input real at_vg2, input real at_vc);
+    // a table at level and x, linear in each and clamped to its ends
+    function automatic real lookup(input int index, input real at_level, input real at_x);
         real across, along, low, high;
-        int level, point;
-        across = position(at_vg2, slope_vg2[0], slope_vg2[1], slope_levels);
-        along = position(at_vc, slope_vc[0], slope_vc[1], slope_points);
-        point = below(along, slope_points);
+        int level, point, levels, points;
+        levels = table_levels[index];
+        points = table_points[index];
+        across = position(at_level, table_level[index][0], table_level[index][1], levels);
+        along = position(at_x, table_x[index][0], table_x[index][1], points);
+        point = below(along, points);
         along = along - point;
-        if (slope_levels < 2) return slope_table[0][point] + along * (slope_table[0][point + 1] - slope_table[0][point]);
-        level = below(across, slope_levels);
+        level = below(across, levels);
         across = across - level;
-        low = slope_table[level][point] + along * (slope_table[level][point + 1] - slope_table[level][point]);
-        high = slope_table[level + 1][point] + along * (slope_table[level + 1][point + 1] - slope_table[level + 1][point]);
+        low = table_y[index][level][point] + along * (table_y[index][level][point + 1] - table_y[index][level][point]);
+        if (levels < 2) return low;
+        high = table_y[index][level + 1][point] + along * (table_y[index][level + 1][point + 1] - table_y[index][level + 1][point]);
         return low + across * (high - low);
     endfunction
 
-    // a2's input, vg2 - vref_h, with the ramp at drop below vref_h
-    function automatic real a2_input(input real at_vrefh, input real drop);
-        real across, along, low, high;
-        int level, point;
-        across = position(at_vrefh, input_vrefh[0], input_vrefh[1], input_levels);
-        along = position(drop, input_drop[0], input_drop[1], input_points);
-        point = below(along, input_points);
-        along = along - point;
-        if (input_levels < 2) return input_table[0][point] + along * (input_table[0][point + 1] - input_table[0][point]);
-        level = below(across, input_levels);
-        across = across - level;
-        low = input_table[level][point] + along * (input_table[level][point + 1] - input_table[level][point]);
-        high = input_table[level + 1][point] + along * (input_table[level + 1][point + 1] - input_table[level + 1][point]);
-        return low + across * (high - low);
+    // the current that c3 integrates, into vg2 falling and out of it rising; a1's output
+    // saturates at the tables' ends
+    function automatic real slope_current(input real at_vg2, input real at_vc);
+        return rising ? lookup(MIRROR, at_vg2, at_vc) : lookup(SLOPE, at_vg2, at_vc);
+    endfunction
+
+    // a2's input, vg2 less the reference it holds, with the ramp at level
+    function automatic real a2_input(input real level);
+        return rising ? lookup(A2_INPUT_RISING, vrefl, level - vrefl) : lookup(A2_INPUT, vrefh, vrefh - level);
     endfunction
 
     // VC's move per volt that the ramp falls. A1 holds a1n, so charge q on vg1 reaches VC as q/C2
@@ -166,11 +174,11 @@ module ramp_model (
 
     // loop state
     real vc;              // a1's output on the slope source's gate
-    real ramp_top;        // where the ramp starts, vref_h plus a2's offset
+    real ramp_start;      // where the ramp starts, the reference a2 holds plus its offset
     real charge;          // slope current's charge into c3 since the reset opened
     real delivered;       // that charge as a2 has taken it up
     real vg2;             // a2's inverting input
-    real sampled_vrefl;   // what cf holds when it leaves vref_l
+    real held;            // what cf holds against vcmi when its top plate leaves it
     real slope;           // ramp slope in the half clock just past, V/s
     real endpoint;        // far end at the falling edge of cnt_en
     real start_level;     // far end at the rising edge of cnt_en
@@ -189,13 +197,14 @@ module ramp_model (
     // The model steps at every clock edge, 1 ps after it, when the sequencer has settled. It first
     // integrates the half clock just past with the phases that held during it, then applies the
     // phase changes of this edge in the order in which the circuit's charges move.
-    logic was_rst, was_steer, was_samp_top, was_xfer, was_az, was_cnt_en;
-    initial {was_rst, was_steer, was_samp_top, was_xfer, was_az, was_cnt_en} = 6'b110000;
+    logic was_rst, was_steer, was_samp_top, was_samp_bot, was_xfer, was_az, was_cnt_en;
+    initial {was_rst, was_steer, was_samp_top, was_samp_bot, was_xfer, was_az, was_cnt_en} = 7'b1111000;
 
-    real c3, lag, decay, ramping_vc, current, previous, ideal;
+    real c3, lag, decay, ramping_vc, current, previous, ideal, direction;
     always @(clk) begin
         #0.001;
         c3 = slow ? c3_slow : c3_fast;
+        direction = rising ? 1.0 : -1.0;
 
         // ramp: while steered into vg2 the slope current charges c3 and vc follows the ramp's
         // coupling into the summing side. a2 takes the charge up a first-order lag behind, also
@@ -204,11 +213,12 @@ module ramp_model (
         if (!was_rst) begin
             current = 0.0;
             if (!was_steer) begin
-                ramping_vc = vc + coupling(slow) * (ramp_top - ramp);
-                vg2 = vrefh + a2_input(vrefh, vrefh - ramp);
+                ramping_vc = vc + coupling(slow) * (ramp_start - ramp);
+                vg2 = (rising ? vrefl : vrefh) + a2_input(ramp);
                 current = slope_current(vg2, ramping_vc);
             end
-            lag = slow ? lag_slow : lag_fast;
+            if (rising) lag = slow ? lag_slow_rising : lag_fast_rising;
+            else lag = slow ? lag_slow : lag_fast;
             if (lag > 0.0) begin
                 decay = $exp(-HALF_CLOCK / lag);
                 delivered = charge + current * (HALF_CLOCK - lag) + (delivered - charge + current * lag) * decay;
@@ -216,15 +226,15 @@ module ramp_model (
                 delivered = charge + current * (HALF_CLOCK - lag);
             charge = charge + current * HALF_CLOCK;
             previous = ramp;
-            ideal = ramp_top - delivered / c3;
-            ramp = ideal + a2_input(vrefh, vrefh - ideal) - a2_input(vrefh, vrefh - ramp_top);
+            ideal = ramp_start + direction * delivered / c3;
+            ramp = ideal + a2_input(ideal) - a2_input(ramp_start);
             slope = (ramp - previous) / HALF_CLOCK;
         end else
             slope = 0.0;
 
         if (was_rst || rst) begin
-            ramp_top = vrefh + a2_offset;
-            ramp = ramp_top;
+            ramp_start = rising ? vrefl + a2_offset_rising : vrefh + a2_offset;
+            ramp = ramp_start;
             charge = 0.0;
             delivered = 0.0;
         end
@@ -238,15 +248,22 @@ module ramp_model (
             -> ended;
         end
 
-        // charge transfer from cf onto c2, and what the switches leave
-        if (!samp_top && was_samp_top) sampled_vrefl = vrefl;
-        if (xfer && !was_xfer) vc = vc + cf / c2 * (sampled_vrefl - ramp) + vc_switch_step;
-        if (!az && was_az) vc = vc + vc_az_step;
+        // Charge transfer from cf onto c2, and what the switches leave. A falling ramp's cf holds
+        // vref_l and meets the held ramp in transfer. A rising ramp's cf holds the held ramp and
+        // meets vref_h, which turns the correction round.
+        if (!rising && !samp_top && was_samp_top) held = vrefl;
+        if (rising && !samp_bot && was_samp_bot) held = ramp;
+        if (xfer && !was_xfer) begin
+            if (rising) vc = vc + cf / c2 * (held - vrefh) + vc_switch_step_rising;
+            else vc = vc + cf / c2 * (held - ramp) + vc_switch_step;
+        end
+        if (!az && was_az) vc = vc + (rising ? vc_az_step_rising : vc_az_step);
         if (preset) vc = vc_preset;
-        if (vc < slope_vc[0]) vc = slope_vc[0];
-        if (vc > slope_vc[slope_points - 1]) vc = slope_vc[slope_points - 1];
+        if (vc < table_x[SLOPE][0]) vc = table_x[SLOPE][0];
+        if (vc > table_x[SLOPE][table_points[SLOPE] - 1]) vc = table_x[SLOPE][table_points[SLOPE] - 1];
 
-        {was_rst, was_steer, was_samp_top, was_xfer, was_az, was_cnt_en} = {rst, steer, samp_top, xfer, az, cnt_en};
+        {was_rst, was_steer, was_samp_top, was_samp_bot, was_xfer, was_az, was_cnt_en} =
+            {rst, steer, samp_top, samp_bot, xfer, az, cnt_en};
     end
 
 endmodule

@@ -7,10 +7,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.__main__ import (AZ_EVERY, AZ_FIRST, QUIET, ModelError, Schedule, after_step, drift_schedule,  # noqa: E402
-                            errors_mv, inl_window, model_inl, segments_of, span_steps)
-from model.characterise import (CharacterisationError, Capacitors, Parameters, Table, capacitors,  # noqa: E402
-                                flat_elements, header_of_run, integrator_lag, read_parameters, switch_steps)
+from model.__main__ import (AZ_EVERY, AZ_FIRST, FALLING_STEP, QUIET, RISING_STEP, ModelError, Schedule,  # noqa: E402
+                            after_step, agreement_schedule, drift_schedule, errors_mv, inl_window, model_inl,
+                            segments_of, span_steps)
+from measure.errors import MeasureError  # noqa: E402
+from model.characterise import (RISES, CharacterisationError, Capacitors, Parameters, Table, capacitors,  # noqa: E402
+                                flat_elements, header_of_run, input_table, integrator_lag, level_table,
+                                read_parameters, switch_steps)
 
 UNIT = 0.5e-12
 
@@ -30,16 +33,22 @@ def macro(units=None, extra=()):
 
 
 def parameters(**changes):
-    """Round parameters: C1 4 pF, C2 12 pF, Cp 0.4 pF, a straight slope table and a flat a2 input."""
+    """Round parameters: C1 4 pF, C2 12 pF, Cp 0.4 pF, straight current tables (the mirror's at
+    0.98 of the slope source's) and flat a2 inputs."""
     caps = Capacitors(UNIT, 1e-12, 24e-12, 2e-12, 12e-12, 4e-12, 1e-15, 2e-15, 0.5e-15, 0.25e-15)
     vc = np.linspace(2.0, 3.0, 51)
     levels = np.array([2.0, 2.15, 2.3, 2.45])
     slope = Table(levels, vc, np.array([2.2e-6 - 1e-6 * (vc - 1.5) + 1e-8 * index for index in range(4)]))
     drop = np.linspace(0.0, 1.5, 151)
     a2_input = Table(levels, drop, np.full((4, 151), 2.5e-4) + 1e-4 * drop)
+    low_levels = np.array([0.9, 1.0, 1.1, 1.2])
+    mirror = Table(low_levels, vc, 0.98 * slope.y)
+    a2_input_rising = Table(low_levels, RISES, np.full((4, len(RISES)), -5e-4) - 2e-4 * RISES)
     values = dict(corner="tt", vdd=3.3, capacitors=caps, summing_parasitic=0.4e-12, a2_offset=2.5e-4,
                   lag_fast=8e-9, lag_slow=-1e-9, vc_preset=2.4, vc_switch_step=-1.2e-4, vc_az_step=-1.7e-4,
-                  slope=slope, a2_input=a2_input)
+                  slope=slope, a2_input=a2_input, a2_offset_rising=-5.5e-4, lag_fast_rising=16e-9,
+                  lag_slow_rising=17e-9, vc_switch_step_rising=-0.9e-4, vc_az_step_rising=-1.6e-4,
+                  mirror=mirror, a2_input_rising=a2_input_rising)
     values.update(changes)
     return Parameters(**values)
 
@@ -179,9 +188,37 @@ def test_parameter_file_round_trip(tmp_path):
     params.write(tmp_path / "params.txt", "test case")
     again = read_parameters(tmp_path / "params.txt")
     assert again.scalars() == pytest.approx(params.scalars(), rel=1e-8)
+    assert again.a2_offset_rising == pytest.approx(-5.5e-4) and again.lag_slow_rising == pytest.approx(17e-9)
     assert np.allclose(again.slope.y, params.slope.y, rtol=1e-8)
+    assert np.allclose(again.mirror.y, params.mirror.y, rtol=1e-8)
     assert np.allclose(again.a2_input.x, params.a2_input.x)
+    assert np.allclose(again.a2_input_rising.levels, [0.9, 1.0, 1.1, 1.2])
     assert again.loop_gain(1.3) == pytest.approx(params.loop_gain(1.3), rel=1e-6)
+    assert again.loop_gain(1.3, rising=True) == pytest.approx(params.loop_gain(1.3, rising=True), rel=1e-6)
+
+
+# the loop gain in each direction
+
+def test_loop_gain_of_straight_tables():
+    params = parameters()
+    # 1.3 V in 1.5 us on 1 pF takes 0.8667 uA; the falling table gives 1 uA/V at vg2 = 2.3 V
+    vc, current, gain = params.operating_point(1.3)
+    assert current == pytest.approx(1.3e-12 / 1.5e-6)
+    assert vc == pytest.approx(1.5 + (2.2e-6 + 2e-8 - current) / 1e-6)
+    assert gain == pytest.approx(2 / 12 * 1e-6 * 1.5e-6 / 1e-12)
+    # the mirror returns 0.98 of the current, at vg2 = 1.0 V: the same current at a lower vc, and
+    # 0.98 of the gm
+    vc_rising, current_rising, gain_rising = params.operating_point(1.3, rising=True)
+    assert current_rising == pytest.approx(current)
+    assert vc_rising == pytest.approx(1.5 + (2.2e-6 + 1e-8 - current / 0.98) / 1e-6)
+    assert gain_rising == pytest.approx(0.98 * gain)
+
+
+def test_loop_gain_needs_a_level_of_its_table():
+    with pytest.raises(CharacterisationError, match="no level at vg2 = 2.3 V"):
+        parameters().loop_gain(1.3, 2.3, rising=True)
+    with pytest.raises(CharacterisationError, match="outside the table"):
+        parameters().loop_gain(9.0, rising=True)
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -194,6 +231,10 @@ def test_missing_parameter_file_fails(tmp_path):
     (lambda text: text.replace("c1 ", "# c1 "), "expected c3_fast"),
     (lambda text: text.replace("table a2_input 4 151", "table a2_input 4 150"), "changes its x|should have"),
     (lambda text: text.replace("table slope_current", "table other"), "tables are"),
+    (lambda text: text.replace("table mirror_current", "table other"), "tables are"),
+    (lambda text: text.replace("vc_switch_step_rising", "vc_switch_step_risen"), "expected c3_fast"),
+    (lambda text: text.replace("lag_fast_rising 1.6", "lag_fast_rising x1.6"), "could not convert"),
+    (lambda text: text.replace("table a2_input_rising 4 131", "table a2_input_rising 4 130"), "changes its x|should have"),
     (lambda text: text + "cf 2e-12\n", "given twice"),
     (lambda text: text[:len(text) // 2], "should have"),
     (lambda text: text.replace("2.3000 2.000000", "2.3000 2.000000 7", 1), "should have"),
@@ -230,6 +271,27 @@ def test_errors_are_end_point_less_vref_l():
     assert errors_mv(points) == pytest.approx([1.2, -1.0, 1.6])
     with pytest.raises(ModelError, match="columns"):
         errors_mv(points[:, :5])
+
+
+def test_rising_errors_are_end_point_less_vref_h():
+    points = rows([1.0012, 2.3011, 2.0023, 0.9000], vrefh=[2.3, 2.3, 2.0, 2.0], vrefl=[1.0, 1.0, 0.9, 0.9])
+    assert errors_mv(points, [0, 1, 1, 0]) == pytest.approx([1.2, 1.1, 2.3, 0.0])
+
+
+@pytest.mark.parametrize("directions", [[0, 0, 0], [1, 1, 1], [0, 1, 0]])
+def test_errors_fail_where_the_schedule_names_the_other_direction(directions):
+    # falling, rising, falling as the model ran them
+    points = rows([1.0010, 2.2990, 1.0005])
+    if directions == [0, 1, 0]:
+        assert errors_mv(points, directions) == pytest.approx([1.0, -1.0, 0.5])
+        return
+    with pytest.raises(ModelError, match="nearer the other reference"):
+        errors_mv(points, directions)
+
+
+def test_errors_need_a_direction_for_each_end_point():
+    with pytest.raises(ModelError, match="2 directions for 3 end points"):
+        errors_mv(rows([1.0, 1.0, 1.0]), [0, 0])
 
 
 def test_segments_cut_after_each_boundary():
@@ -303,6 +365,26 @@ def test_model_inl_of_a_known_bow():
     assert model_inl(ramp_samples(bow_lsb=-0.5)).worst_lsb == pytest.approx(-0.5, abs=0.01)
 
 
+def rising(samples):
+    """The same ramps mirrored about 1.65 V, so they rise from 1.0 V to 2.3 V."""
+    return np.column_stack((samples[:, 0], 3.3 - samples[:, 1], samples[:, 2]))
+
+
+@pytest.mark.parametrize("bow_lsb", [0.7, -0.3])
+def test_rising_model_inl_of_a_known_bow(bow_lsb):
+    detail = model_inl(rising(ramp_samples(bow_lsb=bow_lsb)), rising=True)
+    assert detail.inl_lsb == pytest.approx(abs(bow_lsb), abs=0.01)
+    # measured upside down, the rising ramp keeps the sign of the falling ramp that it mirrors
+    assert detail.worst_lsb == pytest.approx(bow_lsb, abs=0.01)
+
+
+def test_model_inl_refuses_a_ramp_of_the_other_direction():
+    with pytest.raises(MeasureError, match="falling ramp is expected"):
+        model_inl(rising(ramp_samples()))
+    with pytest.raises(MeasureError, match="falling ramp is expected"):
+        model_inl(ramp_samples(), rising=True)
+
+
 @pytest.mark.parametrize("kink_at", [0.05, 0.95])
 def test_model_inl_finds_the_worst_code_at_either_end(kink_at):
     detail = model_inl(ramp_samples(kink_at=kink_at, kink_lsb=0.8))
@@ -328,15 +410,27 @@ def test_schedule_step_lands_at_the_reset():
     schedule.step(2.0, 0.9)
     schedule.run(1)
     # reset of period 2 starts at clock 34 of the period
-    assert (4425.0 + 34 * 50, 2.3, 1.0, 0) in schedule.rows
-    assert (4425.0 + 34 * 50 + 1, 2.0, 0.9, 0) in schedule.rows
+    assert (4425.0 + 34 * 50, 2.3, 1.0, 0, 0) in schedule.rows
+    assert (4425.0 + 34 * 50 + 1, 2.0, 0.9, 0, 0) in schedule.rows
+
+
+def test_rising_schedule_starts_and_steps_a_clock_later():
+    schedule = Schedule(0, 2.3, 1.0, 1)
+    schedule.run(2)
+    # the rising hold is a clock longer, so the first ramp starts a clock earlier after the release
+    assert schedule.starts[:2] == [2375.0, 4375.0]
+    schedule.step(2.0, 0.9)
+    schedule.run(1)
+    # the rising reset of period 2 starts at clock 34.5
+    assert (4375.0 + 34.5 * 50, 2.3, 1.0, 0, 1) in schedule.rows
+    assert (4375.0 + 34.5 * 50 + 1, 2.0, 0.9, 0, 1) in schedule.rows
 
 
 def test_schedule_range_change_before_the_reset_that_takes_it():
     schedule = Schedule(0, 2.3, 1.0)
     schedule.run(2)
     schedule.run(1, range_=1)
-    times = [time for time, _, _, range_ in schedule.rows if range_ == 1]
+    times = [time for time, _, _, range_, _ in schedule.rows if range_ == 1]
     # just after the steering edge of the last fast period, ahead of the sampling at clock 34
     assert times[0] == pytest.approx(4425.0 + 30 * 50 + 10 + 1)
     assert schedule.starts[-1] == 6425.0 + 800 * 50
@@ -347,7 +441,7 @@ def test_walk_and_alternate_step_once_a_period():
     schedule.run(1)
     schedule.walk(2.33, 1.0, 3)
     schedule.alternate(-0.01, 0.0, 4)
-    levels = [(round(high, 6), low) for _, high, low, _ in schedule.rows[2::2]]
+    levels = [(round(high, 6), low) for _, high, low, _, _ in schedule.rows[2::2]]
     assert levels == [(2.31, 1.0), (2.32, 1.0), (2.33, 1.0), (2.32, 1.0), (2.33, 1.0), (2.32, 1.0), (2.33, 1.0)]
     assert len(schedule.ranges) == 8
 
@@ -360,7 +454,66 @@ def test_drift_keeps_clear_of_the_auto_zeros(range_):
     auto_zeros = set(range(AZ_FIRST, len(schedule.ranges), AZ_EVERY))
     assert not any(abs(period - zero) < QUIET for period in stepped for zero in auto_zeros)
     # each reference walks 150 mV in steps of 3.5 mV, one a reset
-    highs = np.array([high for _, high, _, _ in schedule.rows])
-    lows = np.array([low for _, _, low, _ in schedule.rows])
+    highs = np.array([high for _, high, _, _, _ in schedule.rows])
+    lows = np.array([low for _, _, low, _, _ in schedule.rows])
     assert (highs.min(), highs.max(), lows.min()) == (pytest.approx(2.15), pytest.approx(2.45), pytest.approx(0.9))
     assert max(np.abs(np.diff(highs)).max(), np.abs(np.diff(lows)).max()) == pytest.approx(0.150 / 43, rel=1e-6)
+
+
+def test_agreement_schedule_steps_in_each_direction():
+    schedule = agreement_schedule()
+    assert len(schedule.ranges) == RISING_STEP + 8 == 26
+    assert schedule.directions == [0] * 14 + [1] * 12
+    steps = [time for time, *_ in schedule.rows[1:]]
+    # DIR just after the steering edge of period 14, the steps in the resets of periods 6 and 18
+    assert steps == [2425.0 + 5 * 2000 + 1700, 2425.0 + 5 * 2000 + 1701,
+                     2425.0 + 13 * 2000 + 1510, 2425.0 + 13 * 2000 + 1511,
+                     2425.0 + 17 * 2000 + 1725, 2425.0 + 17 * 2000 + 1726]
+    assert FALLING_STEP == 6
+
+
+# a2's input table from a dc sweep
+
+def sweep(levels, rising, deviation):
+    """Rows of a2's input sweep as wrdata writes them: current, vg2, current, ramp, current and the
+    reference, with vg2 off the reference by deviation(distance of the ramp from it)."""
+    table = []
+    for level in levels:
+        for current in np.arange(0, 146) * 1e-9:
+            distance = current * 10e6
+            ramp = level + distance if rising else level - distance
+            table.append((current, level + deviation(distance), current, ramp, current, level))
+    return np.array(table)
+
+
+def test_rising_input_table_of_a_known_sweep(tmp_path):
+    path = tmp_path / "a2_input_rising_slow.txt"
+    np.savetxt(path, sweep([0.9, 1.0, 1.1, 1.2], True, lambda rise: -5e-4 - 1e-4 * rise))
+    table = input_table(path, RISES, rising=True)
+    assert np.allclose(table.levels, [0.9, 1.0, 1.1, 1.2])
+    assert np.allclose(table.row(1.1), -5e-4 - 1e-4 * RISES)
+    # read as a falling sweep, the ramp never leaves the reference in the falling direction
+    with pytest.raises(CharacterisationError, match="spans only"):
+        input_table(path, RISES)
+
+
+def test_rising_input_table_refuses_a_short_sweep(tmp_path):
+    path = tmp_path / "a2_input_rising_slow.txt"
+    data = sweep([0.9, 1.0], True, lambda rise: 0.0)
+    np.savetxt(path, data[data[:, 3] - data[:, 5] < 1.2])
+    with pytest.raises(CharacterisationError, match="spans only 0.000 to 1.190 V"):
+        input_table(path, RISES, rising=True)
+    path.write_text("0 1 0 1.2\n")
+    with pytest.raises(CharacterisationError, match="too few columns"):
+        input_table(path, RISES, rising=True)
+
+
+def test_level_table_needs_every_level_at_equal_length():
+    vc = np.tile(np.linspace(0.8, 3.0, 12), 4)
+    level = np.repeat([0.9, 1.0, 1.1, 1.2], 12)
+    table = level_table("mirror_current", vc, -vc, level, 4)
+    assert table.y.shape == (4, 12)
+    with pytest.raises(CharacterisationError, match="not 4 levels"):
+        level_table("mirror_current", vc[:-1], -vc[:-1], level[:-1], 4)
+    with pytest.raises(CharacterisationError, match="not 5 levels"):
+        level_table("mirror_current", vc, -vc, level, 5)
