@@ -20,13 +20,13 @@ module ramp_model (
     localparam int  TABLES = 4;
 
     logic rst, steer, samp_top, samp_bot, xfer, az, drive, preset, slow, rising;
-    logic rst_n_out, steer_n, samp_top_n, samp_bot_n, xfer_n, az_n, drive_n, preset_n, slow_n, rising_n;
+    logic rst_n_out, steer_n, samp_top_n, samp_bot_n, xfer_n, az_n, drive_n, preset_n, slow_n;
 
     sequencer phases (
         .clk, .rst_n, .range_i, .dir_i(dir),
         .rst, .steer, .samp_top, .samp_bot, .xfer, .az, .drive, .preset, .slow, .cnt_en,
         .rst_n_out, .steer_n, .samp_top_n, .samp_bot_n, .xfer_n, .az_n, .drive_n, .preset_n, .slow_n,
-        .dir(rising), .dir_n(rising_n)
+        .dir(rising), .dir_n()
     );
 
     // parameters from the block runs at the corner
@@ -37,11 +37,9 @@ module ramp_model (
     real a2_offset_rising, lag_fast_rising, lag_slow_rising;
     real vc_switch_step_rising, vc_az_step_rising;
 
-    // Tables on even grids, y over x at each of a few levels:
-    // slope current into vg2 over vc at each vg2 level (falling),
-    // a2's input vg2 - vref_h over the ramp's drop below vref_h at each vref_h level,
-    // the mirror's current out of vg2 over vc at each vg2 level (rising),
-    // a2's input vg2 - vref_l over the ramp's rise above vref_l at each vref_l level.
+    // tables on even grids, y over x at each of a few levels: the slope current into vg2 and the
+    // mirror's current out of it over vc at each vg2 level, and a2's input (vg2 less vref_h, or less
+    // vref_l rising) over the ramp's distance from that reference at each of its levels
     localparam int SLOPE = 0, A2_INPUT = 1, MIRROR = 2, A2_INPUT_RISING = 3;
     int  table_levels [TABLES];
     int  table_points [TABLES];

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from model.__main__ import ModelError, Schedule, compile_model, drift_figures, run_model  # noqa: E402
 from model.characterise import read_parameters  # noqa: E402
 
-# a parameter file that python3 -m model params wrote at tt, with the extracted core
+# the parameter file of a model bench run at tt, with the macro's schematic
 CASE = ROOT / "tests" / "cases" / "model" / "params_tt.txt"
 LIMIT_MV = 6.0
 
