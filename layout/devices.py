@@ -60,6 +60,15 @@ def via_stack(x, y, low, high):
         box(upper, x - top_pad, y - top_pad, x + top_pad, y + top_pad)
 
 
+# where each row track is joined from below, by its height
+TRACK_JOINS = {}
+
+
+def join_track(x, y, low, high):
+    TRACK_JOINS.setdefault(round(y, 4), []).append(x)
+    via_stack(x, y, low, high)
+
+
 def pcell(name, **params):
     cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
     if cell is None:
@@ -120,7 +129,7 @@ class Element:
         for sx, net in self.strips:
             y = tracks[net]
             box("metal1", x + sx - 0.08, y, x + sx + 0.08, y0 + 0.1)
-            via_stack(x + sx, y, 1, 2)
+            join_track(x + sx, y, 1, 2)
         ytop = y0 + self.top
         box("gatpoly", x + self.polys[0][0], ytop + 0.1, x + self.polys[-1][1], ytop + 0.53)
         centres = [x + (a + b) / 2 for a, b in self.polys]
@@ -129,7 +138,7 @@ class Element:
         box("metal1", centres[0] - 0.13, ytop + 0.2, centres[-1] + 0.13, ytop + 0.46)
         y = gate_tracks[self.gate]
         box("metal1", centres[0] - 0.1, ytop + 0.2, centres[0] + 0.1, y)
-        via_stack(centres[0], y, 1, 2)
+        join_track(centres[0], y, 1, 2)
 
 
 # rppd; a straight one has a pad at each end, and its top pad goes to a track above the row
@@ -174,7 +183,7 @@ class Resistor:
             else:
                 y = gate_tracks[net]
                 box("metal1", cx - 0.12, y_origin + pad.bottom, cx + 0.12, y)
-            via_stack(cx, y, 1, 2)
+            join_track(cx, y, 1, 2)
 
 
 # MIM capacitor, its plates brought down to the row's tracks like the array's units
@@ -204,11 +213,11 @@ class Capacitor:
         tab = x + 1.0
         y = tracks[self.top_plate]
         box("topmetal1", tab, uy + 1.0, tab + 1.64, y - 0.84)
-        via_stack(tab + 0.82, y, 2, 6)
+        join_track(tab + 0.82, y, 2, 6)
         tab = x + self.side - 3.2
         y = tracks[self.bottom_plate]
         box("metal5", tab, uy - 0.3, tab + 1.0, y - 0.3)
-        via_stack(tab + 0.5, y, 2, 5)
+        join_track(tab + 0.5, y, 2, 5)
 
 
 def well_of(bulk, elements):
@@ -284,7 +293,7 @@ class Row:
             top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(group_left, tap_y)))
             stub_x = group_left + 0.5
             box("metal1", stub_x - 0.12, tap_y + 0.5, stub_x + 0.12, track_y[bulk])
-            via_stack(stub_x, track_y[bulk], 1, 2)
+            join_track(stub_x, track_y[bulk], 1, 2)
             if well == "p":
                 box("nwell", group_left - 0.6, tap_y - 0.6, group_right + 1.0, y0 + self.device_top + 0.9)
             if any(element.kind in "np" for element in elements):

@@ -13,7 +13,7 @@ SIZES = {
 # the sequencer's order of the phases, and the shifter of each
 PHASES = [("rst", "ordered"), ("steer", "buffered"), ("samp_top", "latch"), ("samp_bot", "ordered"),
           ("xfer", "buffered"), ("az", "ordered"), ("drive", "ordered"), ("preset", "ordered"),
-          ("slow", "latch")]
+          ("slow", "latch"), ("dir", "latch")]
 
 
 def shifter(phase, kind):

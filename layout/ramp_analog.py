@@ -9,7 +9,7 @@ import cap_array
 import level_shifters
 import slope_source
 import switches
-from devices import KIT, TRACK_WIDTH, Row, box, layer, layout, top, via_stack
+from devices import KIT, TRACK_JOINS, TRACK_WIDTH, Row, box, layer, layout, top, via_stack
 
 OUT_GDS = "build/layout/ramp_analog.gds"
 OUT_LEF = "build/layout/ramp_analog.lef"
@@ -19,9 +19,10 @@ PHASES = [phase for phase, _ in level_shifters.PHASES]
 PHASE_LINES = {name for phase in PHASES for name in (phase, phase + "_b")}
 INPUT_LINES = [phase + "_l" for phase in PHASES] + [phase + "_lb" for phase in PHASES]
 
-# the schematic's port order
+# the schematic's port order, where dir's pair follows the other phases' complements
 PORTS = ["vdda", "vssa", "ibias", "vrefh", "vrefl", "ramp", "vg2", "a2g", "a1amp", "a1out", "vc", "vg1", "a1n",
-         "vcmi", *INPUT_LINES]
+         "vcmi", *[phase + "_l" for phase in PHASES if phase != "dir"], *[phase + "_lb" for phase in PHASES if phase != "dir"],
+         "dir_l", "dir_lb"]
 INPUTS = INPUT_LINES + ["ibias", "vrefh", "vrefl"]
 # a2g and a1amp are separate pins so that the loop benches can break each loop; a chip joins them
 MUST_JOIN = {"a2g": "vg2", "a1amp": "a1out"}
@@ -34,14 +35,17 @@ SUMMING = {"vg1", "a1n", "vc", "cfb"}
 
 # trunks between the rows and the arrays, left to right: supplies, references and block nets, then
 # the ramp's nets, then the summing side, whose horizontal tracks end beyond every other trunk, so
-# that nothing crosses them, then cfa beside the array
+# that nothing crosses them, then cfa beside the array. a net on one track alone needs none
 TRUNKS = ["vdda", "vssa", "ibias", "vssa", "vrefh", "vssa", "vrefl", "vcmi", "vssa",
           "a1_ib", "a1_tail", "a1_d1", "a1_o1", "a1_z", "pgate", "srccas", "srcrep", "vcas", "a2_ib",
-          "src", "d1", "d2", "tail", "bp", "cp", "cn", "cpx", "cnx", "vssa", "f1", "vssa", "f2", "vssa", "m1", "b1",
-          "b2",
+          "d1", "mirror_src_in", "mirror_src_out", "mirror", "mirror_out", "cfa_sample", "cfa_transfer", "tail_pair", "ptail_pair",
+          "bp", "cp", "cn", "vssa", "f1", "vssa", "f2", "vssa", "m1", "vssa", "b1", "vssa", "b2",
           "vssa", "ramp", "vssa", "cs", "vssa", "vg2", "vssa", "a2g", "vssa",
           "a1amp", "vssa", "a1out", "vssa", "a1n", "vssa", "vg1", "vssa", "vc", "vssa", "cfb", "vssa",
           "cfa"]
+# tracks that start at their first device rather than at the row's left end, for a low capacitance
+SHORT = {"vg2", "mirror"}
+
 TRUNK_PITCH = 1.2
 WIDE = {"vdda": 3.0, "vssa": 3.0}
 
@@ -83,13 +87,15 @@ def stack():
     return [
         *a1.rows(),
         switches.loop_row(),
-        Row("source", slope_source.source_groups() + bias.replica_groups(),
-            below=["vssa", "d1", "vssa", "src", "vssa", "srcrep", "vdda"], above=["vc", "vssa", "vcmi", "vssa"]),
+        Row("source", slope_source.mirror_resistors() + slope_source.source_groups() + bias.replica_groups(),
+            below=["vssa", "d1", "vssa", "src", "vssa", "srcrep", "vdda", "mirror_src_in", "mirror_src_out"],
+            above=["vc", "vssa", "vcmi", "vssa"]),
         *bias.rows(),
         Row("steering", slope_source.steering_groups(),
-            below=["vssa", "d2", "vssa", "d1", "vssa", "vg2", "vssa", "ramp", "vdda"],
-            above=["vcas", "vssa", "steer", "steer_b", "vssa"]),
-        *switches.ramp_rows(),
+            below=["vssa", "d2", "vssa", "d1", "vssa", "vg2", "vssa", "ramp", "vssa", "to_vg2", "to_ramp", "mirror",
+                   "mirror_cas", "mirror_out", "vdda"],
+            above=["vcas", "vssa", "steer", "steer_b", "vssa", "dir", "dir_b", "vssa", "cn"]),
+        *switches.ramp_rows(slope_source.mirror_groups()),
         *a2.rows(),
     ]
 
@@ -194,17 +200,31 @@ def build():
                 wiring.track("metal2", net, row.x_left, tx + 0.3, ty, TRACK_WIDTH / 2)
                 join(tx, ty, net, 2, 3)
 
-    # rows: phases to the trunks on their left, every other net to the channel on their right
+    # rows: phases to the trunks on their left, every other net to the channel on their right, but
+    # a net on one track alone stays within its row
+    uses = {}
     for row, tracks in row_tracks:
         for net, ty in tracks:
+            uses[net] = uses.get(net, 0) + 1
+    for net, _, _, _ in buses:
+        uses[net] = uses.get(net, 0) + 1
+    for row, tracks in row_tracks:
+        for net, ty in tracks:
+            joins = [x for x in TRACK_JOINS.get(round(ty, 4), []) if row.x_left <= x <= row.x_right]
+            start = min(joins) - 0.3 if net in SHORT and joins else row.x_left
             if net in PHASE_LINES:
                 xs = beside[net]
                 wiring.track("metal2", net, min(xs) - 0.3, row.x_right, ty, TRACK_WIDTH / 2)
+            elif uses[net] == 1 and net not in channel and net not in PORTS:
+                if not joins:
+                    raise SystemExit("track %s in row %s joins nothing" % (net, row.name))
+                wiring.track("metal2", net, min(joins) - 0.3, max(joins) + 0.3, ty, TRACK_WIDTH / 2)
+                continue
             else:
                 xs = channel.get(net)
                 if not xs:
                     raise SystemExit("no trunk for %s in row %s" % (net, row.name))
-                wiring.track("metal2", net, row.x_left, max(xs) + 0.3, ty, TRACK_WIDTH / 2)
+                wiring.track("metal2", net, start, max(xs) + 0.3, ty, TRACK_WIDTH / 2)
             for tx in xs:
                 join(tx, ty, net, 2, 3)
 

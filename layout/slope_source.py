@@ -1,12 +1,17 @@
-from devices import Resistor, p
+from devices import Resistor, abba, dummy, half, n, p
 
 SIZES = {
     "ms": (6, 2.5, 6),
     "cascode": (40, 1, 5),
     "steer": (0.8, 0.4, 0.8),
+    "direction": (4, 0.4, 4),
+    "mirror": (4, 10, 2),
+    "mirror_cascode": (4, 1, 4),
+    "mirror_steer": (0.6, 0.45, 0.6),
 }
 # rppd width, leg length and bends; the model adds about 0.7 um a bend, so leff is 192 um
 DEGENERATION = (0.5, 47.45, 3)
+MIRROR_DEGENERATION = (0.5, 47.45, 3)
 
 
 def source_groups():
@@ -16,8 +21,39 @@ def source_groups():
     ]
 
 
+def mirror_resistors():
+    # the mirror's degeneration, alike and side by side, in the slope source's row
+    return [("vssa", [Resistor("mirror_src_in", "vssa", *MIRROR_DEGENERATION),
+                      Resistor("mirror_src_out", "vssa", *MIRROR_DEGENERATION)])]
+
+
+def mirror_groups():
+    # the pair in halves A-B-B-A between dummies
+    size = SIZES["mirror"]
+    return [("vssa", [
+        dummy("n", half(size)),
+        *abba("n", size, ("mirror", "mirror", "mirror_src_in"), ("mirror", "mirror_out", "mirror_src_out")),
+        dummy("n", half(size)),
+    ])]
+
+
 def steering_groups():
+    # each static direction switch beside the steering device whose drain it takes
     return [
         ("d1", [p(SIZES["cascode"], "vcas", "d2", "d1")]),
-        ("vdda", [p(SIZES["steer"], "steer", "vg2", "d2"), p(SIZES["steer"], "steer_b", "ramp", "d2")]),
+        ("vdda", [
+            p(SIZES["direction"], "dir", "vg2", "to_vg2"),
+            p(SIZES["direction"], "dir_b", "mirror", "to_vg2"),
+            p(SIZES["steer"], "steer", "to_vg2", "d2"),
+            p(SIZES["steer"], "steer_b", "to_ramp", "d2"),
+            p(SIZES["direction"], "dir_b", "mirror", "to_ramp"),
+            p(SIZES["direction"], "dir", "ramp", "to_ramp"),
+        ]),
+        # the mirror's cascode and steering pair on the same steer tracks as the slope source's pair,
+        # which keeps those lines short
+        ("vssa", [
+            n(SIZES["mirror_cascode"], "cn", "mirror_cas", "mirror_out"),
+            n(SIZES["mirror_steer"], "steer_b", "vg2", "mirror_cas"),
+            n(SIZES["mirror_steer"], "steer", "ramp", "mirror_cas"),
+        ]),
     ]

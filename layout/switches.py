@@ -6,6 +6,10 @@ SIZES = {
     "wide": (12, 0.4, 6),
     "tgate_n": (2, 0.45, 2),
     "tgate_p": (4, 0.4, 4),
+    "wide_n": (6, 0.45, 6),
+    "reset_n": (2, 0.45, 2),
+    "select_n": (2, 0.45, 2),
+    "select_p": (4, 0.4, 4),
 }
 
 
@@ -28,21 +32,32 @@ def loop_row():
                "preset_b", "vssa", "drive", "drive_b", "vssa"])
 
 
-def ramp_rows():
+def ramp_rows(mirror):
+    # each nmos sits under the pmos it pairs with, the rising ramp's static selection of cf's
+    # bottom plate at the left end beside cf's phase switches. the mirror's pair joins the nmos row
     return [
         Row("switch_ramp_n", [("vssa", [
+            n(SIZES["select_n"], "dir_b", "vrefl", "cfa_sample"),
+            n(SIZES["select_n"], "dir_b", "ramp", "cfa_transfer"),
+            n(SIZES["tgate_n"], "samp_top", "cfa_sample", "cfa"),
+            n(SIZES["tgate_n"], "xfer", "cfa_transfer", "cfa"),
             n(SIZES["tgate_n"], "slow_b", "ramp", "cs"),
-            n(SIZES["tgate_n"], "samp_top", "vrefl", "cfa"),
-            n(SIZES["tgate_n"], "xfer", "ramp", "cfa"),
-        ])], below=["cs", "ramp", "vssa", "cfa", "vrefl"],
-            above=["vssa", "slow", "slow_b", "vssa", "samp_top", "samp_top_b", "vssa", "xfer", "xfer_b", "vssa"]),
+            n(SIZES["wide_n"], "slow", "cs", "vg2"),
+            n(SIZES["reset_n"], "rst", "ramp", "vg2"),
+        ]), *mirror], below=["vssa", "vg2", "vssa", "cs", "ramp", "vssa", "cfa", "vssa", "cfa_sample", "cfa_transfer",
+                              "vrefl", "vssa", "mirror_out", "mirror", "mirror_src_in", "vssa", "mirror_src_out"],
+            above=["vssa", "dir_b", "vssa", "slow", "slow_b", "vssa", "samp_top", "samp_top_b", "vssa", "xfer", "xfer_b",
+                   "vssa", "rst", "rst_b", "vssa", "mirror"]),
         Row("switch_ramp_p", [("vdda", [
-            p(SIZES["tgate_p"], "samp_top_b", "vrefl", "cfa"),
-            p(SIZES["tgate_p"], "xfer_b", "ramp", "cfa"),
+            p(SIZES["select_p"], "dir_b", "ramp", "cfa_sample"),
+            p(SIZES["select_p"], "dir_b", "vrefh", "cfa_transfer"),
+            p(SIZES["tgate_p"], "samp_top_b", "cfa_sample", "cfa"),
+            p(SIZES["tgate_p"], "xfer_b", "cfa_transfer", "cfa"),
             p(SIZES["tgate_p"], "slow", "ramp", "cs"),
             p(SIZES["wide"], "slow_b", "cs", "vg2"),
             *switch_pmos("vg2", "ramp", "rst", "rst_b"),
-        ])], below=["vssa", "vg2", "vssa", "cs", "ramp", "vssa", "cfa", "vrefl", "vdda"],
-            above=["vssa", "samp_top", "samp_top_b", "vssa", "xfer", "xfer_b", "vssa", "slow", "slow_b", "vssa", "rst",
-                   "rst_b", "vssa"]),
+        ])], below=["vssa", "vg2", "vssa", "cs", "ramp", "vssa", "cfa", "vssa", "cfa_sample", "cfa_transfer", "vrefl",
+                    "vrefh", "vdda"],
+            above=["vssa", "dir_b", "vssa", "samp_top", "samp_top_b", "vssa", "xfer", "xfer_b", "vssa", "slow", "slow_b",
+                   "vssa", "rst", "rst_b", "vssa"]),
     ]

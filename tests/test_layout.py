@@ -35,7 +35,8 @@ def test_abstract_has_every_port_as_a_pin(drawn):
     lef = (drawn / "build" / "layout" / "ramp_analog.lef").read_text()
     ports = ["vdda", "vssa", "ibias", "vrefh", "vrefl", "ramp", "vg2", "a2g", "a1amp", "a1out", "vc", "vg1", "a1n",
              "vcmi"] + [phase + suffix for suffix in ("_l", "_lb")
-                        for phase in ("rst", "steer", "samp_top", "samp_bot", "xfer", "az", "drive", "preset", "slow")]
+                        for phase in ("rst", "steer", "samp_top", "samp_bot", "xfer", "az", "drive", "preset", "slow",
+                                      "dir")]
     pins = [line.split()[1] for line in lef.splitlines() if line.strip().startswith("PIN ")]
     assert sorted(pins) == sorted(ports)
     assert "SIZE" in lef and "OBS" in lef
