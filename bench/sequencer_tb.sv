@@ -124,6 +124,10 @@ module sequencer_tb;
     bit range_next = 0;
     bit dir_now = 0;
     bit dir_next = 0;
+    // the first rising period after a falling one or after a release, whose Cf bottom plate
+    // follows the ramp from the period's start
+    bit first_now = 0;
+    bit first_next = 0;
     bit az_now = 0;
     int resets = 0;
     bit range_seen_1 = 0;
@@ -170,6 +174,8 @@ module sequencer_tb;
                 range_next = taken;
                 dir_now = dir_taken;
                 dir_next = dir_taken;
+                first_now = dir_taken;
+                first_next = dir_taken;
                 count = steer_of(taken) + 4 + dir_taken;
                 az_now = 1;
                 resets = 0;
@@ -180,6 +186,7 @@ module sequencer_tb;
                 count = 0;
                 range_now = range_next;
                 dir_now = dir_next;
+                first_now = first_next;
                 powerup = 0;
                 periods[range_now][dir_now]++;
             end else begin
@@ -198,12 +205,14 @@ module sequencer_tb;
                 if (dir_taken != dir_now && taken != range_now) changes_together++;
                 range_next = taken;
                 dir_next = dir_taken;
+                first_next = dir_taken && !dir_now;
             end
         end
     end
 
     // The rising order's transfer, reset and decision come one clock (late) later than the falling
-    // order's, and from the decision on samp_top follows the direction on the dir lines.
+    // order's, and from the decision on samp_top follows the direction on the dir lines. In the
+    // first rising period after a falling one or a release, samp_top closes as rst opens.
     function automatic logic [PHASES-1:0] expected(input int half_clock);
         int steer_half, period_half, late;
         logic [PHASES-1:0] value;
@@ -218,7 +227,7 @@ module sequencer_tb;
         if (half_clock >= steer_half + 8 + late)
             value[SAMP_TOP] = !dir_next;
         else if (dir_now)
-            value[SAMP_TOP] = half_clock >= steer_half + 1 && half_clock <= steer_half + 3;
+            value[SAMP_TOP] = (first_now || half_clock >= steer_half + 1) && half_clock <= steer_half + 3;
         else
             value[SAMP_TOP] = !(half_clock >= steer_half + 2 && half_clock <= steer_half + 6);
         value[SAMP_BOT] = !(half_clock >= steer_half + 1 + late && half_clock <= steer_half + 6 + late);
@@ -353,9 +362,13 @@ module sequencer_tb;
         if (fell[SAMP_TOP] && !phase[RST] && (phase[SAMP_BOT] || now - fall_at[SAMP_BOT] < HALF - TOLERANCE))
             fail("samp_top opened before samp_bot or less than half a clock after it");
 
-        // rising order: Cf's bottom plate reaches the ramp only while it is held
-        if (phase[DIR] && phase[SAMP_TOP] && !phase[STEER])
+        // rising order: Cf's bottom plate reaches the ramp only while it is held, except in the
+        // first rising period after a falling one or a release, where it follows the ramp from
+        // the start
+        if (phase[DIR] && phase[SAMP_TOP] && !phase[STEER] && !first_now)
             fail("samp_top is on in the rising order while the ramp runs");
+        if (phase[DIR] && first_now && !phase[RST] && !phase[STEER] && !phase[SAMP_TOP])
+            fail("samp_top is open in the ramp of the first rising period");
         if (phase[DIR] && rose[SAMP_TOP] && now - rise_at[STEER] < HALF - TOLERANCE)
             fail("samp_top closed less than half a clock after the steering edge in the rising order");
 

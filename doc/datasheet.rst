@@ -224,7 +224,7 @@ One clock is 50 ns. Clock edges are counted within a period. Edge n is the risin
      - 800
      - 800
 
-Each column holds for a period whose own direction is the one named. A period keeps the direction and range that it started with through its hold and its reset, and the next period's are applied at the edge that switches C3.
+Each column holds for a period whose own direction is the one named. A period keeps the direction and range that it started with through its hold and its reset, and the next period's are applied at the edge that switches C3. In the first rising period after a falling one or after a release, samp_top closes at edge 0 instead of 30.5 (or 720.5), so that Cf's bottom plate follows the ramp up from VREF_L. Closed first at the steering edge, the plate would meet the held ramp 1.3 V away and pull it down by the charge that it shares with C3, and the end point of the period after it would be tens of millivolts off.
 
 The end point is the far-end ramp at the falling edge of CNT_EN. In the fast range CNT_EN falls half a clock after the steering edge, so that the column line has settled on the held ramp. In the slow range it rises half a clock after the reset switch opens, to keep A2's start lag out of the codes, and falls at the steering edge itself, because half a clock of held ramp inside the window would bend the endpoint fit. CNT_EN follows its clock edge by the delay of the sequencer and the kit's output buffers.
 

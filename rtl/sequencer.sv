@@ -77,6 +77,9 @@ module sequencer (
     logic       range_next;
     logic       dir_now;
     logic       dir_next;
+    // the first rising period after a falling one or after a release
+    logic       first_rising_now;
+    logic       first_rising_next;
     logic [5:0] az_count;
     logic       az_cycle;
 
@@ -89,21 +92,24 @@ module sequencer (
 
     // count, range and direction after the coming rising edge
     logic [9:0] next_count;
-    logic       next_range, next_dir;
+    logic       next_range, next_dir, next_first_rising;
 
     always_comb begin
         if (starting) begin
-            next_range = range_synced;
-            next_dir   = dir_synced;
-            next_count = (range_synced ? SLOW_STEER : FAST_STEER) + (dir_synced ? 10'd5 : 10'd4);
+            next_range        = range_synced;
+            next_dir          = dir_synced;
+            next_first_rising = dir_synced;
+            next_count        = (range_synced ? SLOW_STEER : FAST_STEER) + (dir_synced ? 10'd5 : 10'd4);
         end else if (count == period_clocks - 10'd1) begin
-            next_range = range_next;
-            next_dir   = dir_next;
-            next_count = 10'd0;
+            next_range        = range_next;
+            next_dir          = dir_next;
+            next_first_rising = first_rising_next;
+            next_count        = 10'd0;
         end else begin
-            next_range = range_now;
-            next_dir   = dir_now;
-            next_count = count + 10'd1;
+            next_range        = range_now;
+            next_dir          = dir_now;
+            next_first_rising = first_rising_now;
+            next_count        = count + 10'd1;
         end
     end
 
@@ -171,9 +177,12 @@ module sequencer (
 
         // samp_top closes for a rising hold at S + 0.5 through this flop, which stays set through the
         // reset. Ahead of a rising period it clears at the last half clock, so that the rising-edge
-        // flop can set again at the period's start while samp_top stays open.
-        if (count == period_clocks - 10'd1) samp_top_neg_d = !dir_next;
-        else if (dir_now)                   samp_top_neg_d = count >= steer_clock;
+        // flop can set again at the period's start while samp_top stays open. The first rising
+        // period after a falling one or after a release finds Cf's bottom plate at VREFL, 1.3 V below
+        // the held ramp, which does not settle in one clock. That period keeps this flop set, so
+        // samp_top closes as the reset switch opens and the plate follows the ramp up.
+        if (count == period_clocks - 10'd1) samp_top_neg_d = !dir_next || first_rising_next;
+        else if (dir_now)                   samp_top_neg_d = count >= steer_clock || first_rising_now;
         else                                samp_top_neg_d = !xfer_neg_d;
 
         // While starting, the flops take again the reset values that they still hold. Their own
@@ -184,27 +193,31 @@ module sequencer (
     // period state, rising edge
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
-            starting   <= 1'b1;
-            count      <= 10'd0;
-            range_now  <= 1'b0;
-            range_next <= 1'b0;
-            dir_now    <= 1'b0;
-            dir_next   <= 1'b0;
-            az_count   <= AZ_PRESET;
-            az_cycle   <= 1'b1;
-            cnt_en_pos <= 1'b0;
+            starting          <= 1'b1;
+            count             <= 10'd0;
+            range_now         <= 1'b0;
+            range_next        <= 1'b0;
+            dir_now           <= 1'b0;
+            dir_next          <= 1'b0;
+            first_rising_now  <= 1'b0;
+            first_rising_next <= 1'b0;
+            az_count          <= AZ_PRESET;
+            az_cycle          <= 1'b1;
+            cnt_en_pos        <= 1'b0;
         end else begin
-            starting   <= 1'b0;
-            count      <= next_count;
-            range_now  <= next_range;
-            dir_now    <= next_dir;
-            cnt_en_pos <= cnt_en_pos_d;
+            starting         <= 1'b0;
+            count            <= next_count;
+            range_now        <= next_range;
+            dir_now          <= next_dir;
+            first_rising_now <= next_first_rising;
+            cnt_en_pos       <= cnt_en_pos_d;
 
             if (take_range) begin
-                range_next <= range_synced;
-                dir_next   <= dir_synced;
-                az_cycle   <= az_due;
-                az_count   <= az_count + 6'd1;
+                range_next        <= range_synced;
+                dir_next          <= dir_synced;
+                first_rising_next <= dir_synced && (starting || !dir_now);
+                az_cycle          <= az_due;
+                az_count          <= az_count + 6'd1;
             end
         end
 
