@@ -20,9 +20,9 @@ xline ramp far 0 column_line
 rdc ramp vg2 10meg noisy=0
 rfilter ramp held 1g noisy=0
 cfilter held 0 1
-* the sink saturates at 5 uA. unbounded, it pulled vg2 below ground until the nmos switches on vg2
+* the sink saturates at 3 uA. unbounded, it pulled vg2 below ground until the nmos switches on vg2
 * conducted and joined ramp to it, an operating point that held itself
-bsink vg2 0 i=5u*tanh(20*(1.65 - v(held)))
+bsink vg2 0 i=3u*tanh(20*(1.65 - v(held)))
 
 * vc and vg1 take their dc level from 1 Gohm, as in the a1 loop bench
 rdc_vc vc a1n 1g noisy=0

@@ -27,8 +27,8 @@ xin2 f2 inn tail_pair vssa sg13_hv_nmos w=240u l=1u ng=8 $ matched to xin1
 * input pair, rising ramp, folded into the bottom mirror
 xptail ptail bp vdda vdda sg13_hv_pmos w=432u l=1u ng=12 $ 400 uA like the nmos tail
 xptail_on ptail_pair dir_b ptail vdda sg13_hv_pmos w=100u l=0.4u ng=4 $ on with dir high; in its drain, so the tail keeps its current
-xinp1 b1 inp_low ptail_pair vdda sg13_hv_pmos w=240u l=1u ng=8 $ weak inversion at 200 uA a side; vg2 sits at vref_l, 0.9 to 1.15 V
-xinp2 b2 inn ptail_pair vdda sg13_hv_pmos w=240u l=1u ng=8 $ matched to xinp1
+xinp1 b1 inp_low ptail_pair vdda sg13_hv_pmos w=240u l=0.5u ng=8 $ 200 uA a side; short, because at l=1u its gm and gate load on vg2 bent the rising start by 1 LSB
+xinp2 b2 inn ptail_pair vdda sg13_hv_pmos w=240u l=0.5u ng=8 $ matched to xinp1
 
 * top current sources
 xtop1 f1 bp vdda vdda sg13_hv_pmos w=264u l=1u ng=6 $ 240 uA, the cascodes' current in both directions

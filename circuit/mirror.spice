@@ -8,9 +8,9 @@ xrdeg_out src_out vssa vssa rppd w=0.5u l=192u
 * 100 kohm each, like the slope source's own, so the mirror's noise stays near the source's
 
 * mirror pair
-xmin in in src_in vssa sg13_hv_nmos w=4u l=10u
-xmout out in src_out vssa sg13_hv_nmos w=4u l=10u
-* long for matching and output resistance; moderate inversion at 0.87 uA
+xmin in in src_in vssa sg13_hv_nmos w=4u l=40u
+xmout out in src_out vssa sg13_hv_nmos w=4u l=40u
+* long for flicker noise, which at 4u/20u took the rising slow ramp's noise to 0.155 mV at ff_hot
 
 * cascode
 xmcas cas cn out vssa sg13_hv_nmos w=4u l=1u
