@@ -1,4 +1,4 @@
-.subckt mirror in vg2 ramp steer steer_b cn vssa
+.subckt mirror in vg2 ramp steer steer_b cn dir vssa
 
 * the slope current turned round for the rising ramp
 
@@ -8,9 +8,15 @@ xrdeg_out src_out vssa vssa rppd w=0.5u l=192u
 * 100 kohm each, like the slope source's own, so the mirror's noise stays near the source's
 
 * mirror pair
-xmin in in src_in vssa sg13_hv_nmos w=4u l=40u
-xmout out in src_out vssa sg13_hv_nmos w=4u l=40u
-* long for flicker noise, which at 4u/20u took the rising slow ramp's noise to 0.155 mV at ff_hot
+xmin in in src_in vssa sg13_hv_nmos w=4u l=20u
+xmout sink in src_out vssa sg13_hv_nmos w=4u l=20u
+* long for flicker noise, and no longer, because the gate node must charge within the reset that
+* turns the ramp round
+
+* off with dir low
+xon out dir sink vssa sg13_hv_nmos w=1u l=0.45u
+* the input's gate charge drains through the pair for microseconds after dir falls, and without this
+* switch the output took that charge from vg2 in the first falling ramps
 
 * cascode
 xmcas cas cn out vssa sg13_hv_nmos w=4u l=1u

@@ -19,7 +19,7 @@ xshifters rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_
 * ramp integrator
 xa2 vrefh vrefl a2g ramp a2_ib cn dir dir_b vdda vssa a2
 xslope vc vcas vg2 ramp mirror steer steer_b dir dir_b vdda slope_source
-xmirror mirror vg2 ramp steer_late steer_late_b cn vssa mirror
+xmirror mirror vg2 ramp steer_late steer_late_b cn dir vssa mirror
 xrst vg2 ramp rst rst_b vdda vssa switch_reset
 xrange_slow vg2 cs slow slow_b vdda vssa switch_wide
 xrange_fast cs ramp slow_b slow vdda vssa switch_tgate

@@ -20,9 +20,8 @@ xmhold to_ramp steer_b d2 vdda sg13_hv_pmos w=0.8u l=0.4u
 * direction
 xfall_ramp vg2 dir to_vg2 vdda sg13_hv_pmos w=4u l=0.4u
 xfall_hold ramp dir to_ramp vdda sg13_hv_pmos w=4u l=0.4u
-xrise_ramp mirror dir_b to_vg2 vdda sg13_hv_pmos w=4u l=0.4u
-xrise_hold mirror dir_b to_ramp vdda sg13_hv_pmos w=4u l=0.4u
-* static; with dir high both halves of the pair feed the mirror, so the mirror never stops and the
-* pair's drains stay at its input. 4 um drops under 1 mV at 2.45 V
+xrise mirror dir_b d2 vdda sg13_hv_pmos w=4u l=0.4u
+* static. with dir high the cascode feeds the mirror straight, so the steering pair only joins its
+* open drains to d2 and no steering edge reaches the mirror. 4 um drops under 1 mV at 2.45 V
 
 .ends slope_source

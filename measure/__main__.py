@@ -45,6 +45,7 @@ def parser():
     sub = bench("fast", 30, "fast range with reference steps")
     sub.add_argument("--steps", type=periods, default=[12, 18, 24], help="periods after which a step lands")
     sub.add_argument("--turns", type=periods, default=[], help="periods after which the direction changes")
+    sub.add_argument("--restarts", type=periods, default=[], help="periods after which RST_N restarts the generator")
     sub.add_argument("--inl-period", type=int, help="falling period of inl_lsb and idd_ma (the last falling one)")
     rising(sub)
     sub.add_argument("--settled", type=periods, default=periods("3-5"),

@@ -140,7 +140,8 @@ def fast(args):
     count = run.windows.count
     rising = set(args.rising)
     turns = set(args.turns)
-    parts = segments(sorted(set(args.steps) | turns), 1, count)
+    restarts = set(args.restarts)
+    parts = segments(sorted(set(args.steps) | turns | restarts), 1, count)
     falling_parts = [part for part in parts if part[0] not in rising]
     rising_parts = [part for part in parts if part[0] in rising]
 
@@ -154,13 +155,16 @@ def fast(args):
     report.add("endpoint_mv", lambda: worst(pick(errors, settled)))
     report.add_recovery("powerup_periods", errors, *parts[0], args.limit_mv)
     for first, last in parts[1:]:
-        if first - 1 in turns:
+        if first - 1 in restarts:
+            name = "powerup_periods_rising" if first in rising else "powerup_periods"
+            report.add_recovery(name, errors, first, last, args.limit_mv)
+        elif first - 1 in turns:
             report.add_recovery("direction_periods", errors, first, last, args.limit_mv)
         else:
             name = "step_periods_rising" if first in rising else "step_periods"
             report.add_recovery(name, errors, first, last, args.limit_mv)
     points = end_points(run.time, far, run.windows)
-    steps_only = lambda chosen: [part for part in chosen[1:] if part[0] - 1 not in turns]
+    steps_only = lambda chosen: [part for part in chosen[1:] if part[0] - 1 not in turns | restarts]
     add_loop_gains(report, run, points, steps_only(falling_parts), refh, refl, args.span_step_mv)
     inl_period = args.inl_period or max(falling_parts[-1])
     add_inl(report, "inl_lsb", run, far, inl_period, args.codes, args.low, args.high)
@@ -170,11 +174,13 @@ def fast(args):
     report.add("start_mv", lambda: worst(pick(starts, [p for p in range(1, count + 1) if p not in rising])))
     if rising:
         report.add("endpoint_mv_rising", lambda: worst(pick(errors, tails(rising_parts, 3))))
-        add_loop_gains(report, run, points, [part for part in rising_parts if part[0] - 1 not in turns],
+        add_loop_gains(report, run, points, [part for part in rising_parts if part[0] - 1 not in turns | restarts],
                        refh, refl, args.span_step_mv, "loop_gain_rising")
         last_rising = max(rising)
         add_inl(report, "inl_lsb_rising", run, far, last_rising, args.codes, args.low, args.high, 1)
-        report.add("idd_ma_rising", supply_current, run, current, args.sign, last_rising)
+        # the current of a period runs to the next period's start, so the run's last period has none
+        current_period = max([period for period in rising if period < count] or [last_rising])
+        report.add("idd_ma_rising", supply_current, run, current, args.sign, current_period)
         report.add("start_mv_rising", lambda: worst(pick(starts, sorted(rising))))
     return report
 

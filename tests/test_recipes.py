@@ -140,6 +140,25 @@ def test_fast_rising_ramp(tmp_path, capsys):
     assert "falling ramp is expected" in messages
 
 
+def test_fast_turns_and_restart(tmp_path, capsys):
+    errors, references = fast_errors()
+    falling = fast_periods(errors, references, bow=0.0)
+    turned = [synthetic.period(2.3, 1.0, 2.3 + error / 1e3, rising=True, **FAST)
+              for error in (-30, -7, 2.5, 1.0, -0.5, 0.4)]
+    restarted = [synthetic.period(2.3, 1.0, 2.3 + error / 1e3, rising=True, **FAST)
+                 for error in (-90, -20, -6.5, 5.5, 0.3, -0.2)]
+    path = save(tmp_path, falling + turned + restarted)
+    code, figures, messages = run(capsys, "fast", path, "--sign", "-1", "--periods", 42, "--turns", 30,
+                                  "--restarts", 36, "--rising", "31-42", "--inl-period", 30)
+    assert code == 0, messages
+    assert values(figures, "powerup_periods") == [3]
+    assert values(figures, "direction_periods") == [3]
+    assert values(figures, "powerup_periods_rising") == [4]
+    assert values(figures, "endpoint_mv_rising") == [5.5]
+    assert values(figures, "step_periods") == [2, 4, 4]
+    assert "step_periods_rising" not in [name for name, _ in figures]
+
+
 def slow_periods(first_slow=1.0):
     fast = [synthetic.period(2.0, 0.9, 0.901, lead=200e-9, **FAST) for _ in range(4)]
     before = [synthetic.period(2.0, 0.9, 0.9 + error / 1e3, lead=100e-9, **SLOW) for error in (first_slow,)]
