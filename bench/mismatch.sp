@@ -13,7 +13,7 @@ vrefh refh 0 2.3
 vrefl refl 0 1.0
 
 .save v(far) v(cnt_en) v(refh) v(refl) i(vmeas)
-.tran 10n 18.5u
+.tran 10n 20.5u
 .control
 run
 set filetype=binary

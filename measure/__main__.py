@@ -70,6 +70,8 @@ def parser():
     sub = bench("sequence", 12, "fast, slow and fast again")
     sub.add_argument("--slow-periods", type=periods, default=periods("7-8"))
     sub.add_argument("--endpoint-periods", type=periods, default=periods("3-6,7-8,9-12"))
+    sub.add_argument("--endpoint-periods-rising", type=periods, default=[],
+                     help="rising periods judged (all rising periods when not given)")
     rising(sub)
 
     sub = bench("mismatch", 5, "fast range, one mismatch sample")

@@ -246,7 +246,8 @@ def sequence(args):
     report = Report()
     report.add("endpoint_mv", lambda: worst(pick(errors, args.endpoint_periods)))
     if args.rising:
-        report.add("endpoint_mv_rising", lambda: worst(pick(errors, args.rising)))
+        judged = args.endpoint_periods_rising or args.rising
+        report.add("endpoint_mv_rising", lambda: worst(pick(errors, judged)))
     return report
 
 
