@@ -1,27 +1,31 @@
 orrery-slope ramp generator
 ===========================
 
-orrery-slope is the column ramp generator of a 12-bit single-slope readout for a flat-panel X-ray detector. It is built on IHP SG13G2 from sg13_hv devices and runs from a 3.0 to 3.6 V analog supply over 0 to 70 C. The ramp falls from VREF_H to VREF_L, two references taken from dark and bright dummy pixels that drift with dose and temperature. A discrete loop corrects the slope once per period, so the end point of the ramp stays within 6 mV of VREF_L with no trim while the references drift. Two ranges are provided, a slow 12-bit range with a 40 us period and a fast 10-bit range with a 2 us period.
+orrery-slope is the column ramp generator of a 12-bit single-slope readout for a flat-panel X-ray detector. It is built on IHP SG13G2 from sg13_hv devices and runs from a 3.0 to 3.6 V analog supply over 0 to 70 C. The ramp falls from VREF_H to VREF_L, or with DIR high rises from VREF_L to VREF_H, two references taken from dark and bright dummy pixels that drift with dose and temperature. A discrete loop corrects the slope once per period, so the end point of the ramp stays within 6 mV of VREF_L, or of VREF_H in the rising ramp, with no trim while the references drift. Two ranges are provided, a slow 12-bit range with a 40 us period and a fast 10-bit range with a 2 us period.
 
 Block diagram
 -------------
 
 ::
 
-    VREFH ─────────────────────────────┐
-                                       (+)
-    VDDA ─ slope source ─ steer ─ vg2 ─(-) A2 ─── RAMP ─ column line ─ comparators
-           gate = VC        │          │        │
-                      to RAMP in hold  ├─ C3 ───┤  (2 or 48 units of 0.5 pF)
-                                       └─ RST ──┘
-    VREFL ─ Cf ─ (on VREFL during the ramp, on RAMP in hold)
-                 └─ VCMI during the ramp, vg1 in hold
-                    vg1 ─ C1 ─ (-) A1 ── VC   (C2 from vg1 to VC)
-                           VCMI (+)
+    VREFH (DIR low) or VREFL (DIR high) ─┐
+                                         (+)
+    VDDA ─ slope source ─ steer ─── vg2 ─(-) A2 ─── RAMP ─ column line ─ comparators
+           gate = VC   │               │          │
+                       │ DIR high      ├─ C3 ─────┤  (2 or 48 units of 0.5 pF)
+                       └─ NMOS mirror ─┤ (steer)  │
+                          to RAMP in hold         │
+                                       └─ RST ────┘
+    Cf ─ bottom plate: VREFL during a falling ramp, held RAMP then VREFH in a rising hold
+       └─ top plate: VCMI during the ramp, vg1 in the transfer
+          vg1 ─ C1 ─ (-) A1 ── VC   (C2 from vg1 to VC)
+                 VCMI (+)
     IBIAS ─ bias mirrors ─ A1 and A2 bias, VCMI replica, slope cascode gate
-    CLK, RST_N, RANGE ─ sequencer (1.2 V) ─ level shifters (3.3 V) ─ switch phases; CNT_EN out
+    CLK, RST_N, RANGE, DIR ─ sequencer (1.2 V) ─ level shifters (3.3 V) ─ switch phases; CNT_EN out
 
 A2 and C3 form a Miller integrator whose inverting input vg2 is held at VREF_H. While the ramp runs, a degenerated and cascoded PMOS slope source drives its current into vg2, and RAMP falls at that current over C3. At the steering edge the current is turned into RAMP, where A2 sinks it, and RAMP holds its end voltage. Cf has sampled VREF_L against VCMI during the ramp. In the hold phase it is switched between the held ramp and vg1, the summing node of A1, so A1 and C2 integrate the charge Cf (VREF_L - V_end) onto VC, the gate of the slope source. A ramp that ended high makes the next one steeper. The error therefore falls by the factor 1 - g in every period, where the loop gain is g = (Cf/C2) K and K = (gm/I)(VREF_H - VREF_L). C2 is sized for g = 1 at typical with a span of 1.3 V.
+
+With DIR high the ramp rises. The slope source and VC stay as they are, and the source's cascode feeds an NMOS mirror of the same degeneration, whose own steering pair takes the current out of vg2 during the ramp and out of RAMP in the hold. A2's inverting input then sits at VREF_L, where a PMOS input pair folded into A2's NMOS mirror takes over from the NMOS pair, and the share of A2's top sources that the NMOS tail returned is switched off, so A2 draws the same current in both directions. A rising ramp that ended high must lower the current, so the transfer is inverted by the order of Cf's switches. In the hold Cf's bottom plate moves onto the held ramp while its top plate is still on VCMI, the top plate opens, and then the bottom plate goes to VREF_H as the top plate joins vg1, which moves Cf (V_end - VREF_H) onto C2. The loop gain is that of the falling ramp times the mirror's ratio, so VC, the preset and C2 serve both directions, and a direction change needs no preset or auto-zero. The reset switch across C3 and the slow-range switch carry an NMOS beside their PMOS, so they conduct with vg2 at 0.9 V.
 
 The slope current is the same in both ranges. The fast ramp lasts 30 clocks on two C3 units and the slow ramp 720 clocks on 48, so a range change needs no new convergence. A1 is auto-zeroed on C1 at power-up, after each range change and in every 64th reset, and drives VC through every other phase, so no switch opens on VC in ordinary periods. VCMI, A1's reference input, is the gate of a replica of the slope source, so VC starts near the nominal slope after the preset.
 
@@ -70,6 +74,10 @@ Ports
      - input
      - VDDD
      - 1 selects the slow range, 0 the fast range. Taken at the next reset.
+   * - DIR
+     - input
+     - VDDD
+     - 1 selects the rising ramp, 0 the falling ramp. Taken at the next reset, like RANGE.
    * - RAMP
      - output
      - VDDA
@@ -132,7 +140,7 @@ Operating conditions
      -
      - MHz
 
-Every characteristic below was simulated with the references fed through 1 kOhm, CLK, RST_N and RANGE through 50 Ohm with 1 ns edges, RAMP driving a column line of five sections of 100 Ohm and 2 pF, and 50 fF on CNT_EN. The ramp is measured at the far end of that line. A larger load on RAMP or a stiffer or softer reference source was not simulated. The supplies rise in 1 us and RST_N rises 1 us later in every bench.
+Every characteristic below was simulated with the references fed through 1 kOhm, CLK, RST_N, RANGE and DIR through 50 Ohm with 1 ns edges, RAMP driving a column line of five sections of 100 Ohm and 2 pF, and 50 fF on CNT_EN. The ramp is measured at the far end of that line. A larger load on RAMP or a stiffer or softer reference source was not simulated. The supplies rise in 1 us and RST_N rises 1 us later in every bench.
 
 Timing
 ------

@@ -177,3 +177,33 @@ Planted fault's build lost to the kit's temporary files
 -------------------------------------------------------
 
 In one clean-clone CI run the bias's planted fault failed to build, which signoff counts as no catch, and the generator's configuration ended SIGNOFF FAIL. The kit's PCell library writes each preprocessed PCell module to a file of a fixed name in the temporary folder and deletes it after loading, and the two faults that remake the macro's extraction draw the macro at the same time, so one drawing deleted a file that the other was loading (FileNotFoundError in the fault's build log). The drawing scripts now give the library a temporary folder of their own. Six drawings at once without that change all succeeded, so the race is rare, and four at once with it succeeded too.
+
+Mirror's steering pair joined vg2 to RAMP at each steering edge
+---------------------------------------------------------------
+
+The first rising circuit drove the mirror's NMOS steering pair from steer and steer_b, the buffered level shifter's outputs, whose rising edge leads. Both devices conducted for a few nanoseconds at each edge, joined vg2 to RAMP, and kicked the held ramp by about 100 mV, which left the falling end point near -10 mV as well (fast, tt, schematic). The pair now takes its gates from the steering level shifter's latch, whose falling edge leads, so it breaks before it makes.
+
+Second rising period 84 to 107 mV off after a direction change
+--------------------------------------------------------------
+
+In the first rising period after a falling one, Cf's bottom plate still sat at VREF_L when samp_top joined it to the held ramp 1.3 V higher, and the ramp had not recovered when samp_bot opened a clock later. The transfer then moved VC by the wrong charge, and the second rising period ended 84 mV off in the slow range and 107 mV in the fast range (slow and fast, tt, schematic). In that first rising period samp_top now closes as the reset switch opens, so the plate follows the ramp up, and the slow rising end point became 3.74 mV (slow, tt, schematic). The plate's displacement current then flows into VCMI through the ramp, and VC follows VCMI through A1, so the first rising ramp ends 18 to 24 mV low and the second overshoots by as much before the third settles (fast, tt, ss_cold and ff_hot, schematic). The direction change's recovery row covers those periods, and the end point rows judge the rising periods from the third on.
+
+Rising fast INL of 1.12 LSB at ff_hot
+-------------------------------------
+
+The rising ramp's start lagged for about 50 ns, and its fast INL reached 1.12 LSB at ff_hot (fast, ff_hot, schematic). A2's PMOS pair, at l = 1 um, gave 1.53 mS against the NMOS pair's 2.59 mS, and vg2's error settled at 6.3 mV with a 20 ns tail against 3.7 mV in the falling ramp. Twice the pair's width gave 0.82 LSB rising but took the falling INL from 0.5 to 0.64 LSB, because its gates load vg2 in both directions, and a mirror pair of 2u/5u gave 1.02 LSB. The pair at l = 0.5 um gave 0.20 LSB rising and 0.35 LSB falling (fast, ff_hot, schematic).
+
+Noise benches settled with vg2 below ground
+-------------------------------------------
+
+From the first rising circuit on, the falling noise bench found no operating point and the rising one reported 0.33 mV from an operating point with vg2 at -1.15 V (noise and noise_rising, tt, schematic). The bench's sink at vg2, 1 mS controlled by the filtered ramp, could pull vg2 below ground, where the new NMOS switches on vg2 conduct and join RAMP to it, and that state held itself. The sink now saturates at 3 uA, and both benches settle with vg2 at its reference.
+
+Mirror's gate charge taken from vg2 in the first falling ramps
+--------------------------------------------------------------
+
+With DIR low the mirror's input has no current, and its gate drains through the pair for microseconds. The output kept taking that charge from vg2 in the first falling periods after a rising stretch, which ended 92 mV high with a 4u/20u pair and 272 mV high with 4u/40u, with an end point row of 8.6 mV at ff_hot in the second case (fast, ff_hot, schematic). A switch in the mirror's output now turns it off with DIR low, and the slope cascode feeds the mirror through one switch instead of two behind the steering pair. The first falling period after the turn then ends 5 to 12 mV high, and the third is settled (fast, tt, ss_cold and ff_hot, schematic).
+
+Rising slow ramp's noise over its stretch limit at ff_hot
+---------------------------------------------------------
+
+The rising slow ramp carries the mirror's noise on top of the slope source's. With a 2u/5u mirror pair its estimate was 0.164 mV at tt, the pair giving 0.098 mV of it (noise_rising, tt, schematic). A 4u/20u pair gave 0.155 mV at ff_hot, a 4u/40u pair 0.1504 mV, which failed the direction change (previous note), and 4u/20u with 200 kOhm of degeneration 0.151 mV (noise_rising, ff_hot, schematic, the last from a copy of the bench's deck). The pair stays at 4u/20u, because a longer one charges its gate too slowly after a direction change, and the stretch row stays open with its figure.

@@ -1,24 +1,28 @@
 # orrery-slope
 
-orrery-slope is the column ramp generator of a 12-bit single-slope readout for a flat-panel X-ray detector, on IHP SG13G2 with sg13_hv devices at 3.0 to 3.6 V and 0 to 70 C. The ramp falls from VREF_H to VREF_L, both taken from dark and bright dummy pixels that drift with dose and temperature. A discrete adaptive loop corrects the slope once per period and holds the ramp's end point within 6 mV of VREF_L without trim, in a slow 12-bit range (40 us period) and a fast 10-bit range (2 us period).
+orrery-slope is the column ramp generator of a 12-bit single-slope readout for a flat-panel X-ray detector, on IHP SG13G2 with sg13_hv devices at 3.0 to 3.6 V and 0 to 70 C. The ramp falls from VREF_H to VREF_L, or with DIR high rises from VREF_L to VREF_H, both references taken from dark and bright dummy pixels that drift with dose and temperature. A discrete adaptive loop corrects the slope once per period and holds the ramp's end point within 6 mV of its end reference without trim, in a slow 12-bit range (40 us period) and a fast 10-bit range (2 us period).
 
 ## Block diagram
 
 ```
-VREFH ─────────────────────────────┐
-                                   (+)
-VDDA ─ slope source ─ steer ─ vg2 ─(-) A2 ─── RAMP ─ column line ─ comparators
-       gate = VC        │          │        │
-                  to RAMP in hold  ├─ C3 ───┤  (2 or 48 units of 0.5 pF)
-                                   └─ RST ──┘
-VREFL ─ Cf ─ (on VREFL during the ramp, on RAMP in hold)
-             └─ VCMI during the ramp, vg1 in hold
-                vg1 ─ C1 ─ (-) A1 ── VC   (C2 from vg1 to VC)
-                       VCMI (+)
+VREFH (DIR low) or VREFL (DIR high) ─┐
+                                     (+)
+VDDA ─ slope source ─ steer ─── vg2 ─(-) A2 ─── RAMP ─ column line ─ comparators
+       gate = VC   │               │          │
+                   │ DIR high      ├─ C3 ─────┤  (2 or 48 units of 0.5 pF)
+                   └─ NMOS mirror ─┤ (steer)  │
+                      to RAMP in hold         │
+                                   └─ RST ────┘
+Cf ─ bottom plate: VREFL during a falling ramp, held RAMP then VREFH in a rising hold
+   └─ top plate: VCMI during the ramp, vg1 in the transfer
+      vg1 ─ C1 ─ (-) A1 ── VC   (C2 from vg1 to VC)
+             VCMI (+)
 IBIAS ─ bias mirrors ─ A1 and A2 bias, VCMI replica, slope cascode gate
-CLK, RST_N, RANGE ─ sequencer (1.2 V) ─┬─ level shifters (3.3 V) ─ switch phases
-                                       └─ CNT_EN out
+CLK, RST_N, RANGE, DIR ─ sequencer (1.2 V) ─┬─ level shifters (3.3 V) ─ switch phases
+                                            └─ CNT_EN out
 ```
+
+With DIR high the slope source's current is turned round by a cascoded NMOS mirror, A2 works from a PMOS input pair at VREF_L, and the order of Cf's switches in the hold inverts the transfer, so VC and the loop gain serve both directions and a direction change needs no preset.
 
 Every analog device above, from the level shifters to RAMP's pin, is drawn in one macro, ramp_analog, and every transistor bench simulates it from its extracted layout. The sequencer is logic beside it.
 
@@ -88,6 +92,8 @@ A2 with C3 is a Miller integrator whose virtual ground vg2 sits at VREF_H. Durin
 
 The slope current is the same in both ranges. The ramp lasts 30 clocks with C3 = 1 pF or 720 clocks with C3 = 24 pF, so a range change needs no re-convergence. A1 is auto-zeroed on C1 at power-up, after each range change and in every 64th reset (the first of them after period 2), and drives VC through every other phase, so no switch opens on VC in ordinary periods. VCMI, A1's reference input, is a replica of the slope source at 184 times its current, 1.13 kOhm at 1 MHz (bias bench of bench/crossings.toml, tt, schematic), so VC starts near the nominal slope after the preset.
 
+With DIR high the slope source's cascode feeds a cascoded NMOS mirror with the source's own 100 kOhm degeneration, whose NMOS steering pair takes the current out of vg2 during the ramp and out of RAMP in the hold, so the ramp rises from VREF_L at the same I/C3. A2's inverting input then sits at VREF_L, and a PMOS input pair folded into A2's NMOS mirror takes over from the NMOS pair, with the share of the top sources that the NMOS tail returned switched off, so A2 draws the same current in both directions. A rising ramp that ended high must lower the current, so in the rising hold Cf's bottom plate moves onto the held ramp while its top plate is still on VCMI, the top plate opens, and the bottom plate goes to VREF_H as the top plate joins vg1. The transfer's sign is inverted in this way, and VC, the preset and C2 serve both directions. The mirror's output is switched off with DIR low, and the reset switch across C3 and the slow-range switch carry an NMOS so that they conduct with vg2 at 0.9 V.
+
 ## Ports
 
 | Port | Direction | Domain | Description |
@@ -99,6 +105,7 @@ The slope current is the same in both ranges. The ramp lasts 30 clocks with C3 =
 | CLK | input | VDDD | 20 MHz clock |
 | RST_N | input | VDDD | asynchronous reset, active low; presets the integrator and auto-zeroes A1 |
 | RANGE | input | VDDD | 1 slow (12 bits), 0 fast (10 bits); taken at the next reset |
+| DIR | input | VDDD | 1 rising ramp (VREF_L to VREF_H), 0 falling; taken at the next reset, like RANGE |
 | RAMP | output | VDDA | ramp to the column comparators |
 | CNT_EN | output | VDDD | count window for the column counters |
 
