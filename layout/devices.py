@@ -141,6 +141,63 @@ class Element:
         join_track(centres[0], y, 1, 2)
 
 
+# a long single finger turned upright, its source at the bottom on a track below the row, and its
+# drain at the top and its gate, contacted at the top left, on tracks above it
+class Upright(Element):
+    MARGIN_LEFT, MARGIN_RIGHT = 0.6, 0.3
+
+    def build(self):
+        if self.fingers != 1:
+            raise SystemExit("an upright device has one finger")
+        Element.build(self)
+        rotate = db.DTrans(db.DTrans.R90)
+        active = sorted(shapes_of(self.cell, "activ"), key=lambda b: -b.area())[0].transformed(rotate)
+        strips = sorted((b.transformed(rotate) for b in shapes_of(self.cell, "metal1")), key=lambda b: b.bottom)
+        gate = shapes_of(self.cell, "gatpoly")[0].transformed(rotate)
+        self.rotate = rotate
+        self.active = active
+        self.source_y, self.drain_y = strips[0].center().y, strips[-1].center().y
+        self.gate_top = gate.top
+        self.left = active.left - self.MARGIN_LEFT
+        self.right = active.right + self.MARGIN_RIGHT
+        self.top = active.height()
+        return self.right - self.left
+
+    def nets_below(self):
+        return [self.source]
+
+    def nets_above(self):
+        return [self.drain, self.gate]
+
+    def draw(self, x, y0, tracks, gate_tracks):
+        # x is the footprint's left edge, y0 the active's bottom edge
+        dx = x - self.left
+        dy = y0 - self.active.bottom
+        top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(dx, dy) * self.rotate))
+        left, right = dx + self.active.left, dx + self.active.right
+        centre = (left + right) / 2
+
+        # source
+        y = tracks[self.source]
+        box("metal1", centre - 0.08, y, centre + 0.08, dy + self.source_y)
+        join_track(centre, y, 1, 2)
+
+        # drain
+        y = gate_tracks[self.drain]
+        box("metal1", centre - 0.1, dy + self.drain_y, centre + 0.1, y)
+        join_track(centre, y, 1, 2)
+
+        # gate
+        high = dy + self.gate_top - 0.18
+        box("gatpoly", left - 0.53, high - 0.6, left - 0.1, high)
+        contact = left - 0.33
+        box("cont", contact - 0.08, high - 0.38, contact + 0.08, high - 0.22)
+        box("metal1", contact - 0.13, high - 0.43, contact + 0.13, high - 0.17)
+        y = gate_tracks[self.gate]
+        box("metal1", contact - 0.1, high - 0.43, contact + 0.1, y)
+        join_track(contact, y, 1, 2)
+
+
 # rppd; a straight one has a pad at each end, and its top pad goes to a track above the row
 class Resistor:
     kind = "r"

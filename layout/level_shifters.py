@@ -14,6 +14,8 @@ SIZES = {
 PHASES = [("rst", "ordered"), ("steer", "buffered"), ("samp_top", "latch"), ("samp_bot", "ordered"),
           ("xfer", "buffered"), ("az", "ordered"), ("drive", "ordered"), ("preset", "ordered"),
           ("slow", "latch"), ("dir", "latch")]
+# latch nodes that leave their shifter, as (node_a, node_b); node_a is the one that the phase pulls down
+LATCH_LINES = {"steer": ("steer_late_b", "steer_late")}
 
 
 def shifter(phase, kind):
@@ -29,7 +31,7 @@ def shifter(phase, kind):
         nmos = [n(size["pull"], line, out_b, "vssa"), n(size["pull"], line_b, out, "vssa")]
         pmos = [p(size["load"], out, out_b, "vdda"), p(size["load"], out_b, out, "vdda")]
     else:
-        node_a, node_b = phase + "_node_a", phase + "_node_b"
+        node_a, node_b = LATCH_LINES.get(phase, (phase + "_node_a", phase + "_node_b"))
         nmos = [n(size["buffered_pull"], line, node_a, "vssa"), n(size["buffered_pull"], line_b, node_b, "vssa"),
                 n(size["out_n"], node_a, out, "vssa"), n(size["out_n"], node_b, out_b, "vssa")]
         pmos = [p(size["hold"], node_b, node_a, "vdda"), p(size["hold"], node_a, node_b, "vdda"),

@@ -16,7 +16,8 @@ OUT_LEF = "build/layout/ramp_analog.lef"
 OUT_PNG = "doc/ramp_analog.png"
 
 PHASES = [phase for phase, _ in level_shifters.PHASES]
-PHASE_LINES = {name for phase in PHASES for name in (phase, phase + "_b")}
+LATCH_LINES = [name for pair in level_shifters.LATCH_LINES.values() for name in reversed(pair)]
+PHASE_LINES = {name for phase in PHASES for name in (phase, phase + "_b")} | set(LATCH_LINES)
 INPUT_LINES = [phase + "_l" for phase in PHASES] + [phase + "_lb" for phase in PHASES]
 
 # the schematic's port order, where dir's pair follows the other phases' complements
@@ -38,7 +39,7 @@ SUMMING = {"vg1", "a1n", "vc", "cfb"}
 # that nothing crosses them, then cfa beside the array. a net on one track alone needs none
 TRUNKS = ["vdda", "vssa", "ibias", "vssa", "vrefh", "vssa", "vrefl", "vcmi", "vssa",
           "a1_ib", "a1_tail", "a1_d1", "a1_o1", "a1_z", "pgate", "srccas", "srcrep", "vcas", "a2_ib",
-          "d1", "mirror_src_in", "mirror_src_out", "mirror", "mirror_out", "cfa_sample", "cfa_transfer", "tail_pair", "ptail_pair",
+          "d1", "mirror", "mirror_out", "cfa_sample", "cfa_transfer", "tail_pair", "ptail_pair",
           "bp", "cp", "cn", "vssa", "f1", "vssa", "f2", "vssa", "m1", "vssa", "b1", "vssa", "b2",
           "vssa", "ramp", "vssa", "cs", "vssa", "vg2", "vssa", "a2g", "vssa",
           "a1amp", "vssa", "a1out", "vssa", "a1n", "vssa", "vg1", "vssa", "vc", "vssa", "cfb", "vssa",
@@ -50,8 +51,13 @@ TRUNK_PITCH = 1.2
 WIDE = {"vdda": 3.0, "vssa": 3.0}
 
 # trunks beside the level shifters: their supplies, then each phase beside its complement with vssa
-# between pairs
-PHASE_TRUNKS = ["vdda", "vssa"] + [net for phase in PHASES for net in ("vssa", phase, phase + "_b")] + ["vssa"]
+# between pairs, and the steering latch's pair after steer's
+PHASE_TRUNKS = ["vdda", "vssa"]
+for phase in PHASES:
+    PHASE_TRUNKS += ["vssa", phase, phase + "_b"]
+    if phase in level_shifters.LATCH_LINES:
+        PHASE_TRUNKS += ["vssa", *reversed(level_shifters.LATCH_LINES[phase])]
+PHASE_TRUNKS += ["vssa"]
 
 ROW_GAP = 3.0
 BOTTOM = 10.0
@@ -87,15 +93,17 @@ def stack():
     return [
         *a1.rows(),
         switches.loop_row(),
-        Row("source", slope_source.mirror_resistors() + slope_source.source_groups() + bias.replica_groups(),
+        Row("source", slope_source.mirror_resistors() + slope_source.mirror_groups() + slope_source.source_groups()
+            + bias.replica_groups(),
             below=["vssa", "d1", "vssa", "src", "vssa", "srcrep", "vdda", "mirror_src_in", "mirror_src_out"],
             above=["vc", "vssa", "vcmi", "vssa"]),
         *bias.rows(),
         Row("steering", slope_source.steering_groups(),
             below=["vssa", "d2", "vssa", "d1", "vssa", "vg2", "vssa", "ramp", "vssa", "to_vg2", "to_ramp", "mirror",
                    "mirror_cas", "mirror_out", "vdda"],
-            above=["vcas", "vssa", "steer", "steer_b", "vssa", "dir", "dir_b", "vssa", "cn"]),
-        *switches.ramp_rows(slope_source.mirror_groups()),
+            above=["vcas", "vssa", "steer", "steer_b", "vssa", "steer_late", "steer_late_b", "vssa", "dir", "dir_b",
+                   "vssa", "cn"]),
+        *switches.ramp_rows(),
         *a2.rows(),
     ]
 
@@ -137,16 +145,25 @@ def build():
     trunks, x = place_trunks(TRUNKS, [WIDE.get(net, 0.5) for net in TRUNKS], channel_left)
     caps_x = x + 5.0
 
-    def draw_rows(which, right):
-        placed, y = [], BOTTOM
+    def draw_rows(which, right, y=BOTTOM):
+        placed = []
         for row in which:
             y0 = y + row.depth
             placed.append((row, row.draw(right, y0)))
             y = row.top + ROW_GAP
         return placed, y
 
-    shifter_tracks, shifters_top = draw_rows(shifters, shifter_right)
     row_tracks, rows_top = draw_rows(rows, channel_left - 2.0)
+
+    # steer's shifter sits beside the steering row, the only row that its four lines reach, because
+    # its latch lines have no drive but the latch's weak pull-ups
+    steering = next(row for row in rows if row.name == "steering")
+    lifted = [row for row in shifters if row.name == "steer_shifter"]
+    shifter_tracks, shifters_top = draw_rows([row for row in shifters if row not in lifted], shifter_right)
+    if steering.bottom < shifters_top:
+        raise SystemExit("steer's shifter would overlap the column")
+    lifted_tracks, shifters_top = draw_rows(lifted, shifter_right, steering.bottom)
+    shifter_tracks += lifted_tracks
     if os.environ.get("RAMP_ANALOG_ROWS"):
         for row in shifters + rows:
             print("%-16s x %7.2f to %7.2f  y %7.2f to %7.2f" % (row.name, row.x_left, row.x_right, row.bottom,

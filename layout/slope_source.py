@@ -1,11 +1,11 @@
-from devices import Resistor, abba, dummy, half, n, p
+from devices import Resistor, Upright, half, n, p
 
 SIZES = {
     "ms": (6, 2.5, 6),
     "cascode": (40, 1, 5),
     "steer": (0.8, 0.4, 0.8),
     "direction": (4, 0.4, 4),
-    "mirror": (4, 10, 2),
+    "mirror": (4, 40, 2),
     "mirror_cascode": (4, 1, 4),
     "mirror_steer": (0.6, 0.45, 0.6),
 }
@@ -28,13 +28,16 @@ def mirror_resistors():
 
 
 def mirror_groups():
-    # the pair in halves A-B-B-A between dummies
-    size = SIZES["mirror"]
-    return [("vssa", [
-        dummy("n", half(size)),
-        *abba("n", size, ("mirror", "mirror", "mirror_src_in"), ("mirror", "mirror_out", "mirror_src_out")),
-        dummy("n", half(size)),
-    ])]
+    # the pair in halves A-B-B-A between dummies, upright beside its resistors, because a row of its
+    # 40 um gates lying down would be wider than the macro
+    size = half(SIZES["mirror"])
+
+    def upright(gate, drain, source):
+        return Upright("n", size, gate, drain, source)
+
+    first, second = ("mirror", "mirror", "mirror_src_in"), ("mirror", "mirror_out", "mirror_src_out")
+    return [("vssa", [upright("vssa", "vssa", "vssa"), upright(*first), upright(*second), upright(*second),
+                      upright(*first), upright("vssa", "vssa", "vssa")])]
 
 
 def steering_groups():
@@ -49,11 +52,10 @@ def steering_groups():
             p(SIZES["direction"], "dir_b", "mirror", "to_ramp"),
             p(SIZES["direction"], "dir", "ramp", "to_ramp"),
         ]),
-        # the mirror's cascode and steering pair on the same steer tracks as the slope source's pair,
-        # which keeps those lines short
+        # the mirror's cascode and steering pair, whose gates take the steering shifter's latch
         ("vssa", [
             n(SIZES["mirror_cascode"], "cn", "mirror_cas", "mirror_out"),
-            n(SIZES["mirror_steer"], "steer_b", "vg2", "mirror_cas"),
-            n(SIZES["mirror_steer"], "steer", "ramp", "mirror_cas"),
+            n(SIZES["mirror_steer"], "steer_late_b", "vg2", "mirror_cas"),
+            n(SIZES["mirror_steer"], "steer_late", "ramp", "mirror_cas"),
         ]),
     ]

@@ -32,9 +32,9 @@ def loop_row():
                "preset_b", "vssa", "drive", "drive_b", "vssa"])
 
 
-def ramp_rows(mirror):
+def ramp_rows():
     # each nmos sits under the pmos it pairs with, the rising ramp's static selection of cf's
-    # bottom plate at the left end beside cf's phase switches. the mirror's pair joins the nmos row
+    # bottom plate at the left end beside cf's phase switches
     return [
         Row("switch_ramp_n", [("vssa", [
             n(SIZES["select_n"], "dir_b", "vrefl", "cfa_sample"),
@@ -44,10 +44,9 @@ def ramp_rows(mirror):
             n(SIZES["tgate_n"], "slow_b", "ramp", "cs"),
             n(SIZES["wide_n"], "slow", "cs", "vg2"),
             n(SIZES["reset_n"], "rst", "ramp", "vg2"),
-        ]), *mirror], below=["vssa", "vg2", "vssa", "cs", "ramp", "vssa", "cfa", "vssa", "cfa_sample", "cfa_transfer",
-                              "vrefl", "vssa", "mirror_out", "mirror", "mirror_src_in", "vssa", "mirror_src_out"],
+        ])], below=["vssa", "vg2", "vssa", "cs", "ramp", "vssa", "cfa", "vssa", "cfa_sample", "cfa_transfer", "vrefl"],
             above=["vssa", "dir_b", "vssa", "slow", "slow_b", "vssa", "samp_top", "samp_top_b", "vssa", "xfer", "xfer_b",
-                   "vssa", "rst", "rst_b", "vssa", "mirror"]),
+                   "vssa", "rst", "rst_b", "vssa"]),
         Row("switch_ramp_p", [("vdda", [
             p(SIZES["select_p"], "dir_b", "ramp", "cfa_sample"),
             p(SIZES["select_p"], "dir_b", "vrefh", "cfa_transfer"),
