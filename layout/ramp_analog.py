@@ -16,8 +16,8 @@ OUT_LEF = "build/layout/ramp_analog.lef"
 OUT_PNG = "doc/ramp_analog.png"
 
 PHASES = [phase for phase, _ in level_shifters.PHASES]
-LATCH_LINES = [name for pair in level_shifters.LATCH_LINES.values() for name in reversed(pair)]
-PHASE_LINES = {name for phase in PHASES for name in (phase, phase + "_b")} | set(LATCH_LINES)
+PHASE_LINES = {name for phase in PHASES for name in (phase, phase + "_b")}
+PHASE_LINES |= {name for pair in level_shifters.LATCH_LINES.values() for name in pair}
 INPUT_LINES = [phase + "_l" for phase in PHASES] + [phase + "_lb" for phase in PHASES]
 
 # the schematic's port order, where dir's pair follows the other phases' complements
