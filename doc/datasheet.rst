@@ -333,7 +333,7 @@ The loop gain is given in two ways. The tangent at the converged point of each s
 Drawn macro
 -----------
 
-ramp_analog holds every analog device and is drawn by klayout.db scripts with the kit's PCells, one a block and one that places the blocks and routes between them. The level shifters form a column on the left edge, which faces the sequencer, and each 3.3 V phase line runs beside its complement, with vssa between pairs, to its switches. The transistor rows rise from A1 through the loop's switches, the slope source with VCMI's replica in its row, and the bias, to the ramp's switches and A2. The capacitor units form two common-centroid arrays inside a ring of dummy units, Cf, C2 and C1 in the lower rows beside A1 and C3 in the upper rows with a row of dummies between. The trunks of vg1, a1n, VC and Cf's top plate lie nearest the arrays and below every bus of C3, so no RAMP, cs or phase wire crosses them. A1's and A2's pairs, mirrors and loads are split into halves placed A-B-B-A or around their reference, with dummies at the ends, the bias's NMOS units are in common centroid over three rows, and every switch sits between its dummies. The cell is 643.1 by 602.7 um.
+ramp_analog holds every analog device and is drawn by klayout.db scripts with the kit's PCells, one a block and one that places the blocks and routes between them. The level shifters form a column on the left edge, which faces the sequencer, with steer's placed higher, beside the steering row, so that its lines stay short. Each 3.3 V phase line runs beside its complement, with vssa between pairs, to its switches, and so do the nodes of steer's latch, which drive the mirror's NMOS steering pair. The transistor rows rise from A1 through the loop's switches, the slope source with VCMI's replica and the mirror's pair and resistors in its row, and the bias, to the ramp's switches and A2. The capacitor units form two common-centroid arrays inside a ring of dummy units, Cf, C2 and C1 in the lower rows beside A1 and C3 in the upper rows with a row of dummies between. The trunks of vg1, a1n, VC and Cf's top plate lie nearest the arrays and below every bus of C3, so no RAMP, cs or phase wire crosses them. A1's and A2's pairs, mirrors and loads are split into halves placed A-B-B-A or around their reference, with dummies at the ends, the bias's NMOS units are in common centroid over three rows, and every switch sits between its dummies. The cell is 658.9 by 655.4 um.
 
 .. list-table::
    :header-rows: 1
@@ -343,7 +343,7 @@ ramp_analog holds every analog device and is drawn by klayout.db scripts with th
      - Edge
      - Layer
      - Use
-   * - rst_l, steer_l, samp_top_l, samp_bot_l, xfer_l, az_l, drive_l, preset_l, slow_l and their complements (_lb)
+   * - rst_l, steer_l, samp_top_l, samp_bot_l, xfer_l, az_l, drive_l, preset_l, slow_l, dir_l and their complements (_lb)
      - left
      - Metal2
      - from the sequencer's flops, 1.2 V
