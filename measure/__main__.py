@@ -45,6 +45,7 @@ def parser():
     sub = bench("fast", 30, "fast range with reference steps")
     sub.add_argument("--steps", type=periods, default=[12, 18, 24], help="periods after which a step lands")
     sub.add_argument("--turns", type=periods, default=[], help="periods after which the direction changes")
+    sub.add_argument("--restarts", type=periods, default=[], help="periods after which RST_N restarts the generator")
     sub.add_argument("--inl-period", type=int, help="falling period of inl_lsb and idd_ma (the last falling one)")
     rising(sub)
     sub.add_argument("--settled", type=periods, default=periods("3-5"),
@@ -69,6 +70,8 @@ def parser():
     sub = bench("sequence", 12, "fast, slow and fast again")
     sub.add_argument("--slow-periods", type=periods, default=periods("7-8"))
     sub.add_argument("--endpoint-periods", type=periods, default=periods("3-6,7-8,9-12"))
+    sub.add_argument("--endpoint-periods-rising", type=periods, default=[],
+                     help="rising periods judged (all rising periods when not given)")
     rising(sub)
 
     sub = bench("mismatch", 5, "fast range, one mismatch sample")
