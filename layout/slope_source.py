@@ -5,8 +5,9 @@ SIZES = {
     "cascode": (40, 1, 5),
     "steer": (0.8, 0.4, 0.8),
     "direction": (4, 0.4, 4),
-    "mirror": (4, 40, 2),
+    "mirror": (4, 20, 2),
     "mirror_cascode": (4, 1, 4),
+    "mirror_switch": (1, 0.45, 1),
     "mirror_steer": (0.6, 0.45, 0.6),
 }
 # rppd width, leg length and bends; the model adds about 0.7 um a bend, so leff is 192 um
@@ -29,31 +30,33 @@ def mirror_resistors():
 
 def mirror_groups():
     # the pair in halves A-B-B-A between dummies, upright beside its resistors, because a row of its
-    # 40 um gates lying down would be wider than the macro
+    # 20 um gates lying down would be wider than the macro
     size = half(SIZES["mirror"])
 
     def upright(gate, drain, source):
         return Upright("n", size, gate, drain, source)
 
-    first, second = ("mirror", "mirror", "mirror_src_in"), ("mirror", "mirror_out", "mirror_src_out")
+    first, second = ("mirror", "mirror", "mirror_src_in"), ("mirror", "mirror_sink", "mirror_src_out")
     return [("vssa", [upright("vssa", "vssa", "vssa"), upright(*first), upright(*second), upright(*second),
                       upright(*first), upright("vssa", "vssa", "vssa")])]
 
 
 def steering_groups():
-    # each static direction switch beside the steering device whose drain it takes
+    # each falling-ramp switch beside the steering device whose drain it takes, and the mirror's feed
+    # from d2 after them
     return [
         ("d1", [p(SIZES["cascode"], "vcas", "d2", "d1")]),
         ("vdda", [
             p(SIZES["direction"], "dir", "vg2", "to_vg2"),
-            p(SIZES["direction"], "dir_b", "mirror", "to_vg2"),
             p(SIZES["steer"], "steer", "to_vg2", "d2"),
             p(SIZES["steer"], "steer_b", "to_ramp", "d2"),
-            p(SIZES["direction"], "dir_b", "mirror", "to_ramp"),
             p(SIZES["direction"], "dir", "ramp", "to_ramp"),
+            p(SIZES["direction"], "dir_b", "mirror", "d2"),
         ]),
-        # the mirror's cascode and steering pair, whose gates take the steering shifter's latch
+        # the mirror's output switch, cascode and steering pair, whose gates take the steering
+        # shifter's latch
         ("vssa", [
+            n(SIZES["mirror_switch"], "dir", "mirror_out", "mirror_sink"),
             n(SIZES["mirror_cascode"], "cn", "mirror_cas", "mirror_out"),
             n(SIZES["mirror_steer"], "steer_late_b", "vg2", "mirror_cas"),
             n(SIZES["mirror_steer"], "steer_late", "ramp", "mirror_cas"),
