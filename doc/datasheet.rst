@@ -386,7 +386,11 @@ a2g (A2's inverting gate) and a1amp (A1's output) are separate pins so that the 
 Open items and limitations
 --------------------------
 
-signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. After the last run it holds no row. Every row of the specification and of the project is built and met, and the run time of the last CI run is given in README's results.
+signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. It holds four rows of the rising ramp. The rising slow range has no transistor bench for its reference steps, its power-up and its loop gain, because twins of slow_steps and slow_powerup would add about 45 summed minutes to CI, and the model's rising rows cover those cases at every corner instead. The rising slow ramp's noise estimate misses its stretch limit of 0.15 mV at ff_hot after three recorded attempts (Design failures). Every other row of the specification and of the project is built and met, and the run time of the last CI run is given in README's results.
+
+A direction change needs no preset, but its first periods are not settled. The first rising ramp after a falling one ends about 20 mV low and the second about as much high, and the first falling ramp after a rising one ends 5 to 12 mV high (fast, every corner, schematic). In the first rising period Cf's bottom plate follows the ramp up from VREF_L, so that the hold meets no 1.3 V step, and its displacement current moves VCMI and, through A1, VC. The direction_fast row judges the recovery, and the rising end point rows judge the periods from the third on.
+
+The rising ramp added switches to the end point budget. The reset switch's NMOS half opens on vg2 and RAMP at the start of every ramp without dummies of its own, so its charge shifts the ramp's start by the same amount in every period, and the loop removes it with the rest of the start's offset. The slow-range switch's NMOS half, like its PMOS, switches only with RANGE inside a reset, while C3 is shorted. The mirror's NMOS steering pair switches 0.87 uA like the slope source's own pair, and its gates come from the steering shifter's latch, which breaks before it makes. Cf's reference selection, the slope source's direction switches and the mirror's output switch change only with DIR, inside a reset. No run measures these terms one by one, and the rising end point rows hold them together.
 
 With the macro drawn whole, no RAMP, cs or phase wire crosses the summing nets, and the slow-range INL is below 0.02 LSB at every corner (slow, extracted macro). The range change's auto-zero and the charges that differ between the ranges still make the first period after a range change end a little further from VREF_L than settled periods, 1.28 mV in the first fast period after the slow range (sequence, tt, extracted macro). The function_tt row judges those periods in the sequence bench. The headroom and level_shifter rows come from block benches on schematics, and the crossing record of doc/crossings.rst was made before the macro was drawn.
 
