@@ -38,6 +38,11 @@ iend 0 vg2 {ramp_drop*1e-7}
 rdc_vc vc a1n 10meg
 rdc_vg1 vg1 a1n 10meg
 
+* 10 Tohm from every node to ground, so that the nodes that a direction leaves between two off
+* devices (a2's idle input pair's tail, the mirror's output) have a dc path; without it some
+* configurations found no operating point on the extracted macro at ss_cold
+.option rshunt=1e13
+
 .control
 let worst = 999
 let names = 0
@@ -184,11 +189,22 @@ foreach config 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
-  meas ac ugf_hz when loop_db=0 cross=last
-  meas ac phase_deg find loop_deg at=ugf_hz
-  * phase at the crossover taken between -270 and +90 degrees
-  let margin = 180 + phase_deg - 360*floor((phase_deg + 270)/360)
+  * a loop gain that never crosses unity within the sweep regulates nothing, and counts as no margin
+  let margin = 0
+  let top_db = vecmax(loop_db)
+  let bottom_db = vecmin(loop_db)
+  if top_db > 0
+    if bottom_db < 0
+      meas ac ugf_hz when loop_db=0 cross=last
+      meas ac phase_deg find loop_deg at=ugf_hz
+      * phase at the crossover taken between -270 and +90 degrees
+      let margin = 180 + phase_deg - 360*floor((phase_deg + 270)/360)
+    end
+  end
   echo "configuration $config"
+  if margin = 0
+    echo "no unity-gain crossing from 1 kHz to 2 GHz"
+  end
   print margin
   if margin < worst
     let worst = margin
