@@ -39,7 +39,7 @@ SUMMING = {"vg1", "a1n", "vc", "cfb"}
 # that nothing crosses them, then cfa beside the array. a net on one track alone needs none
 TRUNKS = ["vdda", "vssa", "ibias", "vssa", "vrefh", "vssa", "vrefl", "vcmi", "vssa",
           "a1_ib", "a1_tail", "a1_d1", "a1_o1", "a1_z", "pgate", "srccas", "srcrep", "vcas", "a2_ib",
-          "d1", "mirror", "mirror_sink", "cfa_sample", "cfa_transfer", "tail_pair", "ptail_pair",
+          "d1", "mirror", "mirror_out", "cfa_sample", "cfa_transfer", "tail_pair", "ptail_pair",
           "bp", "cp", "cn", "vssa", "f1", "vssa", "f2", "vssa", "m1", "vssa", "b1", "vssa", "b2",
           "vssa", "ramp", "vssa", "cs", "vssa", "vg2", "vssa", "a2g", "vssa",
           "a1amp", "vssa", "a1out", "vssa", "a1n", "vssa", "vg1", "vssa", "vc", "vssa", "cfb", "vssa",
@@ -51,12 +51,16 @@ TRUNK_PITCH = 1.2
 WIDE = {"vdda": 3.0, "vssa": 3.0}
 
 # trunks beside the level shifters: their supplies, then each phase beside its complement with vssa
-# between pairs, and the steering latch's pair after steer's
+# between pairs, and the steering latch's lines after steer's with vssa between them too, because
+# only the latch's weak pull-ups raise them
+LATCH_NETS = {net for lines in level_shifters.LATCH_LINES.values() for net in lines}
+
 PHASE_TRUNKS = ["vdda", "vssa"]
 for phase in PHASES:
     PHASE_TRUNKS += ["vssa", phase, phase + "_b"]
     if phase in level_shifters.LATCH_LINES:
-        PHASE_TRUNKS += ["vssa", *reversed(level_shifters.LATCH_LINES[phase])]
+        late_b, late = level_shifters.LATCH_LINES[phase]
+        PHASE_TRUNKS += ["vssa", late, "vssa", late_b]
 PHASE_TRUNKS += ["vssa"]
 
 ROW_GAP = 3.0
@@ -100,8 +104,8 @@ def stack():
         *bias.rows(),
         Row("steering", slope_source.steering_groups(),
             below=["vssa", "d2", "d1", "vssa", "vg2", "vssa", "ramp", "vssa", "to_vg2", "to_ramp", "mirror",
-                   "mirror_cas", "mirror_out", "mirror_sink", "vdda"],
-            above=["vcas", "vssa", "steer", "steer_b", "vssa", "steer_late", "steer_late_b", "vssa", "dir", "dir_b",
+                   "mirror_cas", "mirror_out", "mirror_to_vg2", "vdda"],
+            above=["vcas", "vssa", "steer", "steer_b", "vssa", "steer_late", "vssa", "steer_late_b", "vssa", "dir", "dir_b",
                    "vssa", "cn"]),
         *switches.ramp_rows(),
         *a2.rows(),
@@ -231,7 +235,9 @@ def build():
             start = min(joins) - 0.3 if net in SHORT and joins else row.x_left
             if net in PHASE_LINES:
                 xs = beside[net]
-                wiring.track("metal2", net, min(xs) - 0.3, row.x_right, ty, TRACK_WIDTH / 2)
+                # a latch line, which only the latch's weak pull-up raises, stops at its last device
+                end = max(joins) + 0.3 if net in LATCH_NETS and joins else row.x_right
+                wiring.track("metal2", net, min(xs) - 0.3, end, ty, TRACK_WIDTH / 2)
             elif uses[net] == 1 and net not in channel and net not in PORTS:
                 if not joins:
                     raise SystemExit("track %s in row %s joins nothing" % (net, row.name))

@@ -36,15 +36,22 @@ def mirror_groups():
     def upright(gate, drain, source):
         return Upright("n", size, gate, drain, source)
 
-    first, second = ("mirror", "mirror", "mirror_src_in"), ("mirror", "mirror_sink", "mirror_src_out")
+    first, second = ("mirror", "mirror", "mirror_src_in"), ("mirror", "mirror_out", "mirror_src_out")
     return [("vssa", [upright("vssa", "vssa", "vssa"), upright(*first), upright(*second), upright(*second),
                       upright(*first), upright("vssa", "vssa", "vssa")])]
 
 
 def steering_groups():
-    # each falling-ramp switch beside the steering device whose drain it takes, and the mirror's feed
-    # from d2 after them
+    # the mirror's steering pair, its switch to vg2 and its cascode first, nearest steer's shifter,
+    # because only its latch drives the pair's gates. then the slope cascode, and each falling-ramp
+    # switch beside the steering device whose drain it takes, with the mirror's feed from d2 after them
     return [
+        ("vssa", [
+            n(SIZES["mirror_steer"], "steer_late", "ramp", "mirror_cas"),
+            n(SIZES["mirror_steer"], "steer_late_b", "mirror_to_vg2", "mirror_cas"),
+            n(SIZES["mirror_switch"], "dir", "vg2", "mirror_to_vg2"),
+            n(SIZES["mirror_cascode"], "cn", "mirror_cas", "mirror_out"),
+        ]),
         ("d1", [p(SIZES["cascode"], "vcas", "d2", "d1")]),
         ("vdda", [
             p(SIZES["direction"], "dir", "vg2", "to_vg2"),
@@ -52,13 +59,5 @@ def steering_groups():
             p(SIZES["steer"], "steer_b", "to_ramp", "d2"),
             p(SIZES["direction"], "dir", "ramp", "to_ramp"),
             p(SIZES["direction"], "dir_b", "mirror", "d2"),
-        ]),
-        # the mirror's output switch, cascode and steering pair, whose gates take the steering
-        # shifter's latch
-        ("vssa", [
-            n(SIZES["mirror_switch"], "dir", "mirror_out", "mirror_sink"),
-            n(SIZES["mirror_cascode"], "cn", "mirror_cas", "mirror_out"),
-            n(SIZES["mirror_steer"], "steer_late_b", "vg2", "mirror_cas"),
-            n(SIZES["mirror_steer"], "steer_late", "ramp", "mirror_cas"),
         ]),
     ]

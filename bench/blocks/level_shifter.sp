@@ -38,7 +38,7 @@ cearlyb earlyb 0 20f
 
 * latch with the range switches and the wire
 xlatch in inb_late latch latchb vdda_latch 0 level_shifter_latch
-xlatch_wide node cs latchb vdda switch_wide
+xlatch_wide node cs latch latchb vdda 0 switch_wide
 xlatch_tgate cs node latchb latch vdda 0 switch_tgate
 clatch latch 0 20f
 clatchb latchb 0 20f
