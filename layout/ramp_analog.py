@@ -36,12 +36,14 @@ SUMMING = {"vg1", "a1n", "vc", "cfb"}
 
 # trunks between the rows and the arrays, left to right: supplies, references and block nets, then
 # the ramp's nets, then the summing side, whose horizontal tracks end beyond every other trunk, so
-# that nothing crosses them, then cfa beside the array. a net on one track alone needs none
+# that nothing crosses them, then cfa beside the array. a net on one track alone needs none. vg2
+# and a2g, which a chip joins, share no shield, because vg2's capacitance to ground slows a2's
+# integrator
 TRUNKS = ["vdda", "vssa", "ibias", "vssa", "vrefh", "vssa", "vrefl", "vcmi", "vssa",
           "a1_ib", "a1_tail", "a1_d1", "a1_o1", "a1_z", "pgate", "srccas", "srcrep", "vcas", "a2_ib",
           "d1", "mirror", "mirror_out", "cfa_sample", "cfa_transfer", "tail_pair", "ptail_pair",
           "bp", "cp", "cn", "vssa", "f1", "vssa", "f2", "vssa", "m1", "vssa", "b1", "vssa", "b2",
-          "vssa", "ramp", "vssa", "cs", "vssa", "vg2", "vssa", "a2g", "vssa",
+          "vssa", "ramp", "vssa", "cs", "vssa", "vg2", "a2g", "vssa",
           "a1amp", "vssa", "a1out", "vssa", "a1n", "vssa", "vg1", "vssa", "vc", "vssa", "cfb", "vssa",
           "cfa"]
 # tracks that start at their first device rather than at the row's left end, for a low capacitance
@@ -160,14 +162,22 @@ def build():
     row_tracks, rows_top = draw_rows(rows, channel_left - 2.0)
 
     # steer's shifter sits beside the steering row, the only row that its four lines reach, because
-    # its latch lines have no drive but the latch's weak pull-ups
-    steering = next(row for row in rows if row.name == "steering")
-    lifted = [row for row in shifters if row.name == "steer_shifter"]
+    # its latch lines have no drive but the latch's weak pull-ups. the shifters of the ramp's switches
+    # sit beside those rows for the same reason, because the ordered shifter's dummy line has only a
+    # weak inverter and rst's lines from the foot of the column slowed the ramp's start
+    def named(row_name):
+        return next(row for row in rows if row.name == row_name)
+
+    lifts = [(["steer_shifter"], named("steering")),
+             (["rst_shifter", "xfer_shifter", "samp_top_shifter", "slow_shifter"], named("switch_ramp_n"))]
+    lifted = [row for names, _ in lifts for row in shifters if row.name in names]
     shifter_tracks, shifters_top = draw_rows([row for row in shifters if row not in lifted], shifter_right)
-    if steering.bottom < shifters_top:
-        raise SystemExit("steer's shifter would overlap the column")
-    lifted_tracks, shifters_top = draw_rows(lifted, shifter_right, steering.bottom)
-    shifter_tracks += lifted_tracks
+    for names, anchor in lifts:
+        if anchor.bottom < shifters_top:
+            raise SystemExit("lifted shifters %s would overlap the column" % ", ".join(names))
+        group = [row for row in shifters if row.name in names]
+        lifted_tracks, shifters_top = draw_rows(group, shifter_right, anchor.bottom)
+        shifter_tracks += lifted_tracks
     if os.environ.get("RAMP_ANALOG_ROWS"):
         for row in shifters + rows:
             print("%-16s x %7.2f to %7.2f  y %7.2f to %7.2f" % (row.name, row.x_left, row.x_right, row.bottom,
@@ -235,8 +245,9 @@ def build():
             start = min(joins) - 0.3 if net in SHORT and joins else row.x_left
             if net in PHASE_LINES:
                 xs = beside[net]
-                # a latch line, which only the latch's weak pull-up raises, stops at its last device
-                end = max(joins) + 0.3 if net in LATCH_NETS and joins else row.x_right
+                # a phase line stops at its last device, because the latch lines have only the latch's
+                # weak pull-ups and the ordered shifters' dummy lines a weak inverter to drive them
+                end = max(joins) + 0.3 if joins else row.x_right
                 wiring.track("metal2", net, min(xs) - 0.3, end, ty, TRACK_WIDTH / 2)
             elif uses[net] == 1 and net not in channel and net not in PORTS:
                 if not joins:

@@ -45,8 +45,8 @@ def ramp_rows():
             n(SIZES["wide_n"], "slow", "cs", "vg2"),
             n(SIZES["reset_n"], "rst", "ramp", "vg2"),
         ])], below=["vssa", "vg2", "vssa", "cs", "ramp", "vssa", "cfa", "vssa", "cfa_sample", "cfa_transfer", "vrefl"],
-            above=["vssa", "dir_b", "vssa", "slow", "slow_b", "vssa", "samp_top", "samp_top_b", "vssa", "xfer", "xfer_b",
-                   "vssa", "rst", "rst_b", "vssa"]),
+            above=["vssa", "dir_b", "vssa", "slow", "vssa", "slow_b", "vssa", "samp_top", "vssa", "samp_top_b", "vssa",
+                   "xfer", "vssa", "xfer_b", "vssa", "rst", "vssa", "rst_b", "vssa"]),
         Row("switch_ramp_p", [("vdda", [
             p(SIZES["select_p"], "dir_b", "ramp", "cfa_sample"),
             p(SIZES["select_p"], "dir_b", "vrefh", "cfa_transfer"),
@@ -57,6 +57,6 @@ def ramp_rows():
             *switch_pmos("vg2", "ramp", "rst", "rst_b"),
         ])], below=["vssa", "vg2", "vssa", "cs", "ramp", "vssa", "cfa", "vssa", "cfa_sample", "cfa_transfer", "vrefl",
                     "vrefh", "vdda"],
-            above=["vssa", "dir_b", "vssa", "samp_top", "samp_top_b", "vssa", "xfer", "xfer_b", "vssa", "slow", "slow_b",
-                   "vssa", "rst", "rst_b", "vssa"]),
+            above=["vssa", "dir_b", "vssa", "samp_top", "vssa", "samp_top_b", "vssa", "xfer", "vssa", "xfer_b", "vssa",
+                   "slow", "vssa", "slow_b", "vssa", "rst", "vssa", "rst_b", "vssa"]),
     ]
