@@ -201,9 +201,14 @@ From the first rising circuit on, the falling noise bench found no operating poi
 Mirror's gate charge taken from vg2 in the first falling ramps
 --------------------------------------------------------------
 
-With DIR low the mirror's input has no current, and its gate drains through the pair for microseconds. The output kept taking that charge from vg2 in the first falling periods after a rising stretch, which ended 92 mV high with a 4u/20u pair and 272 mV high with 4u/40u, with an end point row of 8.6 mV at ff_hot in the second case (fast, ff_hot, schematic). A switch in the mirror's output now turns it off with DIR low, and the slope cascode feeds the mirror through one switch instead of two behind the steering pair. The first falling period after the turn then ends 5 to 12 mV high, and the third is settled (fast, tt, ss_cold and ff_hot, schematic).
+With DIR low the mirror's input has no current, and its gate drains through the pair for microseconds. The output kept taking that charge from vg2 in the first falling periods after a rising stretch, which ended 92 mV high with a 4u/20u pair and 272 mV high with 4u/40u, with an end point row of 8.6 mV at ff_hot in the second case (fast, ff_hot, schematic). A switch between vg2 and the mirror's steering pair now turns the mirror off with DIR low, so its output reaches only RAMP, in the hold, and the slope cascode feeds the mirror through one switch instead of two behind the steering pair. With the switch first placed in the mirror's output, the first falling period after the turn ended 5 to 12 mV high, and the third was settled (fast, tt, ss_cold and ff_hot, schematic).
 
 Rising slow ramp's noise over its stretch limit at ff_hot
 ---------------------------------------------------------
 
 The rising slow ramp carries the mirror's noise on top of the slope source's. With a 2u/5u mirror pair its estimate was 0.164 mV at tt, the pair giving 0.098 mV of it (noise_rising, tt, schematic). A 4u/20u pair gave 0.155 mV at ff_hot, a 4u/40u pair 0.1504 mV, which failed the direction change (previous note), and 4u/20u with 200 kOhm of degeneration 0.151 mV (noise_rising, ff_hot, schematic, the last from a copy of the bench's deck). The pair stays at 4u/20u, because a longer one charges its gate too slowly after a direction change, and the stretch row stays open with its figure.
+
+Falling fast INL of 1.1 to 1.3 LSB at ff_hot on the drawn rising devices
+------------------------------------------------------------------------
+
+With the rising-ramp devices drawn, the falling fast INL reached 1.10 LSB at ff_hot (fast, ff_hot, extracted macro), against 0.35 LSB on the schematic and 0.49 LSB on the drawing of the first release. The current into C3 reached its final value with a time constant of about 14 ns instead of 8 ns. Copies of the fast deck that dropped groups of the extraction's capacitors located the cause (period 11, ff_hot): without any of them the INL was 0.25 LSB, without those of the phase lines 0.55 LSB, without those of rst and rst_b alone 0.80 LSB, and without those of vg2 and a2g 0.69 LSB, while the latch lines, A2's inner nets, the slope source's nets and VCAS changed nothing. rst and rst_b ran 400 um from the foot of the shifter column to the ramp's switches side by side, with 142 fF each and 71 fF between them. The shifters of rst, xfer, samp_top and slow now sit beside the ramp's switch rows, each phase line in those rows has a shield from its complement, every phase line stops at its last device, and vg2's trunk lies beside a2g, the same node on a chip, without a shield between them. The same copy of the deck then gave 0.98 LSB. A shield removed between vg2 and cs took the INL to 0.94 LSB but quadrupled their coupling, which adds to C3 in the fast range alone and moves the first slow period's end point, so it was put back.
