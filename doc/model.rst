@@ -58,6 +58,14 @@ Cf's switches run in the rising order. Cf keeps the held ramp against VCMI when 
 
    V_C \leftarrow V_C + \frac{C_f}{C_2}\,(V_{ramp} - V_{REFH}) + \Delta V_{sw,r}
 
+Cf's ramp-side plate leaves each rising transfer at VREF_H and closes onto the held ramp half a clock after the steering edge, one clock before samp_bot opens. The charge of that jump has not all settled through samp_bot and VCMI by then, so the plate keeps a share ρ of it, and the model holds
+
+.. math::
+
+   V_{held} = V_{ramp} - \rho(V_{REFH})\,(V_{ramp} - V_{REFH}')
+
+with V_REFH' the reference of the last rising transfer. Near convergence the jump is the end point error itself, and ρ lowers the rising loop gain by about 6 %. After a reference step the jump also carries VREF_H's move, which raises the gain over a step where VREF_H moves further than the span, as in both steps of the fast bench. The first rising period after a falling one keeps its plate on the ramp from the reset on, so its plate does not jump. The agreement bench's fast deck, rerun with Cf's plates, VC and the phases saved (tt, ramp_analog extracted), showed it. In the first period after the rising step the plate jumped by 97 mV and VC moved 0.77 mV further than the held ramp and the switch step give, and in the next period the ramp ended 5.8 mV above VREF_H.
+
 A ramp that ends high therefore raises VC and lowers the current, and the loop gain is
 
 .. math::
@@ -97,6 +105,8 @@ The model, drift and agreement benches and the sequencer's testbench make their 
      - the runs of V_os2, ΔV_2 and τ with DIR high, V_os2r against VREF_L. The current is drawn out of vg2, so the ramp settles above it, and ΔV_2r is tabled up to a rise of 1.3 V at each of the four VREF_L levels, which A2 reaches at the low supply. Beyond it the model holds the last value.
    * - ΔV_sw,r, ΔV_az,r
      - the switch-charge run with DIR high and the ramp held at VREF_H
+   * - ρ(V_REFH)
+     - the switch-charge run with DIR high over 16 periods, with the ramp source and VREF_H stepped together in each period's ramp to 50 mV below and above 2.00, 2.15, 2.30 and 2.45 V by turns. The held ramp then meets VREF_H in transfer, and VC's step against the plate's jump gives ρ at each level.
 
 At tt (model bench, tt, ramp_analog extracted, clean-clone CI run) C1 is 4.020 pF and Cp 0.327 pF. The macro's extraction holds no capacitance from the ramp or cs to vg1 or a1n, so k is zero in both ranges, where the drawn core's crossings gave 205.7 uV/V slow and 365.8 uV/V fast. τ is 8.1 ns with the fast C3 and -0.62 ns with the slow C3. Through the level shifters ΔV_sw is -1 uV and ΔV_az +27 uV, where the drawn core with schematic level shifters gave -77 uV and +37 uV. With the latch level shifters of the first release, which turned a switch's dummies on before the switch turned off (design review, H1), the same block run gave -122 uV and -174 uV.
 

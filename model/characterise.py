@@ -39,8 +39,16 @@ SCALARS = ["c3_fast", "c3_slow", "cf", "c2", "c1", "summing_parasitic", "ramp_vg
            "cs_vg1", "cs_a1n", "a2_offset", "lag_fast", "lag_slow", "vc_preset", "vc_switch_step",
            "vc_az_step", "a2_offset_rising", "lag_fast_rising", "lag_slow_rising", "vc_switch_step_rising",
            "vc_az_step_rising"]
-TABLES = ["slope_current", "a2_input", "mirror_current", "a2_input_rising"]
+TABLES = ["slope_current", "a2_input", "mirror_current", "a2_input_rising", "plate_residual"]
 RISING = ["a2_offset", "lag_fast", "lag_slow", "vc_switch_step", "vc_az_step"]
+
+# the plate run: vref_h levels, the swing about each, its periods at each level and the settling
+# periods with the first auto-zero ahead of them. vref_h and the ramp step at clock 10 of a period
+PLATE_LEVELS = (2.0, 2.15, 2.3, 2.45)
+PLATE_SWING = 0.05
+PLATE_PERIODS = 3
+PLATE_SETTLING = 3
+PLATE_STEP_CLOCK = 10
 
 # the levels at which each direction's current and a2's input are tabled: vg2 sits at vref_h
 # falling and at vref_l rising
@@ -112,6 +120,7 @@ class Parameters:
     vc_az_step_rising: float
     mirror: Table
     a2_input_rising: Table
+    plate_residual: Table
 
     def coupling(self, slow):
         """VC's move per volt that the ramp falls. A1 holds a1n, so charge q on vg1 reaches VC as
@@ -147,7 +156,7 @@ class Parameters:
 
     def tables(self):
         return {"slope_current": self.slope, "a2_input": self.a2_input, "mirror_current": self.mirror,
-                "a2_input_rising": self.a2_input_rising}
+                "a2_input_rising": self.a2_input_rising, "plate_residual": self.plate_residual}
 
     def write(self, path, comment=None):
         """The parameter file that model/ramp_model.sv reads: the scalars, then each table as its
@@ -224,7 +233,8 @@ def read_parameters(path, corner="", vdd=0.0):
                       vc_preset=scalars["vc_preset"], vc_switch_step=scalars["vc_switch_step"],
                       vc_az_step=scalars["vc_az_step"], slope=tables["slope_current"], a2_input=tables["a2_input"],
                       **{f"{name}_rising": scalars[f"{name}_rising"] for name in RISING},
-                      mirror=tables["mirror_current"], a2_input_rising=tables["a2_input_rising"])
+                      mirror=tables["mirror_current"], a2_input_rising=tables["a2_input_rising"],
+                      plate_residual=tables["plate_residual"])
 
 
 def value(text):
@@ -497,12 +507,12 @@ def integrator_lag(real, imaginary, c3, frequency=LAG_FREQUENCY, resistor=LEVEL_
     return float(np.tan(lag) / omega)
 
 
-def phase_measures():
-    """Measures of the switch-charge run: VC at clock 20 of fast periods 1 to 4."""
-    names = [f"vc_{period}" for period in range(1, 5)]
+def phase_measures(periods=4):
+    """Measures of the switch-charge run: VC at clock 20 of fast periods 1 to periods."""
+    names = [f"vc_{period}" for period in range(1, periods + 1)]
     lines = [f"meas tran {name} find v(vc) at={(FIRST + index * FAST_SECONDS + VC_CLOCK * CLOCK) * 1e9:.1f}n"
              for index, name in enumerate(names)]
-    stop = FIRST + 3 * FAST_SECONDS + (VC_CLOCK + 2) * CLOCK
+    stop = FIRST + (periods - 1) * FAST_SECONDS + (VC_CLOCK + 2) * CLOCK
     return "\n".join(lines + [f"print {name}" for name in names]), names, stop
 
 
@@ -513,6 +523,45 @@ def switch_steps(level):
     ordinary one and the step from 2 to 3 holds the auto-zero as well."""
     switch_step = level["vc_4"] - level["vc_3"]
     return switch_step, level["vc_3"] - level["vc_2"] - switch_step
+
+
+def plate_schedule():
+    """vref_h of each fast period of the plate run: the settling periods, then at each level of
+    PLATE_LEVELS the level less and plus PLATE_SWING by turns, and a last period that only reads VC."""
+    levels = [PLATE_LEVELS[0]] * PLATE_SETTLING
+    for level in PLATE_LEVELS:
+        levels += [level + PLATE_SWING * (-1) ** (index + 1) for index in range(PLATE_PERIODS)]
+    return np.array(levels + levels[-1:])
+
+
+def plate_residual(folder, common, caps):
+    """Share of the jump of Cf's bottom plate that the rising transfer keeps, against vref_h.
+
+    The plate leaves each transfer at vref_h and closes onto the held ramp half a clock after the
+    steering edge, one clock before samp_bot opens, so the charge that the jump draws through
+    samp_bot has not all settled. With the ramp at vref_h in each period, VC steps by
+    -(Cf/C2) residual (vref_h - vref_h of the period before) plus the switch step, which is fitted
+    at each level from its periods."""
+    levels = plate_schedule()
+    steps = [f"0 {levels[0]:.4f}"]
+    for index in range(1, len(levels)):
+        when = (FIRST + index * FAST_SECONDS + PLATE_STEP_CLOCK * CLOCK) * 1e9
+        steps.append(f"{when:.1f}n {levels[index - 1]:.4f} {when + 1:.1f}n {levels[index]:.4f}")
+    measures, names, stop = phase_measures(len(levels))
+    log = run_deck("plate_jump", folder, common | {"SEQUENCER": sequencer_copy(folder), "MEASURES": measures,
+                                                  "STOP": f"{stop * 1e9:.0f}n", "STEPS_VREFH": " ".join(steps)})
+    vc = np.array([printed(log, name, "plate_jump") for name in names])
+    moves, jumps = np.diff(vc), levels[:-1] - np.concatenate(([levels[0]], levels[:-2]))
+    residuals = []
+    for row in range(len(PLATE_LEVELS)):
+        kept = slice(PLATE_SETTLING + row * PLATE_PERIODS, PLATE_SETTLING + (row + 1) * PLATE_PERIODS)
+        slope, _ = np.polyfit(jumps[kept], moves[kept], 1)
+        residuals.append(-slope * caps.c2 / caps.cf)
+    if not all(-0.5 < residual < 0.5 for residual in residuals):
+        raise CharacterisationError(f"plate_jump: residual shares {residuals} lie outside -0.5 to 0.5")
+    table = Table(np.array([1.0]), np.array(PLATE_LEVELS), np.array([residuals]))
+    table.check("plate_residual")
+    return table
 
 
 def header_of_run(deck, header):
@@ -597,6 +646,7 @@ def characterise(folder, header, netlist, vdd, corner="tt"):
     switch_step, az_step = switch_steps(level)
     rising = direction_runs(folder, common, caps, mirror, True)
     switch_step_rising, az_step_rising = switch_steps(rising[3])
+    plate = plate_residual(folder, common, caps)
 
     # the preset and the first auto-zero leave VC where the first period finds it
     return Parameters(corner=corner, vdd=vdd, capacitors=caps, summing_parasitic=summing_parasitic,
@@ -605,4 +655,5 @@ def characterise(folder, header, netlist, vdd, corner="tt"):
                       slope=slope, a2_input=a2_input,
                       a2_offset_rising=rising[0], lag_fast_rising=rising[1]["fast"],
                       lag_slow_rising=rising[1]["slow"], vc_switch_step_rising=switch_step_rising,
-                      vc_az_step_rising=az_step_rising, mirror=mirror, a2_input_rising=rising[2])
+                      vc_az_step_rising=az_step_rising, mirror=mirror, a2_input_rising=rising[2],
+                      plate_residual=plate)

@@ -17,7 +17,7 @@ module ramp_model (
     localparam int  MAX_POINTS = 2048;
     localparam int  MAX_LEVELS = 8;
     localparam int  SCALARS = 21;
-    localparam int  TABLES = 4;
+    localparam int  TABLES = 5;
 
     logic rst, steer, samp_top, samp_bot, xfer, az, drive, preset, slow, rising;
     logic rst_n_out, steer_n, samp_top_n, samp_bot_n, xfer_n, az_n, drive_n, preset_n, slow_n;
@@ -38,9 +38,10 @@ module ramp_model (
     real vc_switch_step_rising, vc_az_step_rising;
 
     // tables on even grids, y over x at each of a few levels: the slope current into vg2 and the
-    // mirror's current out of it over vc at each vg2 level, and a2's input (vg2 less vref_h, or less
-    // vref_l rising) over the ramp's distance from that reference at each of its levels
-    localparam int SLOPE = 0, A2_INPUT = 1, MIRROR = 2, A2_INPUT_RISING = 3;
+    // mirror's current out of it over vc at each vg2 level, a2's input (vg2 less vref_h, or less
+    // vref_l rising) over the ramp's distance from that reference at each of its levels, and the
+    // share of cf's plate jump that the rising transfer keeps over vref_h, at one level
+    localparam int SLOPE = 0, A2_INPUT = 1, MIRROR = 2, A2_INPUT_RISING = 3, PLATE = 4;
     int  table_levels [TABLES];
     int  table_points [TABLES];
     real table_level [TABLES][MAX_LEVELS];
@@ -68,6 +69,7 @@ module ramp_model (
                 else if (kind == "a2_input") index = A2_INPUT;
                 else if (kind == "mirror_current") index = MIRROR;
                 else if (kind == "a2_input_rising") index = A2_INPUT_RISING;
+                else if (kind == "plate_residual") index = PLATE;
                 else $fatal(1, "ramp_model: unknown table %s in %s", kind, path);
                 table_levels[index] = levels;
                 table_points[index] = points;
@@ -177,6 +179,8 @@ module ramp_model (
     real delivered;       // that charge as a2 has taken it up
     real vg2;             // a2's inverting input
     real held;            // what cf holds against vcmi when its top plate leaves it
+    real plate;           // cf's ramp-side plate while it is open, rising
+    real jump;            // that plate's jump onto the held ramp
     real slope;           // ramp slope in the half clock just past, V/s
     real endpoint;        // far end at the falling edge of cnt_en
     real start_level;     // far end at the rising edge of cnt_en
@@ -188,6 +192,8 @@ module ramp_model (
         if (!$value$plusargs("params=%s", path)) $fatal(1, "ramp_model: +params=FILE is missing");
         load_parameters(path);
         vc = vc_preset;
+        plate = vrefh;
+        jump = 0.0;
         ramp = vrefh + a2_offset;
         period = 0;
     end
@@ -250,9 +256,16 @@ module ramp_model (
         // vref_l and meets the held ramp in transfer. A rising ramp's cf holds the held ramp and
         // meets vref_h, which turns the correction round.
         if (!rising && !samp_top && was_samp_top) held = vrefl;
-        if (rising && !samp_bot && was_samp_bot) held = ramp;
+        // The rising hold closes the plate onto the held ramp one clock before samp_bot opens, and
+        // the charge of that jump has not all settled through samp_bot by then. The first rising
+        // period's plate follows the ramp from the reset on, so it does not jump.
+        if (rising && samp_top && !was_samp_top) jump = steer && !rst ? ramp - plate : 0.0;
+        if (rising && !samp_bot && was_samp_bot) held = ramp - lookup(PLATE, 0.0, vrefh) * jump;
         if (xfer && !was_xfer) begin
-            if (rising) vc = vc + cf / c2 * (held - vrefh) + vc_switch_step_rising;
+            if (rising) begin
+                vc = vc + cf / c2 * (held - vrefh) + vc_switch_step_rising;
+                plate = vrefh;
+            end
             else vc = vc + cf / c2 * (held - ramp) + vc_switch_step;
         end
         if (!az && was_az) vc = vc + (rising ? vc_az_step_rising : vc_az_step);

@@ -11,8 +11,9 @@ from model.__main__ import (AZ_EVERY, AZ_FIRST, FALLING_STEP, QUIET, RISING_STEP
                             after_step, agreement_schedule, drift_schedule, errors_mv, inl_window, model_inl,
                             segments_of, span_steps)
 from measure.errors import MeasureError  # noqa: E402
-from model.characterise import (RISES, CharacterisationError, Capacitors, Parameters, Table, capacitors,  # noqa: E402
-                                flat_elements, header_of_run, input_table, integrator_lag, level_table,
+from model.characterise import (PLATE_LEVELS, PLATE_PERIODS, PLATE_SETTLING, PLATE_SWING, RISES,  # noqa: E402
+                                CharacterisationError, Capacitors, Parameters, Table, capacitors, flat_elements,
+                                header_of_run, input_table, integrator_lag, level_table, plate_schedule,
                                 read_parameters, switch_steps)
 
 UNIT = 0.5e-12
@@ -48,7 +49,8 @@ def parameters(**changes):
                   lag_fast=8e-9, lag_slow=-1e-9, vc_preset=2.4, vc_switch_step=-1.2e-4, vc_az_step=-1.7e-4,
                   slope=slope, a2_input=a2_input, a2_offset_rising=-5.5e-4, lag_fast_rising=16e-9,
                   lag_slow_rising=17e-9, vc_switch_step_rising=-0.9e-4, vc_az_step_rising=-1.6e-4,
-                  mirror=mirror, a2_input_rising=a2_input_rising)
+                  mirror=mirror, a2_input_rising=a2_input_rising,
+                  plate_residual=Table(np.array([1.0]), levels, np.array([[0.07, 0.065, 0.06, 0.055]])))
     values.update(changes)
     return Parameters(**values)
 
@@ -193,6 +195,8 @@ def test_parameter_file_round_trip(tmp_path):
     assert np.allclose(again.mirror.y, params.mirror.y, rtol=1e-8)
     assert np.allclose(again.a2_input.x, params.a2_input.x)
     assert np.allclose(again.a2_input_rising.levels, [0.9, 1.0, 1.1, 1.2])
+    assert np.allclose(again.plate_residual.y, params.plate_residual.y, rtol=1e-8)
+    assert np.allclose(again.plate_residual.x, [2.0, 2.15, 2.3, 2.45])
     assert again.loop_gain(1.3) == pytest.approx(params.loop_gain(1.3), rel=1e-6)
     assert again.loop_gain(1.3, rising=True) == pytest.approx(params.loop_gain(1.3, rising=True), rel=1e-6)
 
@@ -232,6 +236,7 @@ def test_missing_parameter_file_fails(tmp_path):
     (lambda text: text.replace("table a2_input 4 151", "table a2_input 4 150"), "changes its x|should have"),
     (lambda text: text.replace("table slope_current", "table other"), "tables are"),
     (lambda text: text.replace("table mirror_current", "table other"), "tables are"),
+    (lambda text: text.replace("table plate_residual", "table other"), "tables are"),
     (lambda text: text.replace("vc_switch_step_rising", "vc_switch_step_risen"), "expected c3_fast"),
     (lambda text: text.replace("lag_fast_rising 1.6", "lag_fast_rising x1.6"), "could not convert"),
     (lambda text: text.replace("table a2_input_rising 4 131", "table a2_input_rising 4 130"), "changes its x|should have"),
@@ -506,6 +511,15 @@ def test_rising_input_table_refuses_a_short_sweep(tmp_path):
     path.write_text("0 1 0 1.2\n")
     with pytest.raises(CharacterisationError, match="too few columns"):
         input_table(path, RISES, rising=True)
+
+
+def test_plate_schedule_swings_about_each_level():
+    levels = plate_schedule()
+    assert len(levels) == PLATE_SETTLING + PLATE_PERIODS * len(PLATE_LEVELS) + 1
+    assert np.all(levels[:PLATE_SETTLING] == PLATE_LEVELS[0]) and levels[-1] == levels[-2]
+    for row, level in enumerate(PLATE_LEVELS):
+        swing = levels[PLATE_SETTLING + row * PLATE_PERIODS:PLATE_SETTLING + (row + 1) * PLATE_PERIODS] - level
+        assert np.allclose(np.abs(swing), PLATE_SWING) and np.all(swing[1:] * swing[:-1] < 0)
 
 
 def test_level_table_needs_every_level_at_equal_length():
