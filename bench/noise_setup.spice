@@ -24,6 +24,10 @@ cfilter held 0 1
 * conducted and joined ramp to it, an operating point that held itself
 bsink vg2 0 i=3u*tanh(20*(1.65 - v(held)))
 
+* 10 Tohm from every node to ground, as in the loop benches, for the nodes that a direction leaves
+* between two off devices
+.option rshunt=1e13
+
 * vc and vg1 take their dc level from 1 Gohm, as in the a1 loop bench
 rdc_vc vc a1n 1g noisy=0
 rdc_vg1 vg1 a1n 1g noisy=0

@@ -212,3 +212,8 @@ Falling fast INL of 1.1 to 1.3 LSB at ff_hot on the drawn rising devices
 ------------------------------------------------------------------------
 
 With the rising-ramp devices drawn, the falling fast INL reached 1.10 LSB at ff_hot (fast, ff_hot, extracted macro), against 0.35 LSB on the schematic and 0.49 LSB on the drawing of the first release. The current into C3 reached its final value with a time constant of about 14 ns instead of 8 ns. Copies of the fast deck that dropped groups of the extraction's capacitors located the cause (period 11, ff_hot): without any of them the INL was 0.25 LSB, without those of the phase lines 0.55 LSB, without those of rst and rst_b alone 0.80 LSB, and without those of vg2 and a2g 0.69 LSB, while the latch lines, A2's inner nets, the slope source's nets and VCAS changed nothing. rst and rst_b ran 400 um from the foot of the shifter column to the ramp's switches side by side, with 142 fF each and 71 fF between them. The shifters of rst, xfer, samp_top and slow now sit beside the ramp's switch rows, each phase line in those rows has a shield from its complement, every phase line stops at its last device, and vg2's trunk lies beside a2g, the same node on a chip, without a shield between them. The same copy of the deck then gave 0.98 LSB. A shield removed between vg2 and cs took the INL to 0.94 LSB but quadrupled their coupling, which adds to C3 in the fast range alone and moves the first slow period's end point, so it was put back.
+
+Model's rising end points 9.3 mV from the transistors' after a step
+--------------------------------------------------------------------
+
+After a rising step that moves the span by 200 mV, the model's end points differed from the transistors' by up to 9.26 mV (agreement, tt, extracted macro), because the transistors' rising loop gain after that step was 1.03 to 1.04 against the model's 0.99. A copy of the agreement deck with Cf's plates and VC saved showed the cause. In the rising hold samp_top joins Cf's ramp-side plate, left at the last VREF_H, to the held ramp half a clock after the steering edge, and when samp_bot opens a clock later Cf's summing-side plate is still 4 to 8 mV from VCMI, so the transfer carries about 7 % of that jump as well. After a step the jump holds VREF_H's move, which raises the gain. The model now takes that share from a switch-charge run with stepped references at each corner and gives 4.0 mV. The rest, a rising offset of about 1.7 mV and 0.7 % of gain, is not modelled yet, and the row stays open. A wider samp_bot switch or a longer rising hold would remove the jump's residue in the circuit, but the fast reset has no clock to spare for the second, and the first changes the charge that samp_bot leaves on the summing side, so neither was tried.
