@@ -59,6 +59,9 @@ Changes
    * - Every analog device is simulated from the macro's merged extraction: A1, the bias and the level shifters are drawn, the estimated wire loads are gone, and the dummy transistors whose terminals share one rail are dropped from the merged netlist. A time point evaluates 123 MOS devices, as many as before (transistor instances of the flattened decks of both runs)
      - 81.7 s of analysis for the first 12.5 us of the fast bench at tt, drawn core extracted and the other blocks schematic, with 9851 accepted time points and 33484 iterations, the changed deck running beside it and a clean-clone CI run on the machine
      - 85.0 s for the same 12.5 us, with 10066 accepted time points and 34027 iterations, 4 % more. The whole fast bench at tt took 306 s of wall time on the extracted macro with three other simulations beside it
+   * - The rising ramp: the mirror, A2's PMOS pair and tail switches, the NMOS halves of the reset and slow-range switches, Cf's reference selection and dir's level shifter take a time point to 150 MOS devices of the merged extraction, the budget's limit. The fast bench runs 66 periods instead of 30: falling 1 to 30, rising 31 to 54 with three steps, falling 55 to 60 and a rising restart from RST_N, 61 to 66
+     - 306 s of wall time for the fast bench at tt on the extracted macro, 30 periods (previous row)
+     - 392 s of wall time for 135.5 us, 66 periods (fast, tt, extracted macro, two other simulations beside it)
 
 Whole run
 ---------
