@@ -386,7 +386,7 @@ a2g (A2's inverting gate) and a1amp (A1's output) are separate pins so that the 
 Open items and limitations
 --------------------------
 
-signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. It holds four rows of the rising ramp. The rising slow range has no transistor bench for its reference steps, its power-up and its loop gain, because twins of slow_steps and slow_powerup would add about 45 summed minutes to CI, and the model's rising rows cover those cases at every corner instead. The rising slow ramp's noise estimate misses its stretch limit of 0.15 mV at ff_hot after three recorded attempts (Design failures). Every other row of the specification and of the project is built and met, and the run time of the last CI run is given in README's results.
+signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. It holds three rows of the rising ramp. The rising slow range's loop gain after a reference step is measured on transistors at no corner, because the slow bench's rising periods follow a direction change and hold no step, and the model's rising row covers it at every corner instead. The rising slow ramp's noise estimate misses its stretch limit of 0.15 mV at ff_hot after three recorded attempts, and the model's rising end points differ from the transistors' by 4.0 mV after a rising step against 3 mV (Design failures). Every other row of the specification and of the project is built and met, and the run time of the last CI run is given in README's results.
 
 A direction change needs no preset, but its first periods are not settled. The first rising ramp after a falling one ends about 20 mV low and the second about as much high, and the first falling ramp after a rising one ends 5 to 12 mV high (fast, every corner, schematic). In the first rising period Cf's bottom plate follows the ramp up from VREF_L, so that the hold meets no 1.3 V step, and its displacement current moves VCMI and, through A1, VC. The direction_fast row judges the recovery, and the rising end point rows judge the periods from the third on.
 

@@ -61,11 +61,16 @@ def parser():
     ramp(sub, 4096, 0.0, 1.0)
     rising(sub)
 
-    bench("slow_powerup", 12, "slow range from power-up")
+    def rising_all(sub):
+        sub.add_argument("--rising-all", action="store_true", help="every period rises, ending at vref_h")
+
+    sub = bench("slow_powerup", 12, "slow range from power-up")
+    rising_all(sub)
 
     sub = bench("slow_steps", 12, "fast periods, then slow ones with steps")
     sub.add_argument("--fast-periods", type=int, default=4)
     sub.add_argument("--steps-slow", type=periods, default=[1, 4])
+    rising_all(sub)
 
     sub = bench("sequence", 12, "fast, slow and fast again")
     sub.add_argument("--slow-periods", type=periods, default=periods("7-8"))

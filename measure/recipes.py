@@ -218,16 +218,19 @@ def slow(args):
 
 def slow_powerup(args):
     run = Run(args.rawfile, args.cnt_en, args.periods, "slow_powerup")
-    errors, _ = run.errors(args)
+    count = run.windows.count
+    rising = range(1, count + 1) if args.rising_all else ()
+    errors, _ = run.errors(args, rising)
     report = Report()
-    report.add_recovery("powerup_periods", errors, 1, run.windows.count, args.limit_mv)
+    report.add_recovery("powerup_periods", errors, 1, count, args.limit_mv)
     return report
 
 
 def slow_steps(args):
     run = Run(args.rawfile, args.cnt_en, args.periods, "slow_steps")
-    errors, _ = run.errors(args)
     count = run.windows.count
+    rising = range(1, count + 1) if args.rising_all else ()
+    errors, _ = run.errors(args, rising)
     check_layout(run.windows, list(range(args.fast_periods + 1, count + 1)))
     steps = [args.fast_periods + step for step in args.steps_slow]
     parts = segments(steps, args.fast_periods + 1, count)[1:]

@@ -222,6 +222,27 @@ def test_slow_steps(tmp_path, capsys):
     assert figures == [("step_periods", 2), ("step_periods", 3), ("endpoint_mv", 4.0)]
 
 
+def test_slow_rising_all(tmp_path, capsys):
+    errors = [-150, -30, 8, -6.5, 5, 3, 2, 1, 1, 0.5, 0.2, 0.1]
+    path = save(tmp_path, [synthetic.period(2.3, 1.0, 2.3 + error / 1e3, rising=True, **SLOW) for error in errors])
+    code, figures, _ = run(capsys, "slow_powerup", path, "--rising-all")
+    assert code == 0
+    assert figures == [("powerup_periods", 5)]
+
+    fast = [synthetic.period(2.3, 1.0, 2.299, rising=True, **FAST) for _ in range(4)]
+    references = [(2.3, 1.0)] + [(2.45, 1.149)] * 3 + [(2.0, 0.9)] * 4
+    errors = [1, 10, 4, 2, 120, 15, 3, 1.5]
+    slow = [synthetic.period(refh, refl, refh - error / 1e3, rising=True, **SLOW)
+            for error, (refh, refl) in zip(errors, references)]
+    path = save(tmp_path, fast + slow, name="steps.raw")
+    code, figures, messages = run(capsys, "slow_steps", path, "--rising-all")
+    assert code == 0, messages
+    assert figures == [("step_periods", 2), ("step_periods", 3), ("endpoint_mv", 4.0)]
+
+    code, figures, messages = run(capsys, "slow_steps", path)
+    assert code != 0 or any(math.isnan(value) for _, value in figures)
+
+
 @pytest.mark.parametrize("slow_error, return_error, expected", [(-3.5, 5.5, 5.5), (-5.5, 3.5, 5.5),
                                                                 (-3.5, 1.0, 3.5)])
 def test_sequence(tmp_path, capsys, slow_error, return_error, expected):
