@@ -490,3 +490,8 @@ With every analog device simulated from the macro's merged extraction, the clean
      - 733
 
 The three faults of ramp.toml took 171 s after the last run, now with the macro's extraction remade for the two faults in A1 and the bias, and the macro's configuration, with its DRC, LVS, LEF, extraction, core_charge at three corners and its layout fault, ran beside the generator's. Against the last run of the drawn core (1579 s, 143.0 summed minutes), slow_powerup took 924 s instead of 1014 s and the agreement bench 791 s instead of 883 s, while the fast bench's longest run went from 337 s to 264 s, within the machine's spread.
+
+Rising ramp
+^^^^^^^^^^^
+
+With the rising ramp, a time point evaluates 150 MOS devices of the merged extraction, the budget's limit. The first clean-clone run with every rising segment but the rising twins of slow_powerup and slow_steps, at commit 35ad89d, took 1435 s of wall time and 146.2 summed minutes (144.1 user, 2.0 system). The last run, at commit 78dd230, added those twins at typical and took 1998 s and 184.4 summed minutes (181.7 user, 2.7 system). The twins start after the specification's benches, 895 and 970 s into the run, and slow_powerup_rising, about 750 s long, ends last and sets the wall time with the faults after it.

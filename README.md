@@ -28,7 +28,41 @@ Every analog device above, from the level shifters to RAMP's pin, is drawn in on
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of the code as committed here, which ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`, both SIGNOFF PASS. The transistor benches of the whole generator simulate every analog device from the macro's merged extraction, and the sequencer in d_cosim with the skew and slew of its routed outputs. Two block benches simulate schematics. The headroom bench reads the operating points of A2's and the slope source's devices, which an extracted netlist renumbers, and the level_shifter bench drives one level shifter of each kind alone with both signs of the sequencer's skew. The model rows come from the real-number model, with its parameters from block runs at the same corner through the macro's extraction. doc/datasheet.rst gives every figure with its bench.
+The last clean-clone `.ci/run`, at commit 78dd230, ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`. The macro's configuration ended SIGNOFF PASS, and the generator's SIGNOFF OPEN, because one project row of the rising ramp, the model's agreement after a rising step, stays open in signoff/pending at 3.96 mV against 3 mV. Every row of the specification was met, on the extracted macro at every corner. The run took 1998 s of wall time on 8 cores and 184.4 summed minutes (181.7 user, 2.7 system), as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes.
+
+The rising rows of that run are below. doc/rising_table.py writes this table from the run's build/signoff/ramp/spec folder, and a row with two values at one corner gives each of its figures there.
+
+<!-- rising table: written by doc/rising_table.py from the run named above -->
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch samples |
+|---|---|---|---|---|---|
+| Rising twin of model_recovery_slow: periods to within 6 mV of VREF_H after each reference step, slow range, model | at most 6 periods | 3, 2 | 3, 2 | 1, 3 |  |
+| Rising twin of model_powerup_slow: periods to within 6 mV of VREF_H from power-up, slow range, model | at most 12 periods | 2 | 3 | 2 |  |
+| Rising twin of loop_gain_fast: per-period loop gain g after each reference step that moves the span by 200 mV, fast range, model | at least 0.5, at most 1.5 | 1.026, 1.024 | 0.9765, 0.9642 | 1.073, 1.075 |  |
+| Rising twin of loop_gain_slow: per-period loop gain g after each reference step that moves the span by 200 mV, slow range, model | at least 0.5, at most 1.5 | 1.026, 1.024 | 0.976, 0.9637 | 1.073, 1.074 |  |
+| Rising twin of model_inl_slow: INL over all 4096 codes of a converged rising slow ramp, endpoint fit, model | at most 2 LSB | 0.1448 | 0.1076 | 0.1735 |  |
+| Rising twin of model_agreement: model end point against the transistors', each period of 8 after a rising step that moves the span by 200 mV | at most 3 mV | 3.962 |  |  |  |
+| Rising ramp: end point against VREF_H after convergence, fast range, untrimmed | at most 6 mV | 1.086 | 1.789 | 1.983 |  |
+| Rising ramp: end point against VREF_H in the slow range, the first period after the direction change included | at most 6 mV | 3.027 | 2.45 | 3.546 |  |
+| Rising ramp: end point against VREF_H after convergence, fast range, every mismatch sample | at most 6 mV |  |  |  | 2.762 to 3.115 (30 tt samples) |
+| Rising ramp: periods to within 6 mV after each reference step, fast range, transistors | at most 6 periods | 3, 2 | 3, 2 | 3 |  |
+| Rising ramp: periods to within 6 mV after each reference step, slow range, transistors | at most 6 periods | 3 |  |  |  |
+| Rising ramp: periods to within 6 mV from power-up with DIR high, slow range, transistors | at most 12 periods | 2 |  |  |  |
+| Rising ramp: periods to within 6 mV from a restart by RST_N with DIR high, fast range, transistors | at most 12 periods | 3 | 4 | 4 |  |
+| Periods to within 6 mV after a direction change, falling to rising and back, fast range, transistors | at most 6 periods | 3, 2 | 4, 2 | 3, 2 |  |
+| Rising ramp: per-period loop gain after each reference step that moves the span by 200 mV, fast range | at least 0.5, at most 1.5 | 1.071, 1.021 | 1.002, 0.9371 | 1.099, 1.077 |  |
+| Rising ramp: INL at 10 bits, endpoint fit, 2% to 98% of the window | at most 1 LSB | 0.4216 | 0.1775 | 0.6401 |  |
+| Rising ramp: INL at 12 bits, endpoint fit, whole window | at most 2 LSB | 0.0733 | 0.1123 | 0.0713 |  |
+| Rising ramp: mean VDDA current over one period at 3.3 V, fast range, switch drivers included | at most 1.8 mA | 1.51 |  |  |  |
+| Rising ramp: end point in the third and fourth fast periods after the run through both ranges turns round, once the direction change has settled | at most 6 mV | 3.428 |  |  |  |
+| Rising ramp: far-end ramp above VREF_L at the rising edge of CNT_EN, fast range | at most 6 mV | 0.4611 | 0.483 | 0.4607 |  |
+| Rising ramp: far-end ramp above VREF_L at the rising edge of CNT_EN, slow range | at most 6 mV | 0.4873 | 0.4737 | 0.4881 |  |
+| Rising ramp: INL at 12 bits, endpoint fit, stretch (stretch) | at most 1 LSB | 0.0733 | 0.1123 | 0.0713 |  |
+| Rising ramp: noise at the end of a slow-range ramp, rms, an estimate from .noise (stretch) | at most 0.15 mV | 0.136 | 0.1237 | 0.1532 |  |
+
+<!-- end of the rising table -->
+
+`make datasheet` rewrites the whole table below only from a run in which both configurations signed off, so the table below still comes from the release before the rising ramp, as its own sentence says, and describes the falling ramp then. The falling rows of the last run, every one met, are in its build/signoff/ramp/spec/table.md. The falling fast INL reached 0.99 LSB at ff_hot (fast, extracted macro), against 0.49 LSB in that release, and the first slow period's end point 4.81 mV at ff_hot (slow, extracted macro), against 1.45 mV (Design failures).
 
 <!-- results table: written by make datasheet from the run that it names -->
 
