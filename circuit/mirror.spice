@@ -25,8 +25,7 @@ xnhold ramp steer cas vssa sg13_hv_nmos w=0.6u l=0.45u
 
 * off with dir low
 xon vg2 dir to_vg2 vssa sg13_hv_nmos w=1u l=0.45u
-* in the falling ramp the pair's common node floats between vref_l and vref_h, and without this switch
-* it took its charge from vg2 through a barely conducting xnramp at the start of every ramp. the
-* output's draining gate then reaches only ramp, in the hold
+* with dir low the pair's common node floats and the mirror's gate drains for microseconds after a
+* rising stretch. the switch keeps both off vg2, so the mirror reaches only ramp, in the hold
 
 .ends mirror
