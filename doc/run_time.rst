@@ -495,3 +495,5 @@ Rising ramp
 ^^^^^^^^^^^
 
 With the rising ramp, a time point evaluates 150 MOS devices of the merged extraction, the budget's limit. The first clean-clone run with every rising segment but the rising twins of slow_powerup and slow_steps, at commit 35ad89d, took 1435 s of wall time and 146.2 summed minutes (144.1 user, 2.0 system). The last run, at commit 78dd230, added those twins at typical and took 1998 s and 184.4 summed minutes (181.7 user, 2.7 system). The twins start after the specification's benches, 895 and 970 s into the run, and slow_powerup_rising, about 750 s long, ends last and sets the wall time with the faults after it.
+
+A second clean-clone run, at commit 48d7231, shared the machine with a fresh-clone ``make fast`` for its first 12 minutes and took 2444 s and 216.6 summed minutes (213.4 user, 3.3 system), over the summed budget, so the budget holds only with the run alone on the machine, by 16 minutes.
