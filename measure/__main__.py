@@ -55,6 +55,12 @@ def parser():
                      help="supply current is SIGN times the supply vector")
     ramp(sub, 1024, 0.02, 0.98)
 
+    sub = bench("fast_span", 7, "fast range, linearity of chosen periods")
+    sub.add_argument("--inl-periods", type=periods, default=periods("4,7"), help="periods whose worst INL is printed")
+    sub.add_argument("--codes", type=int, default=1024)
+    sub.add_argument("--low", type=float, default=0.02, help="first share of the window kept for INL")
+    sub.add_argument("--high", type=float, default=0.98, help="share of the window where INL stops")
+
     sub = bench("slow", 9, "fast periods, then slow ones with a step")
     sub.add_argument("--fast-periods", type=int, default=4)
     sub.add_argument("--steps-slow", type=periods, default=[1], help="slow periods after which a step lands")

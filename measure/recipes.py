@@ -120,6 +120,22 @@ def add_inl(report, name, run, vector, period, codes, low, high, direction=-1):
          f"LSB {detail.lsb_v * 1e6:.2f} uV")
 
 
+def worst_inl(run, vector, periods, codes, low, high, direction=-1):
+    """Worst INL over the count windows of the given periods, each noted."""
+    found = []
+    for period in periods:
+        if not 1 <= period <= run.windows.count:
+            raise PeriodError(f"period {period} lies outside 1..{run.windows.count}")
+        rise, fall = run.windows.rise[period - 1], run.windows.fall[period - 1]
+        detail = inl(run.time, vector, rise, fall, codes, low, high, direction)
+        note(f"inl of period {period}: {detail.worst_lsb:+.4f} LSB at code {detail.code}, "
+             f"LSB {detail.lsb_v * 1e6:.2f} uV")
+        found.append(detail.inl_lsb)
+    if not found:
+        raise PeriodError("no periods selected")
+    return max(found)
+
+
 def supply_current(run, current, sign, period=None):
     rising = run.windows.rising
     if period is None:
@@ -182,6 +198,13 @@ def fast(args):
         current_period = max([period for period in rising if period < count] or [last_rising])
         report.add("idd_ma_rising", supply_current, run, current, args.sign, current_period)
         report.add("start_mv_rising", lambda: worst(pick(starts, sorted(rising))))
+    return report
+
+
+def fast_span(args):
+    run = Run(args.rawfile, args.cnt_en, args.periods, "fast_span")
+    report = Report()
+    report.add("inl_lsb", worst_inl, run, run.vector(args.far), args.inl_periods, args.codes, args.low, args.high)
     return report
 
 
@@ -287,6 +310,7 @@ def noise(args):
 
 RECIPES = {
     "fast": fast,
+    "fast_span": fast_span,
     "slow": slow,
     "slow_powerup": slow_powerup,
     "slow_steps": slow_steps,

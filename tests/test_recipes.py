@@ -268,6 +268,51 @@ def test_mismatch(tmp_path, capsys, tail, expected):
     assert figures == [("endpoint_mv", expected)]
 
 
+def span_periods(bows):
+    references = [(2.0, 1.0)] * 4 + [(2.0, 0.9)] * 3
+    periods = [synthetic.period(refh, refl, refl + 0.001, **FAST) for refh, refl in references]
+    for index, bow in bows.items():
+        periods[index - 1]["bow"] = bow
+    return periods
+
+
+@pytest.mark.parametrize("bows, expected", [({4: 0.9, 7: 0.4}, 0.9), ({4: 0.4, 7: 0.9}, 0.9),
+                                            ({3: 1.5, 7: 0.6}, 0.6)])
+def test_fast_span(tmp_path, capsys, bows, expected):
+    path = save(tmp_path, span_periods(bows))
+    code, figures, messages = run(capsys, "fast_span", path)
+    assert code == 0, messages
+    assert [name for name, _ in figures] == ["inl_lsb"]
+    assert values(figures, "inl_lsb")[0] == pytest.approx(synthetic.bow_inl(expected, 1024, 0.02), rel=0.01)
+    assert "inl of period 4" in messages and "inl of period 7" in messages
+
+
+def test_fast_span_rising_ramp(tmp_path, capsys):
+    periods = span_periods({})
+    periods[6].update(refh=0.5, end=2.0)
+    path = save(tmp_path, periods)
+    code, figures, messages = run(capsys, "fast_span", path)
+    assert code == 0
+    assert all(map(math.isnan, values(figures, "inl_lsb")))
+    assert "a falling ramp is expected" in messages
+
+
+def test_fast_span_period_outside_the_run(tmp_path, capsys):
+    path = save(tmp_path, span_periods({4: 0.5}))
+    code, figures, messages = run(capsys, "fast_span", path, "--inl-periods", "4,8", "--periods", "7")
+    assert code == 0
+    assert all(map(math.isnan, values(figures, "inl_lsb")))
+    assert "period 8 lies outside 1..7" in messages
+
+
+def test_fast_span_truncated(tmp_path, capsys):
+    path = save(tmp_path, span_periods({4: 0.5}))
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) * 2 // 3])
+    code, figures, messages = run(capsys, "fast_span", path)
+    assert code == 2 and figures == []
+
+
 def test_module_entry_point(tmp_path):
     errors = [1, 1, 1.5, -2.5, 1]
     path = save(tmp_path, [synthetic.period(2.3, 1.0, 1.0 + error / 1e3, **FAST) for error in errors])
