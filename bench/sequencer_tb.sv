@@ -212,7 +212,8 @@ module sequencer_tb;
 
     // The rising order's transfer, reset and decision come one clock (late) later than the falling
     // order's, and from the decision on samp_top follows the direction on the dir lines. In the
-    // first rising period after a falling one or a release, samp_top closes as rst opens.
+    // first rising period after a falling one or a release, samp_top closes as the ramp starts.
+    // Ahead of a falling fast period rst opens half a clock before the period starts.
     function automatic logic [PHASES-1:0] expected(input int half_clock);
         int steer_half, period_half, late;
         logic [PHASES-1:0] value;
@@ -222,7 +223,8 @@ module sequencer_tb;
         steer_half = 2 * steer_of(range_now);
         period_half = 2 * period_of(range_now);
         late = dir_now ? 2 : 0;
-        value[RST]      = half_clock >= steer_half + 7 + late;
+        value[RST]      = half_clock >= steer_half + 7 + late
+                          && !(half_clock == period_half - 1 && !range_next && !dir_next);
         value[STEER]    = half_clock >= steer_half;
         if (half_clock >= steer_half + 8 + late)
             value[SAMP_TOP] = !dir_next;
@@ -352,11 +354,13 @@ module sequencer_tb;
 
         if (!rst_n || !running) return;
 
-        // slope current back to vg2 exactly when the reset switch opens
+        // slope current back to vg2 as the reset switch opens, or half a clock after it ahead of a
+        // falling fast ramp
         if (phase[RST] && !phase[STEER])
             fail("steer returned the slope current to vg2 while rst is closed");
-        if (fell[STEER] && !fell[RST])
-            fail("steer fell on an edge where rst did not open");
+        if (fell[STEER] && !near(now - fall_at[RST], phase[SLOW] || phase[DIR] ? 0.0 : HALF))
+            fail($sformatf("rst opened %0.1f ns before the ramp of a %s %s period started", now - fall_at[RST],
+                           range_name(phase[SLOW]), order_name(phase[DIR])));
 
         // in the hold, samp_bot opens ahead of samp_top in both orders
         if (fell[SAMP_TOP] && !phase[RST] && (phase[SAMP_BOT] || now - fall_at[SAMP_BOT] < HALF - TOLERANCE))
@@ -389,6 +393,10 @@ module sequencer_tb;
                 fail("rst opened less than half a clock after slow changed");
             if (dir_changed > rise_at[RST] && now - dir_changed < HALF - TOLERANCE)
                 fail("rst opened less than half a clock after dir changed");
+        end
+
+        // a period starts as the slope current returns to vg2
+        if (fell[STEER]) begin
             if (period_open) begin
                 if (!near(now - period_start, CLOCK * period_of(period_range)))
                     fail($sformatf("%s period lasted %0.1f ns", range_name(period_range), now - period_start));
@@ -406,7 +414,7 @@ module sequencer_tb;
         if (rose[STEER] && !near(now - period_start, CLOCK * steer_of(period_range)))
             fail($sformatf("%s ramp window lasted %0.1f ns", range_name(period_range), now - period_start));
         if (rose[CNT_EN] && !near(now - period_start, period_range ? HALF : 0.0))
-            fail($sformatf("cnt_en rose %0.1f ns after rst opened in the %s range",
+            fail($sformatf("cnt_en rose %0.1f ns after the ramp started in the %s range",
                            now - period_start, range_name(period_range)));
         if (fell[CNT_EN] && !near(now - rise_at[STEER], period_range ? 0.0 : HALF))
             fail($sformatf("cnt_en fell %0.1f ns after the steering edge in the %s range",

@@ -145,7 +145,7 @@ Every characteristic below was simulated with the references fed through 1 kOhm,
 Timing
 ------
 
-One clock is 50 ns. Clock edges are counted within a period. Edge n is the rising edge at which the sequencer's counter reaches n, and n.5 is the falling edge half a clock later. A period starts at edge 0, when the reset switch across C3 opens. The fast period has 40 clocks and the slow period 800. DIR selects the order of the hold, in which the rising order takes one clock more than the falling order and its reset one clock less.
+One clock is 50 ns. Clock edges are counted within a period. Edge n is the rising edge at which the sequencer's counter reaches n, and n.5 is the falling edge half a clock later. A period starts at edge 0, when the slope current returns to vg2 and the ramp starts. The fast period has 40 clocks and the slow period 800. DIR selects the order of the hold, in which the rising order takes one clock more than the falling order out of its reset.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,12 @@ One clock is 50 ns. Clock edges are counted within a period. Edge n is the risin
      - Fast, rising
      - Slow, falling
      - Slow, rising
-   * - Reset switch opens, slope current into vg2, ramp starts
+   * - Reset switch across C3 opens
+     - -0.5
+     - 0
+     - 0
+     - 0
+   * - Slope current into vg2, ramp starts
      - 0
      - 0
      - 0
@@ -232,9 +237,11 @@ One clock is 50 ns. Clock edges are counted within a period. Edge n is the risin
      - 800
      - 800
 
+Ahead of a falling fast period the reset switch opens at edge 39.5 of the period before, shown as -0.5, while the slope current still flows into RAMP and A2 holds the ramp at its reset level. The charge that the switch and its lines release then settles before the ramp and the count window start at edge 0, instead of bending the first codes. That charge starts the ramp 1.5 to 3.5 mV above VREF_H (start_mv of the fast bench, ss_cold and ff_hot, extracted macro), by the same amount in every period.
+
 Each column holds for a period whose own direction is the one named. A period keeps the direction and range that it started with through its hold and its reset, and the next period's are applied at the edge that switches C3. In the first rising period after a falling one or after a release, samp_top closes at edge 0 instead of 30.5 (or 720.5), so that Cf's bottom plate follows the ramp up from VREF_L. Closed first at the steering edge, the plate would meet the held ramp 1.3 V away and pull it down by the charge that it shares with C3, and the end point of the period after it would be tens of millivolts off.
 
-The end point is the far-end ramp at the falling edge of CNT_EN. In the fast range CNT_EN falls half a clock after the steering edge, so that the column line has settled on the held ramp. In the slow range it rises half a clock after the reset switch opens, to keep A2's start lag out of the codes, and falls at the steering edge itself, because half a clock of held ramp inside the window would bend the endpoint fit. CNT_EN follows its clock edge by the delay of the sequencer and the kit's output buffers.
+The end point is the far-end ramp at the falling edge of CNT_EN. In the fast range CNT_EN falls half a clock after the steering edge, so that the column line has settled on the held ramp. In the slow range it rises half a clock after the ramp starts, to keep A2's start lag out of the codes, and falls at the steering edge itself, because half a clock of held ramp inside the window would bend the endpoint fit. CNT_EN follows its clock edge by the delay of the sequencer and the kit's output buffers.
 
 RANGE passes through a two-flop synchroniser and may change at any time. It is sampled at edge 32 (fast) or 722 (slow) of a falling period and one clock later in a rising period, and the value taken there applies from the next period on. The period in which it is sampled runs to its end in the old range, and its reset auto-zeroes A1. A change that arrives after that edge waits one more period.
 
@@ -275,7 +282,12 @@ The release passes two flops, so a pulse shorter than a clock resets the sequenc
      - 6
      - 77
      - 76
-   * - Period 1 starts, reset switch opens
+   * - Reset switch opens
+     - 8.5
+     - 8
+     - 79
+     - 78
+   * - Period 1 starts
      - 9
      - 8
      - 79
@@ -388,11 +400,11 @@ a2g (A2's inverting gate) and a1amp (A1's output) are separate pins so that the 
 Open items and limitations
 --------------------------
 
-signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. It holds three rows of the rising ramp. The rising slow range's loop gain after a reference step is measured on transistors at no corner, because the slow bench's rising periods follow a direction change and hold no step, and the model's rising row covers it at every corner instead. The rising slow ramp's noise estimate misses its stretch limit of 0.15 mV at ff_hot after three recorded attempts, and the model's rising end points differ from the transistors' by 4.0 mV after a rising step against 3 mV (Design failures). Every other row of the specification and of the project is built and met, and the run time of the last CI run is given in README's results.
+signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. It holds three rows of the rising ramp and one crossing of the specification's ranges. The rising slow range's loop gain after a reference step is measured on transistors at no corner, because the slow bench's rising periods follow a direction change and hold no step, and the model's rising row covers it at every corner instead. The rising slow ramp's noise estimate misses its stretch limit of 0.15 mV at ff_hot after three recorded attempts, and the model's rising end points differ from the transistors' by 4.0 mV after a rising step against 3 mV (Design failures). Every other row of the specification and of the project is built and met, and the run time of the last CI run is given in README's results. At ss, 3.0 V and 70 C with references of 2.450/1.150 V the fast INL is 1.30 LSB (a copy of fast_span's deck, extracted macro), because the far end overshoots the line through the later codes in the first 20 ns of the ramp. No row runs that crossing, and the sign-off corners give at most 0.69 LSB.
 
 A direction change needs no preset, but its first periods are not settled. The first rising ramp after a falling one ends about 20 mV low and the second about as much high, and the first falling ramp after a rising one ends 5 to 12 mV high (fast, every corner, schematic). In the first rising period Cf's bottom plate follows the ramp up from VREF_L, so that the hold meets no 1.3 V step, and its displacement current moves VCMI and, through A1, VC. The direction_fast row judges the recovery, and the rising end point rows judge the periods from the third on.
 
-The rising ramp added switches to the end point budget. The reset switch's NMOS half opens on vg2 and RAMP at the start of every ramp without dummies of its own, so its charge shifts the ramp's start by the same amount in every period, and the loop removes it with the rest of the start's offset. The slow-range switch's NMOS half, like its PMOS, switches only with RANGE inside a reset, while C3 is shorted. The mirror's NMOS steering pair switches 0.87 uA like the slope source's own pair, and its gates come from the steering shifter's latch, which breaks before it makes. Cf's reference selection, the slope source's direction switches and the mirror's output switch change only with DIR, inside a reset. No run measures these terms one by one, and the rising end point rows hold them together.
+The rising ramp added switches to the end point budget. The reset switch's NMOS half opens on vg2 and RAMP without dummies of its own, at the start of every rising or slow ramp and half a clock before a falling fast one, so its charge shifts the ramp's start by the same amount in every period, and the loop removes it with the rest of the start's offset. The slow-range switch's NMOS half, like its PMOS, switches only with RANGE inside a reset, while C3 is shorted. The mirror's NMOS steering pair switches 0.87 uA like the slope source's own pair, and its gates come from the steering shifter's latch, which breaks before it makes. Cf's reference selection, the slope source's direction switches and the mirror's output switch change only with DIR, inside a reset. No run measures these terms one by one, and the rising end point rows hold them together.
 
 With the macro drawn whole, no RAMP, cs or phase wire crosses the summing nets, and the slow-range INL is below 0.02 LSB at every corner (slow, extracted macro). The range change's auto-zero and the charges that differ between the ranges still make the first period after a range change end a little further from VREF_L than settled periods, 1.28 mV in the first fast period after the slow range (sequence, tt, extracted macro). The function_tt row judges those periods in the sequence bench. The headroom and level_shifter rows come from block benches on schematics, and the crossing record of doc/crossings.rst was made before the macro was drawn.
 

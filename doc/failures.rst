@@ -217,3 +217,12 @@ Model's rising end points 9.3 mV from the transistors' after a step
 --------------------------------------------------------------------
 
 After a rising step that moves the span by 200 mV, the model's end points differed from the transistors' by up to 9.26 mV (agreement, tt, extracted macro), because the transistors' rising loop gain after that step was 1.03 to 1.04 against the model's 0.99. A copy of the agreement deck with Cf's plates and VC saved showed the cause. In the rising hold samp_top joins Cf's ramp-side plate, left at the last VREF_H, to the held ramp half a clock after the steering edge, and when samp_bot opens a clock later Cf's summing-side plate is still 4 to 8 mV from VCMI, so the transfer carries about 7 % of that jump as well. After a step the jump holds VREF_H's move, which raises the gain. The model now takes that share from a switch-charge run with stepped references at each corner and gives 4.0 mV. The rest, a rising offset of about 1.7 mV and 0.7 % of gain, is not modelled yet, and the row stays open. A wider samp_bot switch or a longer rising hold would remove the jump's residue in the circuit, but the fast reset has no clock to spare for the second, and the first changes the charge that samp_bot leaves on the summing side, so neither was tried.
+
+Fast INL above 1 LSB at ff_hot at a 1.0 V span
+-----------------------------------------------
+
+The fast bench reads the fast INL at 2.300/1.000 V, where ff_hot gave 0.99 LSB. At 2.000/1.000 V and 2.000/0.900 V the same measurement gave 0.86, 0.87 and 1.10 LSB at tt, ss_cold and ff_hot (fast_span, extracted macro). The first kept code, 31 ns into the window, lay about 1.2 mV off the line through the later codes whatever the span, while the LSB shrinks with the span. The window opened at edge 0 with the reset switch across C3, so the charge of that switch and the kick of its lines, 3.5 mV on RAMP against the falling ramp at ff_hot, arrived in the first 10 ns of the window, while A2 took up the ramp with a lag of about 13 ns. The steering shifter's falling output also returned the current to vg2 only 8 ns after the window opened (a 16.5 us copy of the fast deck at 2.000/1.000 V with inner nodes saved, ff_hot, extracted macro). In that copy 0.5 pF more on vg2 gave 1.84 LSB instead of 1.11, so vg2's capacitance sets the lag.
+
+Ahead of a falling fast period the reset switch now opens half a clock early, at edge 39.5 of the period before, while A2 still holds the ramp, and the ramp and the window start at edge 0. fast_span then gave 0.60, 0.69 and 0.67 LSB and the fast bench 0.61, 0.07 and 0.69 LSB at 2.300/1.000 V (tt, ss_cold and ff_hot, extracted macro), with the ramp starting 2.4, 1.5 and 3.5 mV above VREF_H. The same change in rising periods took the rising INL at 2.000/1.000 V from 0.63 to 1.15 LSB (the copy with DIR high, ff_hot), because there the reset's kick moves the ramp its own way and shortens its start, so rising and slow periods keep the opening at edge 0. A2's falling tail and shares at 1.25 times their current, in a copy of the extraction with those devices widened, gave 0.86 LSB at 2.000/1.000 V and 0.09 mA more supply current (the copy, ff_hot) and were not taken.
+
+The crossing ss, 3.0 V, 70 C with VREF_H at 2.45 V still misses. There the far end overshoots the line through the later codes by 2.6 mV 20 ns into the ramp, and the fast INL is 1.30 LSB at 2.450/1.150 V against 1.07 LSB before the change (a copy of fast_span's deck at 2.450/1.150 and 2.450/1.000 V, extracted macro). The higher A2 current above, with the reset switch opening early, gave 1.41 LSB there, so more A2 current is no cure. The case stays in signoff/pending.

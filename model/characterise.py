@@ -23,7 +23,7 @@ SLOW_STEER = 720
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
-# the switch-charge run is timed as the transistor benches: the reset switch opens for period k at
+# the switch-charge run is timed as the transistor benches: the ramp of period k starts at
 # FIRST + (k - 1) * 2 us
 FIRST = 2.425e-6
 FAST_SECONDS = FAST_PERIOD * CLOCK

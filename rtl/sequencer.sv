@@ -152,8 +152,8 @@ module sequencer (
         // The slow window closes at the steering edge itself: half a clock of held ramp inside it
         // would bend the endpoint fit by more than 2 LSB, while the far end lags by under 0.5 mV.
         cnt_en_pos_d   = next_range ? next_count < next_steer : next_count <= next_steer;
-        // The current returns to vg2 at the edge that opens the reset switch. Returned earlier,
-        // it flowed through that switch and left C3 charged by its drop.
+        // The current returns to vg2 as the ramp starts, never while the reset switch is closed.
+        // Returned earlier, it flowed through that switch and left C3 charged by its drop.
         steer_d        = next_count >= next_steer;
         xfer_pos_d     = next_count == next_transfer_clock || next_count == next_transfer_clock + 10'd1;
 
@@ -170,8 +170,11 @@ module sequencer (
     always_comb begin
         az_d           = az_cycle && count >= transfer_clock + 10'd3 && count <= period_clocks - 10'd4;
         samp_bot_d     = !(count >= transfer_clock - 10'd1 && count <= transfer_clock + 10'd1);
-        rst_neg_d      = count >= transfer_clock + 10'd2;
-        // the slow window opens half a clock after the reset switch, once a2 has taken the ramp
+        // Ahead of a falling fast ramp the reset switch opens half a clock early, so that its charge has
+        // settled when the count window opens with the ramp. A rising ramp keeps the opening at its
+        // start, where that charge moves the ramp its own way.
+        rst_neg_d      = count >= transfer_clock + 10'd2 && !(count == period_clocks - 10'd1 && !range_next && !dir_next);
+        // the slow window opens half a clock after the ramp starts, once a2 has taken it
         cnt_en_neg_d   = count != steer_clock && !(range_next && count == period_clocks - 10'd1);
         xfer_neg_d     = count == transfer_clock || count == transfer_clock + 10'd1;
 

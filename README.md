@@ -122,7 +122,7 @@ The run took 1554 s of wall time on 8 cores and 147.9 minutes of summed processo
 
 ## How it works
 
-A2 with C3 is a Miller integrator whose virtual ground vg2 sits at VREF_H. During the ramp a degenerated PMOS slope source drives a constant current into vg2, so the ramp falls at I/C3. At the steering edge the current is turned into RAMP, where A2 sinks it, and the ramp holds its end voltage. It returns to vg2 at the clock edge that opens the reset switch, so no slope current crosses that switch while it opens. Cf, which sampled VREF_L against VCMI during the ramp, is then switched between the held ramp and vg1, the summing node of A1. A1 with C2 integrates the charge Cf (VREF_L - V_end) onto VC, the gate of the slope source, so a ramp that ended high makes the next one steeper. The per-period loop gain is g = (Cf/C2) K with K = (gm/I)(VREF_H - VREF_L). K is 7.2 at a 1.3 V span (slope_source bench of bench/crossings.toml, tt, schematic), and C2 is sized for g = 1.0 at typical.
+A2 with C3 is a Miller integrator whose virtual ground vg2 sits at VREF_H. During the ramp a degenerated PMOS slope source drives a constant current into vg2, so the ramp falls at I/C3. At the steering edge the current is turned into RAMP, where A2 sinks it, and the ramp holds its end voltage. It returns to vg2 at the clock edge that starts the next ramp, never while the reset switch is closed, so no slope current crosses that switch while it opens. Ahead of a falling fast ramp the reset switch opens half a clock early, so that its charge has settled when the count window opens. Cf, which sampled VREF_L against VCMI during the ramp, is then switched between the held ramp and vg1, the summing node of A1. A1 with C2 integrates the charge Cf (VREF_L - V_end) onto VC, the gate of the slope source, so a ramp that ended high makes the next one steeper. The per-period loop gain is g = (Cf/C2) K with K = (gm/I)(VREF_H - VREF_L). K is 7.2 at a 1.3 V span (slope_source bench of bench/crossings.toml, tt, schematic), and C2 is sized for g = 1.0 at typical.
 
 The slope current is the same in both ranges. The ramp lasts 30 clocks with C3 = 1 pF or 720 clocks with C3 = 24 pF, so a range change needs no re-convergence. A1 is auto-zeroed on C1 at power-up, after each range change and in every 64th reset (the first of them after period 2), and drives VC through every other phase, so no switch opens on VC in ordinary periods. VCMI, A1's reference input, is a replica of the slope source at 184 times its current, 1.13 kOhm at 1 MHz (bias bench of bench/crossings.toml, tt, schematic), so VC starts near the nominal slope after the preset.
 
@@ -143,7 +143,7 @@ With DIR high the slope source's cascode feeds a cascoded NMOS mirror with the s
 | RAMP | output | VDDA | ramp to the column comparators |
 | CNT_EN | output | VDDD | count window for the column counters |
 
-CNT_EN rises when the reset switch opens in the fast range and half a clock later in the slow range. It falls half a clock after the steering edge in the fast range and at the steering edge in the slow range. The end point is the far-end ramp at the falling edge of CNT_EN.
+CNT_EN rises as the ramp starts in the fast range and half a clock later in the slow range. It falls half a clock after the steering edge in the fast range and at the steering edge in the slow range. The end point is the far-end ramp at the falling edge of CNT_EN.
 
 ## Drawn macro
 
