@@ -69,7 +69,7 @@ Ports
    * - RST_N
      - input
      - VDDD
-     - Asynchronous reset, active low. Presets the integrator and auto-zeroes A1.
+     - Asynchronous reset, active low. Presets the integrator and auto-zeroes A1. RST_N must be held low until VDDA and VDDD are within their operating ranges, and asserted again after VDDA has left its range, because A1's offset on C1 is renewed only in an auto-zero. If VDDA drops and returns while RST_N stays high, the end point stays far from VREF_L.
    * - RANGE
      - input
      - VDDD
@@ -140,7 +140,7 @@ Operating conditions
      -
      - MHz
 
-Every characteristic below was simulated with the references fed through 1 kOhm, CLK, RST_N, RANGE and DIR through 50 Ohm with 1 ns edges, RAMP driving a column line of five sections of 100 Ohm and 2 pF, and 50 fF on CNT_EN. The ramp is measured at the far end of that line. A larger load on RAMP or a stiffer or softer reference source was not simulated. The supplies rise in 1 us and RST_N rises 1 us later in every bench.
+Every characteristic below was simulated with the references fed through 1 kOhm, CLK, RST_N, RANGE and DIR through 50 Ohm with 1 ns edges, RAMP driving a column line of five sections of 100 Ohm and 2 pF, and 50 fF on CNT_EN. The ramp is measured at the far end of that line. A larger load on RAMP or a stiffer or softer reference source was not simulated. The supplies rise in 1 us and RST_N rises 1 us later in every bench. RST_N must be held low until VDDA and VDDD are within their operating ranges, and asserted again after VDDA has left its range, because A1's offset on C1 is renewed only in an auto-zero. If VDDA drops and returns while RST_N stays high, the end point stays far from VREF_L.
 
 Timing
 ------
@@ -402,11 +402,11 @@ Open items and limitations
 
 signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. It holds three rows of the rising ramp and one crossing of the specification's ranges. The rising slow range's loop gain after a reference step is measured on transistors at no corner, because the slow bench's rising periods follow a direction change and hold no step, and the model's rising row covers it at every corner instead. The rising slow ramp's noise estimate misses its stretch limit of 0.15 mV at ff_hot after three recorded attempts, and the model's rising end points differ from the transistors' by 4.0 mV after a rising step against 3 mV (Design failures). Every other row of the specification and of the project is built and met, and the run time of the last CI run is given in README's results. At ss, 3.0 V and 70 C with references of 2.450/1.150 V the fast INL is 1.30 LSB (a copy of fast_span's deck, extracted macro), because the far end overshoots the line through the later codes in the first 20 ns of the ramp. No row runs that crossing, and the sign-off corners give at most 0.69 LSB.
 
-A direction change needs no preset, but its first periods are not settled. The first rising ramp after a falling one ends about 20 mV low and the second about as much high, and the first falling ramp after a rising one ends 5 to 12 mV high (fast, every corner, schematic). In the first rising period Cf's bottom plate follows the ramp up from VREF_L, so that the hold meets no 1.3 V step, and its displacement current moves VCMI and, through A1, VC. The direction_fast row judges the recovery, and the rising end point rows judge the periods from the third on.
+A direction change needs no preset, but its first periods are not settled. The first rising ramp after a falling one ends 40 to 58 mV below VREF_H and the second 39 to 71 mV above it. The third ends within 3.4 mV at tt and ff_hot but 9.1 mV above VREF_H at ss_cold, so the rising periods settle from the fourth there. The first falling ramp after a rising one ends 8 to 16 mV above VREF_L and the second within 4.2 mV (fast bench, which turns round twice, tt, ss_cold and ff_hot, extracted macro). In the first rising period Cf's bottom plate follows the ramp up from VREF_L, so that the hold meets no 1.3 V step, and its displacement current moves VCMI and, through A1, VC. The direction_fast row judges the recovery after each turn. The fast bench's rising end point row judges the last three periods of each rising segment, so the third and fourth rising periods after a turn are judged only at tt, in the sequence and mismatch benches. The slow bench's rising row judges both of its rising periods, the first after the turn included.
 
 The rising ramp added switches to the end point budget. The reset switch's NMOS half opens on vg2 and RAMP without dummies of its own, at the start of every rising or slow ramp and half a clock before a falling fast one, so its charge shifts the ramp's start by the same amount in every period, and the loop removes it with the rest of the start's offset. The slow-range switch's NMOS half, like its PMOS, switches only with RANGE inside a reset, while C3 is shorted. The mirror's NMOS steering pair switches 0.87 uA like the slope source's own pair, and its gates come from the steering shifter's latch, which breaks before it makes. Cf's reference selection, the slope source's direction switches and the mirror's output switch change only with DIR, inside a reset. No run measures these terms one by one, and the rising end point rows hold them together.
 
-With the macro drawn whole, no RAMP, cs or phase wire crosses the summing nets, and the slow-range INL is below 0.02 LSB at every corner (slow, extracted macro). The range change's auto-zero and the charges that differ between the ranges still make the first period after a range change end a little further from VREF_L than settled periods, 1.28 mV in the first fast period after the slow range (sequence, tt, extracted macro). The function_tt row judges those periods in the sequence bench. The headroom and level_shifter rows come from block benches on schematics, and the crossing record of doc/crossings.rst was made before the macro was drawn.
+With the macro drawn whole, no RAMP, cs or phase wire crosses the summing nets, and the slow-range INL is at most 0.13 LSB (the slow bench's falling and rising ramps at every corner, and the two slow periods of the sequence bench at tt, ss_cold and ff_hot, extracted macro). The range change's auto-zero and the charges that differ between the ranges still make the first period after a range change end further from VREF_L than settled periods. The first fast period after the slow range ends 4.30 mV above VREF_L, where the later fast periods end within 1.45 mV (sequence, tt, extracted macro). The function_tt row judges those periods in the sequence bench at tt. At ff_hot the same period ends 6.09 mV above VREF_L, outside the 6 mV of the end point rows (the sequence bench run at ff_hot, extracted macro), and no row judges it at that corner. The headroom and level_shifter rows come from block benches on schematics, and the crossing record of doc/crossings.rst was made before the macro was drawn.
 
 The macro brings out a2g and a1amp beside vg2 and a1out so that its loops can be broken in the loop benches. A chip must join each pair with a strap at the macro's edge, which the LEF states with MUSTJOIN on a2g and a1amp. vc, vg1, a1n and vcmi are test points that a chip leaves open.
 

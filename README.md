@@ -110,7 +110,7 @@ The figures come from build/signoff/ramp and build/signoff/ramp_analog at commit
 
 <!-- end of the results table -->
 
-The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point comes from the three periods right after the counter auto-zero, which end 0.72, 0.22 and 0.92 mV above VREF_L against 0.62 mV once the run repeats (fast, tt, extracted macro). The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is 0.007 to 0.018 LSB, where the drawn core's crossings of the summing nets bowed it by 0.65 to 0.91 LSB (design review, H2), and the model gives the same ramp's INL within 0.003 LSB (agreement, tt). The first fast period after a return from the slow range ends 1.28 mV below VREF_L (sequence, tt, extracted macro), against 4.09 mV with the drawn core. The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
+The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point comes from the three periods right after the counter auto-zero, which end 0.72, 0.22 and 0.92 mV above VREF_L against 0.62 mV once the run repeats (fast, tt, extracted macro). The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is at most 0.13 LSB over the slow bench's falling and rising ramps at every corner and the two slow periods of the sequence bench at tt, ss_cold and ff_hot, where the drawn core's crossings of the summing nets bowed it by 0.65 to 0.91 LSB (design review, H2), and the model gives the agreement bench's slow ramp's INL within 0.11 LSB (agreement, tt). The first fast period after a return from the slow range ends 4.30 mV above VREF_L (sequence, tt, extracted macro), and 6.09 mV above it at ff_hot (the sequence bench run at ff_hot, extracted macro), outside the 6 mV of the end point rows, which judge the sequence bench at tt only. The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
 
 The five planted faults are caught. A1's Miller capacitor wired past its nulling resistor, in its drawing and its schematic, takes pm_a1 to 23.3 to 27.6 degrees. A2's PMOS tail switch gated by dir instead of dir_b, in its drawing and its schematic, leaves A2 with no input pair in the rising configurations, whose loop gain then never reaches unity, which a2_loop counts as no margin (pm_a2 0 degrees at every corner). The bias's cascode-gate diode drawn ten times too wide takes the model's slow recovery to 9 periods at ss_cold and fails model_recovery_slow. A samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench. A phase track drawn in place of the vssa shield between the tracks of Cf's summing plate and vg1 in the macro's loop switches leaves 10.5 to 13.3 fC a period and fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges before the macro was drawn, including ss and ff at 3.0 V and 70 C with VREF_H at 2.45 V, and every limited figure passed (doc/crossings.rst).
 
@@ -137,7 +137,7 @@ With DIR high the slope source's cascode feeds a cascoded NMOS mirror with the s
 | IBIAS | input | VDDA | 10 uA pushed into a diode-connected NMOS |
 | VREFH, VREFL | input | VDDA | dark and bright references, 2.0 to 2.45 V and 0.9 to 1.15 V, span 1.0 to 1.45 V |
 | CLK | input | VDDD | 20 MHz clock |
-| RST_N | input | VDDD | asynchronous reset, active low; presets the integrator and auto-zeroes A1 |
+| RST_N | input | VDDD | asynchronous reset, active low; presets the integrator and auto-zeroes A1. RST_N must be held low until VDDA and VDDD are within their operating ranges, and asserted again after VDDA has left its range, because A1's offset on C1 is renewed only in an auto-zero. If VDDA drops and returns while RST_N stays high, the end point stays far from VREF_L. |
 | RANGE | input | VDDD | 1 slow (12 bits), 0 fast (10 bits); taken at the next reset |
 | DIR | input | VDDD | 1 rising ramp (VREF_L to VREF_H), 0 falling; taken at the next reset, like RANGE |
 | RAMP | output | VDDA | ramp to the column comparators |
