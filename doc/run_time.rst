@@ -497,3 +497,124 @@ Rising ramp
 With the rising ramp, a time point evaluates 150 MOS devices of the merged extraction, the budget's limit. The first clean-clone run with every rising segment but the rising twins of slow_powerup and slow_steps, at commit 35ad89d, took 1435 s of wall time and 146.2 summed minutes (144.1 user, 2.0 system). The last run, at commit 78dd230, added those twins at typical and took 1998 s and 184.4 summed minutes (181.7 user, 2.7 system). The twins start after the specification's benches, 895 and 970 s into the run, and slow_powerup_rising, about 750 s long, ends last and sets the wall time with the faults after it.
 
 A second clean-clone run, at commit 48d7231, shared the machine with a fresh-clone ``make fast`` for its first 12 minutes and took 2444 s and 216.6 summed minutes (213.4 user, 3.3 system), over the summed budget, so the budget holds only with the run alone on the machine, by 16 minutes.
+
+Fast INL at narrow spans
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+fast_span runs 7 fast periods at each corner, about 67 s of wall time alone at tt. The clean-clone run at commit a6d0860, the first with it, took 3075 s of wall time and 307.6 summed minutes (304.4 user, 3.2 system), over the budget of 35 and 200 minutes, against 1998 s and 184.4 minutes at 78dd230. Its runs of ramp.toml took, eight at a time, from the times of each run folder's files (start counted from the first run's):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds in all
+     - Longest run, s
+     - Start, s
+   * - mismatch
+     - 30
+     - 3244
+     - 133
+     - 0
+   * - slow
+     - 3
+     - 2232
+     - 784
+     - 0
+   * - fast
+     - 3
+     - 2098
+     - 724
+     - 0
+   * - drift
+     - 3
+     - 1252
+     - 452
+     - 1397
+   * - slow_powerup
+     - 1
+     - 1126
+     - 1126
+     - 908
+   * - model
+     - 3
+     - 1114
+     - 431
+     - 908
+   * - agreement
+     - 1
+     - 1085
+     - 1085
+     - 1095
+   * - slow_steps
+     - 1
+     - 864
+     - 864
+     - 898
+   * - slow_powerup_rising
+     - 1
+     - 787
+     - 787
+     - 1799
+   * - sequencer_flow
+     - 1
+     - 675
+     - 675
+     - 1319
+   * - slow_steps_rising
+     - 1
+     - 584
+     - 584
+     - 1789
+   * - sequencer_tb
+     - 1
+     - 396
+     - 396
+     - 1100
+   * - sequence
+     - 1
+     - 370
+     - 370
+     - 1085
+   * - a2_loop
+     - 3
+     - 258
+     - 93
+     - 984
+   * - fast_span
+     - 3
+     - 250
+     - 84
+     - 1497
+   * - sequencer_reset
+     - 1
+     - 99
+     - 99
+     - 1251
+   * - noise
+     - 3
+     - 94
+     - 37
+     - 1350
+   * - level_shifter
+     - 3
+     - 84
+     - 30
+     - 1752
+   * - noise_rising
+     - 3
+     - 75
+     - 29
+     - 1809
+   * - a1_loop
+     - 3
+     - 67
+     - 25
+     - 1064
+   * - headroom
+     - 3
+     - 6
+     - 2
+     - 1747
+
+The spec group took 2592 s and the four faults 471 s after it. No run of the earlier commit was made on this machine, so the share of the machine in the growth was not measured. A fast run at tt took about 720 s in this run and 522 s alone, in a fresh clone's ``make fast`` after it, where the rising ramp's first timing gave 392 s beside two other simulations, so this machine runs that bench at least a third slower.

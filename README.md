@@ -28,7 +28,7 @@ Every analog device above, from the level shifters to RAMP's pin, is drawn in on
 
 ## Results
 
-The last clean-clone `.ci/run`, at commit 78dd230, ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`. The macro's configuration ended SIGNOFF PASS, and the generator's SIGNOFF OPEN, because one project row of the rising ramp, the model's agreement after a rising step, stays open in signoff/pending at 3.96 mV against 3 mV. Every row of the specification was met, on the extracted macro at every corner. The run took 1998 s of wall time on 8 cores and 184.4 summed minutes (181.7 user, 2.7 system), as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes.
+The last clean-clone `.ci/run`, at commit a6d0860, ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`. The macro's configuration ended SIGNOFF PASS, and the generator's SIGNOFF OPEN, because one project row of the rising ramp, the model's agreement after a rising step, stays open in signoff/pending at 3.97 mV against 3 mV. Every row of the specification was met, on the extracted macro at every corner. The run took 3075 s of wall time on 8 cores and 307.6 summed minutes (304.4 user, 3.2 system), as `.ci/run` prints them, over the budget of 35 minutes and 200 summed minutes. The run before, at 78dd230, took 1998 s and 184.4 summed minutes with the same benches but fast_span, which took 250 s in this run. The runs of this one are listed in doc/run_time.rst.
 
 The rising rows of that run are below. doc/rising_table.py writes this table from the run's build/signoff/ramp/spec folder, and a row with two values at one corner gives each of its figures there.
 
@@ -39,30 +39,30 @@ The rising rows of that run are below. doc/rising_table.py writes this table fro
 | Rising twin of model_recovery_slow: periods to within 6 mV of VREF_H after each reference step, slow range, model | at most 6 periods | 3, 2 | 3, 2 | 1, 3 |  |
 | Rising twin of model_powerup_slow: periods to within 6 mV of VREF_H from power-up, slow range, model | at most 12 periods | 2 | 3 | 2 |  |
 | Rising twin of loop_gain_fast: per-period loop gain g after each reference step that moves the span by 200 mV, fast range, model | at least 0.5, at most 1.5 | 1.026, 1.024 | 0.9765, 0.9642 | 1.073, 1.075 |  |
-| Rising twin of loop_gain_slow: per-period loop gain g after each reference step that moves the span by 200 mV, slow range, model | at least 0.5, at most 1.5 | 1.026, 1.024 | 0.976, 0.9637 | 1.073, 1.074 |  |
+| Rising twin of loop_gain_slow: per-period loop gain g after each reference step that moves the span by 200 mV, slow range, model | at least 0.5, at most 1.5 | 1.026, 1.024 | 0.9761, 0.9637 | 1.073, 1.074 |  |
 | Rising twin of model_inl_slow: INL over all 4096 codes of a converged rising slow ramp, endpoint fit, model | at most 2 LSB | 0.1448 | 0.1076 | 0.1735 |  |
-| Rising twin of model_agreement: model end point against the transistors', each period of 8 after a rising step that moves the span by 200 mV | at most 3 mV | 3.962 |  |  |  |
-| Rising ramp: end point against VREF_H after convergence, fast range, untrimmed | at most 6 mV | 1.086 | 1.789 | 1.983 |  |
-| Rising ramp: end point against VREF_H in the slow range, the first period after the direction change included | at most 6 mV | 3.027 | 2.45 | 3.546 |  |
-| Rising ramp: end point against VREF_H after convergence, fast range, every mismatch sample | at most 6 mV |  |  |  | 2.762 to 3.115 (30 tt samples) |
+| Rising twin of model_agreement: model end point against the transistors', each period of 8 after a rising step that moves the span by 200 mV | at most 3 mV | 3.971 |  |  |  |
+| Rising ramp: end point against VREF_H after convergence, fast range, untrimmed | at most 6 mV | 1.084 | 1.787 | 1.981 |  |
+| Rising ramp: end point against VREF_H in the slow range, the first period after the direction change included | at most 6 mV | 3.028 | 2.452 | 3.544 |  |
+| Rising ramp: end point against VREF_H after convergence, fast range, every mismatch sample | at most 6 mV |  |  |  | 2.766 to 3.124 (30 tt samples) |
 | Rising ramp: periods to within 6 mV after each reference step, fast range, transistors | at most 6 periods | 3, 2 | 3, 2 | 3 |  |
 | Rising ramp: periods to within 6 mV after each reference step, slow range, transistors | at most 6 periods | 3 |  |  |  |
 | Rising ramp: periods to within 6 mV from power-up with DIR high, slow range, transistors | at most 12 periods | 2 |  |  |  |
 | Rising ramp: periods to within 6 mV from a restart by RST_N with DIR high, fast range, transistors | at most 12 periods | 3 | 4 | 4 |  |
 | Periods to within 6 mV after a direction change, falling to rising and back, fast range, transistors | at most 6 periods | 3, 2 | 4, 2 | 3, 2 |  |
 | Rising ramp: per-period loop gain after each reference step that moves the span by 200 mV, fast range | at least 0.5, at most 1.5 | 1.071, 1.021 | 1.002, 0.9371 | 1.099, 1.077 |  |
-| Rising ramp: INL at 10 bits, endpoint fit, 2% to 98% of the window | at most 1 LSB | 0.4216 | 0.1775 | 0.6401 |  |
-| Rising ramp: INL at 12 bits, endpoint fit, whole window | at most 2 LSB | 0.0733 | 0.1123 | 0.0713 |  |
+| Rising ramp: INL at 10 bits, endpoint fit, 2% to 98% of the window | at most 1 LSB | 0.4215 | 0.1774 | 0.6397 |  |
+| Rising ramp: INL at 12 bits, endpoint fit, whole window | at most 2 LSB | 0.0733 | 0.1118 | 0.0716 |  |
 | Rising ramp: mean VDDA current over one period at 3.3 V, fast range, switch drivers included | at most 1.8 mA | 1.51 |  |  |  |
-| Rising ramp: end point in the third and fourth fast periods after the run through both ranges turns round, once the direction change has settled | at most 6 mV | 3.428 |  |  |  |
-| Rising ramp: far-end ramp above VREF_L at the rising edge of CNT_EN, fast range | at most 6 mV | 0.4611 | 0.483 | 0.4607 |  |
-| Rising ramp: far-end ramp above VREF_L at the rising edge of CNT_EN, slow range | at most 6 mV | 0.4873 | 0.4737 | 0.4881 |  |
-| Rising ramp: INL at 12 bits, endpoint fit, stretch (stretch) | at most 1 LSB | 0.0733 | 0.1123 | 0.0713 |  |
+| Rising ramp: end point in the third and fourth fast periods after the run through both ranges turns round, once the direction change has settled | at most 6 mV | 3.431 |  |  |  |
+| Rising ramp: far-end ramp above VREF_L at the rising edge of CNT_EN, fast range | at most 6 mV | 0.4611 | 0.4831 | 0.4607 |  |
+| Rising ramp: far-end ramp above VREF_L at the rising edge of CNT_EN, slow range | at most 6 mV | 0.4873 | 0.4738 | 0.4882 |  |
+| Rising ramp: INL at 12 bits, endpoint fit, stretch (stretch) | at most 1 LSB | 0.0733 | 0.1118 | 0.0716 |  |
 | Rising ramp: noise at the end of a slow-range ramp, rms, an estimate from .noise (stretch) | at most 0.15 mV | 0.136 | 0.1237 | 0.1532 |  |
 
 <!-- end of the rising table -->
 
-`make datasheet` rewrites the whole table below only from a run in which both configurations signed off, so the table below still comes from the release before the rising ramp, as its own sentence says, and describes the falling ramp then. The falling rows of the last run, every one met, are in its build/signoff/ramp/spec/table.md. The falling fast INL reached 0.99 LSB at ff_hot (fast, extracted macro), against 0.49 LSB in that release, and the first slow period's end point 4.81 mV at ff_hot (slow, extracted macro), against 1.45 mV (Design failures).
+`make datasheet` rewrites the whole table below only from a run in which both configurations signed off, so the table below still comes from the release before the rising ramp, as its own sentence says, and describes the falling ramp then. The falling rows of the last run, every one met, are in its build/signoff/ramp/spec/table.md. The falling fast INL is at most 0.69 LSB at every corner at 2.300/1.000 V (inl_fast, fast) and at 2.000/1.000 V and 2.000/0.900 V (inl_fast_span, fast_span), against 0.49 LSB at 2.300/1.000 V in that release, and the first slow period's end point is 4.66 mV at ff_hot (slow, extracted macro), against 1.45 mV (Design failures).
 
 <!-- results table: written by make datasheet from the run that it names -->
 
@@ -110,7 +110,7 @@ The figures come from build/signoff/ramp and build/signoff/ramp_analog at commit
 
 <!-- end of the results table -->
 
-The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point comes from the three periods right after the counter auto-zero, which end 0.72, 0.22 and 0.92 mV above VREF_L against 0.62 mV once the run repeats (fast, tt, extracted macro). The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is at most 0.13 LSB over the slow bench's falling and rising ramps at every corner and the two slow periods of the sequence bench at tt, ss_cold and ff_hot, where the drawn core's crossings of the summing nets bowed it by 0.65 to 0.91 LSB (design review, H2), and the model gives the agreement bench's slow ramp's INL within 0.11 LSB (agreement, tt). The first fast period after a return from the slow range ends 4.30 mV above VREF_L (sequence, tt, extracted macro), and 6.09 mV above it at ff_hot (the sequence bench run at ff_hot, extracted macro), outside the 6 mV of the end point rows, which judge the sequence bench at tt only. The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
+The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point comes from the three periods right after the counter auto-zero, which end 0.96, 0.74 and 1.47 mV above VREF_L against 1.26 mV once the run repeats (fast, tt, extracted macro). The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is at most 0.13 LSB over the slow bench's falling and rising ramps at every corner and the two slow periods of the sequence bench at tt, ss_cold and ff_hot, where the drawn core's crossings of the summing nets bowed it by 0.65 to 0.91 LSB (design review, H2), and the model gives the agreement bench's slow ramp's INL within 0.11 LSB (agreement, tt). The first fast period after a return from the slow range ends 4.30 mV above VREF_L (sequence, tt, extracted macro), and 6.09 mV above it at ff_hot (the sequence bench run at ff_hot, extracted macro), outside the 6 mV of the end point rows, which judge the sequence bench at tt only. The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
 
 The five planted faults are caught. A1's Miller capacitor wired past its nulling resistor, in its drawing and its schematic, takes pm_a1 to 23.3 to 27.6 degrees. A2's PMOS tail switch gated by dir instead of dir_b, in its drawing and its schematic, leaves A2 with no input pair in the rising configurations, whose loop gain then never reaches unity, which a2_loop counts as no margin (pm_a2 0 degrees at every corner). The bias's cascode-gate diode drawn ten times too wide takes the model's slow recovery to 9 periods at ss_cold and fails model_recovery_slow. A samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench. A phase track drawn in place of the vssa shield between the tracks of Cf's summing plate and vg1 in the macro's loop switches leaves 10.5 to 13.3 fC a period and fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges before the macro was drawn, including ss and ff at 3.0 V and 70 C with VREF_H at 2.45 V, and every limited figure passed (doc/crossings.rst).
 
