@@ -221,7 +221,7 @@ After a rising step that moves the span by 200 mV, the model's end points differ
 Fast INL above 1 LSB at ff_hot at a 1.0 V span
 -----------------------------------------------
 
-The fast bench reads the fast INL at 2.300/1.000 V, where ff_hot gave 0.99 LSB. At 2.000/1.000 V and 2.000/0.900 V the same measurement gave 0.86, 0.87 and 1.10 LSB at tt, ss_cold and ff_hot (fast_span, extracted macro). The first kept code, 31 ns into the window, lay about 1.2 mV off the line through the later codes whatever the span, while the LSB shrinks with the span. The window opened at edge 0 with the reset switch across C3, so the charge of that switch and the kick of its lines, 3.5 mV on RAMP against the falling ramp at ff_hot, arrived in the first 10 ns of the window, while A2 took up the ramp with a lag of about 13 ns. The steering shifter's falling output also returned the current to vg2 only 8 ns after the window opened (a 16.5 us copy of the fast deck at 2.000/1.000 V with inner nodes saved, ff_hot, extracted macro). In that copy 0.5 pF more on vg2 gave 1.84 LSB instead of 1.11, so vg2's capacitance sets the lag.
+The fast bench reads the fast INL at 2.300/1.000 V, where ff_hot gave 0.99 LSB (fast, ff_hot, extracted macro). At 2.000/1.000 V and 2.000/0.900 V the same measurement gave 0.86, 0.87 and 1.10 LSB at tt, ss_cold and ff_hot (fast_span, extracted macro). The first kept code, 31 ns into the window, lay about 1.2 mV off the line through the later codes whatever the span, while the LSB shrinks with the span. The window opened at edge 0 with the reset switch across C3, so the charge of that switch and the kick of its lines, 3.5 mV on RAMP against the falling ramp at ff_hot, arrived in the first 10 ns of the window, while A2 took up the ramp with a lag of about 13 ns. The steering shifter's falling output also returned the current to vg2 only 8 ns after the window opened (a 16.5 us copy of the fast deck at 2.000/1.000 V with inner nodes saved, ff_hot, extracted macro). In that copy 0.5 pF more on vg2 gave 1.84 LSB instead of 1.11, so vg2's capacitance sets the lag.
 
 Ahead of a falling fast period the reset switch now opens half a clock early, at edge 39.5 of the period before, while A2 still holds the ramp, and the ramp and the window start at edge 0. fast_span then gave 0.60, 0.69 and 0.67 LSB and the fast bench 0.61, 0.07 and 0.69 LSB at 2.300/1.000 V (tt, ss_cold and ff_hot, extracted macro), with the ramp starting 2.4, 1.5 and 3.5 mV above VREF_H. The same change in rising periods took the rising INL at 2.000/1.000 V from 0.63 to 1.15 LSB (the copy with DIR high, ff_hot), because there the reset's kick moves the ramp its own way and shortens its start, so rising and slow periods keep the opening at edge 0. A2's falling tail and shares at 1.25 times their current, in a copy of the extraction with those devices widened, gave 0.86 LSB at 2.000/1.000 V and 0.09 mA more supply current (the copy, ff_hot) and were not taken.
 

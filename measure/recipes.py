@@ -103,37 +103,26 @@ def add_loop_gains(report, run, points, parts, refh, refl, span_step_mv, name="l
         report.figures.append((name, math.nan))
 
 
-def add_inl(report, name, run, vector, period, codes, low, high, direction=-1):
+def period_inl(name, run, vector, period, codes, low, high, direction=-1):
+    """INL of one period's count window, noted under the figure's name."""
     if not 1 <= period <= run.windows.count:
-        report.problems.append(f"{name}: period {period} lies outside 1..{run.windows.count}")
-        report.figures.append((name, math.nan))
-        return
+        raise PeriodError(f"period {period} lies outside 1..{run.windows.count}")
     rise, fall = run.windows.rise[period - 1], run.windows.fall[period - 1]
-    try:
-        detail = inl(run.time, vector, rise, fall, codes, low, high, direction)
-    except MeasureError as error:
-        report.problems.append(f"{name}: {error}")
-        report.figures.append((name, math.nan))
-        return
-    report.figures.append((name, detail.inl_lsb))
+    detail = inl(run.time, vector, rise, fall, codes, low, high, direction)
     note(f"{name} of period {period}: {detail.worst_lsb:+.4f} LSB at code {detail.code}, "
          f"LSB {detail.lsb_v * 1e6:.2f} uV")
+    return detail.inl_lsb
 
 
-def worst_inl(run, vector, periods, codes, low, high, direction=-1):
-    """Worst INL over the count windows of the given periods, each noted."""
-    found = []
-    for period in periods:
-        if not 1 <= period <= run.windows.count:
-            raise PeriodError(f"period {period} lies outside 1..{run.windows.count}")
-        rise, fall = run.windows.rise[period - 1], run.windows.fall[period - 1]
-        detail = inl(run.time, vector, rise, fall, codes, low, high, direction)
-        note(f"inl of period {period}: {detail.worst_lsb:+.4f} LSB at code {detail.code}, "
-             f"LSB {detail.lsb_v * 1e6:.2f} uV")
-        found.append(detail.inl_lsb)
-    if not found:
+def add_inl(report, name, run, vector, period, codes, low, high, direction=-1):
+    report.add(name, period_inl, name, run, vector, period, codes, low, high, direction)
+
+
+def worst_inl(name, run, vector, periods, codes, low, high, direction=-1):
+    """Worst INL over the count windows of the given periods."""
+    if not periods:
         raise PeriodError("no periods selected")
-    return max(found)
+    return max(period_inl(name, run, vector, period, codes, low, high, direction) for period in periods)
 
 
 def supply_current(run, current, sign, period=None):
@@ -204,7 +193,8 @@ def fast(args):
 def fast_span(args):
     run = Run(args.rawfile, args.cnt_en, args.periods, "fast_span")
     report = Report()
-    report.add("inl_lsb", worst_inl, run, run.vector(args.far), args.inl_periods, args.codes, args.low, args.high)
+    report.add("inl_lsb", worst_inl, "inl_lsb", run, run.vector(args.far), args.inl_periods, args.codes, args.low,
+               args.high)
     return report
 
 

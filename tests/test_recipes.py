@@ -284,7 +284,7 @@ def test_fast_span(tmp_path, capsys, bows, expected):
     assert code == 0, messages
     assert [name for name, _ in figures] == ["inl_lsb"]
     assert values(figures, "inl_lsb")[0] == pytest.approx(synthetic.bow_inl(expected, 1024, 0.02), rel=0.01)
-    assert "inl of period 4" in messages and "inl of period 7" in messages
+    assert "inl_lsb of period 4" in messages and "inl_lsb of period 7" in messages
 
 
 def test_fast_span_rising_ramp(tmp_path, capsys):
