@@ -617,4 +617,4 @@ fast_span runs 7 fast periods at each corner, about 67 s of wall time alone at t
      - 2
      - 1747
 
-The spec group took 2592 s and the four faults 471 s after it. A fast run at tt took about 720 s in this run and 522 s alone, in a fresh clone's ``make fast`` after it. The same bench of the earlier commit ddeedc4 took 565 s of wall time (555.7 s user) alone on this machine, where the rising ramp's first timing gave 392 s beside two other simulations, so the growth comes from the machine and from running eight simulations at a time on it, and fast_span adds about 4 minutes. The budget is not met on this machine, and signoff/pending lists it.
+The spec group took 2592 s and the four faults 471 s after it. A fast run at tt took about 720 s in this run and 522 s alone, in a fresh clone's ``make fast`` after it. The same bench of the earlier commit ddeedc4 took 565 s of wall time (555.7 s user) alone on this machine, where the rising ramp's first timing gave 392 s beside two other simulations, so the growth comes from the machine and from running eight simulations at a time on it, and fast_span adds about 4 minutes. The budget is not met on this machine, and signoff/pending lists it. A later clean-clone run at db65dd0 took 3384 s and 330.8 summed minutes (327.3 user, 3.6 system), its spec group 2813 s and its faults 560 s.

@@ -28,7 +28,7 @@ Every analog device above, from the level shifters to RAMP's pin, is drawn in on
 
 ## Results
 
-The last clean-clone `.ci/run`, at commit a6d0860, ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`. The macro's configuration ended SIGNOFF PASS, and the generator's SIGNOFF OPEN, because one project row of the rising ramp, the model's agreement after a rising step, stays open in signoff/pending at 3.97 mV against 3 mV. Every row of the specification was met, on the extracted macro at every corner. The run took 3075 s of wall time on 8 cores and 307.6 summed minutes (304.4 user, 3.2 system), as `.ci/run` prints them, over the budget of 35 minutes and 200 summed minutes. The run before, at 78dd230, took 1998 s and 184.4 summed minutes with the same benches but fast_span, which took 250 s in this run. The runs of this one are listed in doc/run_time.rst. The earlier commit's fast bench at tt took 565 s alone on this machine, against 392 s recorded beside two other simulations on the machine of the run before, and signoff/pending lists the budget as not met.
+The last clean-clone `.ci/run`, at commit a6d0860, ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`. The macro's configuration ended SIGNOFF PASS, and the generator's SIGNOFF OPEN, because one project row of the rising ramp, the model's agreement after a rising step, stays open in signoff/pending at 3.97 mV against 3 mV. Every row of the specification was met, on the extracted macro at every corner. The run took 3075 s of wall time on 8 cores and 307.6 summed minutes (304.4 user, 3.2 system), as `.ci/run` prints them, over the budget of 35 minutes and 200 summed minutes. The run before, at 78dd230, took 1998 s and 184.4 summed minutes with the same benches but fast_span, which took 250 s in this run. The runs of this one are listed in doc/run_time.rst. The earlier commit's fast bench at tt took 565 s alone on this machine, against 392 s recorded beside two other simulations on the machine of the run before, and signoff/pending lists the budget as not met. A later clean-clone run at db65dd0, which changes the measurement code's structure and documents only, ended with the same verdicts, the same values.csv and 351 tests passed, in 3384 s and 330.8 summed minutes (327.3 user, 3.6 system).
 
 The rising rows of that run are below. doc/rising_table.py writes this table from the run's build/signoff/ramp/spec folder, and a row with two values at one corner gives each of its figures there.
 
