@@ -1,6 +1,6 @@
-.subckt level_shifter_ordered in inb out outb vdda vssa
+.subckt level_shifter_ordered in inb out outb latch vdda vssa
 
-* latch, with outb on the main switches' gates
+* latch, with outb on the main switches' gates; latch leaves the cell for the mirror's steering pair
 xpull_a outb in vssa vssa sg13_hv_nmos w=12u l=0.45u $ 22x the pull-up's w/l; it still flips a pull-up three times as wide at 1.08 V, ss
 xpull_b latch inb vssa vssa sg13_hv_nmos w=12u l=0.45u $ same as xpull_a
 xload_a outb latch vdda vdda sg13_hv_pmos w=1.2u l=1u $ raises a switch-gate line within 4 ns at ss, 70 C

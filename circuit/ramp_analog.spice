@@ -14,12 +14,12 @@ xa1 vcmi a1n a1amp a1_ib vdda vssa a1
 xshifters rst_l steer_l samp_top_l samp_bot_l xfer_l az_l drive_l preset_l slow_l
 + rst_lb steer_lb samp_top_lb samp_bot_lb xfer_lb az_lb drive_lb preset_lb slow_lb dir_l dir_lb
 + rst rst_b steer steer_b samp_top samp_top_b samp_bot samp_bot_b xfer xfer_b
-+ az az_b drive drive_b preset preset_b slow slow_b dir dir_b steer_late steer_late_b vdda vssa phase_shifters
++ az az_b drive drive_b preset preset_b slow slow_b dir dir_b steer_latch vdda vssa phase_shifters
 
 * ramp integrator
 xa2 vrefh vrefl a2g ramp a2_ib cn dir dir_b vdda vssa a2
 xslope vc vcas vg2 ramp mirror steer steer_b dir dir_b vdda slope_source
-xmirror mirror vg2 ramp steer_late steer_late_b cn dir vssa mirror
+xmirror mirror vg2 ramp steer steer_latch cn dir vssa mirror
 xrst vg2 ramp rst rst_b vdda vssa switch_reset
 xrange_slow vg2 cs slow slow_b vdda vssa switch_wide
 xrange_fast cs ramp slow_b slow vdda vssa switch_tgate

@@ -15,7 +15,8 @@ xmcas d2 vcas d1 d1 sg13_hv_pmos w=40u l=1u ng=8
 xmramp to_vg2 steer d2 vdda sg13_hv_pmos w=0.8u l=0.4u
 xmhold to_ramp steer_b d2 vdda sg13_hv_pmos w=0.8u l=0.4u
 * small: they carry under 1 uA, and the charge each edge leaves on vg2 reaches the fast ramp 24 times
-* more than the slow one. 0.8 um drops 10 mV, which the stack's headroom needs
+* more than the slow one. 0.8 um drops 10 mV, which the stack's headroom needs. steer leads steer_b at
+* both edges, so the current reaches vg2 as the window opens and d2 never rises with both devices off
 
 * direction
 xfall_ramp vg2 dir to_vg2 vdda sg13_hv_pmos w=4u l=0.4u

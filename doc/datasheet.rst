@@ -29,7 +29,7 @@ With DIR high the ramp rises. The slope source and VC stay as they are, and the 
 
 The slope current is the same in both ranges. The fast ramp lasts 30 clocks on two C3 units and the slow ramp 720 clocks on 48, so a range change needs no new convergence. A1 is auto-zeroed on C1 at power-up, after each range change and in every 64th reset, and drives VC through every other phase, so no switch opens on VC in ordinary periods. VCMI, A1's reference input, is the gate of a replica of the slope source, so VC starts near the nominal slope after the preset.
 
-Every analog device, from the level shifters to RAMP, is drawn in one macro, ramp_analog, and the sequencer is synthesised logic on the 1.2 V supply beside it. Each level shifter takes a phase and its complement from the sequencer and drives two lines at VDDA. The phases of the switches with dummies (rst, samp_bot, az, drive and preset) use the ordered level shifter, a cross-coupled latch whose main line drives the switch and whose dummy line is that line inverted, so the dummies turn on only after the switch has turned off. The steering and transfer phases use the buffered level shifter, whose output inverters give the same order, and samp_top and slow, which drive transmission gates and the range switch, use the latch alone.
+Every analog device, from the level shifters to RAMP, is drawn in one macro, ramp_analog, and the sequencer is synthesised logic on the 1.2 V supply beside it. Each level shifter takes a phase and its complement from the sequencer and drives two lines at VDDA. The phases of the switches with dummies (rst, samp_bot, az, drive and preset) use the ordered level shifter, a cross-coupled latch whose main line drives the switch and whose dummy line is that line inverted, so the dummies turn on only after the switch has turned off. The transfer phase uses the buffered level shifter, whose output inverters give the same order. The steering phase uses the ordered level shifter with its inputs crossed, so that steer is its main line and steer_b follows it at both edges: the slope source's steering pair makes before it breaks at the start of a ramp, where vg2 and RAMP sit together at the reset level, and the slope current reaches vg2 as the window opens, while at the end of a ramp, where the two lie a span apart, the pair breaks before it makes. The samp_top and slow phases, which drive transmission gates and the range switch, use the latch alone.
 
 Ports
 -----
@@ -355,7 +355,7 @@ The loop gain is given in two ways. The tangent at the converged point of each s
 Drawn macro
 -----------
 
-ramp_analog holds every analog device and is drawn by klayout.db scripts with the kit's PCells, one a block and one that places the blocks and routes between them. The level shifters form a column on the left edge, which faces the sequencer, with steer's placed higher, beside the steering row, and those of rst, samp_top, xfer and slow beside the ramp's switch rows, so that their lines stay short. Each 3.3 V phase line runs beside its complement, with vssa between pairs, to its switches, and so do the nodes of steer's latch, which drive the mirror's NMOS steering pair. The transistor rows rise from A1 through the loop's switches, the slope source with VCMI's replica and the mirror's pair and resistors in its row, and the bias, to the ramp's switches and A2. The capacitor units form two common-centroid arrays inside a ring of dummy units, Cf, C2 and C1 in the lower rows beside A1 and C3 in the upper rows with a row of dummies between. The trunks of vg1, a1n, VC and Cf's top plate lie nearest the arrays and below every bus of C3, so no RAMP, cs or phase wire crosses them. A1's and A2's pairs, mirrors and loads are split into halves placed A-B-B-A or around their reference, with dummies at the ends, the bias's NMOS units are in common centroid over three rows, and every switch sits between its dummies. The cell is 656.4 by 663.5 um.
+ramp_analog holds every analog device and is drawn by klayout.db scripts with the kit's PCells, one a block and one that places the blocks and routes between them. The level shifters form a column on the left edge, which faces the sequencer, with steer's placed higher, beside the steering row, and those of rst, samp_top, xfer and slow beside the ramp's switch rows, so that their lines stay short. Each 3.3 V phase line runs beside its complement, with vssa between pairs, to its switches, and so does the other node of steer's latch, which drives the mirror's NMOS steering pair with steer. The transistor rows rise from A1 through the loop's switches, the slope source with VCMI's replica and the mirror's pair and resistors in its row, and the bias, to the ramp's switches and A2. The capacitor units form two common-centroid arrays inside a ring of dummy units, Cf, C2 and C1 in the lower rows beside A1 and C3 in the upper rows with a row of dummies between. The trunks of vg1, a1n, VC and Cf's top plate lie nearest the arrays and below every bus of C3, so no RAMP, cs or phase wire crosses them. A1's and A2's pairs, mirrors and loads are split into halves placed A-B-B-A or around their reference, with dummies at the ends, the bias's NMOS units are in common centroid over three rows, and every switch sits between its dummies. The cell is 654.0 by 661.7 um.
 
 .. list-table::
    :header-rows: 1
@@ -400,13 +400,13 @@ a2g (A2's inverting gate) and a1amp (A1's output) are separate pins so that the 
 Open items and limitations
 --------------------------
 
-signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. It holds three rows of the rising ramp, one crossing of the specification's ranges and CI's run-time budget, which the last clean-clone run missed (README's results). The rising slow range's loop gain after a reference step is measured on transistors at no corner, because the slow bench's rising periods follow a direction change and hold no step, and the model's rising row covers it at every corner instead. The rising slow ramp's noise estimate misses its stretch limit of 0.15 mV at ff_hot after three recorded attempts, and the model's rising end points differ from the transistors' by 4.0 mV after a rising step against 3 mV (Design failures). Every other row of the specification and of the project is built and met, and the run time of the last CI run is given in README's results. At ss, 3.0 V and 70 C with references of 2.450/1.150 V the fast INL is 1.30 LSB (a copy of fast_span's deck, extracted macro), because the far end overshoots the line through the later codes in the first 20 ns of the ramp. No row runs that crossing, and the sign-off corners give at most 0.69 LSB (fast and fast_span, extracted macro).
+signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. It holds three rows of the rising ramp and CI's run-time budget, which the last clean-clone run missed (README's results). The rising slow range's loop gain after a reference step is measured on transistors at no corner, because the slow bench's rising periods follow a direction change and hold no step, and the model's rising row covers it at every corner instead. The rising slow ramp's noise estimate misses its stretch limit of 0.15 mV at ff_hot after three recorded attempts, and the model's rising end points differ from the transistors' by 4.0 mV after a rising step against 3 mV (Design failures). Every other row of the specification and of the project is built and met, and the run time of the last CI run is given in README's results.
 
-A direction change needs no preset, but its first periods are not settled. The first rising ramp after a falling one ends 40 to 58 mV below VREF_H and the second 39 to 71 mV above it. The third ends within 3.4 mV at tt and ff_hot but 9.1 mV above VREF_H at ss_cold, so the rising periods settle from the fourth there. The first falling ramp after a rising one ends 8 to 16 mV above VREF_L and the second within 4.2 mV (fast bench, which turns round twice, tt, ss_cold and ff_hot, extracted macro). In the first rising period Cf's bottom plate follows the ramp up from VREF_L, so that the hold meets no 1.3 V step, and its displacement current moves VCMI and, through A1, VC. The direction_fast row judges the recovery after each turn. The fast bench's rising end point row judges the last three periods of each rising segment, so the third and fourth rising periods after a turn are judged only at tt, in the sequence and mismatch benches. The slow bench's rising row judges both of its rising periods, the first after the turn included.
+A direction change needs no preset, but its first periods are not settled. The first rising ramp after a falling one ends 43 to 59 mV below VREF_H and the second 39 to 70 mV above it. The third ends within 3.4 mV at tt and ff_hot but 9.0 mV above VREF_H at ss_cold, so the rising periods settle from the fourth there. The first falling ramp after a rising one ends 6 to 15 mV above VREF_L and the second within 4.1 mV (fast bench, which turns round twice, tt, ss_cold and ff_hot, extracted macro). In the first rising period Cf's bottom plate follows the ramp up from VREF_L, so that the hold meets no 1.3 V step, and its displacement current moves VCMI and, through A1, VC. The direction_fast row judges the recovery after each turn. The fast bench's rising end point row judges the last three periods of each rising segment, so the third and fourth rising periods after a turn are judged only at tt, in the sequence and mismatch benches. The slow bench's rising row judges both of its rising periods, the first after the turn included.
 
-The rising ramp added switches to the end point budget. The reset switch's NMOS half opens on vg2 and RAMP without dummies of its own, at the start of every rising or slow ramp and half a clock before a falling fast one, so its charge shifts the ramp's start by the same amount in every period, and the loop removes it with the rest of the start's offset. The slow-range switch's NMOS half, like its PMOS, switches only with RANGE inside a reset, while C3 is shorted. The mirror's NMOS steering pair switches 0.87 uA like the slope source's own pair, and its gates come from the steering shifter's latch, which breaks before it makes. Cf's reference selection, the slope source's direction switches and the mirror's output switch change only with DIR, inside a reset. No run measures these terms one by one, and the rising end point rows hold them together.
+The rising ramp added switches to the end point budget. The reset switch's NMOS half opens on vg2 and RAMP without dummies of its own, at the start of every rising or slow ramp and half a clock before a falling fast one, so its charge shifts the ramp's start by the same amount in every period, and the loop removes it with the rest of the start's offset. The slow-range switch's NMOS half, like its PMOS, switches only with RANGE inside a reset, while C3 is shorted. The mirror's NMOS steering pair switches 0.87 uA like the slope source's own pair, and its gates come from the two nodes of the steering shifter's latch, so it breaks before it makes. Cf's reference selection, the slope source's direction switches and the mirror's output switch change only with DIR, inside a reset. No run measures these terms one by one, and the rising end point rows hold them together.
 
-With the macro drawn whole, no RAMP, cs or phase wire crosses the summing nets, and the slow-range INL is at most 0.13 LSB (the slow bench's falling and rising ramps at every corner, and the two slow periods of the sequence bench at tt, ss_cold and ff_hot, extracted macro). The range change's auto-zero and the charges that differ between the ranges still make the first period after a range change end further from VREF_L than settled periods. The first fast period after the slow range ends 4.30 mV above VREF_L, where the later fast periods end within 1.45 mV (sequence, tt, extracted macro). The function_tt row judges those periods in the sequence bench at tt. At ff_hot the same period ends 6.09 mV above VREF_L, outside the 6 mV of the end point rows (the sequence bench run at ff_hot, extracted macro), and no row judges it at that corner. The headroom and level_shifter rows come from block benches on schematics, and the crossing record of doc/crossings.rst was made before the macro was drawn.
+With the macro drawn whole, no RAMP, cs or phase wire crosses the summing nets, and the slow-range INL is at most 0.08 LSB (the slow bench's falling and rising ramps at every corner, and the two slow periods of the sequence bench at tt, ss_cold and ff_hot, extracted macro). The range change's auto-zero and the charges that differ between the ranges still make the first period after a range change end further from VREF_L than settled periods. The first fast period after the slow range ends 2.80 mV above VREF_L, where the later fast periods end within 1.17 mV (sequence, tt, extracted macro). The function_tt row judges those periods in the sequence bench at tt. At ss_cold and ff_hot the same period ends 1.96 and 4.76 mV above VREF_L (the sequence bench run at those corners, extracted macro), where no row judges it. The headroom and level_shifter rows come from block benches on schematics, and the crossing record of doc/crossings.rst was made before the macro was drawn.
 
 The macro brings out a2g and a1amp beside vg2 and a1out so that its loops can be broken in the loop benches. A chip must join each pair with a strap at the macro's edge, which the LEF states with MUSTJOIN on a2g and a1amp. vc, vg1, a1n and vcmi are test points that a chip leaves open.
 

@@ -17,7 +17,7 @@ OUT_PNG = "doc/ramp_analog.png"
 
 PHASES = [phase for phase, _ in level_shifters.PHASES]
 PHASE_LINES = {name for phase in PHASES for name in (phase, phase + "_b")}
-PHASE_LINES |= {name for pair in level_shifters.LATCH_LINES.values() for name in pair}
+PHASE_LINES |= set(level_shifters.LATCH_LINES.values())
 INPUT_LINES = [phase + "_l" for phase in PHASES] + [phase + "_lb" for phase in PHASES]
 
 # the schematic's port order, where dir's pair follows the other phases' complements
@@ -53,16 +53,14 @@ TRUNK_PITCH = 1.2
 WIDE = {"vdda": 3.0, "vssa": 3.0}
 
 # trunks beside the level shifters: their supplies, then each phase beside its complement with vssa
-# between pairs, and the steering latch's lines after steer's with vssa between them too, because
-# only the latch's weak pull-ups raise them
-LATCH_NETS = {net for lines in level_shifters.LATCH_LINES.values() for net in lines}
+# between pairs, and the steering latch's other node after steer's pair with vssa between them too,
+# because only the latch's pull-up raises it
 
 PHASE_TRUNKS = ["vdda", "vssa"]
 for phase in PHASES:
     PHASE_TRUNKS += ["vssa", phase, phase + "_b"]
     if phase in level_shifters.LATCH_LINES:
-        late_b, late = level_shifters.LATCH_LINES[phase]
-        PHASE_TRUNKS += ["vssa", late, "vssa", late_b]
+        PHASE_TRUNKS += ["vssa", level_shifters.LATCH_LINES[phase]]
 PHASE_TRUNKS += ["vssa"]
 
 ROW_GAP = 3.0
@@ -107,7 +105,7 @@ def stack():
         Row("steering", slope_source.steering_groups(),
             below=["vssa", "d2", "d1", "vssa", "vg2", "vssa", "ramp", "vssa", "to_vg2", "to_ramp", "mirror",
                    "mirror_cas", "mirror_out", "mirror_to_vg2", "vdda"],
-            above=["vcas", "vssa", "steer", "steer_b", "vssa", "steer_late", "vssa", "steer_late_b", "vssa", "dir", "dir_b",
+            above=["vcas", "vssa", "steer", "steer_b", "vssa", "steer_latch", "vssa", "dir", "dir_b",
                    "vssa", "cn"]),
         *switches.ramp_rows(),
         *a2.rows(),
@@ -161,8 +159,8 @@ def build():
 
     row_tracks, rows_top = draw_rows(rows, channel_left - 2.0)
 
-    # steer's shifter sits beside the steering row, the only row that its four lines reach, because
-    # its latch lines have no drive but the latch's weak pull-ups. the shifters of the ramp's switches
+    # steer's shifter sits beside the steering row, the only row that its three lines reach, because
+    # steer and steer_latch are its latch's nodes, which only the latch's pull-ups raise. the shifters of the ramp's switches
     # sit beside those rows for the same reason, because the ordered shifter's dummy line has only a
     # weak inverter and rst's lines from the foot of the column slowed the ramp's start
     def named(row_name):
@@ -246,7 +244,7 @@ def build():
             if net in PHASE_LINES:
                 xs = beside[net]
                 # a phase line stops at its last device, because the latch lines have only the latch's
-                # weak pull-ups and the ordered shifters' dummy lines a weak inverter to drive them
+                # pull-ups and the ordered shifters' dummy lines a weak inverter to drive them
                 end = max(joins) + 0.3 if joins else row.x_right
                 wiring.track("metal2", net, min(xs) - 0.3, end, ty, TRACK_WIDTH / 2)
             elif uses[net] == 1 and net not in channel and net not in PORTS:

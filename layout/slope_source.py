@@ -47,8 +47,8 @@ def steering_groups():
     # switch beside the steering device whose drain it takes, with the mirror's feed from d2 after them
     return [
         ("vssa", [
-            n(SIZES["mirror_steer"], "steer_late", "ramp", "mirror_cas"),
-            n(SIZES["mirror_steer"], "steer_late_b", "mirror_to_vg2", "mirror_cas"),
+            n(SIZES["mirror_steer"], "steer", "ramp", "mirror_cas"),
+            n(SIZES["mirror_steer"], "steer_latch", "mirror_to_vg2", "mirror_cas"),
             n(SIZES["mirror_switch"], "dir", "vg2", "mirror_to_vg2"),
             n(SIZES["mirror_cascode"], "cn", "mirror_cas", "mirror_out"),
         ]),

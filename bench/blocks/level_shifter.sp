@@ -44,12 +44,12 @@ clatch latch 0 20f
 clatchb latchb 0 20f
 
 * ordered shifter with the two auto-zero switches and the wire
-xordered in inb_late ordered orderedb vdda_ordered 0 level_shifter_ordered
+xordered in inb_late ordered orderedb ordered_latch vdda_ordered 0 level_shifter_ordered
 xordered_out node one ordered orderedb vdda switch_pmos
 xordered_sum node two ordered orderedb vdda switch_pmos
 cordered ordered 0 20f
 corderedb orderedb 0 20f
-xordered_early in inb_early ordered_early ordered_earlyb vdda_ordered 0 level_shifter_ordered
+xordered_early in inb_early ordered_early ordered_earlyb ordered_early_latch vdda_ordered 0 level_shifter_ordered
 xordered_early_out node one ordered_early ordered_earlyb vdda switch_pmos
 xordered_early_sum node two ordered_early ordered_earlyb vdda switch_pmos
 cordered_early ordered_early 0 20f

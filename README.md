@@ -62,7 +62,7 @@ The rising rows of that run are below. doc/rising_table.py writes this table fro
 
 <!-- end of the rising table -->
 
-`make datasheet` rewrites the whole table below only from a run in which both configurations signed off, so the table below still comes from the release before the rising ramp, as its own sentence says, and describes the falling ramp then. The falling rows of the last run, every one met, are in its build/signoff/ramp/spec/table.md. The falling fast INL is at most 0.69 LSB at every corner at 2.300/1.000 V (fast, extracted macro) and at 2.000/1.000 V and 2.000/0.900 V (fast_span, extracted macro), against 0.49 LSB at 2.300/1.000 V in that release, and the first slow period's end point is 4.66 mV at ff_hot (slow, extracted macro), against 1.45 mV (Design failures).
+`make datasheet` rewrites the whole table below only from a run in which both configurations signed off, so the table below still comes from the release before the rising ramp, as its own sentence says, and describes the falling ramp then. The falling rows of the last run, every one met, are in its build/signoff/ramp/spec/table.md. The falling fast INL is at most 0.40 LSB at every corner at 2.300/1.000 V (fast, extracted macro) and at 2.000/1.000 V and 2.000/0.900 V (fast_span, extracted macro), and 0.38 LSB at ss, 3.0 V and 70 C at 2.450/1.150 V and 2.450/1.000 V (fast_top, extracted macro), against 0.49 LSB at 2.300/1.000 V in that release, and the first slow period's end point is 3.98 mV at ff_hot (slow, extracted macro), against 1.45 mV (Design failures).
 
 <!-- results table: written by make datasheet from the run that it names -->
 
@@ -110,9 +110,9 @@ The figures come from build/signoff/ramp and build/signoff/ramp_analog at commit
 
 <!-- end of the results table -->
 
-The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point comes from the three periods right after the counter auto-zero, which end 0.96, 0.74 and 1.47 mV above VREF_L against 1.26 mV once the run repeats (fast, tt, extracted macro). The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is at most 0.13 LSB over the slow bench's falling and rising ramps at every corner and the two slow periods of the sequence bench at tt, ss_cold and ff_hot, where the drawn core's crossings of the summing nets bowed it by 0.65 to 0.91 LSB (design review, H2), and the model gives the agreement bench's slow ramp's INL within 0.11 LSB (agreement, tt). The first fast period after a return from the slow range ends 4.30 mV above VREF_L (sequence, tt, extracted macro), and 6.09 mV above it at ff_hot (the sequence bench run at ff_hot, extracted macro), outside the 6 mV of the end point rows, which judge the sequence bench at tt only. The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
+The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point comes from the three periods right after the counter auto-zero, which end 0.70, 0.51 and 1.22 mV above VREF_L against 0.99 to 1.16 mV in the last falling periods before the turn, 28 to 30 (fast, tt, extracted macro). The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is at most 0.08 LSB over the slow bench's falling and rising ramps at every corner and the two slow periods of the sequence bench at tt, ss_cold and ff_hot, where the drawn core's crossings of the summing nets bowed it by 0.65 to 0.91 LSB (design review, H2), and the model gives the agreement bench's slow ramp's INL within 0.11 LSB (agreement, tt). The first fast period after a return from the slow range ends 2.80 mV above VREF_L (sequence, tt, extracted macro), and 1.96 and 4.76 mV above it at ss_cold and ff_hot (the sequence bench run at those corners, extracted macro), where the end point rows, which judge the sequence bench at tt only, do not reach. The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
 
-The five planted faults are caught. A1's Miller capacitor wired past its nulling resistor, in its drawing and its schematic, takes pm_a1 to 23.3 to 27.6 degrees. A2's PMOS tail switch gated by dir instead of dir_b, in its drawing and its schematic, leaves A2 with no input pair in the rising configurations, whose loop gain then never reaches unity, which a2_loop counts as no margin (pm_a2 0 degrees at every corner). The bias's cascode-gate diode drawn ten times too wide takes the model's slow recovery to 9 periods at ss_cold and fails model_recovery_slow. A samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench. A phase track drawn in place of the vssa shield between the tracks of Cf's summing plate and vg1 in the macro's loop switches leaves 10.5 to 13.3 fC a period and fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges before the macro was drawn, including ss and ff at 3.0 V and 70 C with VREF_H at 2.45 V, and every limited figure passed (doc/crossings.rst).
+The six planted faults are caught. A1's Miller capacitor wired past its nulling resistor, in its drawing and its schematic, takes pm_a1 to 23.3 to 27.6 degrees. A2's PMOS tail switch gated by dir instead of dir_b, in its drawing and its schematic, leaves A2 with no input pair in the rising configurations, whose loop gain then never reaches unity, which a2_loop counts as no margin (pm_a2 0 degrees at every corner). The bias's cascode-gate diode drawn ten times too wide takes the model's slow recovery to 9 periods at ss_cold and fails model_recovery_slow. A samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench. steer's level shifter drawn and written as the buffered one again, which lets the slope current reach vg2 13 ns after the window opens, takes fast_top's INL to 1.30 LSB at ss, 3.0 V and 70 C and fails inl_fast_ss_3v0_70c (fast_top, extracted macro with the patch). A phase track drawn in place of the vssa shield between the tracks of Cf's summing plate and vg1 in the macro's loop switches leaves 10.5 to 13.3 fC a period and fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges before the macro was drawn, including ss and ff at 3.0 V and 70 C with VREF_H at 2.45 V, and every limited figure passed (doc/crossings.rst).
 
 The run took 1554 s of wall time on 8 cores and 147.9 minutes of summed processor time (145.8 user, 2.1 system), as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. Two earlier runs of the same circuits and benches (b6948f5, and bf6057f in 1578 s and 147.6 minutes) gave the same values.csv figures. slow_powerup, the longest run, starts after the fast, slow and mismatch runs and sets the wall time, with the agreement bench's slow run beside it (doc/run_time.rst).
 
@@ -147,9 +147,9 @@ CNT_EN rises as the ramp starts in the fast range and half a clock later in the 
 
 ## Drawn macro
 
-Every analog device of the IP is drawn in one cell, ramp_analog, with the kit's PCells. layout/ramp_analog.py places the rows that the block scripts beside it draw (a1, a2, bias, slope_source, switches, cap_array and level_shifters) and routes the wires between them. The ten level shifters form a column on the left edge, which faces the sequencer, with the twenty 1.2 V phase and direction inputs as pins on that edge. steer's shifter is placed apart from the others, at the height of the steering row, the only row that its lines reach, because two of them are its latch's nodes, which only the latch's weak pull-ups drive, and the shifters of rst, samp_top, xfer and slow sit at the height of the ramp's switch rows, because long rst lines slowed the start of the falling ramp (Design failures). The shifters' 3.3 V lines run in a channel beside them, each phase next to its complement with vssa between pairs, and reach the switches from the left, ending at their last device. The latch's lines (steer_late and steer_late_b) run beside steer's pair with vssa between them, and in the ramp's switch rows each phase line is shielded from its complement. The transistor rows rise from A1 through the switches of the loop, the slope source with VCMI's replica and the mirror's resistors in the same row, and the bias, to the switches of the ramp and A2. The mirror's cascode and NMOS steering pair sit beside the slope source's steering pair and its direction switches, with the steering pair's gates on the latch's tracks, and the mirror's pair stands beside its resistors in the slope source's row. In the row of the ramp's NMOS switches the NMOS halves of the reset and slow-range switches and Cf's static reference selection lie under their PMOS partners. The capacitor arrays are on the right, Cf, C2 and C1 in the lower rows beside A1 and C3 above a row of dummy units, and RAMP's pin is on the right edge at one of C3's buses.
+Every analog device of the IP is drawn in one cell, ramp_analog, with the kit's PCells. layout/ramp_analog.py places the rows that the block scripts beside it draw (a1, a2, bias, slope_source, switches, cap_array and level_shifters) and routes the wires between them. The ten level shifters form a column on the left edge, which faces the sequencer, with the twenty 1.2 V phase and direction inputs as pins on that edge. steer's shifter is placed apart from the others, at the height of the steering row, the only row that its lines reach, because two of them, steer and steer_latch, are its latch's nodes, which only the latch's pull-ups raise, and the shifters of rst, samp_top, xfer and slow sit at the height of the ramp's switch rows, because long rst lines slowed the start of the falling ramp (Design failures). The shifters' 3.3 V lines run in a channel beside them, each phase next to its complement with vssa between pairs, and reach the switches from the left, ending at their last device. The latch's other node, steer_latch, runs beside steer's pair with vssa between them, and in the ramp's switch rows each phase line is shielded from its complement. The transistor rows rise from A1 through the switches of the loop, the slope source with VCMI's replica and the mirror's resistors in the same row, and the bias, to the switches of the ramp and A2. The mirror's cascode and NMOS steering pair sit beside the slope source's steering pair and its direction switches, with the steering pair's gates on the tracks of steer and steer_latch, and the mirror's pair stands beside its resistors in the slope source's row. In the row of the ramp's NMOS switches the NMOS halves of the reset and slow-range switches and Cf's static reference selection lie under their PMOS partners. The capacitor arrays are on the right, Cf, C2 and C1 in the lower rows beside A1 and C3 above a row of dummy units, and RAMP's pin is on the right edge at one of C3's buses.
 
-The trunks of vg1, a1n, VC and Cf's top plate lie nearest the arrays, so their tracks from the rows end beyond every other trunk, and the arrays sit high enough that every bus of C3 passes above the highest track of the summing side. No RAMP, cs or phase wire therefore crosses the summing side, and the script stops if one does. A1's input pair and loads are split A-B-B-A with dummies at the ends, its mirror is placed in halves around its reference, the bias's 10/20 um NMOS units are in common centroid over three rows about its reference diode, and A2 keeps its A-B-B-A halves. A2's PMOS input pair is split A-B-B-A in the row of its NMOS pair, with b1 and b2 on tracks between vssa lines in the same order as f1 and f2, and each top source and its share form one common centroid. The mirror's pair is split A-B-B-A between dummies, each half one 20 um finger turned upright, because lying down the six fingers would make a row wider than the cell. Its two resistors lie side by side. A net that only one track carries stays within its row, and the tracks of vg2 and the mirror's input start at their first device. The cell is 656.4 by 663.5 um.
+The trunks of vg1, a1n, VC and Cf's top plate lie nearest the arrays, so their tracks from the rows end beyond every other trunk, and the arrays sit high enough that every bus of C3 passes above the highest track of the summing side. No RAMP, cs or phase wire therefore crosses the summing side, and the script stops if one does. A1's input pair and loads are split A-B-B-A with dummies at the ends, its mirror is placed in halves around its reference, the bias's 10/20 um NMOS units are in common centroid over three rows about its reference diode, and A2 keeps its A-B-B-A halves. A2's PMOS input pair is split A-B-B-A in the row of its NMOS pair, with b1 and b2 on tracks between vssa lines in the same order as f1 and f2, and each top source and its share form one common centroid. The mirror's pair is split A-B-B-A between dummies, each half one 20 um finger turned upright, because lying down the six fingers would make a row wider than the cell. Its two resistors lie side by side. A net that only one track carries stays within its row, and the tracks of vg2 and the mirror's input start at their first device. The cell is 654.0 by 661.7 um.
 
 | Pins | Edge | Layer |
 |---|---|---|
