@@ -62,6 +62,9 @@ Changes
    * - The rising ramp: the mirror, A2's PMOS pair and tail switches, the NMOS halves of the reset and slow-range switches, Cf's reference selection and dir's level shifter take a time point to 150 MOS devices of the merged extraction, the budget's limit. The fast bench runs 66 periods instead of 30: falling 1 to 30, rising 31 to 54 with three steps, falling 55 to 60 and a rising restart from RST_N, 61 to 66
      - 306 s of wall time for the fast bench at tt on the extracted macro, 30 periods (previous row)
      - 392 s of wall time for 135.5 us, 66 periods (fast, tt, extracted macro, two other simulations beside it)
+   * - steer's level shifter is the ordered one, six transistors instead of the buffered one's eight, so a time point evaluates 148 MOS devices of the merged extraction. fast_top adds 10 fast periods at one crossing, ss_cold at 70 C, and the planted fault of steer's shifter reruns it
+     - 392 s for the fast bench at tt with 150 MOS devices (previous row, another machine)
+     - 52 s for fast_top and 328 s for the fast bench at tt, eight simulations at a time (the clean-clone run at a0850f6 below)
 
 Whole run
 ---------
@@ -618,3 +621,8 @@ fast_span runs 7 fast periods at each corner, about 67 s of wall time alone at t
      - 1747
 
 The spec group took 2592 s and the four faults 471 s after it. A fast run at tt took about 720 s in this run and 522 s alone, in a fresh clone's ``make fast`` after it. The same bench of the earlier commit ddeedc4 took 565 s of wall time (555.7 s user) alone on this machine, where the rising ramp's first timing gave 392 s beside two other simulations, so the growth comes from the machine and from running eight simulations at a time on it, and fast_span adds about 4 minutes. The budget is not met on this machine, and signoff/pending lists it. A later clean-clone run at db65dd0 took 3384 s and 330.8 summed minutes (327.3 user, 3.6 system), its spec group 2813 s and its faults 560 s.
+
+Steering shifter and the crossing ss, 3.0 V, 70 C
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The clean-clone run at commit a0850f6, with steer's ordered shifter, fast_top and its planted fault, took 2114 s of wall time and 171.0 summed minutes (168.5 user, 2.5 system), against 35 and 200 minutes, so the summed budget is met and the wall time is 14 s over. Its spec group took 1494 s and its five faults 612 s after it. It ran on a faster machine than the run at db65dd0: the fast bench took 328, 341 and 337 s at tt, ss_cold and ff_hot, eight simulations at a time, against about 720 s at tt there, slow_powerup 591 s and fast_top 52 s (times of each run folder's files).

@@ -28,7 +28,7 @@ Every analog device above, from the level shifters to RAMP's pin, is drawn in on
 
 ## Results
 
-The last clean-clone `.ci/run`, at commit a6d0860, ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`. The macro's configuration ended SIGNOFF PASS, and the generator's SIGNOFF OPEN, because one project row of the rising ramp, the model's agreement after a rising step, stays open in signoff/pending at 3.97 mV against 3 mV. Every row of the specification was met, on the extracted macro at every corner. The run took 3075 s of wall time on 8 cores and 307.6 summed minutes (304.4 user, 3.2 system), as `.ci/run` prints them, over the budget of 35 minutes and 200 summed minutes. The run before, at 78dd230, took 1998 s and 184.4 summed minutes with the same benches but fast_span, which took 250 s in this run. The runs of this one are listed in doc/run_time.rst. The earlier commit's fast bench at tt took 565 s alone on this machine, against 392 s recorded beside two other simulations on the machine of the run before, and signoff/pending lists the budget as not met. A later clean-clone run at db65dd0, which changes the measurement code's structure and documents only, ended with the same verdicts, the same values.csv and 351 tests passed, in 3384 s and 330.8 summed minutes (327.3 user, 3.6 system).
+The last clean-clone `.ci/run`, at commit a0850f6, ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`. The macro's configuration ended SIGNOFF PASS, and the generator's SIGNOFF OPEN, because one project row of the rising ramp, the model's agreement after a rising step, stays open in signoff/pending at 3.95 mV against 3 mV. Every row of the specification was met, on the extracted macro at every corner, and every planted fault was caught. The run took 2114 s of wall time on 8 cores and 171.0 summed minutes (168.5 user, 2.5 system), as `.ci/run` prints them, against the budget of 35 minutes and 200 summed minutes, so the summed time is met and the wall time is 14 s over, and signoff/pending lists the budget as not met. The run before, at db65dd0, took 3384 s and 330.8 summed minutes on a slower machine, where the fast bench at tt took about 720 s against 328 s in this run (doc/run_time.rst).
 
 The rising rows of that run are below. doc/rising_table.py writes this table from the run's build/signoff/ramp/spec folder, and a row with two values at one corner gives each of its figures there.
 
@@ -39,25 +39,25 @@ The rising rows of that run are below. doc/rising_table.py writes this table fro
 | Rising twin of model_recovery_slow: periods to within 6 mV of VREF_H after each reference step, slow range, model | at most 6 periods | 3, 2 | 3, 2 | 1, 3 |  |
 | Rising twin of model_powerup_slow: periods to within 6 mV of VREF_H from power-up, slow range, model | at most 12 periods | 2 | 3 | 2 |  |
 | Rising twin of loop_gain_fast: per-period loop gain g after each reference step that moves the span by 200 mV, fast range, model | at least 0.5, at most 1.5 | 1.026, 1.024 | 0.9765, 0.9642 | 1.073, 1.075 |  |
-| Rising twin of loop_gain_slow: per-period loop gain g after each reference step that moves the span by 200 mV, slow range, model | at least 0.5, at most 1.5 | 1.026, 1.024 | 0.9761, 0.9637 | 1.073, 1.074 |  |
+| Rising twin of loop_gain_slow: per-period loop gain g after each reference step that moves the span by 200 mV, slow range, model | at least 0.5, at most 1.5 | 1.026, 1.024 | 0.976, 0.9637 | 1.073, 1.074 |  |
 | Rising twin of model_inl_slow: INL over all 4096 codes of a converged rising slow ramp, endpoint fit, model | at most 2 LSB | 0.1448 | 0.1076 | 0.1735 |  |
-| Rising twin of model_agreement: model end point against the transistors', each period of 8 after a rising step that moves the span by 200 mV | at most 3 mV | 3.971 |  |  |  |
-| Rising ramp: end point against VREF_H after convergence, fast range, untrimmed | at most 6 mV | 1.084 | 1.787 | 1.981 |  |
-| Rising ramp: end point against VREF_H in the slow range, the first period after the direction change included | at most 6 mV | 3.028 | 2.452 | 3.544 |  |
-| Rising ramp: end point against VREF_H after convergence, fast range, every mismatch sample | at most 6 mV |  |  |  | 2.766 to 3.124 (30 tt samples) |
+| Rising twin of model_agreement: model end point against the transistors', each period of 8 after a rising step that moves the span by 200 mV | at most 3 mV | 3.951 |  |  |  |
+| Rising ramp: end point against VREF_H after convergence, fast range, untrimmed | at most 6 mV | 1.043 | 1.718 | 1.788 |  |
+| Rising ramp: end point against VREF_H in the slow range, the first period after the direction change included | at most 6 mV | 3.042 | 2.451 | 3.567 |  |
+| Rising ramp: end point against VREF_H after convergence, fast range, every mismatch sample | at most 6 mV |  |  |  | 2.765 to 3.223 (30 tt samples) |
 | Rising ramp: periods to within 6 mV after each reference step, fast range, transistors | at most 6 periods | 3, 2 | 3, 2 | 3 |  |
 | Rising ramp: periods to within 6 mV after each reference step, slow range, transistors | at most 6 periods | 3 |  |  |  |
 | Rising ramp: periods to within 6 mV from power-up with DIR high, slow range, transistors | at most 12 periods | 2 |  |  |  |
-| Rising ramp: periods to within 6 mV from a restart by RST_N with DIR high, fast range, transistors | at most 12 periods | 3 | 4 | 4 |  |
-| Periods to within 6 mV after a direction change, falling to rising and back, fast range, transistors | at most 6 periods | 3, 2 | 4, 2 | 3, 2 |  |
-| Rising ramp: per-period loop gain after each reference step that moves the span by 200 mV, fast range | at least 0.5, at most 1.5 | 1.071, 1.021 | 1.002, 0.9371 | 1.099, 1.077 |  |
-| Rising ramp: INL at 10 bits, endpoint fit, 2% to 98% of the window | at most 1 LSB | 0.4215 | 0.1774 | 0.6397 |  |
-| Rising ramp: INL at 12 bits, endpoint fit, whole window | at most 2 LSB | 0.0733 | 0.1118 | 0.0716 |  |
+| Rising ramp: periods to within 6 mV from a restart by RST_N with DIR high, fast range, transistors | at most 12 periods | 3 | 2 | 4 |  |
+| Periods to within 6 mV after a direction change, falling to rising and back, fast range, transistors | at most 6 periods | 3, 2 | 4, 1 | 3, 2 |  |
+| Rising ramp: per-period loop gain after each reference step that moves the span by 200 mV, fast range | at least 0.5, at most 1.5 | 1.07, 1.02 | 1.001, 0.9363 | 1.097, 1.076 |  |
+| Rising ramp: INL at 10 bits, endpoint fit, 2% to 98% of the window | at most 1 LSB | 0.6331 | 0.5841 | 0.6851 |  |
+| Rising ramp: INL at 12 bits, endpoint fit, whole window | at most 2 LSB | 0.0574 | 0.0516 | 0.0769 |  |
 | Rising ramp: mean VDDA current over one period at 3.3 V, fast range, switch drivers included | at most 1.8 mA | 1.51 |  |  |  |
-| Rising ramp: end point in the third and fourth fast periods after the run through both ranges turns round, once the direction change has settled | at most 6 mV | 3.431 |  |  |  |
-| Rising ramp: far-end ramp above VREF_L at the rising edge of CNT_EN, fast range | at most 6 mV | 0.4611 | 0.4831 | 0.4607 |  |
-| Rising ramp: far-end ramp above VREF_L at the rising edge of CNT_EN, slow range | at most 6 mV | 0.4873 | 0.4738 | 0.4882 |  |
-| Rising ramp: INL at 12 bits, endpoint fit, stretch (stretch) | at most 1 LSB | 0.0733 | 0.1118 | 0.0716 |  |
+| Rising ramp: end point in the third and fourth fast periods after the run through both ranges turns round, once the direction change has settled | at most 6 mV | 3.494 |  |  |  |
+| Rising ramp: far-end ramp above VREF_L at the rising edge of CNT_EN, fast range | at most 6 mV | 0.4613 | 0.4834 | 0.4608 |  |
+| Rising ramp: far-end ramp above VREF_L at the rising edge of CNT_EN, slow range | at most 6 mV | 0.4927 | 0.5151 | 0.4844 |  |
+| Rising ramp: INL at 12 bits, endpoint fit, stretch (stretch) | at most 1 LSB | 0.0574 | 0.0516 | 0.0769 |  |
 | Rising ramp: noise at the end of a slow-range ramp, rms, an estimate from .noise (stretch) | at most 0.15 mV | 0.136 | 0.1237 | 0.1532 |  |
 
 <!-- end of the rising table -->
