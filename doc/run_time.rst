@@ -62,9 +62,9 @@ Changes
    * - The rising ramp: the mirror, A2's PMOS pair and tail switches, the NMOS halves of the reset and slow-range switches, Cf's reference selection and dir's level shifter take a time point to 150 MOS devices of the merged extraction, the budget's limit. The fast bench runs 66 periods instead of 30: falling 1 to 30, rising 31 to 54 with three steps, falling 55 to 60 and a rising restart from RST_N, 61 to 66
      - 306 s of wall time for the fast bench at tt on the extracted macro, 30 periods (previous row)
      - 392 s of wall time for 135.5 us, 66 periods (fast, tt, extracted macro, two other simulations beside it)
-   * - steer's level shifter is the ordered one, six transistors instead of the buffered one's eight, so a time point evaluates 148 MOS devices of the merged extraction. fast_top adds 10 fast periods at one crossing, ss_cold at 70 C, and the planted fault of steer's shifter reruns it
+   * - steer's level shifter is the ordered one, six transistors instead of the buffered one's eight, so a time point evaluates 148 MOS devices of the merged extraction. The row inl_fast_ss_3v0_70c runs fast_span once more at one crossing, ss_cold at 70 C with VREF_H at 2.450 V, and the planted fault of steer's shifter reruns it
      - 392 s for the fast bench at tt with 150 MOS devices (previous row, another machine)
-     - 52 s for fast_top and 328 s for the fast bench at tt, eight simulations at a time (the clean-clone run at a0850f6 below)
+     - 52 s for the crossing's run, then a deck of 10 periods, and 328 s for the fast bench at tt, eight simulations at a time (the clean-clone run at a0850f6 below)
 
 Whole run
 ---------

@@ -160,9 +160,10 @@ def build():
     row_tracks, rows_top = draw_rows(rows, channel_left - 2.0)
 
     # steer's shifter sits beside the steering row, the only row that its three lines reach, because
-    # steer and steer_latch are its latch's nodes, which only the latch's pull-ups raise. the shifters of the ramp's switches
-    # sit beside those rows for the same reason, because the ordered shifter's dummy line has only a
-    # weak inverter and rst's lines from the foot of the column slowed the ramp's start
+    # steer and steer_latch are its latch's nodes, which only the latch's pull-ups raise. the shifters
+    # of the ramp's switches sit beside those rows for the same reason, because the ordered shifter's
+    # dummy line has only a weak inverter and rst's lines from the foot of the column slowed the
+    # ramp's start
     def named(row_name):
         return next(row for row in rows if row.name == row_name)
 

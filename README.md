@@ -62,7 +62,7 @@ The rising rows of that run are below. doc/rising_table.py writes this table fro
 
 <!-- end of the rising table -->
 
-`make datasheet` rewrites the whole table below only from a run in which both configurations signed off, so the table below still comes from the release before the rising ramp, as its own sentence says, and describes the falling ramp then. The falling rows of the last run, every one met, are in its build/signoff/ramp/spec/table.md. The falling fast INL is at most 0.40 LSB at every corner at 2.300/1.000 V (fast, extracted macro) and at 2.000/1.000 V and 2.000/0.900 V (fast_span, extracted macro), and 0.38 LSB at ss, 3.0 V and 70 C at 2.450/1.150 V and 2.450/1.000 V (fast_top, extracted macro), against 0.49 LSB at 2.300/1.000 V in that release, and the first slow period's end point is 3.98 mV at ff_hot (slow, extracted macro), against 1.45 mV (Design failures).
+`make datasheet` rewrites the whole table below only from a run in which both configurations signed off, so the table below still comes from the release before the rising ramp, as its own sentence says, and describes the falling ramp then. The falling rows of the last run, every one met, are in its build/signoff/ramp/spec/table.md. The falling fast INL is at most 0.40 LSB at every corner at 2.300/1.000 V (fast, extracted macro) and at 2.000/1.000 V and 2.000/0.900 V (fast_span, extracted macro), and 0.37 LSB at ss, 3.0 V and 70 C at 2.450/1.150 V and 2.450/1.000 V (fast_span at those references, extracted macro), against 0.49 LSB at 2.300/1.000 V in that release, and the first slow period's end point is 3.98 mV at ff_hot (slow, extracted macro), against 1.45 mV (Design failures).
 
 <!-- results table: written by make datasheet from the run that it names -->
 
@@ -112,7 +112,7 @@ The figures come from build/signoff/ramp and build/signoff/ramp_analog at commit
 
 The loop gain is the worse of the two steps that move the span by 200 mV, and the recovery after a step the slowest step. The fast end point comes from the three periods right after the counter auto-zero, which end 0.70, 0.51 and 1.22 mV above VREF_L against 0.99 to 1.16 mV in the last falling periods before the turn, 28 to 30 (fast, tt, extracted macro). The simulator's own INL floor, from an ideal current into an ideal capacitor on the same count window and options, is below 0.0001 LSB in both ranges (inl_floor_lsb of the fast and slow benches). The slow-range INL is at most 0.08 LSB over the slow bench's falling and rising ramps at every corner and the two slow periods of the sequence bench at tt, ss_cold and ff_hot, where the drawn core's crossings of the summing nets bowed it by 0.65 to 0.91 LSB (design review, H2), and the model gives the agreement bench's slow ramp's INL within 0.11 LSB (agreement, tt). The first fast period after a return from the slow range ends 2.80 mV above VREF_L (sequence, tt, extracted macro), and 1.96 and 4.76 mV above it at ss_cold and ff_hot (the sequence bench run at those corners, extracted macro), where the end point rows, which judge the sequence bench at tt only, do not reach. The ramp noise includes the continuous term from .noise and the sampled kT/C terms of the C3 reset and the Cf sample (doc/noise.rst).
 
-The six planted faults are caught. A1's Miller capacitor wired past its nulling resistor, in its drawing and its schematic, takes pm_a1 to 23.3 to 27.6 degrees. A2's PMOS tail switch gated by dir instead of dir_b, in its drawing and its schematic, leaves A2 with no input pair in the rising configurations, whose loop gain then never reaches unity, which a2_loop counts as no margin (pm_a2 0 degrees at every corner). The bias's cascode-gate diode drawn ten times too wide takes the model's slow recovery to 9 periods at ss_cold and fails model_recovery_slow. A samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench. steer's level shifter drawn and written as the buffered one again, which lets the slope current reach vg2 13 ns after the window opens, takes fast_top's INL to 1.30 LSB at ss, 3.0 V and 70 C and fails inl_fast_ss_3v0_70c (fast_top, extracted macro with the patch). A phase track drawn in place of the vssa shield between the tracks of Cf's summing plate and vg1 in the macro's loop switches leaves 10.5 to 13.3 fC a period and fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges before the macro was drawn, including ss and ff at 3.0 V and 70 C with VREF_H at 2.45 V, and every limited figure passed (doc/crossings.rst).
+The six planted faults are caught. A1's Miller capacitor wired past its nulling resistor, in its drawing and its schematic, takes pm_a1 to 23.3 to 27.6 degrees. A2's PMOS tail switch gated by dir instead of dir_b, in its drawing and its schematic, leaves A2 with no input pair in the rising configurations, whose loop gain then never reaches unity, which a2_loop counts as no margin (pm_a2 0 degrees at every corner). The bias's cascode-gate diode drawn ten times too wide takes the model's slow recovery to 9 periods at ss_cold and fails model_recovery_slow. A samp_bot phase that opens one clock late and overlaps the transfer fails the sequencer's testbench. steer's level shifter drawn and written as the buffered one again, which lets the slope current reach vg2 13 ns after the window opens, takes the fast INL at 2.450/1.150 V to 1.30 LSB at ss, 3.0 V and 70 C and fails inl_fast_ss_3v0_70c (fast_span at 2.450/1.150 V and 2.450/1.000 V, extracted macro with the patch). A phase track drawn in place of the vssa shield between the tracks of Cf's summing plate and vg1 in the macro's loop switches leaves 10.5 to 13.3 fC a period and fails core_charge. `make crossings` ran each block's shortest bench at the crossings of the specification's ranges before the macro was drawn, including ss and ff at 3.0 V and 70 C with VREF_H at 2.45 V, and every limited figure passed (doc/crossings.rst).
 
 The run took 1554 s of wall time on 8 cores and 147.9 minutes of summed processor time (145.8 user, 2.1 system), as `.ci/run` prints them, against a budget of 35 minutes and 200 summed minutes. Two earlier runs of the same circuits and benches (b6948f5, and bf6057f in 1578 s and 147.6 minutes) gave the same values.csv figures. slow_powerup, the longest run, starts after the fast, slow and mismatch runs and sets the wall time, with the agreement bench's slow run beside it (doc/run_time.rst).
 
