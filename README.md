@@ -28,7 +28,7 @@ Every analog device above, from the level shifters to RAMP's pin, is drawn in on
 
 ## Results
 
-The last clean-clone `.ci/run`, at commit a0850f6, ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`. The macro's configuration ended SIGNOFF PASS, and the generator's SIGNOFF OPEN, because one project row of the rising ramp, the model's agreement after a rising step, stays open in signoff/pending at 3.95 mV against 3 mV. Every row of the specification was met, on the extracted macro at every corner, and every planted fault was caught. The run took 2114 s of wall time on 8 cores and 171.0 summed minutes (168.5 user, 2.5 system), as `.ci/run` prints them, against the budget of 35 minutes and 200 summed minutes, so the summed time is met and the wall time is 14 s over, and signoff/pending lists the budget as not met. The run before, at db65dd0, took 3384 s and 330.8 summed minutes on a slower machine, where the fast bench at tt took about 720 s against 328 s in this run (doc/run_time.rst).
+The last clean-clone `.ci/run`, at commit 136b5d0, ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`. The macro's configuration ended SIGNOFF PASS, and the generator's SIGNOFF OPEN, because one project row of the rising ramp, the model's agreement after a rising step, stays open in signoff/pending at 3.95 mV against 3 mV. Every row of the specification was met, on the extracted macro at every corner, and every planted fault was caught. The run took 1639 s of wall time on 8 cores and 154.3 summed minutes (152.1 user, 2.2 system), as `.ci/run` prints them, inside the budget of 35 minutes and 200 summed minutes. The run before, at a0850f6, took 2114 s and 171.0 summed minutes, 14 s over the wall time, because the rows of the rising twins of slow_powerup and slow_steps came late in signoff/ramp.toml and their runs started 891 and 895 s into the spec group instead of 611 and 620 s (doc/run_time.rst).
 
 The rising rows of that run are below. doc/rising_table.py writes this table from the run's build/signoff/ramp/spec folder, and a row with two values at one corner gives each of its figures there.
 
@@ -36,6 +36,8 @@ The rising rows of that run are below. doc/rising_table.py writes this table fro
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch samples |
 |---|---|---|---|---|---|
+| Rising ramp: periods to within 6 mV after each reference step, slow range, transistors | at most 6 periods | 3 |  |  |  |
+| Rising ramp: periods to within 6 mV from power-up with DIR high, slow range, transistors | at most 12 periods | 2 |  |  |  |
 | Rising twin of model_recovery_slow: periods to within 6 mV of VREF_H after each reference step, slow range, model | at most 6 periods | 3, 2 | 3, 2 | 1, 3 |  |
 | Rising twin of model_powerup_slow: periods to within 6 mV of VREF_H from power-up, slow range, model | at most 12 periods | 2 | 3 | 2 |  |
 | Rising twin of loop_gain_fast: per-period loop gain g after each reference step that moves the span by 200 mV, fast range, model | at least 0.5, at most 1.5 | 1.026, 1.024 | 0.9765, 0.9642 | 1.073, 1.075 |  |
@@ -46,8 +48,6 @@ The rising rows of that run are below. doc/rising_table.py writes this table fro
 | Rising ramp: end point against VREF_H in the slow range, the first period after the direction change included | at most 6 mV | 3.042 | 2.451 | 3.567 |  |
 | Rising ramp: end point against VREF_H after convergence, fast range, every mismatch sample | at most 6 mV |  |  |  | 2.765 to 3.223 (30 tt samples) |
 | Rising ramp: periods to within 6 mV after each reference step, fast range, transistors | at most 6 periods | 3, 2 | 3, 2 | 3 |  |
-| Rising ramp: periods to within 6 mV after each reference step, slow range, transistors | at most 6 periods | 3 |  |  |  |
-| Rising ramp: periods to within 6 mV from power-up with DIR high, slow range, transistors | at most 12 periods | 2 |  |  |  |
 | Rising ramp: periods to within 6 mV from a restart by RST_N with DIR high, fast range, transistors | at most 12 periods | 3 | 2 | 4 |  |
 | Periods to within 6 mV after a direction change, falling to rising and back, fast range, transistors | at most 6 periods | 3, 2 | 4, 1 | 3, 2 |  |
 | Rising ramp: per-period loop gain after each reference step that moves the span by 200 mV, fast range | at least 0.5, at most 1.5 | 1.07, 1.02 | 1.001, 0.9363 | 1.097, 1.076 |  |
