@@ -355,7 +355,7 @@ The loop gain is given in two ways. The tangent at the converged point of each s
 Drawn macro
 -----------
 
-ramp_analog holds every analog device and is drawn by klayout.db scripts with the kit's PCells, one a block and one that places the blocks and routes between them. The level shifters form a column on the left edge, which faces the sequencer, with steer's placed higher, beside the steering row, and those of rst, samp_top, xfer and slow beside the ramp's switch rows, so that their lines stay short. Each 3.3 V phase line runs beside its complement, with vssa between pairs, to its switches, and so does the other node of steer's latch, which drives the mirror's NMOS steering pair with steer. The transistor rows rise from A1 through the loop's switches, the slope source with VCMI's replica and the mirror's pair and resistors in its row, and the bias, to the ramp's switches and A2. The capacitor units form two common-centroid arrays inside a ring of dummy units, Cf, C2 and C1 in the lower rows beside A1 and C3 in the upper rows with a row of dummies between. The trunks of vg1, a1n, VC and Cf's top plate lie nearest the arrays and below every bus of C3, so no RAMP, cs or phase wire crosses them. A1's and A2's pairs, mirrors and loads are split into halves placed A-B-B-A or around their reference, with dummies at the ends, the bias's NMOS units are in common centroid over three rows, and every switch sits between its dummies. The cell is 654.0 by 661.7 um.
+ramp_analog holds every analog device and is drawn by klayout.db scripts with the kit's PCells, one a block and one that places the blocks and routes between them. The level shifters form a column on the left edge, which faces the sequencer, with steer's placed higher, beside the steering row, and those of rst, samp_top, xfer and slow beside the ramp's switch rows, so that their lines stay short. Each 3.3 V phase line runs beside its complement, with vssa between pairs, to its switches, and so does the other node of steer's latch, which drives the mirror's NMOS steering pair with steer. The transistor rows rise from A1 through the loop's switches, the slope source with VCMI's replica and the mirror's pair and resistors in its row, and the bias, to the ramp's switches and A2. The capacitor units form two common-centroid arrays inside a ring of dummy units, Cf, C2 and C1 in the lower rows beside A1 and C3 in the upper rows with a row of dummies between. The trunks of vg1, a1n, VC and Cf's top plate lie nearest the arrays and below every bus of C3, so no RAMP, cs or phase wire crosses them. A1's and A2's pairs, mirrors and loads are split into halves placed A-B-B-A or around their reference, with dummies at the ends, the bias's NMOS units are in common centroid over three rows, and every switch sits between its dummies. Every transistor's active lies within 20 um of a tie of its well: A2's NMOS input pair has a second substrate tap above its gate tracks, and the mirror's upright pair a substrate tie at each end of its group. The cell is 654.0 by 663.7 um.
 
 .. list-table::
    :header-rows: 1

@@ -233,3 +233,8 @@ Fast INL 1.30 LSB at ss, 3.0 V, 70 C with VREF_H at 2.450 V
 The row inl_fast_ss_3v0_70c reads the fast INL with fast_span's deck at 2.450/1.150 V and 2.450/1.000 V, at ss_cold taken to 70 C. On the circuit before this entry it gave 1.30 and 1.23 LSB in periods 4 and 7 on the extracted macro, and 0.23 LSB on the schematic (fast_span at those references, ss_cold at 70 C, run on a copy with the planted fault that restores that circuit). Against the line through codes 100 to 1003 the far end lay 14.5 mV low at code 0, 3.0 mV high at code 15 and 1.8 mV high at code 21, the first kept code (a copy of the deck with 16 periods, ss_cold at 70 C, extracted macro). A copy with inner nodes saved showed the cause (five periods at 2.450/1.150 V, ss_cold at 70 C and ff_hot, extracted macro). steer_b passed half the supply 1.8 ns after the window opened, but steer only 14.8 ns after it at ss and 70 C and 8.7 ns after it at ff_hot. steer's buffered shifter, whose rising output leads at both edges, turned the hold device off first. It turned the ramp device on only once the latch's weak 0.3/2 um pull-up had raised the node that its inverter takes, slowed further by the lines from both latch nodes to the mirror. In the gap the slope current charged d2, which rose by 246 mV (418 mV at ff_hot), while the ramp waited. After the steering edge d2's charge reached vg2 as a burst, and the ramp caught up late and crossed the line. The figure rests on the balance between the late start and the late charge. The same buffered shifter with the mirror on its output and one latch node instead of its two had a 9 ns gap and gave 0.20 LSB (a copy of the macro, a deck of 10 fast periods at the same references, ss_cold at 70 C), so the buffered shifter was not kept in any form.
 
 steer's shifter is now the ordered level shifter with its inputs crossed. steer itself is its main line, and steer_b is steer inverted. At the start of a ramp steer falls through the latch's 12 um pull-down, and the ramp device conducts before the hold device turns off, while vg2 and RAMP sit together at the reset level. At the end steer rises first, so the pair breaks before it makes where the two nodes lie a span apart. The mirror's NMOS pair takes steer and the latch's other node, whose falling edges lead, so it still breaks before it makes. The shifter has six transistors instead of eight, so a time point evaluates 148 MOS devices. In the same copy with inner nodes saved, steer passed half the supply 0.7 ns and steer_b 1.2 ns after the window opened, and d2 rose by 18 mV (ss_cold at 70 C). The row then read 0.374 LSB (fast_span at 2.450/1.150 V and 2.450/1.000 V, ss_cold at 70 C), fast_span gave 0.269, 0.225 and 0.400 LSB, and the fast bench gave 0.273, 0.216 and 0.389 LSB at 2.300/1.000 V (tt, ss_cold and ff_hot, all extracted macro). The reset switch's early opening ahead of a falling fast ramp is still needed: with it at edge 0 again, fast_span gave 0.59, 0.45 and 0.90 LSB at tt, ss_cold and ff_hot and the crossing 0.65 LSB (a copy with the sequencer changed back, extracted macro). The mirror's pair now turns on through the ordered latch's 1.2/1 um pull-up instead of the weak one. The rising fast INL went from 0.42, 0.18 and 0.64 LSB (the clean-clone run at db65dd0) to 0.63, 0.58 and 0.69 LSB (fast, tt, ss_cold and ff_hot, extracted macro), inside its 1 LSB. A copy of the deck with DIR high at 2.300/1.000 V and inner nodes saved showed why (ss_cold, extracted macro). The old shifter's 12 ns gap on the mirror's pair drew a burst from vg2 that pulled the rising ramp past the line, which hid the tail of A2's rising start. Without the gap the far end reaches the line from one side, 0.5 mV off 50 ns into the window. At 2.000/1.000 V with DIR high the rising INL stayed within 0.04 LSB of the old circuit's, 0.60 and 0.70 LSB in periods 4 and 7 at ff_hot (a copy of fast_span's deck with DIR high, extracted macro).
+
+Substrate ties out of reach of A2's NMOS pair and the mirror's upright pair
+---------------------------------------------------------------------------
+
+The kit's latch-up rule LU.b puts every part of N+ active outside an n-well within 20 um of a substrate tie. In the drawing of 940d8a2 the top 2.3 um of A2's NMOS input fingers lay up to 22.3 um from their row's tap, below twelve tracks, and the top 11.2 um of the mirror's upright 20 um fingers up to 31.2 um, below nine tracks. signoff's DRC passed the drawing, because the kit's deck flags only an active region that lies wholly beyond the tie's reach. A2's NMOS pair now has a second substrate tap one track pitch above its gate tracks, joined to its highest vssa track, and every part of its active lies within 14.9 um of a tie. The mirror's pair has a substrate tie as tall as its fingers at each end of its group, and no part of its active lies farther than 11.4 um from a tie (the ties of the drawing grown in KLayout until they cover the active). The resistors beside it lift the row's gate tracks too far for a tap above them to reach. The cell is 2.0 um taller, 654.0 by 663.7 um.

@@ -33,6 +33,8 @@ layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
 TRACK = 0.9
 TRACK_WIDTH = 0.4
+# the kit's latch-up rules: every part of a transistor's active lies within 20 um of a tie of its well
+TIE_REACH = 20.0
 
 
 def box(name, x0, y0, x1, y1):
@@ -277,6 +279,36 @@ class Capacitor:
         join_track(tab + 0.5, y, 2, 5)
 
 
+# a substrate tie standing upright at a group's end, as tall as the group's tallest active, for
+# devices too tall for the taps below and above the row to reach their middle
+class Tie:
+    kind = "t"
+    gate = None
+    WIDTH = 1.0
+
+    def __init__(self, bulk):
+        self.bulk = bulk
+        self.top = 0.0
+
+    def build(self):
+        self.left, self.right = 0.0, self.WIDTH
+        return self.WIDTH
+
+    def nets_below(self):
+        return [self.bulk]
+
+    def nets_above(self):
+        return []
+
+    def draw(self, x, y0, tracks, gate_tracks):
+        cell = pcell("ptap1", w=um(self.top), l=um(self.WIDTH))
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R90, x + self.WIDTH, y0)))
+        centre = x + self.WIDTH / 2
+        y = tracks[self.bulk]
+        box("metal1", centre - 0.12, y, centre + 0.12, y0 + 0.5)
+        join_track(centre, y, 1, 2)
+
+
 def well_of(bulk, elements):
     # a resistor on vdda sits in an n-well of its own, as the slope source's always has
     if any(element.kind == "p" for element in elements):
@@ -287,7 +319,9 @@ def well_of(bulk, elements):
 
 
 # a row of groups, each (bulk net, elements) over its own well and tap; tracks hang below the
-# devices for diffusion and plate nets, and sit above them for gates
+# devices for diffusion and plate nets, and sit above them for gates. a group whose active reaches
+# farther than TIE_REACH from its tap below the tracks gets a second tap above its gate tracks,
+# joined to its bulk's highest track there
 class Row:
     def __init__(self, name, groups, below=(), above=()):
         self.name, self.groups = name, groups
@@ -313,12 +347,36 @@ class Row:
                         above.append(net)
             if bulk not in below:
                 below.append(bulk)
-        self.below, self.above = below, above
+        for _, elements in self.groups:
+            devices = [element for element in elements if element.kind in "np"]
+            for element in elements:
+                if element.kind == "t":
+                    element.top = max(device.top for device in devices)
         self.device_top = max(element.top for _, elements in self.groups for element in elements)
         self.width = sum(sum(w) + 1.0 * len(w) + self.gap_after(index)
                          for index, w in enumerate(self.widths)) + 2.0
         self.depth = 1.0 + TRACK * len(below) + 2.0
+        # the bottom tap's active ends 1.5 um below the row's depth, so a device's active reaches
+        # that far plus its own height from it
+        self.top_taps = [index for index, (_, elements) in enumerate(self.groups)
+                         if any(element.kind in "np" for element in elements)
+                         and not any(element.kind == "t" for element in elements)
+                         and max(element.top for element in elements if element.kind in "np")
+                         + self.depth - 1.5 > TIE_REACH]
+        for index in self.top_taps:
+            bulk = self.groups[index][0]
+            if bulk not in above:
+                above.append(bulk)
+        self.below, self.above = below, above
         self.height = self.device_top + 1.2 + TRACK * len(above)
+        if self.top_taps:
+            # the top tap one pitch above the highest track; the middle of the group's active lies
+            # as far from it as from the bottom tap where the two distances meet
+            middle = (self.height + self.depth - 1.5) / 2
+            if middle > TIE_REACH:
+                raise SystemExit("row %s: the taps reach %.2f um into its devices; give them tie columns"
+                                 % (self.name, middle))
+            self.height += 2.0
         return self.width
 
     def draw(self, x_right, y0):
@@ -351,8 +409,16 @@ class Row:
             stub_x = group_left + 0.5
             box("metal1", stub_x - 0.12, tap_y + 0.5, stub_x + 0.12, track_y[bulk])
             join_track(stub_x, track_y[bulk], 1, 2)
+            well_top = y0 + self.device_top + 0.9
+            if index in self.top_taps:
+                high_y = y0 + self.device_top + 1.2 + TRACK * len(self.above)
+                top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(group_left, high_y)))
+                bulk_y = max(y for net, y in tracks if net == bulk and y > y0)
+                box("metal1", stub_x - 0.12, bulk_y, stub_x + 0.12, high_y + 0.5)
+                join_track(stub_x, bulk_y, 1, 2)
+                well_top = high_y + 1.6
             if well == "p":
-                box("nwell", group_left - 0.6, tap_y - 0.6, group_right + 1.0, y0 + self.device_top + 0.9)
+                box("nwell", group_left - 0.6, tap_y - 0.6, group_right + 1.0, well_top)
             if any(element.kind in "np" for element in elements):
                 box("tgo", group_left, y0 - 0.9, group_right + 1.0, y0 + self.device_top + 0.9)
             x += self.gap_after(index)

@@ -1,4 +1,4 @@
-from devices import Resistor, Upright, half, n, p
+from devices import Resistor, Tie, Upright, half, n, p
 
 SIZES = {
     "ms": (6, 2.5, 6),
@@ -30,15 +30,16 @@ def mirror_resistors():
 
 def mirror_groups():
     # the pair in halves A-B-B-A between dummies, upright beside its resistors, because a row of its
-    # 20 um gates lying down would be wider than the macro
+    # 20 um gates lying down would be wider than the macro. a substrate tie stands at each end, because
+    # the row's tap lies too far below the uprights' tops and the resistors lift its gate tracks
     size = half(SIZES["mirror"])
 
     def upright(gate, drain, source):
         return Upright("n", size, gate, drain, source)
 
     first, second = ("mirror", "mirror", "mirror_src_in"), ("mirror", "mirror_out", "mirror_src_out")
-    return [("vssa", [upright("vssa", "vssa", "vssa"), upright(*first), upright(*second), upright(*second),
-                      upright(*first), upright("vssa", "vssa", "vssa")])]
+    return [("vssa", [Tie("vssa"), upright("vssa", "vssa", "vssa"), upright(*first), upright(*second),
+                      upright(*second), upright(*first), upright("vssa", "vssa", "vssa"), Tie("vssa")])]
 
 
 def steering_groups():

@@ -149,7 +149,7 @@ CNT_EN rises as the ramp starts in the fast range and half a clock later in the 
 
 Every analog device of the IP is drawn in one cell, ramp_analog, with the kit's PCells. layout/ramp_analog.py places the rows that the block scripts beside it draw (a1, a2, bias, slope_source, switches, cap_array and level_shifters) and routes the wires between them. The ten level shifters form a column on the left edge, which faces the sequencer, with the twenty 1.2 V phase and direction inputs as pins on that edge. steer's shifter is placed apart from the others, at the height of the steering row, the only row that its lines reach, because two of them, steer and steer_latch, are its latch's nodes, which only the latch's pull-ups raise, and the shifters of rst, samp_top, xfer and slow sit at the height of the ramp's switch rows, because long rst lines slowed the start of the falling ramp (Design failures). The shifters' 3.3 V lines run in a channel beside them, each phase next to its complement with vssa between pairs, and reach the switches from the left, ending at their last device. The latch's other node, steer_latch, runs beside steer's pair with vssa between them, and in the ramp's switch rows each phase line is shielded from its complement. The transistor rows rise from A1 through the switches of the loop, the slope source with VCMI's replica and the mirror's resistors in the same row, and the bias, to the switches of the ramp and A2. The mirror's cascode and NMOS steering pair sit beside the slope source's steering pair and its direction switches, with the steering pair's gates on the tracks of steer and steer_latch, and the mirror's pair stands beside its resistors in the slope source's row. In the row of the ramp's NMOS switches the NMOS halves of the reset and slow-range switches and Cf's static reference selection lie under their PMOS partners. The capacitor arrays are on the right, Cf, C2 and C1 in the lower rows beside A1 and C3 above a row of dummy units, and RAMP's pin is on the right edge at one of C3's buses.
 
-The trunks of vg1, a1n, VC and Cf's top plate lie nearest the arrays, so their tracks from the rows end beyond every other trunk, and the arrays sit high enough that every bus of C3 passes above the highest track of the summing side. No RAMP, cs or phase wire therefore crosses the summing side, and the script stops if one does. A1's input pair and loads are split A-B-B-A with dummies at the ends, its mirror is placed in halves around its reference, the bias's 10/20 um NMOS units are in common centroid over three rows about its reference diode, and A2 keeps its A-B-B-A halves. A2's PMOS input pair is split A-B-B-A in the row of its NMOS pair, with b1 and b2 on tracks between vssa lines in the same order as f1 and f2, and each top source and its share form one common centroid. The mirror's pair is split A-B-B-A between dummies, each half one 20 um finger turned upright, because lying down the six fingers would make a row wider than the cell. Its two resistors lie side by side. A net that only one track carries stays within its row, and the tracks of vg2 and the mirror's input start at their first device. The cell is 654.0 by 661.7 um.
+The trunks of vg1, a1n, VC and Cf's top plate lie nearest the arrays, so their tracks from the rows end beyond every other trunk, and the arrays sit high enough that every bus of C3 passes above the highest track of the summing side. No RAMP, cs or phase wire therefore crosses the summing side, and the script stops if one does. A1's input pair and loads are split A-B-B-A with dummies at the ends, its mirror is placed in halves around its reference, the bias's 10/20 um NMOS units are in common centroid over three rows about its reference diode, and A2 keeps its A-B-B-A halves. A2's PMOS input pair is split A-B-B-A in the row of its NMOS pair, with b1 and b2 on tracks between vssa lines in the same order as f1 and f2, and each top source and its share form one common centroid. The mirror's pair is split A-B-B-A between dummies, each half one 20 um finger turned upright, because lying down the six fingers would make a row wider than the cell. Its two resistors lie side by side. A net that only one track carries stays within its row, and the tracks of vg2 and the mirror's input start at their first device. Every transistor's active lies within 20 um of a tie of its well: A2's NMOS input pair has a second substrate tap above its gate tracks, and the mirror's upright pair a substrate tie at each end of its group. The cell is 654.0 by 663.7 um.
 
 | Pins | Edge | Layer |
 |---|---|---|
