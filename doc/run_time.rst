@@ -628,3 +628,9 @@ Steering shifter and the crossing ss, 3.0 V, 70 C
 The clean-clone run at commit a0850f6, with steer's ordered shifter, fast_top and its planted fault, took 2114 s of wall time and 171.0 summed minutes (168.5 user, 2.5 system), against 35 and 200 minutes, so the summed budget is met and the wall time is 14 s over. Its spec group took 1494 s and its five faults 612 s after it. It ran on a faster machine than the run at db65dd0: the fast bench took 328, 341 and 337 s at tt, ss_cold and ff_hot, eight simulations at a time, against about 720 s at tt there, slow_powerup 591 s and fast_top 52 s (times of each run folder's files).
 
 The spec group's last run there was slow_powerup_rising, which started 895 s into the group, after the benches of every earlier row, and ended at 1488 s, and the faults then took 611 s. The rows of the rising twins of slow_powerup and slow_steps now come first among the rows of signoff/ramp.toml. In the clean-clone run at commit 136b5d0 their runs started 611 and 620 s into the spec group, slow_powerup_rising ended at 1146 s, the spec group took 1150 s and the faults 480 s, and the whole run 1639 s of wall time and 154.3 summed minutes (152.1 user, 2.2 system), inside the budget of 35 and 200 minutes. Its figures are those of the run at a0850f6, the crossing's row apart, which now reads fast_span's deck at 0.3738 LSB.
+
+Substrate ties of the macro
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The clean-clone run at commit 2a8954d, whose macro has a second substrate tap above A2's NMOS input pair and a tie at each end of the mirror's upright pair, took 2179 s of wall time and 195.6 summed minutes (193.8 user, 1.8 system), against 35 and 200 minutes, so the wall time is 79 s over. Its spec group took 1442 s and its five faults 718 s after it. slow_powerup_rising started 823 s into the spec group and ended at 1442 s, and the fast bench took 492, 477 and 496 s at tt, ss_cold and ff_hot, against 328 to 341 s in the run at a0850f6 (times of each run folder's files). The ties add no device and no capacitor to the merged extraction (1125 lines, 872 capacitors, before and after). Run side by side on the same machine after the CI run, the fast bench at tt took 406 s of wall time at 940d8a2 and 402 s at 2a8954d, with inl_fast at 0.2731 and 0.2732 LSB, so the slower run comes from the machine.
+

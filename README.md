@@ -28,7 +28,7 @@ Every analog device above, from the level shifters to RAMP's pin, is drawn in on
 
 ## Results
 
-The last clean-clone `.ci/run`, at commit 136b5d0, ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`. The macro's configuration ended SIGNOFF PASS, and the generator's SIGNOFF OPEN, because one project row of the rising ramp, the model's agreement after a rising step, stays open in signoff/pending at 3.95 mV against 3 mV. Every row of the specification was met, on the extracted macro at every corner, and every planted fault was caught. The run took 1639 s of wall time on 8 cores and 154.3 summed minutes (152.1 user, 2.2 system), as `.ci/run` prints them, inside the budget of 35 minutes and 200 summed minutes. The run before, at a0850f6, took 2114 s and 171.0 summed minutes, 14 s over the wall time, because the rows of the rising twins of slow_powerup and slow_steps came late in signoff/ramp.toml and their runs started 891 and 895 s into the spec group instead of 611 and 620 s (doc/run_time.rst).
+The last clean-clone `.ci/run`, at commit 2a8954d, ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`. The macro's configuration ended SIGNOFF PASS, and the generator's SIGNOFF OPEN, because one project row of the rising ramp, the model's agreement after a rising step, stays open in signoff/pending at 3.96 mV against 3 mV. Every row of the specification was met, on the extracted macro at every corner, and every planted fault was caught. The run took 2179 s of wall time on 8 cores and 195.6 summed minutes (193.8 user, 1.8 system), as `.ci/run` prints them, against the budget of 35 minutes and 200 summed minutes, so the wall time is 79 s over and signoff/pending lists it. The run before, at 136b5d0, took 1639 s and 154.3 summed minutes on a faster machine. On the machine of the run at 2a8954d the fast bench at tt took as long at 940d8a2 as at 2a8954d, run side by side (doc/run_time.rst).
 
 The rising rows of that run are below. doc/rising_table.py writes this table from the run's build/signoff/ramp/spec folder, and a row with two values at one corner gives each of its figures there.
 
@@ -43,18 +43,18 @@ The rising rows of that run are below. doc/rising_table.py writes this table fro
 | Rising twin of loop_gain_fast: per-period loop gain g after each reference step that moves the span by 200 mV, fast range, model | at least 0.5, at most 1.5 | 1.026, 1.024 | 0.9765, 0.9642 | 1.073, 1.075 |  |
 | Rising twin of loop_gain_slow: per-period loop gain g after each reference step that moves the span by 200 mV, slow range, model | at least 0.5, at most 1.5 | 1.026, 1.024 | 0.976, 0.9637 | 1.073, 1.074 |  |
 | Rising twin of model_inl_slow: INL over all 4096 codes of a converged rising slow ramp, endpoint fit, model | at most 2 LSB | 0.1448 | 0.1076 | 0.1735 |  |
-| Rising twin of model_agreement: model end point against the transistors', each period of 8 after a rising step that moves the span by 200 mV | at most 3 mV | 3.951 |  |  |  |
-| Rising ramp: end point against VREF_H after convergence, fast range, untrimmed | at most 6 mV | 1.043 | 1.718 | 1.788 |  |
-| Rising ramp: end point against VREF_H in the slow range, the first period after the direction change included | at most 6 mV | 3.042 | 2.451 | 3.567 |  |
-| Rising ramp: end point against VREF_H after convergence, fast range, every mismatch sample | at most 6 mV |  |  |  | 2.765 to 3.223 (30 tt samples) |
+| Rising twin of model_agreement: model end point against the transistors', each period of 8 after a rising step that moves the span by 200 mV | at most 3 mV | 3.959 |  |  |  |
+| Rising ramp: end point against VREF_H after convergence, fast range, untrimmed | at most 6 mV | 1.045 | 1.72 | 1.795 |  |
+| Rising ramp: end point against VREF_H in the slow range, the first period after the direction change included | at most 6 mV | 3.042 | 2.452 | 3.566 |  |
+| Rising ramp: end point against VREF_H after convergence, fast range, every mismatch sample | at most 6 mV |  |  |  | 2.676 to 3.169 (30 tt samples) |
 | Rising ramp: periods to within 6 mV after each reference step, fast range, transistors | at most 6 periods | 3, 2 | 3, 2 | 3 |  |
 | Rising ramp: periods to within 6 mV from a restart by RST_N with DIR high, fast range, transistors | at most 12 periods | 3 | 2 | 4 |  |
 | Periods to within 6 mV after a direction change, falling to rising and back, fast range, transistors | at most 6 periods | 3, 2 | 4, 1 | 3, 2 |  |
-| Rising ramp: per-period loop gain after each reference step that moves the span by 200 mV, fast range | at least 0.5, at most 1.5 | 1.07, 1.02 | 1.001, 0.9363 | 1.097, 1.076 |  |
-| Rising ramp: INL at 10 bits, endpoint fit, 2% to 98% of the window | at most 1 LSB | 0.6331 | 0.5841 | 0.6851 |  |
+| Rising ramp: per-period loop gain after each reference step that moves the span by 200 mV, fast range | at least 0.5, at most 1.5 | 1.07, 1.02 | 1.001, 0.9362 | 1.097, 1.076 |  |
+| Rising ramp: INL at 10 bits, endpoint fit, 2% to 98% of the window | at most 1 LSB | 0.6341 | 0.585 | 0.6862 |  |
 | Rising ramp: INL at 12 bits, endpoint fit, whole window | at most 2 LSB | 0.0574 | 0.0516 | 0.0769 |  |
 | Rising ramp: mean VDDA current over one period at 3.3 V, fast range, switch drivers included | at most 1.8 mA | 1.51 |  |  |  |
-| Rising ramp: end point in the third and fourth fast periods after the run through both ranges turns round, once the direction change has settled | at most 6 mV | 3.494 |  |  |  |
+| Rising ramp: end point in the third and fourth fast periods after the run through both ranges turns round, once the direction change has settled | at most 6 mV | 3.508 |  |  |  |
 | Rising ramp: far-end ramp above VREF_L at the rising edge of CNT_EN, fast range | at most 6 mV | 0.4613 | 0.4834 | 0.4608 |  |
 | Rising ramp: far-end ramp above VREF_L at the rising edge of CNT_EN, slow range | at most 6 mV | 0.4927 | 0.5151 | 0.4844 |  |
 | Rising ramp: INL at 12 bits, endpoint fit, stretch (stretch) | at most 1 LSB | 0.0574 | 0.0516 | 0.0769 |  |
