@@ -71,6 +71,11 @@ def join_track(x, y, low, high):
     via_stack(x, y, low, high)
 
 
+def bulk_stub(x, y_tie, y_track):
+    box("metal1", x - 0.12, y_tie, x + 0.12, y_track)
+    join_track(x, y_track, 1, 2)
+
+
 def pcell(name, **params):
     cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
     if cell is None:
@@ -303,10 +308,7 @@ class Tie:
     def draw(self, x, y0, tracks, gate_tracks):
         cell = pcell("ptap1", w=um(self.top), l=um(self.WIDTH))
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R90, x + self.WIDTH, y0)))
-        centre = x + self.WIDTH / 2
-        y = tracks[self.bulk]
-        box("metal1", centre - 0.12, y, centre + 0.12, y0 + 0.5)
-        join_track(centre, y, 1, 2)
+        bulk_stub(x + self.WIDTH / 2, y0 + 0.5, tracks[self.bulk])
 
 
 def well_of(bulk, elements):
@@ -348,21 +350,14 @@ class Row:
             if bulk not in below:
                 below.append(bulk)
         for _, elements in self.groups:
-            devices = [element for element in elements if element.kind in "np"]
             for element in elements:
                 if element.kind == "t":
-                    element.top = max(device.top for device in devices)
+                    element.top = max(other.top for other in elements if other.kind in "np")
         self.device_top = max(element.top for _, elements in self.groups for element in elements)
         self.width = sum(sum(w) + 1.0 * len(w) + self.gap_after(index)
                          for index, w in enumerate(self.widths)) + 2.0
         self.depth = 1.0 + TRACK * len(below) + 2.0
-        # the bottom tap's active ends 1.5 um below the row's depth, so a device's active reaches
-        # that far plus its own height from it
-        self.top_taps = [index for index, (_, elements) in enumerate(self.groups)
-                         if any(element.kind in "np" for element in elements)
-                         and not any(element.kind == "t" for element in elements)
-                         and max(element.top for element in elements if element.kind in "np")
-                         + self.depth - 1.5 > TIE_REACH]
+        self.top_taps = [index for index, (_, elements) in enumerate(self.groups) if self.out_of_reach(elements)]
         for index in self.top_taps:
             bulk = self.groups[index][0]
             if bulk not in above:
@@ -378,6 +373,13 @@ class Row:
                                  % (self.name, middle))
             self.height += 2.0
         return self.width
+
+    def out_of_reach(self, elements):
+        # the bottom tap's active ends 1.5 um below the row's depth; tie columns reach the whole group
+        tops = [element.top for element in elements if element.kind in "np"]
+        if not tops or any(element.kind == "t" for element in elements):
+            return False
+        return max(tops) + self.depth - 1.5 > TIE_REACH
 
     def draw(self, x_right, y0):
         # y0 is the devices' bottom edge
@@ -406,16 +408,12 @@ class Row:
             well = well_of(bulk, elements)
             tap = pcell("ntap1" if well == "p" else "ptap1", w=um(tap_length), l="1u")
             top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(group_left, tap_y)))
-            stub_x = group_left + 0.5
-            box("metal1", stub_x - 0.12, tap_y + 0.5, stub_x + 0.12, track_y[bulk])
-            join_track(stub_x, track_y[bulk], 1, 2)
+            bulk_stub(group_left + 0.5, tap_y + 0.5, track_y[bulk])
             well_top = y0 + self.device_top + 0.9
             if index in self.top_taps:
                 high_y = y0 + self.device_top + 1.2 + TRACK * len(self.above)
                 top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(group_left, high_y)))
-                bulk_y = max(y for net, y in tracks if net == bulk and y > y0)
-                box("metal1", stub_x - 0.12, bulk_y, stub_x + 0.12, high_y + 0.5)
-                join_track(stub_x, bulk_y, 1, 2)
+                bulk_stub(group_left + 0.5, high_y + 0.5, max(y for net, y in tracks if net == bulk and y > y0))
                 well_top = high_y + 1.6
             if well == "p":
                 box("nwell", group_left - 0.6, tap_y - 0.6, group_right + 1.0, well_top)
