@@ -7,6 +7,7 @@ is its extraction. The capacitors are read from the same netlist.
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -548,8 +549,8 @@ def plate_residual(folder, common, caps):
         when = (FIRST + index * FAST_SECONDS + PLATE_STEP_CLOCK * CLOCK) * 1e9
         steps.append(f"{when:.1f}n {levels[index - 1]:.4f} {when + 1:.1f}n {levels[index]:.4f}")
     measures, names, stop = phase_measures(len(levels))
-    log = run_deck("plate_jump", folder, common | {"SEQUENCER": sequencer_copy(folder), "MEASURES": measures,
-                                                  "STOP": f"{stop * 1e9:.0f}n", "STEPS_VREFH": " ".join(steps)})
+    log = run_deck("plate_jump", folder, common | {"MEASURES": measures, "STOP": f"{stop * 1e9:.0f}n",
+                                                  "STEPS_VREFH": " ".join(steps)})
     vc = np.array([printed(log, name, "plate_jump") for name in names])
     moves, jumps = np.diff(vc), levels[:-1] - np.concatenate(([levels[0]], levels[:-2]))
     residuals = []
@@ -624,9 +625,8 @@ def direction_runs(folder, common, caps, current, rising):
     inputs = input_table(folder / f"{deck}_slow.txt", RISES if rising else DROPS, rising)
 
     measures, names, stop = phase_measures()
-    log = run_deck("switch_charge", folder, common | {"SEQUENCER": sequencer_copy(folder), "MEASURES": measures,
-                                                      "STOP": f"{stop * 1e9:.0f}n", "DIR": int(rising),
-                                                      "RAMP": 2.3 if rising else 1.0},
+    log = run_deck("switch_charge", folder, common | {"MEASURES": measures, "STOP": f"{stop * 1e9:.0f}n",
+                                                      "DIR": int(rising), "RAMP": 2.3 if rising else 1.0},
                    f"switch_charge{suffix}")
     level = {name: printed(log, name, f"switch_charge{suffix}") for name in names}
     return offset, lags, inputs, level
@@ -634,19 +634,26 @@ def direction_runs(folder, common, caps, current, rising):
 
 def characterise(folder, header, netlist, vdd, corner="tt"):
     folder, common, caps = netlist_capacitors(folder, header, netlist)
+    # one copy of the sequencer for the runs that co-simulate it, because two of them run at once
+    common = common | {"SEQUENCER": sequencer_copy(folder)}
 
-    slope, vcmi = slope_table(folder, common, vdd)
-    mirror, _ = current_table(folder, common, vdd, rising=True)
+    # the plate run takes about as long as the other runs together and needs none of their results,
+    # so it runs beside them
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        plate_run = pool.submit(plate_residual, folder, common, caps)
 
-    ramp_vc = operating_point(slope, caps, 1.3, 2.3)[0]
-    log = run_deck("summing_node", folder, common | {"VC": f"{ramp_vc:.5f}", "VCMI": f"{vcmi:.5f}"})
-    summing_parasitic = printed(log, "summing_farads", "summing_node") - caps.c1 - caps.c2
+        slope, vcmi = slope_table(folder, common, vdd)
+        mirror, _ = current_table(folder, common, vdd, rising=True)
 
-    a2_offset, lags, a2_input, level = direction_runs(folder, common, caps, slope, False)
-    switch_step, az_step = switch_steps(level)
-    rising = direction_runs(folder, common, caps, mirror, True)
-    switch_step_rising, az_step_rising = switch_steps(rising[3])
-    plate = plate_residual(folder, common, caps)
+        ramp_vc = operating_point(slope, caps, 1.3, 2.3)[0]
+        log = run_deck("summing_node", folder, common | {"VC": f"{ramp_vc:.5f}", "VCMI": f"{vcmi:.5f}"})
+        summing_parasitic = printed(log, "summing_farads", "summing_node") - caps.c1 - caps.c2
+
+        a2_offset, lags, a2_input, level = direction_runs(folder, common, caps, slope, False)
+        switch_step, az_step = switch_steps(level)
+        rising = direction_runs(folder, common, caps, mirror, True)
+        switch_step_rising, az_step_rising = switch_steps(rising[3])
+        plate = plate_run.result()
 
     # the preset and the first auto-zero leave VC where the first period finds it
     return Parameters(corner=corner, vdd=vdd, capacitors=caps, summing_parasitic=summing_parasitic,
