@@ -634,5 +634,5 @@ Substrate ties of the macro
 
 The clean-clone run at commit 2a8954d, whose macro has a second substrate tap above A2's NMOS input pair and a tie at each end of the mirror's upright pair, took 2179 s of wall time and 195.6 summed minutes (193.8 user, 1.8 system), against 35 and 200 minutes, so the wall time is 79 s over. Its spec group took 1442 s and its five faults 718 s after it. slow_powerup_rising started 823 s into the spec group and ended at 1442 s, and the fast bench took 492, 477 and 496 s at tt, ss_cold and ff_hot, against 328 to 341 s in the run at a0850f6 (times of each run folder's files). The ties add no device and no capacitor to the merged extraction (1125 lines, 872 capacitors, before and after). Run side by side on the same machine after the CI run, the fast bench at tt took 406 s of wall time at 940d8a2 and 402 s at 2a8954d, with inl_fast at 0.2731 and 0.2732 LSB, so the slower run comes from the machine.
 
-The tail of that run was the planted cascode-gate fault, whose row reads the model bench at three corners one after the other, 211, 276 and 217 s, while the other four faults had ended after 254 s. Of a corner's block runs the plate run took about 100 s and needs only the capacitors, so it now runs beside the other block runs, each ngspice run still on one thread. The model bench at tt then took 123 s of wall time (208 s user), with the same parameter file as the CI run's (model, tt, extracted macro, alone on the machine).
+The tail of that run was the planted cascode-gate fault, whose row reads the model bench at three corners one after the other, 211, 276 and 217 s, while the other four faults had ended after 254 s. Of a corner's block runs the plate run took about 100 s and needs only the capacitors, so it now runs beside the other block runs, each ngspice run still on one thread. The model bench at tt then took 123 s of wall time (208 s user), with the same parameter file as the CI run's (model, tt, extracted macro, alone on the machine). In the clean-clone run at a344e02 the faults took 454 s, but the spec group 1755 s, and the whole run 2220 s of wall time and 233.2 summed minutes (230.6 user, 2.6 system). Every bench computed as many time points as at 2a8954d, but the runs after the first 580 s ran 10 % to 100 % longer (slow_powerup 910 s against 586 s, a1_loop 15 to 20 s against 9 to 10 s), partly because the model, drift and agreement benches' plate runs added up to five simulations to the eight that signoff runs. The plate run now goes beside the others only while fewer ngspice and vvp processes run than there are cores, which holds in the faults' runs and not in the spec group. With eight idle processes named ngspice on the machine the model bench at tt ran its plate run after the others, in 199 s, with the same parameter file.
 

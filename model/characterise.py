@@ -4,6 +4,7 @@ Every deck includes the corner's header and the netlist of the cells under test,
 is its extraction. The capacitors are read from the same netlist.
 """
 
+import os
 import re
 import shutil
 import subprocess
@@ -632,15 +633,27 @@ def direction_runs(folder, common, caps, current, rising):
     return offset, lags, inputs, level
 
 
+def spare_core():
+    """Whether fewer simulators (ngspice and vvp) run on the machine than this process has cores."""
+    running = 0
+    for name in Path("/proc").glob("[0-9]*/comm"):
+        try:
+            running += name.read_text().strip() in ("ngspice", "vvp")
+        except OSError:
+            pass
+    return running < len(os.sched_getaffinity(0))
+
+
 def characterise(folder, header, netlist, vdd, corner="tt"):
     folder, common, caps = netlist_capacitors(folder, header, netlist)
-    # one copy of the sequencer for the runs that co-simulate it, because two of them run at once
+    # one copy of the sequencer for the runs that co-simulate it, because two of them may run at once
     common = common | {"SEQUENCER": sequencer_copy(folder)}
 
     # the plate run takes about as long as the other runs together and needs none of their results,
-    # so it runs beside them
+    # so it runs beside them where a core is free, as in the planted faults' runs, and after them on
+    # a machine that the sign-off's other simulations fill
     with ThreadPoolExecutor(max_workers=1) as pool:
-        plate_run = pool.submit(plate_residual, folder, common, caps)
+        plate_run = pool.submit(plate_residual, folder, common, caps) if spare_core() else None
 
         slope, vcmi = slope_table(folder, common, vdd)
         mirror, _ = current_table(folder, common, vdd, rising=True)
@@ -653,7 +666,7 @@ def characterise(folder, header, netlist, vdd, corner="tt"):
         switch_step, az_step = switch_steps(level)
         rising = direction_runs(folder, common, caps, mirror, True)
         switch_step_rising, az_step_rising = switch_steps(rising[3])
-        plate = plate_run.result()
+        plate = plate_run.result() if plate_run else plate_residual(folder, common, caps)
 
     # the preset and the first auto-zero leave VC where the first period finds it
     return Parameters(corner=corner, vdd=vdd, capacitors=caps, summing_parasitic=summing_parasitic,
