@@ -400,7 +400,7 @@ a2g (A2's inverting gate) and a1amp (A1's output) are separate pins so that the 
 Open items and limitations
 --------------------------
 
-signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. It holds three rows of the rising ramp and CI's wall time. The rising slow range's loop gain after a reference step is measured on transistors at no corner, because the slow bench's rising periods follow a direction change and hold no step, and the model's rising row covers it at every corner instead. The rising slow ramp's noise estimate misses its stretch limit of 0.15 mV at ff_hot after three recorded attempts, and the model's rising end points differ from the transistors' by 4.0 mV after a rising step against 3 mV (Design failures). The last clean-clone CI run took 2179 s of wall time against 35 minutes, on a machine where the fast bench ran as long at the commit before as at that run's. Every other row of the specification and of the project is built and met, and the run time of the last CI run is given in README's results.
+signoff/pending is the list of what is not met or not built yet, and CI prints it after every run. It holds three rows of the rising ramp and CI's run time. The rising slow range's loop gain after a reference step is measured on transistors at no corner, because the slow bench's rising periods follow a direction change and hold no step, and the model's rising row covers it at every corner instead. The rising slow ramp's noise estimate misses its stretch limit of 0.15 mV at ff_hot after three recorded attempts, and the model's rising end points differ from the transistors' by 4.0 mV after a rising step against 3 mV (Design failures). The last clean-clone CI run took 214.9 summed minutes against 200, and two runs before it on the same machine 195.6 and 233.2 minutes for the same simulations. Every other row of the specification and of the project is built and met, and the run time of the last CI run is given in README's results.
 
 A direction change needs no preset, but its first periods are not settled. The first rising ramp after a falling one ends 43 to 59 mV below VREF_H and the second 39 to 70 mV above it. The third ends within 3.4 mV at tt and ff_hot but 9.0 mV above VREF_H at ss_cold, so the rising periods settle from the fourth there. The first falling ramp after a rising one ends 6 to 15 mV above VREF_L and the second within 4.1 mV (fast bench, which turns round twice, tt, ss_cold and ff_hot, extracted macro). In the first rising period Cf's bottom plate follows the ramp up from VREF_L, so that the hold meets no 1.3 V step, and its displacement current moves VCMI and, through A1, VC. The direction_fast row judges the recovery after each turn. The fast bench's rising end point row judges the last three periods of each rising segment, so the third and fourth rising periods after a turn are judged only at tt, in the sequence and mismatch benches. The slow bench's rising row judges both of its rising periods, the first after the turn included.
 

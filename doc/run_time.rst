@@ -636,3 +636,5 @@ The clean-clone run at commit 2a8954d, whose macro has a second substrate tap ab
 
 The tail of that run was the planted cascode-gate fault, whose row reads the model bench at three corners one after the other, 211, 276 and 217 s, while the other four faults had ended after 254 s. Of a corner's block runs the plate run took about 100 s and needs only the capacitors, so it now runs beside the other block runs, each ngspice run still on one thread. The model bench at tt then took 123 s of wall time (208 s user), with the same parameter file as the CI run's (model, tt, extracted macro, alone on the machine). In the clean-clone run at a344e02 the faults took 454 s, but the spec group 1755 s, and the whole run 2220 s of wall time and 233.2 summed minutes (230.6 user, 2.6 system). Every bench computed as many time points as at 2a8954d, but the runs after the first 580 s ran 10 % to 100 % longer (slow_powerup 910 s against 586 s, a1_loop 15 to 20 s against 9 to 10 s), partly because the model, drift and agreement benches' plate runs added up to five simulations to the eight that signoff runs. The plate run now goes beside the others only while fewer ngspice and vvp processes run than there are cores, which holds in the faults' runs and not in the spec group. With eight idle processes named ngspice on the machine the model bench at tt ran its plate run after the others, in 199 s, with the same parameter file.
 
+The clean-clone run at 453b9ec took 2009 s of wall time and 214.9 summed minutes (212.8 user, 2.1 system), SIGNOFF PASS for the macro and SIGNOFF OPEN for the generator with only model_agreement_rising open. Its spec group took 1607 s and its faults 392 s, the cascode-gate fault 391 s. The fast benches took 381 to 396 s, faster than in either run before, but slow_powerup took 800 s against 586 s at 2a8954d, though the model bench ran its plate run beside the others at tt only. The three runs on this machine, with the same values.csv and the same time points in every bench, took 195.6, 233.2 and 214.9 summed minutes, so the budget of 200 summed minutes and 35 minutes of wall time is not met reliably here, and signoff/pending lists it.
+

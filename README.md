@@ -28,7 +28,7 @@ Every analog device above, from the level shifters to RAMP's pin, is drawn in on
 
 ## Results
 
-The last clean-clone `.ci/run`, at commit 2a8954d, ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`. The macro's configuration ended SIGNOFF PASS, and the generator's SIGNOFF OPEN, because one project row of the rising ramp, the model's agreement after a rising step, stays open in signoff/pending at 3.96 mV against 3 mV. Every row of the specification was met, on the extracted macro at every corner, and every planted fault was caught. The run took 2179 s of wall time on 8 cores and 195.6 summed minutes (193.8 user, 1.8 system), as `.ci/run` prints them, against the budget of 35 minutes and 200 summed minutes, so the wall time is 79 s over and signoff/pending lists it. The run before, at 136b5d0, took 1639 s and 154.3 summed minutes on a faster machine. On the machine of the run at 2a8954d the fast bench at tt took as long at 940d8a2 as at 2a8954d, run side by side (doc/run_time.rst).
+The last clean-clone `.ci/run`, at commit 453b9ec, ran `signoff run signoff/ramp.toml` and `signoff run signoff/ramp_analog.toml`. The macro's configuration ended SIGNOFF PASS, and the generator's SIGNOFF OPEN, because one project row of the rising ramp, the model's agreement after a rising step, stays open in signoff/pending at 3.96 mV against 3 mV. Every row of the specification was met, on the extracted macro at every corner, and every planted fault was caught. The run took 2009 s of wall time on 8 cores and 214.9 summed minutes (212.8 user, 2.1 system), as `.ci/run` prints them, against the budget of 35 minutes and 200 summed minutes, so the summed time is 14.9 minutes over and signoff/pending lists it. The runs at 2a8954d and a344e02 on the same machine took 2179 s and 195.6 minutes and 2220 s and 233.2 minutes, with the same values.csv and the same number of time points in every bench, so the machine's speed moved the summed time by a fifth between runs (doc/run_time.rst).
 
 The rising rows of that run are below. doc/rising_table.py writes this table from the run's build/signoff/ramp/spec folder, and a row with two values at one corner gives each of its figures there.
 
